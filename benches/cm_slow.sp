@@ -1,0 +1,29 @@
+cm_slow: held output common mode after enable at 125 kS/s, then after a change to 1 MS/s
+.include blocks/sha.sp
+.include benches/fixture.sp
+.include benches/dut.sp
+.param fast=1u slow=8u
+.param enable=8u change=120u
+
+* EN AND SPEED
+Ven en 0 pwl(0 0 {enable} 0 {enable+2n} {vdd})
+Vspeed speed 0 pwl(0 0 {change} 0 {change+2n} {vdd})
+
+* CLOCK, SLOW FOR 15 PERIODS THEN FAST
+Vclks clks clkm dc 0 pulse(0 {vdd} 0 2n 2n {slow/2-2n} {slow} 15)
+Vclkf clkm 0 dc 0 pulse(0 {vdd} {change} 2n 2n {fast/2-2n} {fast})
+
+* ALTERNATING FULL-SCALE SAMPLES IN EITHER MODE
+Vinps inps inpm pulse(2.0 1.0 {0.75*slow} 2n 2n {slow-2n} {2*slow} 8)
+Vinpf inpm 0 pulse(0 -1.0 {change+0.75*fast} 2n 2n {fast-2n} {2*fast})
+Vinns inns innm pulse(1.0 2.0 {0.75*slow} 2n 2n {slow-2n} {2*slow} 8)
+Vinnf innm 0 pulse(0 1.0 {change+0.75*fast} 2n 2n {fast-2n} {2*fast})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(p2) v(outp) v(outn) v(vcm)
+tran 0.5n 135u 0 5n
+wrdata cm.txt v(p2) v(outp) v(outn) v(vcm)
+.endc
+.end

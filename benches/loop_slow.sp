@@ -1,0 +1,102 @@
+loop_slow: open-loop gain and loop margins in the hold configuration at 125 kS/s bias
+* The network of the sha level is repeated here with a break in each loop
+* (Middlebrook injection, Vinj in series and Iinj beside it), because the
+* breaks must sit between Cs and the core inputs and between vctl and vtop.
+.include benches/fixture.sp
+.param period=8u
+
+* CONTROL AND BIAS
+Ven en 0 {vdd}
+Venb enb 0 0
+Vspeed speed 0 0
+Vclk clks 0 dc 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+Vinp inps 0 1.5
+Vinn inns 0 1.5
+Xclk clk en p1 p1b p1e p1eb p2 p2b vdd 0 clkgen
+Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd 0 bias
+
+* HOLD NETWORK AS IN THE SHA
+Xswp inp bp p1 p1b vdd 0 bootsw
+Xswn inn bn p1 p1b vdd 0 bootsw
+XCsp xp bp cap_cmim w=25.78u l=25.78u
+XCsn xn bn cap_cmim w=25.78u l=25.78u
+XNtp xp p1e vcm 0 sg13_hv_nmos w=2u l=0.5u
+XPtp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
+XNtn xn p1e vcm 0 sg13_hv_nmos w=2u l=0.5u
+XPtn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
+XNfp bp p2 outp 0 sg13_hv_nmos w=8u l=0.5u
+XPfp bp p2b outp vdd sg13_hv_pmos w=16u l=0.5u
+XNfn bn p2 outn 0 sg13_hv_nmos w=8u l=0.5u
+XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u
+XNsh outp p1 outn 0 sg13_hv_nmos w=4u l=0.5u
+XPsh outp p1b outn vdd sg13_hv_pmos w=8u l=0.5u
+Xcore xgn xgp outp outn vctl vtop vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
+
+* SAR LOAD
+XNlp outp p2 loadp 0 sg13_hv_nmos w=4u l=0.5u
+XPlp outp p2b loadp vdd sg13_hv_pmos w=8u l=0.5u
+XNln outn p2 loadn 0 sg13_hv_nmos w=4u l=0.5u
+XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u
+XClp loadp 0 cap_cmim w=31.57u l=31.57u
+XCln loadn 0 cap_cmim w=31.57u l=31.57u
+
+* LOOP BREAKS
+Vinjp xgp xp dc 0 ac 0
+Iinjp 0 xgp dc 0 ac 0
+Vinjn xgn xn dc 0 ac 0
+Iinjn 0 xgn dc 0 ac 0 180
+Vinjc vtop vctl dc 0 ac 0
+Iinjc 0 vtop dc 0 ac 0
+
+* DC HOLD OF THE FLOATING NODES
+* Each floating node is tied through 1 TOhm to the voltage its capacitors held
+* at the end of the sample phase, which closes both loops at DC only.
+Ehp hp1 0 outp 0 1
+Vhp hp hp1 dc 0
+Rhp hp xp 1T
+Ehn hn1 0 outn 0 1
+Vhn hn hn1 dc 0
+Rhn hn xn 1T
+Ehc hc1 0 value={(v(outp)+v(outn))/2}
+Vhc hc hc1 dc 0
+Rhc hc vctl 1T
+.ic v(vctl)={vdd-0.91}
+.nodeset v(xp)=1.5 v(xn)=1.5 v(bp)=1.5 v(bn)=1.5 v(outp)=1.5 v(outn)=1.5 v(vctl)={vdd-0.91}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xp) v(xn) v(bp) v(bn) v(vctl) v(outp) v(outn) v(xgp) v(xgn) v(vtop) i(vinjp) i(vinjn) i(vinjc)
+tran 0.5n 27.6u 0 5n
+let last = length(time) - 1
+let hold_p = v(xp)[last] - v(bp)[last]
+let hold_n = v(xn)[last] - v(bn)[last]
+let hold_c = v(vctl)[last] - (v(outp)[last] + v(outn)[last]) / 2
+alter vhp dc = hold_p
+alter vhn dc = hold_n
+alter vhc dc = hold_c
+let end_cm = (v(outp)[last] + v(outn)[last]) / 2
+echo "sample_end_cm_v = $&end_cm"
+
+alter vinjp acmag = 1
+alter vinjn acmag = 1
+alter vinjn acphase = 180
+ac dec 20 10 1g
+wrdata loop_dm_v.txt v(xgp) v(xgn) v(xp) v(xn) v(outp) v(outn)
+alter vinjp acmag = 0
+alter vinjn acmag = 0
+alter iinjp acmag = 1
+alter iinjn acmag = 1
+ac dec 20 10 1g
+wrdata loop_dm_i.txt i(vinjp) i(vinjn)
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vinjc acmag = 1
+ac dec 20 10 1g
+wrdata loop_cm_v.txt v(vtop) v(vctl)
+alter vinjc acmag = 0
+alter iinjc acmag = 1
+ac dec 20 10 1g
+wrdata loop_cm_i.txt i(vinjc)
+.endc
+.end

@@ -1,0 +1,47 @@
+.subckt bias iref speed en vbp vbpc vbnc vbn vbcm vdd vss
+
+* CONTROL INVERTERS
+Xen_inv_p en_b en vdd vdd sg13_hv_pmos w=2u l=0.45u ; minimum length, drives switch gates only
+Xen_inv_n en_b en vss vss sg13_hv_nmos w=1u l=0.45u ; half the PMOS width for a midrail threshold
+Xspeed_inv_p speed_b speed vdd vdd sg13_hv_pmos w=2u l=0.45u ; as the enable inverter
+Xspeed_inv_n speed_b speed vss vss sg13_hv_nmos w=1u l=0.45u ; as the enable inverter
+
+* REFERENCE STACK
+* The common-gate PMOS keeps the 2 pF on the iref pin away from the reference nodes.
+* Without it the pin sits at the top of the 170 kOhm resistor and recovers from the
+* enable charge step with a time constant of about 450 ns.
+Xisolate ref_top vss iref vdd sg13_hv_pmos w=1u l=2u ; long and narrow, pin near 1.8 V leaves headroom above ref_top
+Xres_trim ref_top trim vss rppd w=0.5u l=30u ; 15 kOhm, lifts the slow fold node to the fast level
+Xtrim_short ref_top speed trim vss sg13_hv_nmos w=4u l=0.45u ; about 0.5 kOhm against 11 kOhm
+Xres_ref trim ref_gate vss rppd w=0.5u l=303u ; 156 kOhm, rppd for its 10 % spread, puts the fold node at 0.3 V under the 20u cascodes
+Xref ref_drain ref_gate vss vss sg13_hv_nmos w=4.15u l=2u ; OTA sink density at 2.08 uA, which includes the current in the source's 20 MOhm
+Xref_cascode ref_gate ref_top ref_drain vss sg13_hv_nmos w=4u l=1u ; OTA cascode density
+Xref_extra extra_drain ref_gate vss vss sg13_hv_nmos w=29.05u l=2u ng=7 ; seven more units for 125 kS/s
+Xref_extra_cascode extra_top ref_top extra_drain vss sg13_hv_nmos w=28u l=1u ng=7 ; seven cascode units
+Xextra_switch ref_gate speed_b extra_top vss sg13_hv_nmos w=2u l=0.45u ; drop under 2 mV at 1.8 uA
+
+* NMOS OUTPUTS
+* The reference keeps sinking iref in power-down, so only the outputs are switched.
+Xpass_vbn vbn en ref_gate vss sg13_hv_nmos w=1u l=0.45u ; carries no DC, 10 ns into the sink gates
+Xclamp_vbn vbn en_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum, holds a gate only
+Xpass_vbnc vbnc en ref_top vss sg13_hv_nmos w=1u l=0.45u ; carries no DC
+Xclamp_vbnc vbnc en_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum, holds a gate only
+
+* TAIL BRANCH
+Xtail_sink tail_drain ref_gate vss vss sg13_hv_nmos w=4u l=2u ; 2 uA at 1 MS/s
+Xtail_sink_cascode vbp vbnc tail_drain vss sg13_hv_nmos w=4u l=1u ; holds the sink drain at the fold voltage
+Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=3.96u l=2u ; 1/9 of the tail, 1 % narrower to match at the 0.9 V tail drain
+Xclamp_vbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
+
+* TOP SOURCE BRANCH
+Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=4u l=2u ; 2 uA at 1 MS/s
+Xstack_sink_cascode vbpc vbnc stack_drain vss sg13_hv_nmos w=4u l=1u ; as the tail branch
+Xres_stack vbcm split vss rppd w=0.5u l=277u ; 142 kOhm, top source drain at vdd - 0.3 V with 2 uA
+Xres_stack_slow split vbpc vss rppd w=0.5u l=2553u ; total 10 times larger at 0.25 uA, where the cascode needs 80 mV more source-gate voltage than the top source
+Xslow_short vbpc speed_b split vdd sg13_hv_pmos w=4u l=0.45u ; 2 to 5 kOhm, shorts the slow part at 1 MS/s
+Xtop_replica replica_drain vbcm vdd vdd sg13_hv_pmos w=4u l=2u ; 2/5 of the top source
+Xtop_cascode_replica vbcm vbpc replica_drain vdd sg13_hv_pmos w=6.4u l=1u ; 2/5 of its cascode
+Xclamp_vbcm vbcm en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
+Xclamp_vbpc vbpc en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
+
+.ends bias

@@ -1,0 +1,46 @@
+* Fully differential flip-around sample-and-hold amplifier
+* The blocks below are supplied beside this file (ota_core, bias, bootsw, clkgen).
+.subckt sha inp inn outp outn vcm iref clk speed en p2 p2b vdd vss
+
+* CONTROL
+Xclk clk en p1 p1b p1e p1eb p2 p2b vdd vss clkgen
+XNe enb en vss vss sg13_hv_nmos w=1u l=0.5u
+XPe enb en vdd vdd sg13_hv_pmos w=2u l=0.5u
+
+* BIAS
+Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd vss bias
+
+* SAMPLING
+Xswp inp bp p1 p1b vdd vss bootsw
+Xswn inn bn p1 p1b vdd vss bootsw
+XCsp xp bp cap_cmim w=25.78u l=25.78u                    ; 1 pF, top plate on the floating OTA input
+XCsn xn bn cap_cmim w=25.78u l=25.78u
+
+* TOP-PLATE SWITCHES
+* Opening them first (p1e) makes the top-plate charge, not the input switch, set the sample.
+XNtp xp p1e vcm vss sg13_hv_nmos w=2u l=0.5u              ; small, charge injection lands as common mode
+XPtp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
+XNtn xn p1e vcm vss sg13_hv_nmos w=2u l=0.5u
+XPtn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
+
+* FLIP SWITCHES
+XNfp bp p2 outp vss sg13_hv_nmos w=8u l=0.5u              ; about 1 kOhm over 1.0 to 2.0 V, well below the OTA output impedance in the loop
+XPfp bp p2b outp vdd sg13_hv_pmos w=16u l=0.5u
+XNfn bn p2 outn vss sg13_hv_nmos w=8u l=0.5u
+XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u
+
+* OUTPUT SHORT
+XNsh outp p1 outn vss sg13_hv_nmos w=4u l=0.5u
+XPsh outp p1b outn vdd sg13_hv_pmos w=8u l=0.5u
+
+* CORE
+* Cs top plate xp feeds the OTA input that pulls outp down, which closes the loop through Cs.
+Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd vss ota_core
+
+* POWER-DOWN CLAMPS
+XNzp outp enb vcm vss sg13_hv_nmos w=1u l=0.5u
+XPzp outp en vcm vdd sg13_hv_pmos w=1u l=0.5u
+XNzn outn enb vcm vss sg13_hv_nmos w=1u l=0.5u
+XPzn outn en vcm vdd sg13_hv_pmos w=1u l=0.5u
+
+.ends sha

@@ -1,0 +1,209 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+MEAS = os.path.join(HERE, "..", "meas")
+sys.path.insert(0, MEAS)
+
+import cm  # noqa: E402
+import loop  # noqa: E402
+import offset  # noqa: E402
+import settle  # noqa: E402
+import tone  # noqa: E402
+from wave import MeasureError, Sweep, Transient  # noqa: E402
+
+FOLDS = ("v(foldp)", "v(foldn)")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def run(script, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=CASES)
+    return subprocess.run([sys.executable, os.path.join(MEAS, script), *arguments],
+                          capture_output=True, text=True, env=environment)
+
+
+def parse(output):
+    figures = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# ---- SETTLING
+
+def settle_figures(name):
+    return settle.measure(Transient(case(name)), 380e-9, 6e-6, 3.3, folds=FOLDS)
+
+
+def test_settle_rise_worse():
+    figures = settle_figures("settle_rise_worse.txt")
+    assert figures["err_rise_mv"] == pytest.approx(0.8, rel=0.02)
+    assert figures["err_fall_mv"] == pytest.approx(0.3, rel=0.02)
+    assert figures["err_mv"] == figures["err_rise_mv"]
+    assert figures["overshoot_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["idd_ua"] == pytest.approx(40.5, rel=0.005)
+    assert figures["boost_turnons"] == 1
+
+
+def test_settle_fall_worse():
+    figures = settle_figures("settle_fall_worse.txt")
+    assert figures["err_fall_mv"] == pytest.approx(0.6, rel=0.02)
+    assert figures["err_rise_mv"] == pytest.approx(0.2, rel=0.02)
+    assert figures["err_mv"] == figures["err_fall_mv"]
+    assert figures["overshoot_mv"] == pytest.approx(7.0, rel=0.01)
+    assert figures["idd_ua"] == pytest.approx(20.5, rel=0.005)
+    assert figures["boost_turnons"] == 2
+
+
+def test_settle_window_moves_error():
+    early = settle.measure(Transient(case("settle_rise_worse.txt")), 300e-9, 6e-6, 3.3)
+    # 80 ns earlier on an 87 ns decay is 2.5 times the error
+    assert early["err_rise_mv"] == pytest.approx(0.8 * np.exp(80 / 87.0), rel=0.03)
+
+
+def test_settle_script_prints_figures():
+    result = run("settle.py", "--file", "settle_rise_worse.txt", "--window", "380e-9", "--start", "6e-6")
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["err_mv"] == pytest.approx(0.8, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["settle_truncated.txt", "settle_garbled.txt", "settle_no_current.txt", "missing.txt"])
+def test_settle_rejects_bad_file(name):
+    result = run("settle.py", "--file", name, "--window", "380e-9", "--start", "6e-6")
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    assert result.stdout == ""
+
+
+def test_settle_needs_both_directions():
+    with pytest.raises(MeasureError):
+        settle.measure(Transient(case("settle_rise_worse.txt")), 380e-9, 8e-6, 3.3)
+
+
+def test_settle_window_longer_than_hold():
+    with pytest.raises(MeasureError):
+        settle.measure(Transient(case("settle_rise_worse.txt")), 1.5e-6, 6e-6, 3.3)
+
+
+# ---- TONE
+
+def test_tone_known_distortion_and_gain():
+    figures = tone.measure(Transient(case("tone.txt")), 1e-6, 64, 29, 3.3)
+    assert figures["thd_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["gain_err_pct"] == pytest.approx(-0.1, abs=0.005)
+
+
+def test_tone_spectrum_orders():
+    angle = 2 * np.pi * 29 * np.arange(64) / 64
+    source = np.sin(angle)
+    second = 0.9 * np.sin(angle) + 0.009 * np.cos(2 * angle)
+    figures = tone.spectrum_figures(second, source, 29)
+    assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.01)
+    assert figures["gain_err_pct"] == pytest.approx(-10.0, abs=1e-6)
+    louder = tone.spectrum_figures(source * 1.02, source, 29)
+    assert louder["gain_err_pct"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_tone_rejects_short_record():
+    result = run("tone.py", "--file", "tone_short.txt", "--start", "1e-6")
+    assert result.returncode != 0
+    assert "holds" in result.stderr
+
+
+# ---- COMMON MODE
+
+def test_cm_enable_worse():
+    figures = cm.measure(Transient(case("cm_enable_worse.txt")), 2e-6, 20e-6, 3.3)
+    # from the 12th hold on: 80 mV x 0.8^11 and 20 mV x 0.8^11
+    assert figures["enable_mv"] == pytest.approx(80 * 0.8 ** 11, rel=0.001)
+    assert figures["change_mv"] == pytest.approx(20 * 0.8 ** 11, rel=0.001)
+    assert figures["peak_mv"] == pytest.approx(30 - 20 * 0.8 ** 17, rel=0.001)
+
+
+def test_cm_change_worse():
+    figures = cm.measure(Transient(case("cm_change_worse.txt")), 2e-6, 20e-6, 3.3)
+    assert figures["enable_mv"] == pytest.approx(20 * 0.8 ** 11, rel=0.001)
+    assert figures["change_mv"] == pytest.approx(60 * 0.8 ** 11, rel=0.001)
+    assert figures["peak_mv"] == pytest.approx(30 + 60 * 0.8 ** 11, rel=0.001)
+
+
+def test_cm_counts_from_the_twelfth_hold():
+    wave = Transient(case("cm_enable_worse.txt"))
+    eleventh = cm.measure(wave, 2e-6, 20e-6, 3.3, first=11)
+    assert eleventh["enable_mv"] == pytest.approx(80 * 0.8 ** 10, rel=0.001)
+
+
+def test_cm_rejects_events_out_of_order():
+    with pytest.raises(MeasureError):
+        cm.measure(Transient(case("cm_enable_worse.txt")), 20e-6, 2e-6, 3.3)
+
+
+# ---- LOOP
+
+def loop_figures(prefix):
+    sweeps = [Sweep(case(f"{prefix}_{name}.txt")) for name in ("dm_v", "dm_i", "cm_v", "cm_i")]
+    return loop.measure(*sweeps)
+
+
+def two_pole_margin(gain, first, second):
+    frequency = np.logspace(3, 9, 600001)
+    s = 2j * np.pi * frequency
+    response = gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+    index = np.argmin(np.abs(np.abs(response) - 1))
+    return 180 + np.degrees(np.angle(response[index])), frequency[index]
+
+
+def test_loop_a():
+    figures = loop_figures("loop_a")
+    pm, crossing = two_pole_margin(3000, 1e3, 20e6)
+    cm_pm, cm_crossing = two_pole_margin(300, 1e4, 5e6)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(3000), abs=0.01)
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.2)
+    assert figures["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert figures["cm_pm_deg"] == pytest.approx(cm_pm, abs=0.2)
+    assert figures["cm_ugf_mhz"] == pytest.approx(cm_crossing / 1e6, rel=0.01)
+
+
+def test_loop_b():
+    figures = loop_figures("loop_b")
+    pm, _ = two_pole_margin(10000, 1e3, 5e6)
+    cm_pm, _ = two_pole_margin(3000, 1e3, 50e6)
+    assert figures["gain_db"] == pytest.approx(80.0, abs=0.01)
+    assert figures["pm_deg"] == pytest.approx(pm, abs=0.2)
+    assert figures["cm_pm_deg"] == pytest.approx(cm_pm, abs=0.2)
+    assert figures["pm_deg"] < 45 < figures["cm_pm_deg"]
+
+
+def test_middlebrook_recovers_loading():
+    # an amplifier -A driving Cs back to an input of capacitance Cin: T = A Cs / (Cs + Cin)
+    gain, cs, cin = 1000.0, 1.0, 0.25
+    forward = np.array([1.0 + 0j])
+    back = -gain * forward
+    injected = np.array([cs * (1 + gain) / (cs * (1 + gain) + cin)])
+    value = loop.middlebrook(forward, back, injected)
+    assert value[0].real == pytest.approx(gain * cs / (cs + cin), rel=1e-3)
+
+
+def test_loop_rejects_missing_sweep():
+    result = run("loop.py", "--prefix", "loop_missing")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+# ---- OFFSET
+
+def test_offset_reads_last_hold():
+    figures = offset.measure(Transient(case("settle_rise_worse.txt")), 6e-6, 3.3)
+    # the last hold ends at +1 V differential
+    assert figures["vos_mv"] == pytest.approx(1000.0, abs=0.01)
+    earlier = offset.measure(Transient(case("settle_fall_worse.txt")), 2e-6, 3.3)
+    assert earlier["vos_mv"] == pytest.approx(1000.0, abs=0.01)

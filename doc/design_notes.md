@@ -1,0 +1,15 @@
+# Design notes
+
+Each failure met while designing Laosha, with its cause and fix. Figures name the run that made them.
+
+## OTA and slew enhancer
+
+- **Enhancer ratios off by half at low drain voltage.** In the first cut every enhancer device had L = 0.5 µm. The sense device, with its drain near 2.4 V, carried 6.8 µA against the clamp's 4 µA, and the boost NMOS, with its drain on the low folding node at 0.22 V, carried 11.5 µA against 16 µA. The slewing currents were then 31.7 µA up and 19.8 µA down, so the output common mode fell during every slew. Cause: channel-length modulation at L = 0.5 µm. Fix: L = 1 µm for the clamp, sense, mirror and boost devices, and a boost NMOS of five clamp units instead of four. The block bench then gives 23.2 µA up and 23.7 µA down at 1 MS/s (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic).
+- **Tail equal to the sink leaves the enhancer undecided.** With a 14 µA tail and 14 µA sinks, the folding node that takes the whole tail has no spare current, so whether it climbs to the sense threshold depends on mismatch. Fix: the tail is 18 µA, 1.25 times the sink, and the spare 4 µA is taken by a diode clamp on each folding node. The clamp holds the node near 0.73 V (tt) while the stage slews and every enhancer device mirrors it, so the boost ceiling is a fixed multiple of the tail-sink difference and scales 8:1 with the bias. The top sources carry 5 µA, the sink less half the tail, and the boost PMOS is one clamp current larger than the boost NMOS so that both outputs slew at the same rate.
+
+## Bias
+
+- **Slow enable settling.** With iref fed straight into the reference resistor, the 2 pF of the iref pin sat behind about 200 kΩ and the enable step recovered with a 450 ns time constant, so vbnc and vbpc took 1.15 µs to settle at 1 MS/s. Fix: a common-gate PMOS between the pin and the reference isolates the pin capacitance.
+- **Folding node out of range.** The first reference resistor put the folding node at 0.357 V at ss_cold and 25 mV lower at 125 kS/s than at 1 MS/s. Fix: a shorter resistor plus a segment that is shorted at 1 MS/s. The resistors were shortened again when the OTA cascodes grew to 20 µm.
+- **Currents 5 % high.** The 20 MΩ across the iref source adds 0.06 to 0.09 µA. Fix: the reference unit is 4 % wider than the mirror units.
+- **PMOS resistor ratio.** The resistor that sets the top-source drain must be 10.2 times larger at 125 kS/s, not 8, because the cascode needs 80 mV more source-gate voltage than the top source in weak inversion.
