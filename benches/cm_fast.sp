@@ -23,7 +23,7 @@ Vinns innm 0 pulse(0 1.0 {change+0.75*slow} 2n 2n {slow-2n} {2*slow})
 set wr_singlescale
 set wr_vecnames
 save v(p2) v(outp) v(outn) v(vcm)
-tran 0.5n 128u 0 5n
+tran 0.1n 128u 0 5n
 wrdata cm.txt v(p2) v(outp) v(outn) v(vcm)
 .endc
 .end

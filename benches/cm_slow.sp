@@ -23,7 +23,7 @@ Vinnf innm 0 pulse(0 1.0 {change+0.75*fast} 2n 2n {fast-2n} {2*fast})
 set wr_singlescale
 set wr_vecnames
 save v(p2) v(outp) v(outn) v(vcm)
-tran 0.5n 135u 0 5n
+tran 0.1n 135u 0 5n
 wrdata cm.txt v(p2) v(outp) v(outn) v(vcm)
 .endc
 .end

@@ -9,8 +9,7 @@ XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u
 XClp loadp 0 cap_cmim w=31.57u l=31.57u
 XCln loadn 0 cap_cmim w=31.57u l=31.57u
 
-* START IN HOLD
-* The clock starts low, and the floating nodes of the hold phase need a hint
-* for the operating point to converge.
-.nodeset v(xdut.p1)=0 v(xdut.p1b)={vdd} v(xdut.p1e)=0 v(xdut.p1eb)={vdd} v(p2)={vdd} v(p2b)=0
-.nodeset v(xdut.xp)=1.5 v(xdut.xn)=1.5 v(outp)=1.5 v(outn)=1.5 v(xdut.vctl)={vdd-0.91}
+* START IN POWER-DOWN
+* Every bench starts with en low, the state the circuit presets itself, so the
+* operating point has clkgen at rest in p1 and the CMFB capacitors at 0 V.
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(p2)=0 v(p2b)={vdd}

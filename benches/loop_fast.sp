@@ -6,10 +6,10 @@ loop_fast: open-loop gain and loop margins in the hold configuration at 1 MS/s b
 .param period=1u
 
 * CONTROL AND BIAS
-Ven en 0 {vdd}
-Venb enb 0 0
+Ven en 0 dc {vdd} pwl(0 0 0.2u 0 0.202u {vdd})
+Venb enb 0 dc 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
 Vspeed speed 0 {vdd}
-Vclk clks 0 dc 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+Vclk clks 0 dc 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
 Vinp inps 0 1.5
 Vinn inns 0 1.5
 Xclk clk en p1 p1b p1e p1eb p2 p2b vdd 0 clkgen
@@ -40,6 +40,20 @@ XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u
 XClp loadp 0 cap_cmim w=31.57u l=31.57u
 XCln loadn 0 cap_cmim w=31.57u l=31.57u
 
+* ESTIMATED WIRE LOADS AS IN THE SHA
+Cwire_outp outp 0 50f
+Cwire_outn outn 0 50f
+Cwire_xp xp 0 5f
+Cwire_xn xn 0 5f
+Cwire_bp bp 0 10f
+Cwire_bn bn 0 10f
+Cwire_p1 p1 0 20f
+Cwire_p1b p1b 0 20f
+Cwire_p1e p1e 0 20f
+Cwire_p1eb p1eb 0 20f
+Cwire_p2 p2 0 20f
+Cwire_p2b p2b 0 20f
+
 * LOOP BREAKS
 Vinjp xgp xp dc 0 ac 0
 Iinjp 0 xgp dc 0 ac 0
@@ -49,25 +63,25 @@ Vinjc vtop vctl dc 0 ac 0
 Iinjc 0 vtop dc 0 ac 0
 
 * DC HOLD OF THE FLOATING NODES
-* Each floating node is tied through 1 TOhm to the voltage its capacitors held
-* at the end of the sample phase, which closes both loops at DC only.
+* Each floating node is tied through 1 GOhm to the voltage its capacitors held
+* at the end of the sample phase, which closes both loops below about 200 Hz.
+* 1 TOhm lost to the simulator's rshunt and the off switches' leakage, and the
+* operating point put the outputs at the rail.
 Ehp hp1 0 outp 0 1
 Vhp hp hp1 dc 0
-Rhp hp xp 1T
+Rhp hp xp 1G
 Ehn hn1 0 outn 0 1
 Vhn hn hn1 dc 0
-Rhn hn xn 1T
+Rhn hn xn 1G
 Ehc hc1 0 value={(v(outp)+v(outn))/2}
 Vhc hc hc1 dc 0
-Rhc hc vctl 1T
-.ic v(vctl)={vdd-0.91}
-.nodeset v(xp)=1.5 v(xn)=1.5 v(bp)=1.5 v(bn)=1.5 v(outp)=1.5 v(outn)=1.5 v(vctl)={vdd-0.91}
+Rhc hc vctl 1G
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xp) v(xn) v(bp) v(bn) v(vctl) v(outp) v(outn) v(xgp) v(xgn) v(vtop) i(vinjp) i(vinjn) i(vinjc)
-tran 0.5n 3.45u 0 5n
+tran 0.1n 3.45u 0 5n
 let last = length(time) - 1
 let hold_p = v(xp)[last] - v(bp)[last]
 let hold_n = v(xn)[last] - v(bn)[last]

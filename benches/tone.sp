@@ -4,11 +4,10 @@ tone: 64 held samples of a 29/64 fs coherent tone, 2 Vpp differential, at 1 MS/s
 .include benches/dut.sp
 .param period=1u
 .param ftone={29/(64*period)}
-.ic v(xdut.vctl)={vdd-0.91}
 
-Ven en 0 {vdd}
+Ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
 Vspeed speed 0 {vdd}
-Vclk clks 0 dc 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+Vclk clks 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
 Vinp inps 0 sin(1.5 0.5 {ftone})
 Vinn inns 0 sin(1.5 -0.5 {ftone})
 
@@ -16,7 +15,7 @@ Vinn inns 0 sin(1.5 -0.5 {ftone})
 set wr_singlescale
 set wr_vecnames
 save v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns)
-tran 0.5n 68u 0 5n
+tran 0.1n 68u 0 5n
 wrdata tone.txt v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns)
 .endc
 .end

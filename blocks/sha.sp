@@ -43,4 +43,19 @@ XPzp outp en vcm vdd sg13_hv_pmos w=1u l=0.5u
 XNzn outn enb vcm vss sg13_hv_nmos w=1u l=0.5u
 XPzn outn en vcm vdd sg13_hv_pmos w=1u l=0.5u
 
+* ESTIMATED WIRE LOADS
+* Until the top level is drawn, each net carries the capacitance of a plausible route.
+Cwire_outp outp vss 50f                                      ; to the SAR switch and both flip switches
+Cwire_outn outn vss 50f
+Cwire_xp xp vss 5f                                           ; short, the top plate sits beside the OTA inputs
+Cwire_xn xn vss 5f
+Cwire_bp bp vss 10f
+Cwire_bn bn vss 10f
+Cwire_p1 p1 vss 20f                                          ; clock lines run to both halves
+Cwire_p1b p1b vss 20f
+Cwire_p1e p1e vss 20f
+Cwire_p1eb p1eb vss 20f
+Cwire_p2 p2 vss 20f
+Cwire_p2b p2b vss 20f
+
 .ends sha

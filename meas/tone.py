@@ -35,7 +35,7 @@ def spectrum_figures(held, sampled, cycles, harmonics=9):
     }
 
 
-def measure(wave, start, count, cycles, vdd, guard=1e-9):
+def records(wave, start, count, vdd, guard=1e-9):
     threshold = vdd / 2
     intervals = [(rise, fall) for rise, fall in holds(wave, "v(p2)", threshold) if rise >= start]
     if len(intervals) < count:
@@ -50,7 +50,12 @@ def measure(wave, start, count, cycles, vdd, guard=1e-9):
         if not len(earlier):
             raise MeasureError(f"{wave.path}: no sampling edge before the hold at {rise:.4g} s")
         sampled.append(wave.at("v(inps)", earlier[-1]) - wave.at("v(inns)", earlier[-1]))
-    return spectrum_figures(held, np.array(sampled), cycles)
+    return held, np.array(sampled)
+
+
+def measure(wave, start, count, cycles, vdd):
+    held, sampled = records(wave, start, count, vdd)
+    return spectrum_figures(held, sampled, cycles)
 
 
 def main(argv=None):

@@ -7,6 +7,14 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 - **Enhancer ratios off by half at low drain voltage.** In the first cut every enhancer device had L = 0.5 µm. The sense device, with its drain near 2.4 V, carried 6.8 µA against the clamp's 4 µA, and the boost NMOS, with its drain on the low folding node at 0.22 V, carried 11.5 µA against 16 µA. The slewing currents were then 31.7 µA up and 19.8 µA down, so the output common mode fell during every slew. Cause: channel-length modulation at L = 0.5 µm. Fix: L = 1 µm for the clamp, sense, mirror and boost devices, and a boost NMOS of five clamp units instead of four. The block bench then gives 23.2 µA up and 23.7 µA down at 1 MS/s (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic).
 - **Tail equal to the sink leaves the enhancer undecided.** With a 14 µA tail and 14 µA sinks, the folding node that takes the whole tail has no spare current, so whether it climbs to the sense threshold depends on mismatch. Fix: the tail is 18 µA, 1.25 times the sink, and the spare 4 µA is taken by a diode clamp on each folding node. The clamp holds the node near 0.73 V (tt) while the stage slews and every enhancer device mirrors it, so the boost ceiling is a fixed multiple of the tail-sink difference and scales 8:1 with the bias. The top sources carry 5 µA, the sink less half the tail, and the boost PMOS is one clamp current larger than the boost NMOS so that both outputs slew at the same rate.
 
+## Clock generator
+
+- **Slow inverters drove their outputs above vdd.** The gap-setting inverters had their long pull-up PMOS (4.5 to 13 µm) switched at the gate. Its gate-drain capacitance, several times the load on the output, kicked the output 0.6 to 0.9 V above vdd on each rising input and 0.3 to 0.6 V below vss on each falling one, so the drain junction conducted into the well. In the whole SHA this stopped about one mismatch sample in four with "timestep too small" at the rising edge of p1. Cause: the input edge coupled straight into a small node through a large device. Fix: a minimum-size switch at the input with the long PMOS in series below it, its gate on vss. The gaps moved by less than 0.6 ns (`signoff sim signoff/laosha.toml block_clkgen --corner tt`, schematic: 4.3, 3.7, 4.0 and 3.7 ns).
+
+## Whole SHA
+
+- **No operating point.** The bootstrap capacitor's top plate in sample and the CMFB capacitors have no DC path, and the full SHA did not converge from any preset that started in hold. Fix: every bench starts with en low, the state the circuit presets itself (clkgen at rest in p1, outputs and vctl at vcm), enables at 0.2 µs, and the simulator gives every node 1 TΩ to ground (rshunt). The settling, tone and offset benches measure from the third period after enable.
+
 ## Bias
 
 - **Slow enable settling.** With iref fed straight into the reference resistor, the 2 pF of the iref pin sat behind about 200 kΩ and the enable step recovered with a 450 ns time constant, so vbnc and vbpc took 1.15 µs to settle at 1 MS/s. Fix: a common-gate PMOS between the pin and the reference isolates the pin capacitance.

@@ -1,0 +1,71 @@
+# Laosha
+
+Laosha is a fully differential flip-around sample-and-hold amplifier for the 12-bit SAR of a sensor-interface chip, built from the 3.3 V sg13_hv devices of IHP SG13G2. One 1 pF cap_cmim per side samples the input on its bottom plate and then flips around the OTA as the feedback capacitor, so the held output equals the sampled input with no capacitor ratio in the gain. The speed pin selects 1 MS/s or 125 kS/s and scales every bias current 8:1.
+
+The OTA is a PMOS-input folded cascode with adaptive biasing of its output branch. Sense devices on the folding nodes are off at rest and, while the stage slews, add current to the top source of their own side and to the folding sink of the other side. A diode clamp on each folding node takes the spare tail current (tail 1.25 times the sink), so the boost has a ceiling set by the bias and scales with the speed pin.
+
+```
+              clk ──► clkgen ──► p1 p1e p2 (and complements), p2 to the SAR
+  iref, speed, en ──► bias ────► vbp vbpc vbnc vbn vbcm
+
+                     p1 (bootstrapped)        p2
+  inp ──[bootsw]──┬── Cs 1 pF ──┬───────────[flip]──┬── outp ──[p2]── 1.5 pF
+                  │             │                   │
+                  │   p1e ─[sw]─┴─ vcm      ota_core = ota (folded cascode, slew enhancer)
+                  │                                  + cmfb (switched capacitor)
+  inn: the mirror image                       p1 shorts outp to outn
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C), made on 2026-12-25 by `signoff sim signoff/laosha.toml BENCH --corner tt` with the bench named in the last column. The slow and fast corners are run by CI; rows that are not yet met there are listed in signoff/pending.
+
+| Row | Limit | Figure at tt | From | Bench |
+|---|---|---|---|---|
+| settle_fast | ≤ 1 mV | 0.081 mV | schematic | settle_fast |
+| settle_slow | ≤ 1 mV | 0.023 mV | schematic | settle_slow |
+| gain_fast | ≥ 66 dB | 80.3 dB | schematic | loop_fast |
+| pm_fast | ≥ 55° | 88.0° | schematic | loop_fast |
+| cm_pm_fast | ≥ 55° | 90.5° | schematic | loop_fast |
+| gain_slow | ≥ 66 dB | 85.2 dB | schematic | loop_slow |
+| pm_slow | ≥ 55° | 86.2° | schematic | loop_slow |
+| cm_pm_slow | ≥ 55° | 89.6° | schematic | loop_slow |
+| thd_tt, thd | ≤ -70 dBc, ≤ -64 dBc | -85.8 dBc | schematic | tone |
+| function_tt, function | ±0.2 %, ±0.5 % | -0.004 % | schematic | tone |
+| offset | σ ≤ 3 mV | 2.02 mV (30 samples) | schematic | offset |
+| cm_enable_fast | ≤ 20 mV | 9.3 mV | schematic | cm_fast |
+| cm_to_slow | ≤ 20 mV | 10.8 mV | schematic | cm_fast |
+| cm_enable_slow | ≤ 20 mV | 10.5 mV | schematic | cm_slow |
+| cm_to_fast | ≤ 20 mV | 9.7 mV | schematic | cm_slow |
+| idd_fast | ≤ 60 µA | 35.5 µA | schematic | settle_fast |
+| idd_slow | ≤ 10 µA | 4.4 µA | schematic | settle_slow |
+| model_fast, model_slow, sndr_model | | not built | | |
+
+![Held tone at tt](doc/tone_tt.png)
+
+## Use
+
+The main job simulates the held tone at tt and plots it to doc/tone_tt.png:
+
+    make tone
+
+The test command, which CI runs, passes the measurement tests and then runs `signoff run` on each configuration in signoff/, printing signoff/pending:
+
+    make check
+
+The project needs ngspice (45 was used), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of the specification at the three corners and on the mismatch samples. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen |
+| benches/ | ngspice decks for the whole SHA, and benches/blocks/ for each block alone |
+| meas/ | measurement scripts run after each deck |
+| tests/ | pytest tests of meas/ on the synthetic waveforms in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | review table, design notes and plots |
+
+## Simulation time
+
+One settle_fast run (5.1 µs of the whole SHA) takes 15 s of CPU at tt, and the tone run (68 µs) 195 s. The CI figures are below.
