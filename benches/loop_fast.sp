@@ -78,10 +78,15 @@ Vhc hc hc1 dc 0
 Rhc hc vctl 1G
 
 .control
+* The operating point is taken at the end of p1 twelve periods after enable,
+* when the switched-capacitor CMFB has brought the output common mode from its
+* preset to its steady state (the CM rows are judged from the 12th period too).
+* Three periods after enable, at ff_hot, the common mode still stood 0.42 V high
+* and the operating point of the hold configuration was not the circuit's.
 set wr_singlescale
 set wr_vecnames
 save v(xp) v(xn) v(bp) v(bn) v(vctl) v(outp) v(outn) v(xgp) v(xgn) v(vtop) i(vinjp) i(vinjn) i(vinjc)
-tran 0.1n 3.45u 0 5n
+tran 0.1n 12.45u 0 5n
 let last = length(time) - 1
 let hold_p = v(xp)[last] - v(bp)[last]
 let hold_n = v(xn)[last] - v(bn)[last]

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by readers who had only the specification and the plan, and fixed as listed below. DR1 to DR19 come from that review. DR20 comes from a second reading of the plan and the specification, in which nothing was simulated.
 
-Results name the run that made them. "tt" figures are from the schematic, by ``signoff sim signoff/laosha.toml BENCH --corner tt`` on 2026-12-25. The slow and fast corners are run by ``signoff run`` in CI, and the rows not yet met there stand in signoff/pending. A cover marked "not built yet" comes with a later step and stands in signoff/pending too.
+Results name the run that made them. "tt" figures are from the schematic, by ``signoff sim signoff/laosha.toml BENCH --corner tt`` on 2026-12-25, and figures at ss_cold and ff_hot come from the same command with that corner on the same day. The slow and fast corners are run by ``signoff run`` in CI, and the rows not yet met there stand in signoff/pending. A cover marked "not built yet" comes with a later step and stands in signoff/pending too.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - Small sinks need 0.35 V of drain voltage at ff_hot and leave the sense device too close to its threshold.
      - minor
      - Sinks of 56 µm².
-     - OTA block bench: rest folding node 0.314 V at 1 MS/s and 0.301 V at 125 kS/s at tt, quiescent boost 0.014 % and 0.075 % of the sink. ff_hot: not run yet on this bench.
+     - Rows quiescent_boost_fast and quiescent_boost_slow (OTA block bench, at most 1 % of the sink). At tt the folding node rests at 0.314 V and 0.301 V and the quiescent boost is 0.014 % and 0.075 %. At ff_hot, on 30 mismatch samples, the node rests at 0.29 to 0.31 V and 0.27 to 0.29 V, and the quiescent boost is 1.5 to 2.2 % at 1 MS/s and 7.7 to 12 % at 125 kS/s, so the fix does not hold there. The rest current also makes the open-loop gain change sign at ff_hot (see the design notes). Still open, and listed in signoff/pending.
    * - DR8
      - The bootstrapped gate sits up to 5.6 V above the substrate, and the discharge device saw 4.6 V.
      - minor
@@ -58,7 +58,7 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - Unequal plain slewing currents dip the output CM during each slew.
      - minor
      - CM judged on the held outputs at the end of each hold, and the peak excursion printed.
-     - cm_fast and cm_slow at tt: end-of-hold rows met; the peak CM excursion during slewing is 198 mV, far above the 25 mV foreseen. Still open.
+     - cm_fast and cm_slow at tt: end-of-hold rows met; the peak CM excursion during slewing is 161 mV, far above the 25 mV foreseen. Still open.
    * - DR10
      - With en falling during a slew, the high folding node keeps the enhancer on in power-down.
      - minor
@@ -68,7 +68,7 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - After enable at ss_cold, vctl parked at vdd left Cc far from its final charge, and 12 periods were not enough.
      - minor
      - Outputs and vctl held at vcm in power-down, Cr = Cc.
-     - cm_enable_fast and cm_enable_slow: 9.3 mV and 10.5 mV at tt; ss_cold in CI.
+     - cm_enable_fast and cm_enable_slow: 9.8 mV and 10.8 mV at tt, 4.6 mV and 5.9 mV at ss_cold, 17.5 mV and 16.2 mV at ff_hot.
    * - DR12
      - The OTA input CM moves with the input CM in hold, and the tail runs out of headroom at ss_cold with both inputs at 1.0 V.
      - minor
@@ -113,4 +113,4 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - With the tail equal to the folding sink, the folding node that takes the whole tail has no spare current to reach the sense threshold, so mismatch decides whether the enhancer turns on.
      - serious
      - Tail of 1.25 times the sink, and the clamp diode that takes the spare current.
-     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. At 1 MS/s every sample holds (10.9 µA at worst against 9 µA). At 125 kS/s one sample reaches only 0.53 µA against 1.3 µA, because the tail mirror alone spreads by 6.5 % (σ); listed in signoff/pending. settle_slow on 30 mismatch samples at tt is still met (0.029 mV at worst).
+     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. At 1 MS/s every sample holds (10.9 µA at worst against 9 µA). At 125 kS/s one sample reaches only 0.53 µA against 1.3 µA, because the tail mirror alone spreads by 6.5 % (σ); listed in signoff/pending. settle_slow on 30 mismatch samples at tt is still met (0.029 mV at worst). A single-bench run at ss_cold misses enhancer_on_slow on 6 of 30 samples and meets enhancer_on_fast by 0.004 µA.

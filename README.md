@@ -18,27 +18,31 @@ The OTA is a PMOS-input folded cascode with adaptive biasing of its output branc
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C), made on 2026-12-25 by `signoff sim signoff/laosha.toml BENCH --corner tt` with the bench named in the last column. The slow and fast corners are run by CI; rows that are not yet met there are listed in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C), made on 2026-12-25 by `signoff sim signoff/laosha.toml BENCH --corner tt` with the bench named in the last column. The slow and fast corners are run by CI. At ff_hot the enhancer's rest current is too large, so the quiescent_boost rows miss and the loop benches read no gain or margin there; these rows, enhancer_on_slow and the parts not yet built are listed in signoff/pending.
 
 | Row | Limit | Figure at tt | From | Bench |
 |---|---|---|---|---|
 | settle_fast | ≤ 1 mV | 0.081 mV | schematic | settle_fast |
 | settle_slow | ≤ 1 mV | 0.023 mV | schematic | settle_slow |
-| gain_fast | ≥ 66 dB | 80.3 dB | schematic | loop_fast |
-| pm_fast | ≥ 55° | 88.0° | schematic | loop_fast |
-| cm_pm_fast | ≥ 55° | 90.5° | schematic | loop_fast |
+| gain_fast | ≥ 66 dB | 80.2 dB | schematic | loop_fast |
+| pm_fast | ≥ 55° | 87.8° | schematic | loop_fast |
+| cm_pm_fast | ≥ 55° | 90.4° | schematic | loop_fast |
 | gain_slow | ≥ 66 dB | 85.2 dB | schematic | loop_slow |
-| pm_slow | ≥ 55° | 86.2° | schematic | loop_slow |
+| pm_slow | ≥ 55° | 86.3° | schematic | loop_slow |
 | cm_pm_slow | ≥ 55° | 89.6° | schematic | loop_slow |
 | thd_tt, thd | ≤ -70 dBc, ≤ -64 dBc | -85.8 dBc | schematic | tone |
 | function_tt, function | ±0.2 %, ±0.5 % | -0.004 % | schematic | tone |
 | offset | σ ≤ 3 mV | 2.02 mV (30 samples) | schematic | offset |
-| cm_enable_fast | ≤ 20 mV | 9.3 mV | schematic | cm_fast |
-| cm_to_slow | ≤ 20 mV | 10.8 mV | schematic | cm_fast |
-| cm_enable_slow | ≤ 20 mV | 10.5 mV | schematic | cm_slow |
-| cm_to_fast | ≤ 20 mV | 9.7 mV | schematic | cm_slow |
+| cm_enable_fast | ≤ 20 mV | 9.8 mV | schematic | cm_fast |
+| cm_to_slow | ≤ 20 mV | 11.1 mV | schematic | cm_fast |
+| cm_enable_slow | ≤ 20 mV | 10.8 mV | schematic | cm_slow |
+| cm_to_fast | ≤ 20 mV | 10.2 mV | schematic | cm_slow |
 | idd_fast | ≤ 60 µA | 35.5 µA | schematic | settle_fast |
 | idd_slow | ≤ 10 µA | 4.4 µA | schematic | settle_slow |
+| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 10.9 µA at worst | schematic | block_ota |
+| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 0.53 µA at worst, 1 of 30 missed | schematic | block_ota |
+| quiescent_boost_fast (own) | ≤ 1 % | 0.014 % | schematic | block_ota |
+| quiescent_boost_slow (own) | ≤ 1 % | 0.075 % | schematic | block_ota |
 | model_fast, model_slow, sndr_model | | not built | | |
 
 ![Held tone at tt](doc/tone_tt.png)

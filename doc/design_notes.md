@@ -7,6 +7,8 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 - **Enhancer ratios off by half at low drain voltage.** In the first cut every enhancer device had L = 0.5 µm. The sense device, with its drain near 2.4 V, carried 6.8 µA against the clamp's 4 µA, and the boost NMOS, with its drain on the low folding node at 0.22 V, carried 11.5 µA against 16 µA. The slewing currents were then 31.7 µA up and 19.8 µA down, so the output common mode fell during every slew. Cause: channel-length modulation at L = 0.5 µm. Fix: L = 1 µm for the clamp, sense, mirror and boost devices, and a boost NMOS of five clamp units instead of four. The block bench then gives 23.2 µA up and 23.7 µA down at 1 MS/s (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic).
 - **Tail equal to the sink leaves the enhancer undecided.** With a 14 µA tail and 14 µA sinks, the folding node that takes the whole tail has no spare current, so whether it climbs to the sense threshold depends on mismatch. Fix: the tail is 18 µA, 1.25 times the sink, and the spare 4 µA is taken by a diode clamp on each folding node. The clamp holds the node near 0.73 V (tt) while the stage slews and every enhancer device mirrors it, so the boost ceiling is a fixed multiple of the tail-sink difference and scales 8:1 with the bias. The top sources carry 5 µA, the sink less half the tail, and the boost PMOS is one clamp current larger than the boost NMOS so that both outputs slew at the same rate.
 
+- **Open-loop gain changes sign at ff_hot.** The loop benches at ff_hot read a loop phase of -176° at 10 Hz, and the held-output figures were still met. At 125 °C the folding node rests at 0.30 V, close enough to the threshold that the sense device carries 26 nA and the top boost 0.13 µA. With the outputs open, a rise of a folding node lifts the output of its own branch through the top boost, and the cascode's drain conductance carries part of that rise back to the folding node, so this loop has a gain above one and the OTA's differential gain changes sign. The cross-coupled boost NMOS pair adds to it at 125 kS/s. Cause: a rest current that does not scale with the bias. Not fixed yet. The folding node must rest further below the sense threshold at ff_hot, or the sense path needs a dead zone taken from the bias; rows gain, pm and cm_pm at ff_hot and quiescent_boost stand in signoff/pending (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot` and `block_ota --corner ff_hot`, schematic).
+
 ## Clock generator
 
 - **Slow inverters drove their outputs above vdd.** The gap-setting inverters had their long pull-up PMOS (4.5 to 13 µm) switched at the gate. Its gate-drain capacitance, several times the load on the output, kicked the output 0.6 to 0.9 V above vdd on each rising input and 0.3 to 0.6 V below vss on each falling one, so the drain junction conducted into the well. In the whole SHA this stopped about one mismatch sample in four with "timestep too small" at the rising edge of p1. Cause: the input edge coupled straight into a small node through a large device. Fix: a minimum-size switch at the input with the long PMOS in series below it, its gate on vss. The gaps moved by less than 0.6 ns (`signoff sim signoff/laosha.toml block_clkgen --corner tt`, schematic: 4.3, 3.7, 4.0 and 3.7 ns).
@@ -14,6 +16,7 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 ## Whole SHA
 
 - **No operating point.** The bootstrap capacitor's top plate in sample and the CMFB capacitors have no DC path, and the full SHA did not converge from any preset that started in hold. Fix: every bench starts with en low, the state the circuit presets itself (clkgen at rest in p1, outputs and vctl at vcm), enables at 0.2 µs, and the simulator gives every node 1 TΩ to ground (rshunt). The settling, tone and offset benches measure from the third period after enable.
+- **Loop benches railed.** The loop benches break the loop with 1 TΩ resistors that hold the operating point of the end of p1 for the .ac run. With rshunt at 1 TΩ on every node and the junction leakage of the off switches, those resistors no longer set the outputs, which went to a rail, and the gain read some 40 dB low. Fix: 1 GΩ holding resistors; at 1 GΩ and the 1.5 pF loads the hold pole lies near 0.1 Hz, far below the unity-gain frequency.
 
 ## Bias
 
