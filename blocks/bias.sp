@@ -28,9 +28,9 @@ Xpass_vbnc vbnc en ref_top vss sg13_hv_nmos w=1u l=0.45u ; carries no DC
 Xclamp_vbnc vbnc en_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum, holds a gate only
 
 * TAIL BRANCH
-Xtail_sink tail_drain ref_gate vss vss sg13_hv_nmos w=4u l=2u ; 2 uA at 1 MS/s
-Xtail_sink_cascode vbp vbnc tail_drain vss sg13_hv_nmos w=4u l=1u ; holds the sink drain at the fold voltage
-Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=3.96u l=2u ; 1/9 of the tail, 1 % narrower to match at the 0.9 V tail drain
+Xtail_sink tail_drain ref_gate vss vss sg13_hv_nmos w=16u l=2u ng=4 ; 8 uA at 1 MS/s, four units so that the spare tail current spreads less
+Xtail_sink_cascode vbp vbnc tail_drain vss sg13_hv_nmos w=16u l=1u ng=4 ; holds the sink drain at the fold voltage
+Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=15.84u l=2u ng=4 ; 4/9 of the tail, 1 % narrower to match at the 0.9 V tail drain
 Xclamp_vbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 
 * TOP SOURCE BRANCH

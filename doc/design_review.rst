@@ -18,12 +18,12 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - The boost followed the folding-node excursion, so it was as large at 125 kS/s as at 1 MS/s. The slow mode overshoots, fires the other side and rings through the hold.
      - serious
      - A diode clamp on each folding node takes the spare tail current (tail minus sink) and holds the node near 0.6 to 0.75 V while the stage slews. Every enhancer device copies the clamp by area, so the ceiling is five times the spare current and scales 8:1 with the bias.
-     - settle_slow with overshoot and boost turn-ons per hold: at tt 0.023 mV, one turn-on per step, 34 mV overshoot per side. On 30 mismatch samples at tt the worst error is 0.029 mV and the largest overshoot 103 mV. Step-size sweep: not built yet.
+     - settle_slow with overshoot and boost turn-ons per hold: at tt 0.020 mV, one turn-on per step, 38 mV overshoot per side. On 30 mismatch samples at tt the worst error is 0.027 mV and the largest overshoot 61 mV. Step-size sweep: not built yet.
    * - DR2
      - The boost peaked at the end of the slew and was still on during linear settling. Overshoot of 0.14 V per side at ss_cold fired the other side.
      - serious
      - The clamp of DR1 limits the folding node, so the sense device turns off once the node falls back to its rest level.
-     - settle_fast and settle_slow: at tt one turn-on per step at both speeds. The overshoot per side is 56 mV at 1 MS/s and 34 mV at 125 kS/s, above the 20 mV line of the budget, while settling is met (0.081 mV and 0.023 mV). Still open for the overshoot line. Step-size sweep: not built yet.
+     - settle_fast and settle_slow: at tt one turn-on per step at both speeds. The overshoot per side is 60 mV at 1 MS/s and 38 mV at 125 kS/s, above the 20 mV line of the budget, while settling is met (0.081 mV and 0.020 mV). Still open for the overshoot line. Step-size sweep: not built yet.
    * - DR3
      - The enhancer's budget lines did not describe the enhancer (no ceiling, no scaling, 2.5 times spread over corners).
      - serious
@@ -93,7 +93,7 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - With a sense-to-boost gain of 1 the enhancer averages about 9 µA.
      - minor
      - The gain is 5 (boost PMOS five sense units). With the ceiling from the spare tail current this keeps the enhancer inside its supply budget.
-     - idd_fast: 35.5 µA at tt in all, against 42 µA budgeted.
+     - idd_fast: 41.6 µA at tt in all, against 42 µA budgeted, after four units went into the tail's bias branch (DR20).
    * - DR17
      - A vbcm replica error leaves a static CM error of ΔV/0.8.
      - minor
@@ -113,4 +113,4 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - With the tail equal to the folding sink, the folding node that takes the whole tail has no spare current to reach the sense threshold, so mismatch decides whether the enhancer turns on.
      - serious
      - Tail of 1.25 times the sink, and the clamp diode that takes the spare current.
-     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. At 1 MS/s every sample holds (10.9 µA at worst against 9 µA). At 125 kS/s one sample reaches only 0.53 µA against 1.3 µA, because the tail mirror alone spreads by 6.5 % (σ); listed in signoff/pending. settle_slow on 30 mismatch samples at tt is still met (0.029 mV at worst). A single-bench run at ss_cold misses enhancer_on_slow on 6 of 30 samples and meets enhancer_on_fast by 0.004 µA.
+     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. At 1 MS/s every sample holds (10.9 µA at worst against 9 µA). With one unit in the tail's bias branch, one sample at 125 kS/s reached only 0.53 µA against 1.3 µA, because the tail spread by 6.5 % (σ). With four units the worst samples are 14.9 µA and 1.78 µA at tt. Rows settle_fast_mismatch and settle_slow_mismatch run the settling benches on the same 30 samples at tt: every sample turns the enhancer on once per step, and the worst errors are 0.117 mV and 0.027 mV. A single-bench run at ss_cold meets enhancer_on_fast (13.6 µA at worst) and misses enhancer_on_slow on one sample of 30 (1.29 µA), which is listed in signoff/pending.

@@ -9,6 +9,8 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 
 - **Open-loop gain changes sign at ff_hot.** The loop benches at ff_hot read a loop phase of -176° at 10 Hz, and the held-output figures were still met. At 125 °C the folding node rests at 0.30 V, close enough to the threshold that the sense device carries 26 nA and the top boost 0.13 µA. With the outputs open, a rise of a folding node lifts the output of its own branch through the top boost, and the cascode's drain conductance carries part of that rise back to the folding node, so this loop has a gain above one and the OTA's differential gain changes sign. The cross-coupled boost NMOS pair adds to it at 125 kS/s. Cause: a rest current that does not scale with the bias. Not fixed yet. The folding node must rest further below the sense threshold at ff_hot, or the sense path needs a dead zone taken from the bias; rows gain, pm and cm_pm at ff_hot and quiescent_boost stand in signoff/pending (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot` and `block_ota --corner ff_hot`, schematic).
 
+- **Enhancer not reliably on at 125 kS/s.** On 30 mismatch samples of the OTA block bench at tt, one sample boosted only 0.53 µA against the 2.6 µA ceiling, and a single run at ss_cold found six such samples. The spare tail current is a quarter of the sink, so a few percent of error in either current moves it a lot, and the tail spread by 6.5 % (σ) at 125 kS/s. Cause: the bias branch that sets vbp had one sink unit and a replica of 8 µm², each carrying 0.25 µA in weak inversion. Fix: four units in that branch (8 µA at 1 MS/s), which halves the tail spread to 3.7 % and costs 6 µA of supply current at 1 MS/s. The worst sample then boosts 1.78 µA at tt (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic). One sample in 30 at ss_cold still reaches only 1.29 µA against the row's 1.3 µA.
+
 ## Clock generator
 
 - **Slow inverters drove their outputs above vdd.** The gap-setting inverters had their long pull-up PMOS (4.5 to 13 µm) switched at the gate. Its gate-drain capacitance, several times the load on the output, kicked the output 0.6 to 0.9 V above vdd on each rising input and 0.3 to 0.6 V below vss on each falling one, so the drain junction conducted into the well. In the whole SHA this stopped about one mismatch sample in four with "timestep too small" at the rising edge of p1. Cause: the input edge coupled straight into a small node through a large device. Fix: a minimum-size switch at the input with the long PMOS in series below it, its gate on vss. The gaps moved by less than 0.6 ns (`signoff sim signoff/laosha.toml block_clkgen --corner tt`, schematic: 4.3, 3.7, 4.0 and 3.7 ns).
