@@ -19,7 +19,7 @@ signoff:
 # MAIN JOB
 tone:
 	signoff sim signoff/laosha.toml tone --corner $(CORNER)
-	python3 meas/plot_tone.py $(SIM).tone/spec/tone/$(CORNER)/tone.txt doc/tone_$(CORNER).png
+	python3 meas/plot_tone.py $(SIM).tone/spec/tone/$(CORNER)/tone.txt doc/tone_$(CORNER).png --title "Held tone, schematic, $(CORNER), make tone"
 
 # BLOCK BENCHES
 blocks:

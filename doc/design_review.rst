@@ -43,7 +43,7 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - The offset was budgeted at the OTA input, but the held output carries Vos/β.
      - minor
      - Budget at the output. Input pair 30 µm², sinks 56 µm².
-     - offset row, 30 samples at tt: σ = 2.02 mV.
+     - offset row, 30 samples at tt: σ = 2.03 mV in the CI run of commit d47fb5e.
    * - DR7
      - Small sinks need 0.35 V of drain voltage at ff_hot and leave the sense device too close to its threshold.
      - minor
@@ -113,4 +113,4 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - With the tail equal to the folding sink, the folding node that takes the whole tail has no spare current to reach the sense threshold, so mismatch decides whether the enhancer turns on.
      - serious
      - Tail of 1.25 times the sink, and the clamp diode that takes the spare current.
-     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. At 1 MS/s every sample holds (10.9 µA at worst against 9 µA). With one unit in the tail's bias branch, one sample at 125 kS/s reached only 0.53 µA against 1.3 µA, because the tail spread by 6.5 % (σ). With four units the worst samples are 14.9 µA and 1.78 µA at tt. Rows settle_fast_mismatch and settle_slow_mismatch run the settling benches on the same 30 samples at tt: every sample turns the enhancer on once per step, and the worst errors are 0.117 mV and 0.027 mV. A single-bench run at ss_cold meets enhancer_on_fast (13.6 µA at worst) and misses enhancer_on_slow on one sample of 30 (1.29 µA), which is listed in signoff/pending.
+     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. With one unit in the tail's bias branch the worst samples were 10.9 µA at 1 MS/s and 0.53 µA at 125 kS/s, against 9 µA and 1.3 µA, because the tail spread by 6.5 % (σ) at 125 kS/s. With four units the worst samples are 14.9 µA and 1.78 µA at tt. Rows settle_fast_mismatch and settle_slow_mismatch run the settling benches on the same 30 samples at tt: every sample turns the enhancer on once per step, and the worst errors are 0.117 mV and 0.027 mV. A single-bench run at ss_cold meets enhancer_on_fast (13.6 µA at worst) and misses enhancer_on_slow on one sample of 30 (1.29 µA), which is listed in signoff/pending.

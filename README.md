@@ -18,34 +18,38 @@ The OTA is a PMOS-input folded cascode with adaptive biasing of its output branc
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C), made on 2026-12-25 by `signoff sim signoff/laosha.toml BENCH --corner tt` with the bench named in the last column. The slow and fast corners are run by CI. At ff_hot the enhancer's rest current is too large, so the quiescent_boost rows miss and the loop benches read no gain or margin there; these rows, enhancer_on_slow and the parts not yet built are listed in signoff/pending.
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C). They come from the CI run of `signoff run signoff/laosha.toml` on a fresh clone of commit d47fb5e, on 2026-12-25, with the bench named in the last column. The same run covers ss_cold and ff_hot. At ff_hot the enhancer's rest current is too large, so the quiescent_boost rows miss and the loop benches read no gain or margin there. These rows, the model rows and the parts not yet built are listed in signoff/pending. Rows marked "own" are the project's own, beside the specification's.
 
 | Row | Limit | Figure at tt | From | Bench |
 |---|---|---|---|---|
 | settle_fast | ≤ 1 mV | 0.081 mV | schematic | settle_fast |
-| settle_slow | ≤ 1 mV | 0.023 mV | schematic | settle_slow |
+| settle_slow | ≤ 1 mV | 0.020 mV | schematic | settle_slow |
 | gain_fast | ≥ 66 dB | 80.2 dB | schematic | loop_fast |
 | pm_fast | ≥ 55° | 87.8° | schematic | loop_fast |
-| cm_pm_fast | ≥ 55° | 90.4° | schematic | loop_fast |
+| cm_pm_fast | ≥ 55° | 90.3° | schematic | loop_fast |
 | gain_slow | ≥ 66 dB | 85.2 dB | schematic | loop_slow |
 | pm_slow | ≥ 55° | 86.3° | schematic | loop_slow |
-| cm_pm_slow | ≥ 55° | 89.6° | schematic | loop_slow |
+| cm_pm_slow | ≥ 55° | 89.4° | schematic | loop_slow |
 | thd_tt, thd | ≤ -70 dBc, ≤ -64 dBc | -85.8 dBc | schematic | tone |
 | function_tt, function | ±0.2 %, ±0.5 % | -0.004 % | schematic | tone |
-| offset | σ ≤ 3 mV | 2.02 mV (30 samples) | schematic | offset |
-| cm_enable_fast | ≤ 20 mV | 9.8 mV | schematic | cm_fast |
+| offset | σ ≤ 3 mV | 2.03 mV (30 samples) | schematic | offset |
+| cm_enable_fast | ≤ 20 mV | 9.7 mV | schematic | cm_fast |
 | cm_to_slow | ≤ 20 mV | 11.1 mV | schematic | cm_fast |
 | cm_enable_slow | ≤ 20 mV | 10.8 mV | schematic | cm_slow |
-| cm_to_fast | ≤ 20 mV | 10.2 mV | schematic | cm_slow |
-| idd_fast | ≤ 60 µA | 35.5 µA | schematic | settle_fast |
-| idd_slow | ≤ 10 µA | 4.4 µA | schematic | settle_slow |
-| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 10.9 µA at worst | schematic | block_ota |
-| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 0.53 µA at worst, 1 of 30 missed | schematic | block_ota |
-| quiescent_boost_fast (own) | ≤ 1 % | 0.014 % | schematic | block_ota |
-| quiescent_boost_slow (own) | ≤ 1 % | 0.075 % | schematic | block_ota |
+| cm_to_fast | ≤ 20 mV | 10.1 mV | schematic | cm_slow |
+| idd_fast | ≤ 60 µA | 41.6 µA | schematic | settle_fast |
+| idd_slow | ≤ 10 µA | 5.2 µA | schematic | settle_slow |
+| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.117 mV at worst | schematic | settle_fast |
+| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.027 mV at worst | schematic | settle_slow |
+| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 14.9 µA at worst | schematic | block_ota |
+| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 1.78 µA at worst | schematic | block_ota |
+| quiescent_boost_fast (own) | ≤ 1 % | 0.014 % (1.85 % at ff_hot, missed) | schematic | block_ota |
+| quiescent_boost_slow (own) | ≤ 1 % | 0.075 % (9.5 % at ff_hot, missed) | schematic | block_ota |
 | model_fast, model_slow, sndr_model | | not built | | |
 
 ![Held tone at tt](doc/tone_tt.png)
+
+The plot is from the schematic at tt, made by `make tone` on commit d47fb5e's circuit on 2026-12-25 (THD -85.8 dBc, gain error -0.004 %).
 
 ## Use
 
@@ -72,4 +76,4 @@ The project needs ngspice (45 was used), the IHP SG13G2 PDK under $PDK_ROOT, Pyt
 
 ## Simulation time
 
-One settle_fast run (5.1 µs of the whole SHA) takes 15 s of CPU at tt, and the tone run (68 µs) 195 s. The CI figures are below.
+One settle_fast run (5.1 µs of the whole SHA) takes 15 s of CPU at tt. The whole CI job, `.ci/run` on a fresh clone of commit d47fb5e with 8 cores, took 5 min 35 s of wall time and 43 min of CPU on 2026-12-25. Its slowest bench was the tone at ss_cold, at 146 s.
