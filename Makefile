@@ -4,7 +4,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks cases sweep clean
+.PHONY: check test signoff tone blocks cases clean
 
 # CHECK
 check: test signoff

@@ -15,3 +15,14 @@ Rcm vcms vcm 500
 Rinp inps inp 250
 Rinn inns inn 250
 Rclk clks clk 1k
+
+* SAR LOAD
+* The SAR's sampling switch on p2 and its 1.5 pF per side.
+.subckt sar_load outp outn p2 p2b vdd vss
+XNlp outp p2 loadp vss sg13_hv_nmos w=4u l=0.5u
+XPlp outp p2b loadp vdd sg13_hv_pmos w=8u l=0.5u
+XNln outn p2 loadn vss sg13_hv_nmos w=4u l=0.5u
+XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u
+XClp loadp vss cap_cmim w=31.57u l=31.57u
+XCln loadn vss cap_cmim w=31.57u l=31.57u
+.ends sar_load

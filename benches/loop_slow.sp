@@ -1,7 +1,8 @@
 loop_slow: open-loop gain and loop margins in the hold configuration at 125 kS/s bias
-* The network of the sha level is repeated here with a break in each loop
-* (Middlebrook injection, Vinj in series and Iinj beside it), because the
-* breaks must sit between Cs and the core inputs and between vctl and vtop.
+* The sha level is built here from its hold network and core, with a break in
+* each loop (Middlebrook injection, Vinj in series and Iinj beside it), because
+* the breaks must sit between Cs and the core inputs and between vctl and vtop.
+.include blocks/sha.sp
 .include benches/fixture.sp
 .param period=8u
 
@@ -15,44 +16,12 @@ Vinn inns 0 1.5
 Xclk clk en p1 p1b p1e p1eb p2 p2b vdd 0 clkgen
 Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd 0 bias
 
-* HOLD NETWORK AS IN THE SHA
-Xswp inp bp p1 p1b vdd 0 bootsw
-Xswn inn bn p1 p1b vdd 0 bootsw
-XCsp xp bp cap_cmim w=25.78u l=25.78u
-XCsn xn bn cap_cmim w=25.78u l=25.78u
-XNtp xp p1e vcm 0 sg13_hv_nmos w=2u l=0.5u
-XPtp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
-XNtn xn p1e vcm 0 sg13_hv_nmos w=2u l=0.5u
-XPtn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
-XNfp bp p2 outp 0 sg13_hv_nmos w=8u l=0.5u
-XPfp bp p2b outp vdd sg13_hv_pmos w=16u l=0.5u
-XNfn bn p2 outn 0 sg13_hv_nmos w=8u l=0.5u
-XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u
-XNsh outp p1 outn 0 sg13_hv_nmos w=4u l=0.5u
-XPsh outp p1b outn vdd sg13_hv_pmos w=8u l=0.5u
+* HOLD NETWORK AND CORE AS IN THE SHA
+Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd 0 sha_hold
 Xcore xgn xgp outp outn vctl vtop vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
 
 * SAR LOAD
-XNlp outp p2 loadp 0 sg13_hv_nmos w=4u l=0.5u
-XPlp outp p2b loadp vdd sg13_hv_pmos w=8u l=0.5u
-XNln outn p2 loadn 0 sg13_hv_nmos w=4u l=0.5u
-XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u
-XClp loadp 0 cap_cmim w=31.57u l=31.57u
-XCln loadn 0 cap_cmim w=31.57u l=31.57u
-
-* ESTIMATED WIRE LOADS AS IN THE SHA
-Cwire_outp outp 0 50f
-Cwire_outn outn 0 50f
-Cwire_xp xp 0 5f
-Cwire_xn xn 0 5f
-Cwire_bp bp 0 10f
-Cwire_bn bn 0 10f
-Cwire_p1 p1 0 20f
-Cwire_p1b p1b 0 20f
-Cwire_p1e p1e 0 20f
-Cwire_p1eb p1eb 0 20f
-Cwire_p2 p2 0 20f
-Cwire_p2b p2b 0 20f
+Xload outp outn p2 p2b vdd 0 sar_load
 
 * LOOP BREAKS
 Vinjp xgp xp dc 0 ac 0

@@ -1,14 +1,11 @@
 * Fully differential flip-around sample-and-hold amplifier
 * The blocks below are supplied beside this file (ota_core, bias, bootsw, clkgen).
-.subckt sha inp inn outp outn vcm iref clk speed en p2 p2b vdd vss
 
-* CONTROL
-Xclk clk en p1 p1b p1e p1eb p2 p2b vdd vss clkgen
-XNe enb en vss vss sg13_hv_nmos w=1u l=0.5u
-XPe enb en vdd vdd sg13_hv_pmos w=2u l=0.5u
-
-* BIAS
-Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd vss bias
+* HOLD NETWORK
+* Everything of the sha level between the clock phases and the core: sampling
+* switches, Cs, top-plate, flip and short switches, power-down clamps and wire loads.
+* The loop benches use it too, with their loop breaks between xp, xn and the core.
+.subckt sha_hold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd vss
 
 * SAMPLING
 Xswp inp bp p1 p1b vdd vss bootsw
@@ -33,12 +30,8 @@ XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u
 XNsh outp p1 outn vss sg13_hv_nmos w=4u l=0.5u
 XPsh outp p1b outn vdd sg13_hv_pmos w=8u l=0.5u
 
-* CORE
-* Cs top plate xp feeds the OTA input that pulls outp down, which closes the loop through Cs.
-Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd vss ota_core
-
 * POWER-DOWN CLAMPS
-XNzp outp enb vcm vss sg13_hv_nmos w=1u l=0.5u
+XNzp outp enb vcm vss sg13_hv_nmos w=1u l=0.5u              ; minimum, pulls 1.5 pF to vcm in power-down and leaks little in hold
 XPzp outp en vcm vdd sg13_hv_pmos w=1u l=0.5u
 XNzn outn enb vcm vss sg13_hv_nmos w=1u l=0.5u
 XPzn outn en vcm vdd sg13_hv_pmos w=1u l=0.5u
@@ -57,5 +50,24 @@ Cwire_p1e p1e vss 20f
 Cwire_p1eb p1eb vss 20f
 Cwire_p2 p2 vss 20f
 Cwire_p2b p2b vss 20f
+
+.ends sha_hold
+
+.subckt sha inp inn outp outn vcm iref clk speed en p2 p2b vdd vss
+
+* CONTROL
+Xclk clk en p1 p1b p1e p1eb p2 p2b vdd vss clkgen
+XNe enb en vss vss sg13_hv_nmos w=1u l=0.5u                ; small, en is static and enb drives only a few gates
+XPe enb en vdd vdd sg13_hv_pmos w=2u l=0.5u                ; twice the NMOS for a balanced trip point
+
+* BIAS
+Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd vss bias
+
+* HOLD NETWORK
+Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd vss sha_hold
+
+* CORE
+* Cs top plate xp feeds the OTA input that pulls outp down, which closes the loop through Cs.
+Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd vss ota_core
 
 .ends sha

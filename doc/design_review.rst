@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by readers who had only the specification and the plan, and fixed as listed below. DR1 to DR19 come from that review. DR20 comes from a second reading of the plan and the specification, in which nothing was simulated.
+The design review of the plan says that the plan was read before any design work in three independent readings, each given only the specification and the plan, and fixed as listed below. DR1 to DR19 come from that review. DR20 comes from a second reading of the plan and the specification, in which nothing was simulated.
 
 Results name the run that made them. "tt" figures are from the schematic, by ``signoff sim signoff/laosha.toml BENCH --corner tt`` on 2026-12-25, and figures at ss_cold and ff_hot come from the same command with that corner on the same day. The slow and fast corners are run by ``signoff run`` in CI, and the rows not yet met there stand in signoff/pending. A cover marked "not built yet" comes with a later step and stands in signoff/pending too.
 

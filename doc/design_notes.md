@@ -18,6 +18,7 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 ## Whole SHA
 
 - **No operating point.** The bootstrap capacitor's top plate in sample and the CMFB capacitors have no DC path, and the full SHA did not converge from any preset that started in hold. Fix: every bench starts with en low, the state the circuit presets itself (clkgen at rest in p1, outputs and vctl at vcm), enables at 0.2 µs, and the simulator gives every node 1 TΩ to ground (rshunt). The settling, tone and offset benches measure from the third period after enable.
+- **Loop operating point taken before the CM had settled.** The loop benches first took their operating point at the end of p1 three periods after enable. At ff_hot the switched-capacitor CMFB had then brought the output common mode only part of the way from its preset, and it still stood 0.42 V high, so the .ac run linearised a state the circuit never holds (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot`, schematic). Fix: the operating point is taken at the end of p1 twelve periods after enable, where the CM rows are judged too.
 - **Loop benches railed.** The loop benches break the loop with 1 TΩ resistors that hold the operating point of the end of p1 for the .ac run. With rshunt at 1 TΩ on every node and the junction leakage of the off switches, those resistors no longer set the outputs, which went to a rail, and the gain read some 40 dB low. Fix: 1 GΩ holding resistors; at 1 GΩ and the 1.5 pF loads the hold pole lies near 0.1 Hz, far below the unity-gain frequency.
 
 ## Bias
@@ -26,3 +27,5 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 - **Folding node out of range.** The first reference resistor put the folding node at 0.357 V at ss_cold and 25 mV lower at 125 kS/s than at 1 MS/s. Fix: a shorter resistor plus a segment that is shorted at 1 MS/s. The resistors were shortened again when the OTA cascodes grew to 20 µm.
 - **Currents 5 % high.** The 20 MΩ across the iref source adds 0.06 to 0.09 µA. Fix: the reference unit is 4 % wider than the mirror units.
 - **PMOS resistor ratio.** The resistor that sets the top-source drain must be 10.2 times larger at 125 kS/s, not 8, because the cascode needs 80 mV more source-gate voltage than the top source in weak inversion.
+
+The figures of this section come from the block benches of the first cut, on the schematic: `signoff sim signoff/laosha.toml block_bias` for currents and settling, and `block_ota` for the folding-node voltage, at tt unless a corner is named.
