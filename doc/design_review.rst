@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the plan says that the plan was read before any design work in three independent readings, each given only the specification and the plan, and fixed as listed below. DR1 to DR19 come from that review. DR20 comes from a second reading of the plan and the specification, in which nothing was simulated.
+The Laosha design review says that the plan was read before any design work in three independent readings, each given only the specification and the plan, and fixed as listed below. DR1 to DR19 come from that review. DR20 comes from a second reading of the plan and the specification, in which nothing was simulated.
 
 Results name the run that made them. "tt" figures are from the schematic, by ``signoff sim signoff/laosha.toml BENCH --corner tt`` on 2026-12-25, and figures at ss_cold and ff_hot come from the same command with that corner on the same day. The slow and fast corners are run by ``signoff run`` in CI, and the rows not yet met there stand in signoff/pending. A cover marked "not built yet" comes with a later step and stands in signoff/pending too.
 
@@ -18,12 +18,12 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - The boost followed the folding-node excursion, so it was as large at 125 kS/s as at 1 MS/s. The slow mode overshoots, fires the other side and rings through the hold.
      - serious
      - A diode clamp on each folding node takes the spare tail current (tail minus sink) and holds the node near 0.6 to 0.75 V while the stage slews. Every enhancer device copies the clamp by area, so the ceiling is five times the spare current and scales 8:1 with the bias.
-     - settle_slow with overshoot and boost turn-ons per hold: at tt 0.020 mV, one turn-on per step, 38 mV overshoot per side. On 30 mismatch samples at tt the worst error is 0.027 mV and the largest overshoot 61 mV. Step-size sweep: not built yet.
+     - settle_slow with overshoot and boost turn-ons per hold: at tt 0.020 mV, one turn-on per step, 38 mV overshoot per side. On 30 mismatch samples at tt, in the CI run of commit 129fe82, the worst error is 0.026 mV and the largest overshoot 69 mV. Step-size sweep: not built yet.
    * - DR2
      - The boost peaked at the end of the slew and was still on during linear settling. Overshoot of 0.14 V per side at ss_cold fired the other side.
      - serious
      - The clamp of DR1 limits the folding node, so the sense device turns off once the node falls back to its rest level.
-     - settle_fast and settle_slow: at tt one turn-on per step at both speeds. The overshoot per side is 60 mV at 1 MS/s and 38 mV at 125 kS/s, above the 20 mV line of the budget, while settling is met (0.081 mV and 0.020 mV). Still open for the overshoot line. Step-size sweep: not built yet.
+     - settle_fast and settle_slow: at tt one turn-on per step at both speeds. The overshoot per side is 60 mV at 1 MS/s and 38 mV at 125 kS/s (97 mV and 68 mV at ff_hot, in the CI run of commit 129fe82), above the 20 mV line of the budget, while settling is met (0.081 mV and 0.020 mV). Still open for the overshoot line. Step-size sweep: not built yet.
    * - DR3
      - The enhancer's budget lines did not describe the enhancer (no ceiling, no scaling, 2.5 times spread over corners).
      - serious
@@ -43,7 +43,7 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - The offset was budgeted at the OTA input, but the held output carries Vos/β.
      - minor
      - Budget at the output. Input pair 30 µm², sinks 56 µm².
-     - offset row, 30 samples at tt: σ = 2.03 mV in the CI run of commit d47fb5e.
+     - offset row, 30 samples at tt: σ = 2.31 mV in the CI run of commit 129fe82.
    * - DR7
      - Small sinks need 0.35 V of drain voltage at ff_hot and leave the sense device too close to its threshold.
      - minor
@@ -113,4 +113,4 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - With the tail equal to the folding sink, the folding node that takes the whole tail has no spare current to reach the sense threshold, so mismatch decides whether the enhancer turns on.
      - serious
      - Tail of 1.25 times the sink, and the clamp diode that takes the spare current.
-     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. With one unit in the tail's bias branch the worst samples were 10.9 µA at 1 MS/s and 0.53 µA at 125 kS/s, against 9 µA and 1.3 µA, because the tail spread by 6.5 % (σ) at 125 kS/s. With four units the worst samples are 14.9 µA and 1.78 µA at tt. Rows settle_fast_mismatch and settle_slow_mismatch run the settling benches on the same 30 samples at tt: every sample turns the enhancer on once per step, and the worst errors are 0.117 mV and 0.027 mV. A single-bench run at ss_cold meets enhancer_on_fast (13.6 µA at worst) and misses enhancer_on_slow on one sample of 30 (1.29 µA), which is listed in signoff/pending.
+     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. With one unit in the tail's bias branch the worst samples were 10.9 µA at 1 MS/s and 0.53 µA at 125 kS/s, against 9 µA and 1.3 µA, because the tail spread by 6.5 % (σ) at 125 kS/s. With four units the worst samples are 14.9 µA and 1.78 µA at tt. Rows settle_fast_mismatch and settle_slow_mismatch run the settling benches on the same 30 samples at tt: every sample turns the enhancer on once per step, and the worst errors are 0.101 mV and 0.026 mV in the CI run of commit 129fe82. A single-bench run at ss_cold meets enhancer_on_fast (13.6 µA at worst) and misses enhancer_on_slow on one sample of 30 (1.29 µA), which is listed in signoff/pending.

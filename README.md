@@ -18,7 +18,7 @@ The OTA is a PMOS-input folded cascode with adaptive biasing of its output branc
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C). They come from the CI run of `signoff run signoff/laosha.toml` on a fresh clone of commit d47fb5e, on 2026-12-25, with the bench named in the last column. The same run covers ss_cold and ff_hot. At ff_hot the enhancer's rest current is too large, so the quiescent_boost rows miss and the loop benches read no gain or margin there. These rows, the model rows and the parts not yet built are listed in signoff/pending. Rows marked "own" are the project's own, beside the specification's.
+Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C). They come from the CI run of `signoff run signoff/laosha.toml` on a fresh clone of commit 129fe82, on 2026-12-25, with the bench named in the last column. The same run covers ss_cold and ff_hot. At ff_hot the enhancer's rest current is too large, so the quiescent_boost rows miss and the loop benches read no gain or margin there. These rows, the model rows and the parts not yet built are listed in signoff/pending. Rows marked "own" are the project's own, beside the specification's.
 
 | Row | Limit | Figure at tt | From | Bench |
 |---|---|---|---|---|
@@ -32,24 +32,26 @@ Every figure below is from the schematic (no block is drawn yet) at the typical 
 | cm_pm_slow | ≥ 55° | 89.4° | schematic | loop_slow |
 | thd_tt, thd | ≤ -70 dBc, ≤ -64 dBc | -85.8 dBc | schematic | tone |
 | function_tt, function | ±0.2 %, ±0.5 % | -0.004 % | schematic | tone |
-| offset | σ ≤ 3 mV | 2.03 mV (30 samples) | schematic | offset |
+| offset | σ ≤ 3 mV | 2.31 mV (30 samples) | schematic | offset |
 | cm_enable_fast | ≤ 20 mV | 9.7 mV | schematic | cm_fast |
 | cm_to_slow | ≤ 20 mV | 11.1 mV | schematic | cm_fast |
 | cm_enable_slow | ≤ 20 mV | 10.8 mV | schematic | cm_slow |
 | cm_to_fast | ≤ 20 mV | 10.1 mV | schematic | cm_slow |
 | idd_fast | ≤ 60 µA | 41.6 µA | schematic | settle_fast |
 | idd_slow | ≤ 10 µA | 5.2 µA | schematic | settle_slow |
-| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.117 mV at worst | schematic | settle_fast |
-| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.027 mV at worst | schematic | settle_slow |
+| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.101 mV at worst | schematic | settle_fast |
+| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.026 mV at worst | schematic | settle_slow |
 | enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 14.9 µA at worst | schematic | block_ota |
 | enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 1.78 µA at worst | schematic | block_ota |
 | quiescent_boost_fast (own) | ≤ 1 % | 0.014 % (1.85 % at ff_hot, missed) | schematic | block_ota |
 | quiescent_boost_slow (own) | ≤ 1 % | 0.075 % (9.5 % at ff_hot, missed) | schematic | block_ota |
 | model_fast, model_slow, sndr_model | | not built | | |
 
+The mismatch draws follow the order of the devices in the netlist. When the hold network moved into a subcircuit of its own (commit 129fe82, no device changed), the offset σ over the same 30 seeds moved from 2.03 mV to 2.31 mV and the worst settle_fast_mismatch sample from 0.117 mV to 0.101 mV. With 30 samples the σ itself is known only to about ±13 %.
+
 ![Held tone at tt](doc/tone_tt.png)
 
-The plot is from the schematic at tt, made by `make tone` on commit d47fb5e's circuit on 2026-12-25 (THD -85.8 dBc, gain error -0.004 %).
+The plot is from the schematic at tt, made by `make tone` on commit 129fe82 on 2026-12-25 (THD -85.8 dBc, gain error -0.004 %).
 
 ## Use
 
@@ -76,4 +78,4 @@ The project needs ngspice (45 was used), the IHP SG13G2 PDK under $PDK_ROOT, Pyt
 
 ## Simulation time
 
-One settle_fast run (5.1 µs of the whole SHA) takes 15 s of CPU at tt. The whole CI job, `.ci/run` on a fresh clone of commit d47fb5e with 8 cores, took 5 min 35 s of wall time and 43 min of CPU on 2026-12-25. Its slowest bench was the tone at ss_cold, at 146 s.
+One settle_fast run (5.1 µs of the whole SHA) takes 15 s of CPU at tt. The whole CI job, `.ci/run` on a fresh clone of commit 129fe82 with 8 cores, took 6 min 22 s of wall time and 49 min of CPU on 2026-12-25. Its slowest benches were the tone runs at ss_cold and ff_hot, about 156 s each, read from the file times of their run folders.
