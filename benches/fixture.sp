@@ -19,10 +19,10 @@ Rclk clks clk 1k
 * SAR LOAD
 * The SAR's sampling switch on p2 and its 1.5 pF per side.
 .subckt sar_load outp outn p2 p2b vdd vss
-XNlp outp p2 loadp vss sg13_hv_nmos w=4u l=0.5u
-XPlp outp p2b loadp vdd sg13_hv_pmos w=8u l=0.5u
-XNln outn p2 loadn vss sg13_hv_nmos w=4u l=0.5u
-XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u
-XClp loadp vss cap_cmim w=31.57u l=31.57u
-XCln loadn vss cap_cmim w=31.57u l=31.57u
+XNlp outp p2 loadp vss sg13_hv_nmos w=4u l=0.5u          ; a plausible SAR sampling switch, half the flip switch
+XPlp outp p2b loadp vdd sg13_hv_pmos w=8u l=0.5u         ; twice the NMOS
+XNln outn p2 loadn vss sg13_hv_nmos w=4u l=0.5u          ; as XNlp
+XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u         ; as XPlp
+XClp loadp vss cap_cmim w=31.57u l=31.57u                ; 1.5 pF, the load of the specification
+XCln loadn vss cap_cmim w=31.57u l=31.57u                ; as XClp
 .ends sar_load

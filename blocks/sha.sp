@@ -11,45 +11,45 @@
 Xswp inp bp p1 p1b vdd vss bootsw
 Xswn inn bn p1 p1b vdd vss bootsw
 XCsp xp bp cap_cmim w=25.78u l=25.78u                    ; 1 pF, top plate on the floating OTA input
-XCsn xn bn cap_cmim w=25.78u l=25.78u
+XCsn xn bn cap_cmim w=25.78u l=25.78u                    ; as XCsp
 
 * TOP-PLATE SWITCHES
 * Opening them first (p1e) makes the top-plate charge, not the input switch, set the sample.
 XNtp xp p1e vcm vss sg13_hv_nmos w=2u l=0.5u              ; small, charge injection lands as common mode
-XPtp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
-XNtn xn p1e vcm vss sg13_hv_nmos w=2u l=0.5u
-XPtn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u
+XPtp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u             ; same size as the NMOS, its injection cancels part of the NMOS's
+XNtn xn p1e vcm vss sg13_hv_nmos w=2u l=0.5u              ; as XNtp
+XPtn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u             ; as XPtp
 
 * FLIP SWITCHES
 XNfp bp p2 outp vss sg13_hv_nmos w=8u l=0.5u              ; about 1 kOhm over 1.0 to 2.0 V, well below the OTA output impedance in the loop
-XPfp bp p2b outp vdd sg13_hv_pmos w=16u l=0.5u
-XNfn bn p2 outn vss sg13_hv_nmos w=8u l=0.5u
-XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u
+XPfp bp p2b outp vdd sg13_hv_pmos w=16u l=0.5u            ; twice the NMOS for the PMOS's lower mobility, it carries the upper half of 1.0 to 2.0 V
+XNfn bn p2 outn vss sg13_hv_nmos w=8u l=0.5u              ; as XNfp
+XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u            ; as XPfp
 
 * OUTPUT SHORT
-XNsh outp p1 outn vss sg13_hv_nmos w=4u l=0.5u
-XPsh outp p1b outn vdd sg13_hv_pmos w=8u l=0.5u
+XNsh outp p1 outn vss sg13_hv_nmos w=4u l=0.5u             ; half the flip switch, the outputs only need to meet within p1
+XPsh outp p1b outn vdd sg13_hv_pmos w=8u l=0.5u            ; twice the NMOS, as in the flip switch
 
 * POWER-DOWN CLAMPS
-XNzp outp enb vcm vss sg13_hv_nmos w=1u l=0.5u              ; minimum, pulls 1.5 pF to vcm in power-down and leaks little in hold
-XPzp outp en vcm vdd sg13_hv_pmos w=1u l=0.5u
-XNzn outn enb vcm vss sg13_hv_nmos w=1u l=0.5u
-XPzn outn en vcm vdd sg13_hv_pmos w=1u l=0.5u
+XNzp outp enb vcm vss sg13_hv_nmos w=1u l=0.5u             ; minimum, pulls 1.5 pF to vcm in power-down and leaks little in hold
+XPzp outp en vcm vdd sg13_hv_pmos w=1u l=0.5u              ; minimum, as XNzp
+XNzn outn enb vcm vss sg13_hv_nmos w=1u l=0.5u             ; as XNzp
+XPzn outn en vcm vdd sg13_hv_pmos w=1u l=0.5u              ; as XPzp
 
 * ESTIMATED WIRE LOADS
 * Until the top level is drawn, each net carries the capacitance of a plausible route.
 Cwire_outp outp vss 50f                                      ; to the SAR switch and both flip switches
-Cwire_outn outn vss 50f
+Cwire_outn outn vss 50f                                      ; as outp
 Cwire_xp xp vss 5f                                           ; short, the top plate sits beside the OTA inputs
-Cwire_xn xn vss 5f
-Cwire_bp bp vss 10f
-Cwire_bn bn vss 10f
+Cwire_xn xn vss 5f                                           ; as xp
+Cwire_bp bp vss 10f                                          ; from the input switch to Cs and the flip switch
+Cwire_bn bn vss 10f                                          ; as bp
 Cwire_p1 p1 vss 20f                                          ; clock lines run to both halves
-Cwire_p1b p1b vss 20f
-Cwire_p1e p1e vss 20f
-Cwire_p1eb p1eb vss 20f
-Cwire_p2 p2 vss 20f
-Cwire_p2b p2b vss 20f
+Cwire_p1b p1b vss 20f                                        ; as p1
+Cwire_p1e p1e vss 20f                                        ; as p1
+Cwire_p1eb p1eb vss 20f                                      ; as p1
+Cwire_p2 p2 vss 20f                                          ; as p1
+Cwire_p2b p2b vss 20f                                        ; as p1
 
 .ends sha_hold
 
