@@ -1,20 +1,4 @@
 settle_slow: held output after alternating full-scale steps at 125 kS/s
-.include blocks/sha.sp
-.include benches/fixture.sp
-.include benches/dut.sp
-.param period=8u
-
-Ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
-Vspeed speed 0 0
-Vclk clks 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
-Vinp inps 0 pulse(2.0 1.0 {0.75*period} 2n 2n {period-2n} {2*period})
-Vinn inns 0 pulse(1.0 2.0 {0.75*period} 2n 2n {period-2n} {2*period})
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(p2) v(outp) v(outn) i(vdd) v(xdut.xcore.xota.foldp) v(xdut.xcore.xota.foldn)
-tran 0.1n 40.4u 0 5n
-wrdata settle.txt v(p2) v(outp) v(outn) i(vdd) v(xdut.xcore.xota.foldp) v(xdut.xcore.xota.foldn)
-.endc
+.param period=8u speed_level=0 stop=40.4u
+.include benches/settle.inc
 .end

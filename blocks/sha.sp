@@ -53,6 +53,17 @@ Cwire_p2b p2b vss 20f                                        ; as p1
 
 .ends sha_hold
 
+* BIAS LINES
+* Estimated wire loads from bias to the core until the top level is drawn. The loop
+* benches place this too, so both see the same lines.
+.subckt bias_wires vbp vbpc vbnc vbn vbcm vss
+Cwire_vbp vbp vss 30f                                        ; about 200 um of Metal2 from bias to the core
+Cwire_vbpc vbpc vss 30f                                      ; as vbp
+Cwire_vbnc vbnc vss 30f                                      ; as vbp
+Cwire_vbn vbn vss 30f                                        ; as vbp
+Cwire_vbcm vbcm vss 30f                                      ; as vbp, to the CMFB refresh switches
+.ends bias_wires
+
 .subckt sha inp inn outp outn vcm iref clk speed en p2 p2b vdd vss
 
 * CONTROL
@@ -62,6 +73,7 @@ XPe enb en vdd vdd sg13_hv_pmos w=2u l=0.5u                ; twice the NMOS for 
 
 * BIAS
 Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd vss bias
+Xwires vbp vbpc vbnc vbn vbcm vss bias_wires
 
 * HOLD NETWORK
 Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd vss sha_hold

@@ -7,10 +7,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, fail, holds, report, crossings  # noqa: E402
+from wave import MeasureError, Transient, crossings, fail, held_common, holds, report, settle_time  # noqa: E402
 
 
-def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5):
+def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5, tolerance=1e-3, cm_limit=20e-3):
     threshold = vdd / 2
     every = holds(wave, "v(p2)", threshold)
     intervals = [(rise, fall) for rise, fall in every if rise >= start]
@@ -25,8 +25,11 @@ def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5):
     previous = held(prior[-1][1] - guard)
 
     errors = {"rise": [], "fall": []}
+    times = {"rise": [], "fall": []}
     overshoot = 0.0
     turnons = 0
+    common_worst = 0.0
+    skipped = 0
     for (rise, fall), final in zip(intervals, finals):
         step = final - previous
         previous = final
@@ -34,10 +37,20 @@ def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5):
             raise MeasureError(f"{wave.path}: hold at {rise:.4g} s is shorter than the window")
         if abs(step) < least_step:
             continue
-        error = held(rise + window) - final
-        errors["rise" if step > 0 else "fall"].append(error)
 
+        # Holds whose CM has not reached vcm yet belong to start-up, not to settling.
+        common = abs(held_common(wave, fall - guard))
+        if common > cm_limit:
+            skipped += 1
+            continue
+        common_worst = max(common_worst, common)
+
+        direction = "rise" if step > 0 else "fall"
+        errors[direction].append(held(rise + window) - final)
         inside = wave.window(rise, fall - guard)
+        difference = wave["v(outp)"][inside] - wave["v(outn)"][inside]
+        times[direction].append(settle_time(wave.time[inside], difference - final, tolerance) - rise)
+
         sign = np.sign(step)
         for name, side in (("v(outp)", sign), ("v(outn)", -sign)):
             end = wave.at(name, fall - guard)
@@ -51,10 +64,13 @@ def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5):
         turnons = max(turnons, count)
 
     if not errors["rise"] or not errors["fall"]:
-        raise MeasureError(f"{wave.path}: needs at least one rising and one falling full-scale step")
+        raise MeasureError(f"{wave.path}: needs at least one rising and one falling full-scale step "
+                           f"with the held CM within {1e3 * cm_limit:g} mV of vcm")
 
     rise_error = max(abs(value) for value in errors["rise"])
     fall_error = max(abs(value) for value in errors["fall"])
+    rise_time = max(times["rise"])
+    fall_time = max(times["fall"])
 
     period_start, period_stop = intervals[-2][0], intervals[-1][0]
     inside = wave.window(period_start, period_stop)
@@ -65,8 +81,13 @@ def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5):
         "err_mv": 1e3 * max(rise_error, fall_error),
         "err_rise_mv": 1e3 * rise_error,
         "err_fall_mv": 1e3 * fall_error,
+        "t_settle_ns": 1e9 * max(rise_time, fall_time),
+        "t_settle_rise_ns": 1e9 * rise_time,
+        "t_settle_fall_ns": 1e9 * fall_time,
         "overshoot_mv": 1e3 * overshoot,
         "idd_ua": 1e6 * idd,
+        "cm_held_mv": 1e3 * common_worst,
+        "holds_skipped": skipped,
     }
     if folds:
         figures["boost_turnons"] = turnons

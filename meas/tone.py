@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, crossings, fail, holds, report  # noqa: E402
+from wave import MeasureError, Transient, crossings, fail, held_common, holds, report  # noqa: E402
 
 
 def spectrum_figures(held, sampled, cycles, harmonics=9):
@@ -35,12 +35,15 @@ def spectrum_figures(held, sampled, cycles, harmonics=9):
     }
 
 
-def records(wave, start, count, vdd, guard=1e-9):
+def records(wave, start, count, vdd, guard=1e-9, cm_limit=20e-3):
     threshold = vdd / 2
     intervals = [(rise, fall) for rise, fall in holds(wave, "v(p2)", threshold) if rise >= start]
     if len(intervals) < count:
         raise MeasureError(f"{wave.path}: {len(intervals)} holds after {start:.4g} s, {count} needed")
     intervals = intervals[:count]
+    common = max(abs(held_common(wave, fall - guard)) for _, fall in intervals)
+    if common > cm_limit:
+        raise MeasureError(f"{wave.path}: held CM {1e3 * common:.1f} mV from vcm, more than {1e3 * cm_limit:g} mV")
     held = np.array([wave.at("v(outp)", fall - guard) - wave.at("v(outn)", fall - guard) for _, fall in intervals])
 
     instants = crossings(wave.time, wave["v(xdut.p1e)"], threshold, rising=False)
@@ -50,12 +53,12 @@ def records(wave, start, count, vdd, guard=1e-9):
         if not len(earlier):
             raise MeasureError(f"{wave.path}: no sampling edge before the hold at {rise:.4g} s")
         sampled.append(wave.at("v(inps)", earlier[-1]) - wave.at("v(inns)", earlier[-1]))
-    return held, np.array(sampled)
+    return held, np.array(sampled), common
 
 
 def measure(wave, start, count, cycles, vdd):
-    held, sampled = records(wave, start, count, vdd)
-    return spectrum_figures(held, sampled, cycles)
+    held, sampled, common = records(wave, start, count, vdd)
+    return {**spectrum_figures(held, sampled, cycles), "cm_held_mv": 1e3 * common}
 
 
 def main(argv=None):

@@ -125,6 +125,25 @@ def holds(wave, phase, threshold):
     return pairs
 
 
+def held_common(wave, instant):
+    """Output common mode against the vcm pin."""
+    common = (wave.at("v(outp)", instant) + wave.at("v(outn)", instant)) / 2
+    return common - wave.at("v(vcm)", instant)
+
+
+def settle_time(time, error, tolerance):
+    """Time from the first sample after which |error| stays within tolerance."""
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if not len(outside):
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        return float(time[-1])
+    above, below = abs(error[last]), abs(error[last + 1])
+    fraction = (above - tolerance) / (above - below)
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -28,9 +28,11 @@ def phase(time, period, start, stop):
 # alternates between +1 V and -1 V: a 100 ns ramp to the final value plus the
 # overshoot, then an exponential return whose value 380 ns into hold is the
 # error asked for. The rising fold node carries one boost pulse per step, and
-# the extra pulse (if any) fires the other side once more.
+# the extra pulse (if any) fires the other side once more. The held CM stands
+# cm_offset above vcm in the holds that start before cm_until.
 
-def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, idd, extra_pulse):
+def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, idd, extra_pulse,
+                cm_offset=0.0, cm_until=0.0):
     period, ramp, window = 2e-6, 100e-9, 380e-9
     time = np.arange(0, 10e-6, 4e-9)
     p2 = phase(time, period, 1.0e-6, 1.98e-6)
@@ -58,8 +60,10 @@ def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, id
     diff[time < 1.0e-6] = -1.0
     local = np.mod(time, period)
     current = -(idd + 10e-6 * ((local > 1.1e-6) & (local < 1.2e-6)))
-    write(name, ["time", "v(p2)", "v(outp)", "v(outn)", "i(vdd)", "v(foldp)", "v(foldn)"],
-          [time, p2, 1.5 + diff / 2, 1.5 - diff / 2, current, fold_p, fold_n])
+    common = 1.5 + cm_offset * (time < cm_until + 1.0e-6)
+    vcm = np.full_like(time, 1.5)
+    write(name, ["time", "v(p2)", "v(outp)", "v(outn)", "i(vdd)", "v(foldp)", "v(foldn)", "v(vcm)"],
+          [time, p2, common + diff / 2, common - diff / 2, current, fold_p, fold_n, vcm])
 
 
 # ---- Tone ------------------------------------------------------------------
@@ -81,8 +85,9 @@ def tone_case(name, gain, third):
     held = gain * np.sin(angle) + third * np.sin(3 * angle)
     in_hold = np.mod(time, period) >= 0.5e-6
     held = np.where(in_hold, held, 0.0)
-    write(name, ["time", "v(p2)", "v(xdut.p1e)", "v(outp)", "v(outn)", "v(inps)", "v(inns)"],
-          [time, p2, p1e, 1.5 + held / 2, 1.5 - held / 2, 1.5 + source / 2, 1.5 - source / 2])
+    vcm = np.full_like(time, 1.5)
+    write(name, ["time", "v(p2)", "v(xdut.p1e)", "v(outp)", "v(outn)", "v(inps)", "v(inns)", "v(vcm)"],
+          [time, p2, p1e, 1.5 + held / 2, 1.5 - held / 2, 1.5 + source / 2, 1.5 - source / 2, vcm])
 
 
 # ---- Common mode -----------------------------------------------------------
@@ -168,6 +173,12 @@ def main():
                 rise_overshoot=10e-3, fall_overshoot=4e-3, idd=40e-6, extra_pulse=False)
     settle_case("settle_fall_worse.txt", rise_error=0.2e-3, fall_error=0.6e-3,
                 rise_overshoot=3e-3, fall_overshoot=7e-3, idd=20e-6, extra_pulse=True)
+    settle_case("settle_cm_late.txt", rise_error=0.8e-3, fall_error=0.3e-3,
+                rise_overshoot=10e-3, fall_overshoot=4e-3, idd=40e-6, extra_pulse=False,
+                cm_offset=0.04, cm_until=4e-6)
+    settle_case("settle_cm_off.txt", rise_error=0.8e-3, fall_error=0.3e-3,
+                rise_overshoot=10e-3, fall_overshoot=4e-3, idd=40e-6, extra_pulse=False,
+                cm_offset=0.04, cm_until=10e-6)
     tone_case("tone.txt", gain=0.999, third=0.999e-3)
     cm_case("cm_enable_worse.txt", enable_start=0.08, change_start=0.02)
     cm_case("cm_change_worse.txt", enable_start=-0.02, change_start=-0.06)

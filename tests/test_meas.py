@@ -52,6 +52,10 @@ def test_settle_rise_worse():
     assert figures["overshoot_mv"] == pytest.approx(10.0, rel=0.01)
     assert figures["idd_ua"] == pytest.approx(40.5, rel=0.005)
     assert figures["boost_turnons"] == 1
+    # 100 ns ramp, then 20 mV and 8 mV peaks decaying with 87 ns and 85.3 ns
+    assert figures["t_settle_rise_ns"] == pytest.approx(360.6, abs=1.5)
+    assert figures["t_settle_fall_ns"] == pytest.approx(277.3, abs=1.5)
+    assert figures["t_settle_ns"] == figures["t_settle_rise_ns"]
 
 
 def test_settle_fall_worse():
@@ -62,6 +66,31 @@ def test_settle_fall_worse():
     assert figures["overshoot_mv"] == pytest.approx(7.0, rel=0.01)
     assert figures["idd_ua"] == pytest.approx(20.5, rel=0.005)
     assert figures["boost_turnons"] == 2
+    assert figures["t_settle_rise_ns"] == pytest.approx(247.5, abs=1.5)
+    assert figures["t_settle_fall_ns"] == pytest.approx(334.6, abs=1.5)
+    assert figures["t_settle_ns"] == figures["t_settle_fall_ns"]
+
+
+def test_settle_time_of_known_decay():
+    time = np.linspace(0, 100e-9, 1001)
+    error = -5e-3 * np.exp(-time / 20e-9)
+    # 5 mV to 1 mV takes 20 ns times ln 5, whatever the sign
+    assert settle.settle_time(time, error, 1e-3) == pytest.approx(20e-9 * np.log(5), abs=0.2e-9)
+    assert settle.settle_time(time, -error, 1e-3) == pytest.approx(20e-9 * np.log(5), abs=0.2e-9)
+    assert settle.settle_time(time, error / 10, 1e-3) == 0
+    assert settle.settle_time(time, 2e-3 + 0 * time, 1e-3) == pytest.approx(100e-9)
+
+
+def test_settle_skips_holds_off_common_mode():
+    figures = settle.measure(Transient(case("settle_cm_late.txt")), 380e-9, 2e-6, 3.3)
+    assert figures["holds_skipped"] == 1
+    assert figures["cm_held_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["err_rise_mv"] == pytest.approx(0.8, rel=0.02)
+    with pytest.raises(MeasureError):
+        settle.measure(Transient(case("settle_cm_off.txt")), 380e-9, 2e-6, 3.3)
+    wider = settle.measure(Transient(case("settle_cm_late.txt")), 380e-9, 2e-6, 3.3, cm_limit=50e-3)
+    assert wider["holds_skipped"] == 0
+    assert wider["cm_held_mv"] == pytest.approx(40.0, rel=1e-3)
 
 
 def test_settle_window_moves_error():
@@ -100,6 +129,14 @@ def test_tone_known_distortion_and_gain():
     figures = tone.measure(Transient(case("tone.txt")), 1e-6, 64, 29, 3.3)
     assert figures["thd_dbc"] == pytest.approx(-60.0, abs=0.05)
     assert figures["gain_err_pct"] == pytest.approx(-0.1, abs=0.005)
+
+
+def test_tone_refuses_common_mode_off():
+    # the synthetic tone holds its CM exactly at vcm, so any limit below zero refuses it
+    figures = tone.measure(Transient(case("tone.txt")), 1e-6, 64, 29, 3.3)
+    assert figures["cm_held_mv"] == pytest.approx(0.0, abs=1e-4)
+    with pytest.raises(MeasureError):
+        tone.records(Transient(case("tone.txt")), 1e-6, 64, 3.3, cm_limit=-1e-3)
 
 
 def test_tone_spectrum_orders():
@@ -207,3 +244,10 @@ def test_offset_reads_last_hold():
     assert figures["vos_mv"] == pytest.approx(1000.0, abs=0.01)
     earlier = offset.measure(Transient(case("settle_fall_worse.txt")), 2e-6, 3.3)
     assert earlier["vos_mv"] == pytest.approx(1000.0, abs=0.01)
+
+
+def test_offset_refuses_common_mode_off():
+    with pytest.raises(MeasureError):
+        offset.measure(Transient(case("settle_cm_off.txt")), 2e-6, 3.3)
+    figures = offset.measure(Transient(case("settle_cm_off.txt")), 2e-6, 3.3, cm_limit=50e-3)
+    assert figures["cm_held_mv"] == pytest.approx(40.0, rel=1e-3)
