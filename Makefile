@@ -1,32 +1,47 @@
+PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks cases clean
+.PHONY: check test signoff tone blocks crossings cases clean
+
+# PYTHON PACKAGES
+build/requirements.done: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
 
 # CHECK
 check: test signoff
 
-test:
-	python3 -m pytest -q tests
+test: build/requirements.done
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # MAIN JOB
-tone:
+tone: build/requirements.done
 	signoff sim signoff/laosha.toml tone --corner $(CORNER)
-	python3 meas/plot_tone.py $(SIM).tone/spec/tone/$(CORNER)/tone.txt doc/tone_$(CORNER).png --title "Held tone, schematic, $(CORNER), make tone"
+	$(PYTHON) meas/plot_tone.py $(SIM).tone/spec/tone/$(CORNER)/tone.txt doc/tone_$(CORNER).png --title "Held tone, schematic, $(CORNER), make tone"
 
 # BLOCK BENCHES
 blocks:
 	@for block in $(BLOCKS); do signoff sim signoff/laosha.toml block_$$block --corner $(CORNER) || exit 1; done
 
-cases:
-	python3 tests/make_cases.py
+# CROSSINGS
+# Corners that the specification's ranges allow beyond those of signoff/, run once
+# and recorded in doc/crossings.md.
+CROSSING_CORNERS := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_hv,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := block_ota block_bias block_bootsw block_clkgen settle_fast loop_fast
+
+crossings: build/requirements.done
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+
+cases: build/requirements.done
+	$(PYTHON) tests/make_cases.py
 
 clean:
 	rm -rf build

@@ -13,8 +13,8 @@ Vinn inns 0 1.5
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(outp) v(outn)
-tran 0.1n 4u 0 5n
-wrdata offset.txt v(p2) v(outp) v(outn)
+save v(p2) v(outp) v(outn) v(vcm)
+tran 0.1n 5u 0 5n
+wrdata offset.txt v(p2) v(outp) v(outn) v(vcm)
 .endc
 .end

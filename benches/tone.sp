@@ -14,8 +14,8 @@ Vinn inns 0 sin(1.5 -0.5 {ftone})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns)
-tran 0.1n 68u 0 5n
-wrdata tone.txt v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns)
+save v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns) v(vcm)
+tran 0.1n 69u 0 5n
+wrdata tone.txt v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns) v(vcm)
 .endc
 .end

@@ -15,7 +15,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("table")
     parser.add_argument("image")
-    parser.add_argument("--start", type=float, default=3e-6)
+    parser.add_argument("--start", type=float, default=4e-6)
     parser.add_argument("--samples", type=int, default=64)
     parser.add_argument("--cycles", type=int, default=29)
     parser.add_argument("--title", default="")
@@ -24,7 +24,7 @@ def main(argv=None):
     try:
         wave = Transient(args.table)
         vdd = float(wave["v(p2)"].max())
-        held, sampled = records(wave, args.start, args.samples, vdd)
+        held, sampled, _ = records(wave, args.start, args.samples, vdd)
         figures = spectrum_figures(held, sampled, args.cycles)
     except MeasureError as error:
         fail(error)
