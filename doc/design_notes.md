@@ -15,6 +15,15 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 
 - **Slow inverters drove their outputs above vdd.** The gap-setting inverters had their long pull-up PMOS (4.5 to 13 µm) switched at the gate. Its gate-drain capacitance, several times the load on the output, kicked the output 0.6 to 0.9 V above vdd on each rising input and 0.3 to 0.6 V below vss on each falling one, so the drain junction conducted into the well. In the whole SHA this stopped about one mismatch sample in four with "timestep too small" at the rising edge of p1. Cause: the input edge coupled straight into a small node through a large device. Fix: a minimum-size switch at the input with the long PMOS in series below it, its gate on vss. The gaps moved by less than 0.6 ns (`signoff sim signoff/laosha.toml block_clkgen --corner tt`, schematic: 4.3, 3.7, 4.0 and 3.7 ns).
 
+## Bootstrapped switch
+
+- **A device sees 3.607 V at ff_hot.** The bootsw block bench at ff_hot (3.6 V) reads 3.607 V as the largest Vgs, Vgd and Vds, against vdd. In hold the topology puts exactly vdd across six devices (the charge, lift and liftoff PMOS against the switch gate, the shield NMOS gate to drain, the clamp and the start device against the stack and the bottom plate). The input edges in hold couple the switch gate 7 mV below vss through the switch's overlap capacitance, and the p1b edge kicks the bottom plate 5 mV below vss through the reset device, so each of these devices reads a few mV above vdd for about a nanosecond. Three attempts, each a `signoff sim signoff/laosha.toml block_bootsw --corner ff_hot` run on the schematic on 2026-12-25:
+  1. The discharge path ended in an NMOS diode, to rest the gate above vss. The diode starved the discharge, the gate still stood at 1.56 V 300 ns into hold, and the supply current rose to 18 µA. Dropped.
+  2. Wider hold-down devices. A 2 µm shield gave 3.606 V. A 4 µm shield with a 2 µm clamp gave 3.604 V and 18 % more supply current, because the larger devices couple the p1b edge in more strongly. Dropped for the cost.
+  3. A half-size dummy on the bottom plate, gated by p1, to cancel the reset's injection. No change (3.607 V), because the gate dip sets the figure.
+
+  Any undershoot of a node held at vss reads above vdd here, so a strict bound needs those nodes to rest above vss by more than the coupling, which takes a static bias current. The first cut is kept and the figure stays listed in signoff/pending with its best value, 3.604 V.
+
 ## Whole SHA
 
 - **No operating point.** The bootstrap capacitor's top plate in sample and the CMFB capacitors have no DC path, and the full SHA did not converge from any preset that started in hold. Fix: every bench starts with en low, the state the circuit presets itself (clkgen at rest in p1, outputs and vctl at vcm), enables at 0.2 µs, and the simulator gives every node 1 TΩ to ground (rshunt). The settling, tone and offset benches measure from the third period after enable.
