@@ -4,7 +4,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks cases clean
+.PHONY: check test signoff tone blocks cases layout clean
 
 # CHECK
 check: test signoff
@@ -12,7 +12,7 @@ check: test signoff
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -27,6 +27,16 @@ blocks:
 
 cases:
 	python3 tests/make_cases.py
+
+# DRAWN CORE
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota_core.gds
+
+build/layout/ota_core.gds: layout/ota_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ota_core.tcl < /dev/null
+	test -s $@
 
 clean:
 	rm -rf build

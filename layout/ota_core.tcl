@@ -1,0 +1,381 @@
+# Draws ota_core from the kit's device generators and writes build/layout/ota_core.gds.
+# Layers: Metal1 for the ties and the rails, Metal2 for the short drops from the
+# fingers, Metal3 for the tracks along each row, Metal4 for the trunks between
+# rows, Metal5 and TopMetal1 for the capacitor plates. Units are micrometres.
+
+drc off
+load ota_core -force
+
+# ROWS
+# Each row gives the bottom edge of its active area (y), the net of its own ties,
+# its tracks as offsets from y (source and drain tracks over or above the
+# fingers, gate tracks below), and its devices as name, type, finger width,
+# length, fingers, left edge of the active area (x) and the drain, gate and
+# source nets. Drains are the even strips of a device, sources the odd ones.
+# The core is mirrored about x = 0, with the foldp side on the left.
+set rows {
+    N1 {y 30.0 tie vss sd {foldp 2.5 foldn 4.5} gate {vbn -0.9} devices {
+        {Dn1a  nmos 7 2 1 -14.30 vss   vss  vss}
+        {Msp_a nmos 7 2 2 -11.02 foldp vbn  vss}
+        {Msn_a nmos 7 2 2  -5.36 foldn vbn  vss}
+        {Msn_b nmos 7 2 2   0.30 foldn vbn  vss}
+        {Msp_b nmos 7 2 2   5.96 foldp vbn  vss}
+        {Dn1b  nmos 7 2 1  11.62 vss   vss  vss}}}
+    N2 {y 40.0 tie vss sd {foldp 1.5 foldn 3.0 outn 6.0 outp 7.5} gate {vbnc -0.9} devices {
+        {Dn2a  nmos 10 1 1 -6.54 vss  vss  vss}
+        {Mcp_a nmos 10 1 1 -4.26 outn vbnc foldp}
+        {Mcn_a nmos 10 1 1 -1.98 outp vbnc foldn}
+        {Mcn_b nmos 10 1 1  0.30 outp vbnc foldn}
+        {Mcp_b nmos 10 1 1  2.58 outn vbnc foldp}
+        {Dn2b  nmos 10 1 1  4.86 vss  vss  vss}}}
+    N3 {y 53.0 tie vss sd {foldp 0.8 foldn 1.6 sensep 2.4 sensen 3.2} gate {foldp -0.9 foldn -1.7} devices {
+        {Dn3a  nmos 4  1 1 -12.48 vss    vss   vss}
+        {Mbp   nmos 10 1 2 -10.20 foldn  foldp vss}
+        {Msp2  nmos 4  1 1  -6.54 sensep foldp vss}
+        {Mkp   nmos 4  1 1  -4.26 foldp  foldp vss}
+        {Dn3b  nmos 4  1 1  -1.98 vss    vss   vss}
+        {Dn3c  nmos 4  1 1   0.30 vss    vss   vss}
+        {Mkn   nmos 4  1 1   2.58 foldn  foldn vss}
+        {Msn2  nmos 4  1 1   4.86 sensen foldn vss}
+        {Mbn   nmos 10 1 2   7.14 foldp  foldn vss}
+        {Dn3d  nmos 4  1 1  10.80 vss    vss   vss}}}
+    N4 {y 66.0 tie vss sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95 foldp 8.75 foldn 9.55}
+        gate {enb -0.9 p1e -1.7 p2 -2.5} devices {
+        {Mzp  nmos 1 0.5 1 -10.68 foldp enb vss}
+        {Nrn2 nmos 1 0.5 1  -8.68 vtn   p2  vbcm}
+        {Nrn1 nmos 1 0.5 1  -6.68 rn    p2  vcm}
+        {Nsn1 nmos 1 0.5 1  -4.68 rn    p1e outn}
+        {Nsn2 nmos 1 0.5 1  -2.68 vtn   p1e vctl}
+        {Nz   nmos 1 0.5 1  -0.59 vctl  enb vcm}
+        {Nsp2 nmos 1 0.5 1   1.50 vtp   p1e vctl}
+        {Nsp1 nmos 1 0.5 1   3.50 rp    p1e outp}
+        {Nrp1 nmos 1 0.5 1   5.50 rp    p2  vcm}
+        {Nrp2 nmos 1 0.5 1   7.50 vtp   p2  vbcm}
+        {Mzn  nmos 1 0.5 1   9.50 foldn enb vss}}}
+    P1 {y 79.0 tie vdd sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95}
+        gate {en -0.9 p1eb -1.7 p2b -2.5} devices {
+        {Prn2 pmos 1 0.5 1 -8.68 vtn  p2b  vbcm}
+        {Prn1 pmos 1 0.5 1 -6.68 rn   p2b  vcm}
+        {Psn1 pmos 1 0.5 1 -4.68 rn   p1eb outn}
+        {Psn2 pmos 1 0.5 1 -2.68 vtn  p1eb vctl}
+        {Pz   pmos 1 0.5 1 -0.59 vctl en   vcm}
+        {Psp2 pmos 1 0.5 1  1.50 vtp  p1eb vctl}
+        {Psp1 pmos 1 0.5 1  3.50 rp   p1eb outp}
+        {Prp1 pmos 1 0.5 1  5.50 rp   p2b  vcm}
+        {Prp2 pmos 1 0.5 1  7.50 vtp  p2b  vbcm}}}
+    P2 {y 89.5 tie vdd sd {sensep 0.8 sensen 1.6 topn 2.4 topp 3.2} gate {sensep -0.9 sensen -1.7} devices {
+        {Dp2a pmos 4  1 1 -10.20 vdd    vdd    vdd}
+        {Mup  pmos 10 1 2  -7.92 topn   sensep vdd}
+        {Mdp  pmos 4  1 1  -4.26 sensep sensep vdd}
+        {Dp2b pmos 4  1 1  -1.98 vdd    vdd    vdd}
+        {Dp2c pmos 4  1 1   0.30 vdd    vdd    vdd}
+        {Mdn  pmos 4  1 1   2.58 sensen sensen vdd}
+        {Mun  pmos 10 1 2   4.86 topp   sensen vdd}
+        {Dp2d pmos 4  1 1   8.52 vdd    vdd    vdd}}}
+    P3 {y 102.5 tie vdd sd {topn 1.5 topp 3.0} gate {vtop -0.9} devices {
+        {Dp3a  pmos 5 2 1 -9.54 vdd  vdd  vdd}
+        {Mtn_a pmos 5 2 1 -6.26 topn vtop vdd}
+        {Mtp_a pmos 5 2 1 -2.98 topp vtop vdd}
+        {Mtp_b pmos 5 2 1  0.30 topp vtop vdd}
+        {Mtn_b pmos 5 2 1  3.58 topn vtop vdd}
+        {Dp3b  pmos 5 2 1  6.86 vdd  vdd  vdd}}}
+    P4 {y 110.5 tie vdd sd {topn 1.0 topp 2.0 outn 5.0 outp 6.0} gate {vbpc -0.9} devices {
+        {Dp4a  pmos 8 1 1 -6.54 vdd  vdd  vdd}
+        {Mpn_a pmos 8 1 1 -4.26 outn vbpc topn}
+        {Mpp_a pmos 8 1 1 -1.98 outp vbpc topp}
+        {Mpp_b pmos 8 1 1  0.30 outp vbpc topp}
+        {Mpn_b pmos 8 1 1  2.58 outn vbpc topn}
+        {Dp4b  pmos 8 1 1  4.86 vdd  vdd  vdd}}}
+    P5 {y 125.5 tie tail sd {foldp 3.0 foldn 6.0} gate {inp -0.9 inn -1.7} devices {
+        {Dp5a  pmos 10 0.5 1 -8.56 tail  tail tail}
+        {Minp_a pmos 10 0.5 3 -6.78 foldp inp tail}
+        {Minn_a pmos 10 0.5 3 -3.24 foldn inn tail}
+        {Minn_b pmos 10 0.5 3  0.30 foldn inn tail}
+        {Minp_b pmos 10 0.5 3  3.84 foldp inp tail}
+        {Dp5b  pmos 10 0.5 1  7.38 tail  tail tail}}}
+    P6 {y 142.4 tie vdd sd {tail 4.0} gate {vbp -0.9} devices {
+        {Dp6a  pmos 9 2 1 -8.19 vdd  vdd vdd}
+        {Mtail pmos 9 2 4 -4.91 tail vbp vdd}
+        {Dp6b  pmos 9 2 1  5.51 vdd  vdd vdd}}}
+}
+
+# TIES
+# Bars are given by their bottom edge, 0.6 high; the outer columns join them.
+# The input pair sits in its own well, tied to its sources, because its bulk is
+# the tail node.
+set tie_x 30.5
+set vss_bars {28.0 38.0 51.0 64.0 68.0}
+set vdd_bars {70.6 81.0 100.5 108.5 119.5 140.4 152.4}
+set nwell_main {{-31.8 69.9 31.8 120.8} {-31.8 139.7 31.8 153.7} {-31.8 120.8 -29.8 139.7} {29.8 120.8 31.8 139.7}}
+set tail_ring {-10.2 123.4 10.2 137.1}
+set nwell_tail {-10.9 122.7 10.9 137.8}
+
+# CAPACITORS
+# Name, side, centre and the nets of the top and bottom plates. Cc and Cr are
+# mirrored about x = 0, and the two Cc bottom plates (vctl) meet on the axis.
+set cap_size {Cc 11.5 Cr 11.5}
+set caps {
+    {Ccn Cc -7.5 20.65 outn vctl}
+    {Ccp Cc  7.5 20.65 outp vctl}
+    {Crn Cr -7.5  6.45 rn   vtn}
+    {Crp Cr  7.5  6.45 rp   vtp}
+}
+
+# TRUNKS
+# One Metal4 line per net that joins several rows or a capacitor.
+set trunks {
+    vctl 0.0 tail 1.0 vcm -2.0 vbcm 2.0 foldp -3.0 foldn 3.0
+    topn -4.0 topp 4.0 sensep -5.0 sensen 5.0
+    outn -27.0 outp 27.0 rn -28.0 rp 28.0 vtn -29.0 vtp 29.0
+}
+
+# PORTS
+# In the order of the schematic, each on a track of the named row or on a tie bar.
+set ports {
+    inp {P5 gate} inn {P5 gate} outp {N2 sd} outn {N2 sd} vctl {N4 sd} vtop {P3 gate}
+    vcm {N4 sd} vbp {P6 gate} vbpc {P4 gate} vbnc {N2 gate} vbn {N1 gate} vbcm {N4 sd}
+    p1e {N4 gate} p1eb {P1 gate} p2 {N4 gate} p2b {P1 gate} en {P1 gate} enb {N4 gate}
+    vdd {bar 152.4} vss {bar 28.0}
+}
+
+# DRAWING HELPERS
+proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via {layer x y {size 0.3}} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Extends the track of a net in a row to take in x.
+proc reach {row net x} {
+    global span
+    if {[info exists span($row,$net)]} {
+        lassign $span($row,$net) low high
+        set span($row,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($row,$net) [list $x $x]
+    }
+}
+
+# The generator puts the cell's lower left corner at the box. That corner is the
+# active edge for an NMOS and the well edge, 0.62 further out, for a PMOS.
+proc device {name type w l nf x y} {
+    if {$type eq "pmos"} {set dx 0.62; set dy 0.62} else {set dx 0.0; set dy 0.37}
+    set x0 [grid [expr {$x - $dx}]]
+    set y0 [grid [expr {$y - $dy}]]
+    box ${x0}um ${y0}um ${x0}um ${y0}um
+    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf conn_gates 1 topc 0 botc 1 viagate 0
+    select cell $name
+    set placed [lrange [box values] 0 1]
+    if {abs([lindex $placed 0] - $x0) > 0.003 || abs([lindex $placed 1] - $y0) > 0.003} {
+        error "$name placed at $placed, not at $x0 $y0"
+    }
+    select clear
+}
+
+# Joins a terminal at x (bottom end y_end) to its net: a rail goes in Metal1 to
+# the tie bar, any other net in Metal2 to its track.
+proc strap {row net x y_from y_to metal1_down} {
+    global track tie bar_above bar_below
+    if {$net eq $tie($row)} {
+        if {$metal1_down} {
+            rect metal1 [expr {$x - 0.15}] [expr {$bar_below($row) + 0.45}] [expr {$x + 0.15}] $y_from
+        } else {
+            rect metal1 [expr {$x - 0.15}] $y_from [expr {$x + 0.15}] [expr {$bar_above($row) + 0.15}]
+        }
+        return
+    }
+    set t $track($row,$net)
+    rect metal2 [expr {$x - 0.1}] [expr {min($t, $y_from)}] [expr {$x + 0.1}] [expr {max($t, $y_to)}]
+    via via2 $x $t
+    reach $row $net $x
+}
+
+# A tie is active 0.6 wide with its contacts 0.15 inside the edges.
+proc tie_rect {net x1 y1 x2 y2} {
+    set kind [expr {$net eq "vss" ? "hvpsub" : "hvnsub"}]
+    rect ${kind}diff $x1 $y1 $x2 $y2
+    rect ${kind}diffcont [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
+# PLACE AND WIRE THE ROWS
+set row_names {}
+foreach {row spec} $rows {
+    lappend row_names $row
+    set y [dict get $spec y]
+    set tie($row) [dict get $spec tie]
+    foreach {net offset} [dict get $spec sd] {set track($row,$net) [expr {$y + $offset}]}
+    foreach {net offset} [dict get $spec gate] {set track($row,gate,$net) [expr {$y + $offset}]}
+    set row_y($row) $y
+}
+
+# Bars next to each row, from the bar lists above.
+foreach row $row_names {
+    set y $row_y($row)
+    set bar_below($row) -1e9
+    set bar_above($row) 1e9
+    if {$row eq "P5"} {
+        set bar_below($row) [lindex $tail_ring 1]
+        set bar_above($row) [expr {[lindex $tail_ring 3] - 0.6}]
+        continue
+    }
+    foreach bar [concat $vss_bars $vdd_bars] {
+        if {$bar < $y && $bar > $bar_below($row)} {set bar_below($row) $bar}
+        if {$bar > $y && $bar < $bar_above($row)} {set bar_above($row) $bar}
+    }
+}
+
+foreach {row spec} $rows {
+    set y $row_y($row)
+    foreach entry [dict get $spec devices] {
+        lassign $entry name type w l nf x drain gate source
+        device $name $type $w $l $nf $x $y
+        set pitch [expr {$l + 0.38}]
+        set width [expr {$nf * $pitch + 0.3}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$x + 0.15 + $k * $pitch}]
+            set net [expr {$k % 2 ? $source : $drain}]
+            strap $row $net $sx [expr {$y + $w - 0.1}] [expr {$y + $w - 0.1}] 0
+        }
+        set gx [expr {$x + $width / 2.0}]
+        if {$gate eq $tie($row)} {
+            rect metal1 [expr {$gx - 0.15}] [expr {$bar_below($row) + 0.45}] [expr {$gx + 0.15}] [expr {$y - 0.2}]
+        } else {
+            set t $track($row,gate,$gate)
+            rect metal1 [expr {$gx - 0.15}] [expr {$y - 0.75}] [expr {$gx + 0.15}] [expr {$y - 0.2}]
+            via via1 $gx [expr {$y - 0.6}]
+            rect metal2 [expr {$gx - 0.1}] $t [expr {$gx + 0.1}] [expr {$y - 0.6}]
+            via via2 $gx $t
+            reach $row gate,$gate $gx
+        }
+    }
+}
+
+# TIE BARS, COLUMNS AND WELLS
+foreach bar $vss_bars {tie_rect vss -$tie_x $bar $tie_x [expr {$bar + 0.6}]}
+foreach bar $vdd_bars {tie_rect vdd -$tie_x $bar $tie_x [expr {$bar + 0.6}]}
+foreach side {-1 1} {
+    set inner [expr {$side * $tie_x}]
+    set outer [expr {$side * ($tie_x + 0.6)}]
+    tie_rect vss [expr {min($inner, $outer)}] [lindex $vss_bars 0] [expr {max($inner, $outer)}] [expr {[lindex $vss_bars end] + 0.6}]
+    tie_rect vdd [expr {min($inner, $outer)}] [lindex $vdd_bars 0] [expr {max($inner, $outer)}] [expr {[lindex $vdd_bars end] + 0.6}]
+}
+foreach well $nwell_main {rect nwell {*}$well}
+
+lassign $tail_ring x1 y1 x2 y2
+rect nwell {*}$nwell_tail
+tie_rect tail $x1 $y1 $x2 [expr {$y1 + 0.6}]
+tie_rect tail $x1 [expr {$y2 - 0.6}] $x2 $y2
+tie_rect tail $x1 $y1 [expr {$x1 + 0.6}] $y2
+tie_rect tail [expr {$x2 - 0.6}] $y1 $x2 $y2
+
+# The tail trunk lands on the ring's upper bar through a stack of vias.
+set tail_y [expr {$y2 - 0.3}]
+set tail_x [dict get $trunks tail]
+via via1 $tail_x $tail_y
+via via2 $tail_x $tail_y
+via metal2 $tail_x $tail_y 0.5
+via metal3 $tail_x $tail_y 0.5
+set track(ring,tail) $tail_y
+reach ring tail $tail_x
+
+# CAPACITOR PLATES
+# A top plate leaves in TopMetal1 and drops through an island of Metal5 to its
+# trunk. A bottom plate reaches its trunk in Metal5.
+foreach entry $caps {
+    lassign $entry name kind cx cy top bottom
+    set size [dict get $cap_size $kind]
+    set half [expr {$size / 2.0 + 0.6}]
+    box [grid [expr {$cx - $half}]]um [grid [expr {$cy - $half}]]um [grid [expr {$cx - $half}]]um [grid [expr {$cy - $half}]]um
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    select clear
+    set side [expr {$cx < 0 ? -1 : 1}]
+    set edge [expr {$cx + $side * ($size / 2.0 - 0.5)}]
+
+    set tx [dict get $trunks $top]
+    set ty [expr {$cy + $size / 4.0}]
+    set vx [expr {$tx - $side * 1.0}]
+    rect metal6 [expr {min($edge, $vx) - 1.0}] [expr {$ty - 1.0}] [expr {max($edge, $vx) + 1.0}] [expr {$ty + 1.0}]
+    via via5 $vx $ty 0.9
+    rect metal5 [expr {min($vx, $tx) - 0.45}] [expr {$ty - 0.45}] [expr {max($vx, $tx) + 0.45}] [expr {$ty + 0.45}]
+    via via4 $tx $ty
+    set track(cap,$top) $ty
+
+    if {$bottom eq "vctl"} {
+        rect metal5 [expr {-1.5}] [expr {$cy - 1.0}] 1.5 [expr {$cy + 1.0}]
+        set by $cy
+        set bx [dict get $trunks vctl]
+    } else {
+        set bx [dict get $trunks $bottom]
+        set by [expr {$cy - $size / 4.0}]
+        set plate [expr {$cx + $side * ($size / 2.0)}]
+        rect metal5 [expr {min($plate, $bx) - 0.45}] [expr {$by - 0.5}] [expr {max($plate, $bx) + 0.45}] [expr {$by + 0.5}]
+    }
+    via via4 $bx $by
+    set track(cap,$bottom) $by
+}
+
+# TRACKS AND TRUNKS
+foreach {net x} $trunks {
+    set low 1e9
+    set high -1e9
+    foreach key [array names track] {
+        set parts [split $key ,]
+        if {[lindex $parts end] ne $net} continue
+        set t $track($key)
+        set row [join [lrange $parts 0 end-1] ,]
+        if {![info exists span($row,$net)] && [lindex $parts 0] ne "cap"} continue
+        if {[lindex $parts 0] ne "cap" && [lindex $parts 0] ne "ring"} {
+            reach $row $net $x
+            via via3 $x $t
+        } elseif {[lindex $parts 0] eq "ring"} {
+            via via3 $x $t
+        }
+        set low [expr {min($low, $t)}]
+        set high [expr {max($high, $t)}]
+    }
+    if {$low < $high} {rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]}
+}
+
+foreach key [array names span] {
+    lassign $span($key) low high
+    set t $track($key)
+    if {$high - $low < 0.6} {
+        set low [expr {($low + $high) / 2.0 - 0.3}]
+        set high [expr {$low + 0.6}]
+    }
+    rect metal3 [expr {$low - 0.15}] [expr {$t - 0.15}] [expr {$high + 0.15}] [expr {$t + 0.15}]
+}
+
+# PORT LABELS
+set index 1
+foreach {name where} $ports {
+    lassign $where row kind
+    if {$row eq "bar"} {
+        set x 0.0
+        set y [expr {$kind + 0.3}]
+        set layer metal1
+    } else {
+        set key [expr {$kind eq "gate" ? "$row,gate,$name" : "$row,$name"}]
+        lassign $span($key) low high
+        set x [expr {($low + $high) / 2.0}]
+        set y $track($key)
+        set layer metal3
+    }
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+puts "ota_core bounding box (um): [box values]"
+file mkdir build/layout
+gds write build/layout/ota_core.gds
+quit -noprompt
