@@ -7,28 +7,31 @@ drc off
 load ota_core -force
 
 # ROWS
-# Each row gives the bottom edge of its active area (y), the net of its own ties,
-# its tracks as offsets from y (source and drain tracks over or above the
+# Each row gives its distance from the row below (gap, from the top of that
+# row's active area to the bottom of its own), the net of its ties, its tracks
+# as offsets from its bottom edge y (source and drain tracks over or above the
 # fingers, gate tracks below), and its devices as name, type, finger width,
 # length, fingers, left edge of the active area (x) and the drain, gate and
 # source nets. Drains are the even strips of a device, sources the odd ones.
-# The core is mirrored about x = 0, with the foldp side on the left.
+# The core is mirrored about x = 0, with the foldp side on the left. A gap must
+# hold the tie bars and the tracks on both sides of it: 3.0 takes three gate
+# tracks, and a row whose tracks lie above its fingers needs 0.8 more a track.
 set rows {
-    N1 {y 30.0 tie vss sd {foldp 2.5 foldn 4.5} gate {vbn -0.9} devices {
+    N1 {gap 30.0 tie vss sd {foldp 2.5 foldn 4.5} gate {vbn -0.9} devices {
         {Dn1a  nmos 7 2 1 -14.30 vss   vss  vss}
         {Msp_a nmos 7 2 2 -11.02 foldp vbn  vss}
         {Msn_a nmos 7 2 2  -5.36 foldn vbn  vss}
         {Msn_b nmos 7 2 2   0.30 foldn vbn  vss}
         {Msp_b nmos 7 2 2   5.96 foldp vbn  vss}
         {Dn1b  nmos 7 2 1  11.62 vss   vss  vss}}}
-    N2 {y 40.0 tie vss sd {foldp 1.5 foldn 3.0 outn 6.0 outp 7.5} gate {vbnc -0.9} devices {
+    N2 {gap 3.0 tie vss sd {foldp 1.5 foldn 3.0 outn 6.0 outp 7.5} gate {vbnc -0.9} devices {
         {Dn2a  nmos 10 1 1 -6.54 vss  vss  vss}
         {Mcp_a nmos 10 1 1 -4.26 outn vbnc foldp}
         {Mcn_a nmos 10 1 1 -1.98 outp vbnc foldn}
         {Mcn_b nmos 10 1 1  0.30 outp vbnc foldn}
         {Mcp_b nmos 10 1 1  2.58 outn vbnc foldp}
         {Dn2b  nmos 10 1 1  4.86 vss  vss  vss}}}
-    N3 {y 53.0 tie vss sd {foldp 0.8 foldn 1.6 sensep 2.4 sensen 3.2} gate {foldp -0.9 foldn -1.7} devices {
+    N3 {gap 3.0 tie vss sd {foldp 0.8 foldn 1.6 sensep 2.4 sensen 3.2} gate {foldp -0.9 foldn -1.7} devices {
         {Dn3a  nmos 4  1 1 -12.48 vss    vss   vss}
         {Mbp   nmos 10 1 2 -10.20 foldn  foldp vss}
         {Msp2  nmos 4  1 1  -6.54 sensep foldp vss}
@@ -39,7 +42,7 @@ set rows {
         {Msn2  nmos 4  1 1   4.86 sensen foldn vss}
         {Mbn   nmos 10 1 2   7.14 foldp  foldn vss}
         {Dn3d  nmos 4  1 1  10.80 vss    vss   vss}}}
-    N4 {y 66.0 tie vss sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95 foldp 8.75 foldn 9.55}
+    N4 {gap 3.0 tie vss sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95 foldp 8.75 foldn 9.55}
         gate {enb -0.9 p1e -1.7 p2 -2.5} devices {
         {Mzp  nmos 1 0.5 1 -10.68 foldp enb vss}
         {Nrn2 nmos 1 0.5 1  -8.68 vtn   p2  vbcm}
@@ -52,7 +55,7 @@ set rows {
         {Nrp1 nmos 1 0.5 1   5.50 rp    p2  vcm}
         {Nrp2 nmos 1 0.5 1   7.50 vtp   p2  vbcm}
         {Mzn  nmos 1 0.5 1   9.50 foldn enb vss}}}
-    P1 {y 79.0 tie vdd sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95}
+    P1 {gap 12.0 tie vdd sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95}
         gate {en -0.9 p1eb -1.7 p2b -2.5} devices {
         {Prn2 pmos 1 0.5 1 -8.68 vtn  p2b  vbcm}
         {Prn1 pmos 1 0.5 1 -6.68 rn   p2b  vcm}
@@ -63,7 +66,7 @@ set rows {
         {Psp1 pmos 1 0.5 1  3.50 rp   p1eb outp}
         {Prp1 pmos 1 0.5 1  5.50 rp   p2b  vcm}
         {Prp2 pmos 1 0.5 1  7.50 vtp  p2b  vbcm}}}
-    P2 {y 89.5 tie vdd sd {sensep 0.8 sensen 1.6 topn 2.4 topp 3.2} gate {sensep -0.9 sensen -1.7} devices {
+    P2 {gap 9.5 tie vdd sd {sensep 0.8 sensen 1.6 topn 2.4 topp 3.2} gate {sensep -0.9 sensen -1.7} devices {
         {Dp2a pmos 4  1 1 -10.20 vdd    vdd    vdd}
         {Mup  pmos 10 1 2  -7.92 topn   sensep vdd}
         {Mdp  pmos 4  1 1  -4.26 sensep sensep vdd}
@@ -72,53 +75,50 @@ set rows {
         {Mdn  pmos 4  1 1   2.58 sensen sensen vdd}
         {Mun  pmos 10 1 2   4.86 topp   sensen vdd}
         {Dp2d pmos 4  1 1   8.52 vdd    vdd    vdd}}}
-    P3 {y 102.5 tie vdd sd {topn 1.5 topp 3.0} gate {vtop -0.9} devices {
+    P3 {gap 3.0 tie vdd sd {topn 1.5 topp 3.0} gate {vtop -0.9} devices {
         {Dp3a  pmos 5 2 1 -9.54 vdd  vdd  vdd}
         {Mtn_a pmos 5 2 1 -6.26 topn vtop vdd}
         {Mtp_a pmos 5 2 1 -2.98 topp vtop vdd}
         {Mtp_b pmos 5 2 1  0.30 topp vtop vdd}
         {Mtn_b pmos 5 2 1  3.58 topn vtop vdd}
         {Dp3b  pmos 5 2 1  6.86 vdd  vdd  vdd}}}
-    P4 {y 110.5 tie vdd sd {topn 1.0 topp 2.0 outn 5.0 outp 6.0} gate {vbpc -0.9} devices {
+    P4 {gap 3.0 tie vdd sd {topn 1.0 topp 2.0 outn 5.0 outp 6.0} gate {vbpc -0.9} devices {
         {Dp4a  pmos 8 1 1 -6.54 vdd  vdd  vdd}
         {Mpn_a pmos 8 1 1 -4.26 outn vbpc topn}
         {Mpp_a pmos 8 1 1 -1.98 outp vbpc topp}
         {Mpp_b pmos 8 1 1  0.30 outp vbpc topp}
         {Mpn_b pmos 8 1 1  2.58 outn vbpc topn}
         {Dp4b  pmos 8 1 1  4.86 vdd  vdd  vdd}}}
-    P5 {y 125.5 tie tail sd {foldp 3.0 foldn 6.0} gate {inp -0.9 inn -1.7} devices {
+    P5 {gap 7.0 tie tail sd {foldp 3.0 foldn 6.0} gate {inp -0.9 inn -1.7} devices {
         {Dp5a  pmos 10 0.5 1 -8.56 tail  tail tail}
         {Minp_a pmos 10 0.5 3 -6.78 foldp inp tail}
         {Minn_a pmos 10 0.5 3 -3.24 foldn inn tail}
         {Minn_b pmos 10 0.5 3  0.30 foldn inn tail}
         {Minp_b pmos 10 0.5 3  3.84 foldp inp tail}
         {Dp5b  pmos 10 0.5 1  7.38 tail  tail tail}}}
-    P6 {y 142.4 tie vdd sd {tail 4.0} gate {vbp -0.9} devices {
+    P6 {gap 6.9 tie vdd sd {tail 4.0} gate {vbp -0.9} devices {
         {Dp6a  pmos 9 2 1 -8.19 vdd  vdd vdd}
         {Mtail pmos 9 2 4 -4.91 tail vbp vdd}
         {Dp6b  pmos 9 2 1  5.51 vdd  vdd vdd}}}
 }
 
 # TIES
-# Bars are given by their bottom edge, 0.6 high; the outer columns join them.
-# The input pair sits in its own well, tied to its sources, because its bulk is
-# the tail node.
-set tie_x 30.5
-set vss_bars {28.0 38.0 51.0 64.0 68.0}
-set vdd_bars {70.6 81.0 100.5 108.5 119.5 140.4 152.4}
-set nwell_main {{-31.8 69.9 31.8 120.8} {-31.8 139.7 31.8 153.7} {-31.8 120.8 -29.8 139.7} {29.8 120.8 31.8 139.7}}
-set tail_ring {-10.2 123.4 10.2 137.1}
-set nwell_tail {-10.9 122.7 10.9 137.8}
+# Inner edge of the tie columns of each net. Rows with the same tie net share
+# the bar between them. The input pair sits in a well of its own, tied to its
+# sources, because its bulk is the tail node.
+set tie_half {vss 30.5 vdd 30.5 tail 9.6}
 
 # CAPACITORS
-# Name, side, centre and the nets of the top and bottom plates. Cc and Cr are
-# mirrored about x = 0, and the two Cc bottom plates (vctl) meet on the axis.
+# Side of the square MIM in um, then name, kind, side of the axis and the nets
+# of the top and bottom plates. The Cc row lies below the lowest tie bar and
+# the Cr row below it, each pair 2.3 apart across the axis, where the two Cc
+# bottom plates (vctl) meet. Cr up to 24 um clears the trunks at 27 and more.
 set cap_size {Cc 11.5 Cr 11.5}
 set caps {
-    {Ccn Cc -7.5 20.65 outn vctl}
-    {Ccp Cc  7.5 20.65 outp vctl}
-    {Crn Cr -7.5  6.45 rn   vtn}
-    {Crp Cr  7.5  6.45 rp   vtp}
+    {Ccn Cc -1 outn vctl}
+    {Ccp Cc  1 outp vctl}
+    {Crn Cr -1 rn   vtn}
+    {Crp Cr  1 rp   vtp}
 }
 
 # TRUNKS
@@ -135,7 +135,7 @@ set ports {
     inp {P5 gate} inn {P5 gate} outp {N2 sd} outn {N2 sd} vctl {N4 sd} vtop {P3 gate}
     vcm {N4 sd} vbp {P6 gate} vbpc {P4 gate} vbnc {N2 gate} vbn {N1 gate} vbcm {N4 sd}
     p1e {N4 gate} p1eb {P1 gate} p2 {N4 gate} p2b {P1 gate} en {P1 gate} enb {N4 gate}
-    vdd {bar 152.4} vss {bar 28.0}
+    vdd tie vss tie
 }
 
 # DRAWING HELPERS
@@ -204,29 +204,33 @@ proc tie_rect {net x1 y1 x2 y2} {
 }
 
 # PLACE AND WIRE THE ROWS
+# Row positions, tracks and tie bars. A bar is 0.6 high and given by its
+# bottom edge: 1.0 above the row below, or 1.4 below a row whose ties differ.
 set row_names {}
+set top 0.0
 foreach {row spec} $rows {
-    lappend row_names $row
-    set y [dict get $spec y]
+    set y [expr {$top + [dict get $spec gap]}]
     set tie($row) [dict get $spec tie]
+    set height 0.0
+    foreach entry [dict get $spec devices] {set height [expr {max($height, [lindex $entry 2])}]}
     foreach {net offset} [dict get $spec sd] {set track($row,$net) [expr {$y + $offset}]}
     foreach {net offset} [dict get $spec gate] {set track($row,gate,$net) [expr {$y + $offset}]}
-    set row_y($row) $y
-}
-
-# Bars next to each row, from the bar lists above.
-foreach row $row_names {
-    set y $row_y($row)
-    set bar_below($row) -1e9
-    set bar_above($row) 1e9
-    if {$row eq "P5"} {
-        set bar_below($row) [lindex $tail_ring 1]
-        set bar_above($row) [expr {[lindex $tail_ring 3] - 0.6}]
-        continue
+    set pmos_row($row) [string match *pmos* [dict get $spec devices]]
+    if {![llength $row_names]} {
+        set bar_below($row) [expr {$y - 2.0}]
+    } else {
+        set below [lindex $row_names end]
+        set bar_above($below) [expr {$top + 1.0}]
+        set bar_below($row) [expr {$tie($below) eq $tie($row) ? $top + 1.0 : $y - 2.0}]
     }
-    foreach bar [concat $vss_bars $vdd_bars] {
-        if {$bar < $y && $bar > $bar_below($row)} {set bar_below($row) $bar}
-        if {$bar > $y && $bar < $bar_above($row)} {set bar_above($row) $bar}
+    lappend row_names $row
+    set row_y($row) $y
+    set top [expr {$y + $height}]
+}
+set bar_above($row) [expr {$top + 1.0}]
+foreach row $row_names {
+    foreach bar [list $bar_below($row) $bar_above($row)] {
+        if {![info exists bars($tie($row))] || $bar ni $bars($tie($row))} {lappend bars($tie($row)) $bar}
     }
 }
 
@@ -257,25 +261,27 @@ foreach {row spec} $rows {
 }
 
 # TIE BARS, COLUMNS AND WELLS
-foreach bar $vss_bars {tie_rect vss -$tie_x $bar $tie_x [expr {$bar + 0.6}]}
-foreach bar $vdd_bars {tie_rect vdd -$tie_x $bar $tie_x [expr {$bar + 0.6}]}
-foreach side {-1 1} {
-    set inner [expr {$side * $tie_x}]
-    set outer [expr {$side * ($tie_x + 0.6)}]
-    tie_rect vss [expr {min($inner, $outer)}] [lindex $vss_bars 0] [expr {max($inner, $outer)}] [expr {[lindex $vss_bars end] + 0.6}]
-    tie_rect vdd [expr {min($inner, $outer)}] [lindex $vdd_bars 0] [expr {max($inner, $outer)}] [expr {[lindex $vdd_bars end] + 0.6}]
+# Wells reach 0.7 past the n-type ties (NW.e1 asks 0.62 in thick oxide).
+foreach net [array names bars] {
+    set half [dict get $tie_half $net]
+    set low [tcl::mathfunc::min {*}$bars($net)]
+    set high [expr {[tcl::mathfunc::max {*}$bars($net)] + 0.6}]
+    foreach bar $bars($net) {tie_rect $net -$half $bar $half [expr {$bar + 0.6}]}
+    tie_rect $net [expr {-$half - 0.6}] $low -$half $high
+    tie_rect $net $half $low [expr {$half + 0.6}] $high
+    if {$net ne "vss"} {
+        rect nwell [expr {-$half - 1.3}] [expr {$low - 0.7}] [expr {-$half + 0.7}] [expr {$high + 0.7}]
+        rect nwell [expr {$half - 0.7}] [expr {$low - 0.7}] [expr {$half + 1.3}] [expr {$high + 0.7}]
+    }
 }
-foreach well $nwell_main {rect nwell {*}$well}
-
-lassign $tail_ring x1 y1 x2 y2
-rect nwell {*}$nwell_tail
-tie_rect tail $x1 $y1 $x2 [expr {$y1 + 0.6}]
-tie_rect tail $x1 [expr {$y2 - 0.6}] $x2 $y2
-tie_rect tail $x1 $y1 [expr {$x1 + 0.6}] $y2
-tie_rect tail [expr {$x2 - 0.6}] $y1 $x2 $y2
+foreach row $row_names {
+    if {!$pmos_row($row)} continue
+    set half [expr {[dict get $tie_half $tie($row)] + 1.3}]
+    rect nwell -$half [expr {$bar_below($row) - 0.7}] $half [expr {$bar_above($row) + 1.3}]
+}
 
 # The tail trunk lands on the ring's upper bar through a stack of vias.
-set tail_y [expr {$y2 - 0.3}]
+set tail_y [expr {$bar_above(P5) + 0.3}]
 set tail_x [dict get $trunks tail]
 via via1 $tail_x $tail_y
 via via2 $tail_x $tail_y
@@ -287,14 +293,20 @@ reach ring tail $tail_x
 # CAPACITOR PLATES
 # A top plate leaves in TopMetal1 and drops through an island of Metal5 to its
 # trunk. A bottom plate reaches its trunk in Metal5.
+set low [tcl::mathfunc::min {*}$bars(vss)]
+set half_cc [expr {[dict get $cap_size Cc] / 2.0 + 0.6}]
+set half_cr [expr {[dict get $cap_size Cr] / 2.0 + 0.6}]
+set cap_y(Cc) [expr {$low - 1.0 - $half_cc}]
+set cap_y(Cr) [expr {$cap_y(Cc) - $half_cc - 1.5 - $half_cr}]
 foreach entry $caps {
-    lassign $entry name kind cx cy top bottom
+    lassign $entry name kind side top bottom
     set size [dict get $cap_size $kind]
     set half [expr {$size / 2.0 + 0.6}]
+    set cx [expr {$side * (1.15 + $half)}]
+    set cy $cap_y($kind)
     box [grid [expr {$cx - $half}]]um [grid [expr {$cy - $half}]]um [grid [expr {$cx - $half}]]um [grid [expr {$cy - $half}]]um
     magic::gencell sg13g2::cap_cmim $name w $size l $size
     select clear
-    set side [expr {$cx < 0 ? -1 : 1}]
     set edge [expr {$cx + $side * ($size / 2.0 - 0.5)}]
 
     set tx [dict get $trunks $top]
@@ -356,9 +368,9 @@ foreach key [array names span] {
 set index 1
 foreach {name where} $ports {
     lassign $where row kind
-    if {$row eq "bar"} {
+    if {$row eq "tie"} {
         set x 0.0
-        set y [expr {$kind + 0.3}]
+        set y [expr {[lindex $bars($name) 0] + 0.3}]
         set layer metal1
     } else {
         set key [expr {$kind eq "gate" ? "$row,gate,$name" : "$row,$name"}]

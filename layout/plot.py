@@ -18,7 +18,7 @@ LAYERS = [  # GDS layer, datatype, colour
 ]
 
 
-def main(gds="build/layout/ota_core.gds", png="doc/ota_core.png", width="800"):
+def main(gds="build/layout/ota_core.gds", png="doc/ota_core.png", width="400"):
     width = int(width)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
