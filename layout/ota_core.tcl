@@ -13,7 +13,9 @@ load ota_core -force
 # fingers, gate tracks below), and its devices as name, type, finger width,
 # length, fingers, left edge of the active area (x) and the drain, gate and
 # source nets. Drains are the even strips of a device, sources the odd ones.
-# The core is mirrored about x = 0, with the foldp side on the left. A gap must
+# The core is mirrored about x = 0, with the foldp side on the left; single
+# devices on the right have drain and source swapped to mirror those on the
+# left. Mirror nets (outn and outp) may share a track on either side. A gap must
 # hold the tie bars and the tracks on both sides of it: 3.0 takes three gate
 # tracks, and a row whose tracks lie above its fingers needs 0.8 more a track.
 set rows {
@@ -31,18 +33,18 @@ set rows {
         {Mcn_b nmos 10 1 1  0.30 outp vbnc foldn}
         {Mcp_b nmos 10 1 1  2.58 outn vbnc foldp}
         {Dn2b  nmos 10 1 1  4.86 vss  vss  vss}}}
-    N3 {gap 3.0 tie vss sd {foldp 0.8 foldn 1.6 sensep 2.4 sensen 3.2} gate {foldp -0.9 foldn -1.7} devices {
+    N3 {gap 3.0 tie vss sd {foldp 0.8 foldn 1.6 sensep 2.4 sensen 2.4} gate {foldp -0.9 foldn -0.9} devices {
         {Dn3a  nmos 4  1 1 -12.48 vss    vss   vss}
         {Mbp   nmos 10 1 2 -10.20 foldn  foldp vss}
         {Msp2  nmos 4  1 1  -6.54 sensep foldp vss}
         {Mkp   nmos 4  1 1  -4.26 foldp  foldp vss}
         {Dn3b  nmos 4  1 1  -1.98 vss    vss   vss}
         {Dn3c  nmos 4  1 1   0.30 vss    vss   vss}
-        {Mkn   nmos 4  1 1   2.58 foldn  foldn vss}
-        {Msn2  nmos 4  1 1   4.86 sensen foldn vss}
+        {Mkn   nmos 4  1 1   2.58 vss    foldn foldn}
+        {Msn2  nmos 4  1 1   4.86 vss    foldn sensen}
         {Mbn   nmos 10 1 2   7.14 foldp  foldn vss}
         {Dn3d  nmos 4  1 1  10.80 vss    vss   vss}}}
-    N4 {gap 3.0 tie vss sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95 foldp 8.75 foldn 9.55}
+    N4 {gap 3.0 tie vss sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 foldp 6.35 foldn 6.35}
         gate {enb -0.9 p1e -1.7 p2 -2.5} devices {
         {Mzp  nmos 1 0.5 1 -10.68 foldp enb vss}
         {Nrn2 nmos 1 0.5 1  -8.68 vtn   p2  vbcm}
@@ -50,29 +52,29 @@ set rows {
         {Nsn1 nmos 1 0.5 1  -4.68 rn    p1e outn}
         {Nsn2 nmos 1 0.5 1  -2.68 vtn   p1e vctl}
         {Nz   nmos 1 0.5 1  -0.59 vctl  enb vcm}
-        {Nsp2 nmos 1 0.5 1   1.50 vtp   p1e vctl}
-        {Nsp1 nmos 1 0.5 1   3.50 rp    p1e outp}
-        {Nrp1 nmos 1 0.5 1   5.50 rp    p2  vcm}
-        {Nrp2 nmos 1 0.5 1   7.50 vtp   p2  vbcm}
-        {Mzn  nmos 1 0.5 1   9.50 foldn enb vss}}}
-    P1 {gap 12.0 tie vdd sd {outn 1.55 rn 2.35 vtn 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 vtp 6.35 rp 7.15 outp 7.95}
+        {Nsp2 nmos 1 0.5 1   1.50 vctl  p1e vtp}
+        {Nsp1 nmos 1 0.5 1   3.50 outp  p1e rp}
+        {Nrp1 nmos 1 0.5 1   5.50 vcm   p2  rp}
+        {Nrp2 nmos 1 0.5 1   7.50 vbcm  p2  vtp}
+        {Mzn  nmos 1 0.5 1   9.50 vss   enb foldn}}}
+    P1 {gap 8.8 tie vdd sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55}
         gate {en -0.9 p1eb -1.7 p2b -2.5} devices {
         {Prn2 pmos 1 0.5 1 -8.68 vtn  p2b  vbcm}
         {Prn1 pmos 1 0.5 1 -6.68 rn   p2b  vcm}
         {Psn1 pmos 1 0.5 1 -4.68 rn   p1eb outn}
         {Psn2 pmos 1 0.5 1 -2.68 vtn  p1eb vctl}
         {Pz   pmos 1 0.5 1 -0.59 vctl en   vcm}
-        {Psp2 pmos 1 0.5 1  1.50 vtp  p1eb vctl}
-        {Psp1 pmos 1 0.5 1  3.50 rp   p1eb outp}
-        {Prp1 pmos 1 0.5 1  5.50 rp   p2b  vcm}
-        {Prp2 pmos 1 0.5 1  7.50 vtp  p2b  vbcm}}}
-    P2 {gap 9.5 tie vdd sd {sensep 0.8 sensen 1.6 topn 2.4 topp 3.2} gate {sensep -0.9 sensen -1.7} devices {
+        {Psp2 pmos 1 0.5 1  1.50 vctl p1eb vtp}
+        {Psp1 pmos 1 0.5 1  3.50 outp p1eb rp}
+        {Prp1 pmos 1 0.5 1  5.50 vcm  p2b  rp}
+        {Prp2 pmos 1 0.5 1  7.50 vbcm p2b  vtp}}}
+    P2 {gap 6.4 tie vdd sd {sensep 0.8 sensen 0.8 topn 1.6 topp 1.6} gate {sensep -0.9 sensen -0.9} devices {
         {Dp2a pmos 4  1 1 -10.20 vdd    vdd    vdd}
         {Mup  pmos 10 1 2  -7.92 topn   sensep vdd}
         {Mdp  pmos 4  1 1  -4.26 sensep sensep vdd}
         {Dp2b pmos 4  1 1  -1.98 vdd    vdd    vdd}
         {Dp2c pmos 4  1 1   0.30 vdd    vdd    vdd}
-        {Mdn  pmos 4  1 1   2.58 sensen sensen vdd}
+        {Mdn  pmos 4  1 1   2.58 vdd    sensen sensen}
         {Mun  pmos 10 1 2   4.86 topp   sensen vdd}
         {Dp2d pmos 4  1 1   8.52 vdd    vdd    vdd}}}
     P3 {gap 3.0 tie vdd sd {topn 1.5 topp 3.0} gate {vtop -0.9} devices {
@@ -352,6 +354,30 @@ foreach {net x} $trunks {
         set high [expr {max($high, $t)}]
     }
     if {$low < $high} {rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]}
+}
+
+# Mirror nets get tracks of mirror-image extent, so that the inner device of a
+# common-centroid row carries as much track as the outer one.
+set mirrors {foldp foldn outp outn topp topn sensep sensen rp rn vtp vtn inp inn}
+foreach key [array names span] {
+    set net [lindex [split $key ,] end]
+    set prefix [join [lrange [split $key ,] 0 end-1] ,]
+    set partner [lindex $mirrors [expr {[lsearch $mirrors $net] ^ 1}]]
+    if {[lsearch $mirrors $net] < 0 || ![info exists span($prefix,$partner)]} continue
+    lassign $span($key) low high
+    lassign $span($prefix,$partner) other_low other_high
+    set span($key) [list [expr {min($low, -$other_high)}] [expr {max($high, -$other_low)}]]
+    set span($prefix,$partner) [list [expr {-max($high, -$other_low)}] [expr {-min($low, -$other_high)}]]
+}
+
+foreach key [array names span] {
+    foreach other [array names span] {
+        if {$other eq $key || $track($other) != $track($key)} continue
+        if {[join [lrange [split $other ,] 0 end-1]] ne [join [lrange [split $key ,] 0 end-1]]} continue
+        lassign $span($key) low high
+        lassign $span($other) other_low other_high
+        if {$other_low < $high + 0.6 && $low < $other_high + 0.6} {error "tracks $key and $other overlap"}
+    }
 }
 
 foreach key [array names span] {
