@@ -1,23 +1,20 @@
-# Draws ota_core from the kit's device generators and writes build/layout/ota_core.gds.
-# Layers: Metal1 for the ties and the rails, Metal2 for the short drops from the
-# fingers, Metal3 for the tracks along each row, Metal4 for the trunks between
-# rows, Metal5 and TopMetal1 for the capacitor plates. Units are micrometres.
-
 drc off
 load ota_core -force
 
 # ROWS
 # Each row gives its distance from the row below (gap, from the top of that
-# row's active area to the bottom of its own), the net of its ties, its tracks
+# row's active area to the bottom of its own, counted from y = 0 for the
+# first row), the net of its ties, its tracks
 # as offsets from its bottom edge y (source and drain tracks over or above the
 # fingers, gate tracks below), and its devices as name, type, finger width,
 # length, fingers, left edge of the active area (x) and the drain, gate and
 # source nets. Drains are the even strips of a device, sources the odd ones.
-# The core is mirrored about x = 0, with the foldp side on the left; single
+# The core is mirrored about x = 0, with the foldp side on the left. Single
 # devices on the right have drain and source swapped to mirror those on the
-# left. Mirror nets (outn and outp) may share a track on either side. A gap must
-# hold the tie bars and the tracks on both sides of it: 3.0 takes three gate
-# tracks, and a row whose tracks lie above its fingers needs 0.8 more a track.
+# left. Mirror nets (outn and outp) may share a track on either side. All
+# lengths are in um. A gap of 3.0 holds the tie bar and up to three gate tracks.
+# Each further track, a gate track or one above the fingers of the row below,
+# needs 0.8 more.
 set rows {
     N1 {gap 30.0 tie vss sd {foldp 2.5 foldn 4.5} gate {vbn -0.9} devices {
         {Dn1a  nmos 7 2 1 -14.30 vss   vss  vss}
@@ -124,7 +121,11 @@ set caps {
 }
 
 # TRUNKS
-# One Metal4 line per net that joins several rows or a capacitor.
+# One Metal4 line per net that joins several rows, or its gate and source or
+# drain tracks in one row, or a capacitor. Each pair of mirror nets gets tracks
+# of mirror-image extent in every row, so that the inner device of a
+# common-centroid row carries as much track as the outer one.
+set mirrors {foldp foldn outp outn topp topn sensep sensen rp rn vtp vtn inp inn}
 set trunks {
     vctl 0.0 tail 1.0 vcm -2.0 vbcm 2.0 foldp -3.0 foldn 3.0
     topn -4.0 topp 4.0 sensep -5.0 sensen 5.0
@@ -166,6 +167,8 @@ proc reach {row net x} {
 
 # The generator puts the cell's lower left corner at the box. That corner is the
 # active edge for an NMOS and the well edge, 0.62 further out, for a PMOS.
+# Gates are joined in Metal1 below the fingers. viagate 0 leaves out the
+# generator's Metal2 gate pieces, which sit 0.1 from the drain strips (M2.b).
 proc device {name type w l nf x y} {
     if {$type eq "pmos"} {set dx 0.62; set dy 0.62} else {set dx 0.0; set dy 0.37}
     set x0 [grid [expr {$x - $dx}]]
@@ -180,20 +183,16 @@ proc device {name type w l nf x y} {
     select clear
 }
 
-# Joins a terminal at x (bottom end y_end) to its net: a rail goes in Metal1 to
-# the tie bar, any other net in Metal2 to its track.
-proc strap {row net x y_from y_to metal1_down} {
-    global track tie bar_above bar_below
+# Joins the strip at x, whose upper end is y_end, to its net: the row's tie net
+# in Metal1 up to the tie bar, any other net in Metal2 to its track.
+proc strap {row net x y_end} {
+    global track tie bar_above
     if {$net eq $tie($row)} {
-        if {$metal1_down} {
-            rect metal1 [expr {$x - 0.15}] [expr {$bar_below($row) + 0.45}] [expr {$x + 0.15}] $y_from
-        } else {
-            rect metal1 [expr {$x - 0.15}] $y_from [expr {$x + 0.15}] [expr {$bar_above($row) + 0.15}]
-        }
+        rect metal1 [expr {$x - 0.15}] $y_end [expr {$x + 0.15}] [expr {$bar_above($row) + 0.15}]
         return
     }
     set t $track($row,$net)
-    rect metal2 [expr {$x - 0.1}] [expr {min($t, $y_from)}] [expr {$x + 0.1}] [expr {max($t, $y_to)}]
+    rect metal2 [expr {$x - 0.1}] [expr {min($t, $y_end)}] [expr {$x + 0.1}] [expr {max($t, $y_end)}]
     via via2 $x $t
     reach $row $net $x
 }
@@ -206,6 +205,9 @@ proc tie_rect {net x1 y1 x2 y2} {
 }
 
 # PLACE AND WIRE THE ROWS
+# Metal1 carries the ties and rails, Metal2 the drops from the fingers, Metal3
+# the tracks along each row and Metal4 the trunks between rows. The capacitor
+# plates are Metal5 and TopMetal1.
 # Row positions, tracks and tie bars. A bar is 0.6 high and given by its
 # bottom edge: 1.0 above the row below, or 1.4 below a row whose ties differ.
 set row_names {}
@@ -246,7 +248,7 @@ foreach {row spec} $rows {
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [expr {$x + 0.15 + $k * $pitch}]
             set net [expr {$k % 2 ? $source : $drain}]
-            strap $row $net $sx [expr {$y + $w - 0.1}] [expr {$y + $w - 0.1}] 0
+            strap $row $net $sx [expr {$y + $w - 0.1}]
         }
         set gx [expr {$x + $width / 2.0}]
         if {$gate eq $tie($row)} {
@@ -356,9 +358,8 @@ foreach {net x} $trunks {
     if {$low < $high} {rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]}
 }
 
-# Mirror nets get tracks of mirror-image extent, so that the inner device of a
-# common-centroid row carries as much track as the outer one.
-set mirrors {foldp foldn outp outn topp topn sensep sensen rp rn vtp vtn inp inn}
+# Mirror-image extent for mirror nets, then a check that tracks sharing a
+# height stay apart.
 foreach key [array names span] {
     set net [lindex [split $key ,] end]
     set prefix [join [lrange [split $key ,] 0 end-1] ,]
@@ -369,7 +370,6 @@ foreach key [array names span] {
     set span($key) [list [expr {min($low, -$other_high)}] [expr {max($high, -$other_low)}]]
     set span($prefix,$partner) [list [expr {-max($high, -$other_low)}] [expr {-min($low, -$other_high)}]]
 }
-
 foreach key [array names span] {
     foreach other [array names span] {
         if {$other eq $key || $track($other) != $track($key)} continue
