@@ -2,7 +2,9 @@ core: loop margins of the drawn OTA core alone in the hold configuration at 1 MS
 * Only ota_core is a cell of this configuration. The hold network, bias, clock
 * generator and SAR load are parts of the testbench, taken from their schematics,
 * so that the margin moves with the core's own layout alone. The loops are broken
-* as in the loop testbench of the whole SHA.
+* as in the loop testbench of the whole SHA. The blocks are included by their
+* path from this folder, because benches/blocks holds block testbenches of the
+* same names.
 .include ../blocks/sha.sp
 .include ../blocks/bootsw.sp
 .include ../blocks/bias.sp
