@@ -165,8 +165,9 @@ proc reach {row net x} {
     }
 }
 
-# The generator puts the cell's lower left corner at the box. That corner is the
-# active edge for an NMOS and the well edge, 0.62 further out, for a PMOS.
+# The generator puts the cell's lower left corner at the box. For an NMOS that
+# is the left edge of the active and the lower end of the poly, 0.37 below the
+# active. For a PMOS it is the corner of its well, 0.62 out from the active.
 # Gates are joined in Metal1 below the fingers. viagate 0 leaves out the
 # generator's Metal2 gate pieces, which sit 0.1 from the drain strips (M2.b).
 proc device {name type w l nf x y} {
@@ -209,7 +210,8 @@ proc tie_rect {net x1 y1 x2 y2} {
 # the tracks along each row and Metal4 the trunks between rows. The capacitor
 # plates are Metal5 and TopMetal1.
 # Row positions, tracks and tie bars. A bar is 0.6 high and given by its
-# bottom edge: 1.0 above the row below, or 1.4 below a row whose ties differ.
+# bottom edge. It lies 1.0 above the row below, and where the ties of the two
+# rows differ the upper row has a bar of its own, with its top 1.4 below it.
 set row_names {}
 set top 0.0
 foreach {row spec} $rows {
