@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks crossings cases layout clean
+.PHONY: check test signoff tone blocks crossings cases layout rules plot clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -13,7 +13,7 @@ build/requirements.done: requirements.txt
 	mkdir -p build && touch $@
 
 # CHECK
-check: test signoff
+check: test rules signoff
 
 test: build/requirements.done
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +47,14 @@ cases: build/requirements.done
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/ota_core.gds
+
+# The klayout module is in the EDA Python named by PYTHON_EXE.
+rules: build/layout/ota_core.gds
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/rules.py build/layout/ota_core.gds
+
+plot: build/layout/ota_core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/ota_core.gds doc/ota_core.png
 
 build/layout/ota_core.gds: layout/ota_core.tcl
 	rm -f $@
