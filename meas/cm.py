@@ -10,33 +10,67 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wave import MeasureError, Transient, fail, holds, report  # noqa: E402
 
 
-def after(wave, intervals, event, stop, first, guard):
-    """Worst held and peak CM error over holds number first and later after event, before stop."""
+def held(wave, intervals, event, stop, guard):
+    """Held and peak CM error, signed, of every complete hold after event and before stop."""
     chosen = [(rise, fall) for rise, fall in intervals if event < rise and fall < stop]
-    if len(chosen) <= first:
-        raise MeasureError(f"{wave.path}: {len(chosen)} holds after {event:.4g} s, more than {first} needed")
-    held, peak = 0.0, 0.0
-    for rise, fall in chosen[first - 1:]:
+    errors, peaks = [], []
+    for rise, fall in chosen:
         end = fall - guard
         common = (wave.at("v(outp)", end) + wave.at("v(outn)", end)) / 2
-        held = max(held, abs(common - wave.at("v(vcm)", end)))
+        errors.append(common - wave.at("v(vcm)", end))
         inside = wave.window(rise, end)
         excursion = (wave["v(outp)"][inside] + wave["v(outn)"][inside]) / 2 - wave["v(vcm)"][inside]
-        peak = max(peak, float(np.abs(excursion).max()))
-    return held, peak
+        peaks.append(float(np.abs(excursion).max()))
+    return np.array(errors), np.array(peaks)
 
 
-def measure(wave, enable, change, vdd, first=12, guard=1e-9):
+def worst_from(wave, errors, peaks, event, first):
+    """Worst held and peak CM error over holds number first and later."""
+    if len(errors) < first:
+        raise MeasureError(f"{wave.path}: {len(errors)} holds after {event:.4g} s, {first} needed")
+    return float(np.abs(errors[first - 1:]).max()), float(peaks[first - 1:].max())
+
+
+def settled_by(errors, within):
+    """Number of the first hold from which every later hold is within the bound, or None."""
+    outside = np.where(np.abs(errors) > within)[0]
+    if not len(outside):
+        return 1
+    if outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1]) + 2
+
+
+def measure(wave, enable, change, vdd, first=12, listed=12, within=20e-3, guard=1e-9):
     if not enable < change:
         raise MeasureError("the speed change must come after enable")
     intervals = holds(wave, "v(p2)", vdd / 2)
-    enable_mv, enable_peak = after(wave, intervals, enable, change, first, guard)
-    change_mv, change_peak = after(wave, intervals, change, wave.time[-1], first, guard)
-    return {
+    enable_errors, enable_peaks = held(wave, intervals, enable, change, guard)
+    change_errors, change_peaks = held(wave, intervals, change, wave.time[-1], guard)
+    if len(enable_errors) < listed:
+        raise MeasureError(f"{wave.path}: {len(enable_errors)} holds after enable, {listed} listed")
+    enable_mv, enable_peak = worst_from(wave, enable_errors, enable_peaks, enable, first)
+    change_mv, change_peak = worst_from(wave, change_errors, change_peaks, change, first)
+
+    figures = {
         "enable_mv": 1e3 * enable_mv,
         "change_mv": 1e3 * change_mv,
         "peak_mv": 1e3 * max(enable_peak, change_peak),
+        "static_mv": 1e3 * change_errors[-1],
     }
+    for number in range(1, listed + 1):
+        figures[f"cm_hold{number}_mv"] = 1e3 * enable_errors[number - 1]
+
+    # A CM that is still outside the bound at the last hold has no such figure, so
+    # none is printed rather than a number that could read as a pass.
+    for name, errors in (("held_by_periods", enable_errors), ("change_by_periods", change_errors)):
+        number = settled_by(errors, within)
+        if number is None:
+            print(f"note: {name} not printed, the held CM is still beyond {1e3 * within:g} mV at the last hold",
+                  file=sys.stderr)
+        else:
+            figures[name] = number
+    return figures
 
 
 def main(argv=None):

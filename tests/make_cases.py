@@ -87,19 +87,22 @@ def tone_case(name, gain, third):
 
 # ---- Common mode -----------------------------------------------------------
 # en rises at 2 us, speed changes at 20 us (1 us periods throughout). The held
-# CM error decays by a factor 0.8 each period from its first value, and a dip of
-# 30 mV sits in every hold.
+# CM error decays by a factor 0.8 each period from its first value towards the
+# static error, and a dip of 30 mV sits in every hold. A bump adds to one hold
+# after enable.
 
-def cm_case(name, enable_start, change_start):
+def cm_case(name, enable_start, change_start, static=0.0, bump=(0, 0.0)):
     period = 1e-6
     time = np.arange(0, 40e-6, 10e-9)
     p2 = phase(time, period, 0.5e-6, 0.99e-6)
-    common = np.full_like(time, 1.5)
+    common = np.full_like(time, 1.5 + static)
     for event, start in ((2e-6, enable_start), (20e-6, change_start)):
         for number in range(1, 19):
             hold = event + (number - 1) * period + 0.5e-6
             inside = (time >= hold) & (time < hold + 0.5e-6)
-            common[inside] = 1.5 + start * 0.8 ** (number - 1)
+            common[inside] = 1.5 + static + start * 0.8 ** (number - 1)
+            if event == 2e-6 and number == bump[0]:
+                common[inside] += bump[1]
             dip = inside & (time < hold + 40e-9)
             common[dip] -= 0.03
     vcm = np.full_like(time, 1.5)
@@ -156,6 +159,18 @@ def damaged_cases():
         for line in lines:
             words = line.split()
             handle.write(" ".join(words[:4] + words[5:]) + "\n")
+    with open(os.path.join(HERE, "cm_static.txt")) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    cut = lines[: len(lines) // 2]
+    cut.append(cut[-1][: len(cut[-1]) // 3])
+    with open(os.path.join(HERE, "cm_truncated.txt"), "w") as handle:
+        handle.writelines(cut)
+    with open(os.path.join(HERE, "cm_short.txt"), "w") as handle:
+        handle.writelines(lines[: len(lines) // 2])
+    garbled = list(lines)
+    garbled[len(lines) // 4] = garbled[len(lines) // 4].replace("e", "x", 2)
+    with open(os.path.join(HERE, "cm_garbled.txt"), "w") as handle:
+        handle.writelines(garbled)
     with open(os.path.join(HERE, "tone.txt")) as handle:
         lines = handle.read().splitlines(keepends=True)
     with open(os.path.join(HERE, "tone_short.txt"), "w") as handle:
@@ -171,6 +186,7 @@ def main():
     tone_case("tone.txt", gain=0.999, third=0.999e-3)
     cm_case("cm_enable_worse.txt", enable_start=0.08, change_start=0.02)
     cm_case("cm_change_worse.txt", enable_start=-0.02, change_start=-0.06)
+    cm_case("cm_static.txt", enable_start=-0.3, change_start=0.05, static=-3e-3, bump=(16, 0.06))
     loop_case("loop_a", gain=3000.0, p1=1e3, p2=20e6, cm_gain=300.0, cm_p1=1e4, cm_p2=5e6)
     loop_case("loop_b", gain=10000.0, p1=1e3, p2=5e6, cm_gain=3000.0, cm_p1=1e3, cm_p2=50e6)
     damaged_cases()

@@ -147,6 +147,58 @@ def test_cm_rejects_events_out_of_order():
         cm.measure(Transient(case("cm_enable_worse.txt")), 20e-6, 2e-6, 3.3)
 
 
+def test_cm_holds_listed_with_sign():
+    figures = cm.measure(Transient(case("cm_static.txt")), 2e-6, 20e-6, 3.3)
+    # hold n after enable: -3 mV - 300 mV x 0.8^(n-1), with 60 mV more on hold 16
+    assert figures["cm_hold1_mv"] == pytest.approx(-303.0, rel=0.001)
+    assert figures["cm_hold2_mv"] == pytest.approx(-243.0, rel=0.001)
+    assert figures["cm_hold12_mv"] == pytest.approx(-3 - 300 * 0.8 ** 11, rel=0.001)
+    assert "cm_hold13_mv" not in figures
+    assert figures["static_mv"] == pytest.approx(-3.0, rel=0.001)
+    # the decay crosses zero after the change, so the static hold is the worst
+    assert figures["change_mv"] == pytest.approx(3.0, rel=0.001)
+
+
+def test_cm_settled_counts_from_the_last_excursion():
+    figures = cm.measure(Transient(case("cm_static.txt")), 2e-6, 20e-6, 3.3)
+    # holds 14 and 15 are within 20 mV, the bump puts hold 16 out again
+    assert figures["held_by_periods"] == 17
+    assert figures["enable_mv"] == pytest.approx(-3 - 300 * 0.8 ** 15 + 60, rel=0.001)
+    # after the change: -3 mV + 50 mV x 0.8^(n-1) is 22.6 mV at hold 4 and 17.5 mV at hold 5
+    assert figures["change_by_periods"] == 5
+
+
+def test_cm_settled_without_excursion():
+    figures = cm.measure(Transient(case("cm_enable_worse.txt")), 2e-6, 20e-6, 3.3)
+    # 80 mV x 0.8^(n-1) is 21.0 mV at hold 7 and 16.8 mV at hold 8
+    assert figures["held_by_periods"] == 8
+    assert figures["static_mv"] == pytest.approx(0.0, abs=1e-6)
+    # -60 mV x 0.8^(n-1) is 24.6 mV at hold 5 and 19.7 mV at hold 6
+    assert cm.measure(Transient(case("cm_change_worse.txt")), 2e-6, 20e-6, 3.3)["change_by_periods"] == 6
+
+
+def test_cm_settled_needs_a_last_hold_within():
+    assert cm.settled_by(np.array([0.03, 0.01, 0.025]), 0.02) is None
+    assert cm.settled_by(np.array([0.03, 0.025, 0.01]), 0.02) == 3
+    assert cm.settled_by(np.array([-0.03, 0.01, -0.015]), 0.02) == 2
+
+
+def test_cm_script_prints_figures():
+    result = run("cm.py", "--file", "cm_static.txt", "--enable", "2e-6", "--change", "20e-6")
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert figures["static_mv"] == pytest.approx(-3.0, rel=0.001)
+    assert figures["held_by_periods"] == 17
+
+
+@pytest.mark.parametrize("name", ["cm_truncated.txt", "cm_short.txt", "cm_garbled.txt", "missing.txt"])
+def test_cm_rejects_bad_file(name):
+    result = run("cm.py", "--file", name, "--enable", "2e-6", "--change", "20e-6")
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    assert result.stdout == ""
+
+
 # ---- LOOP
 
 def loop_figures(prefix):
