@@ -14,9 +14,11 @@ Vclks clks clkm dc 0 pulse(0 {vdd} 0 2n 2n {slow/2-2n} {slow} 15)
 Vclkf clkm 0 dc 0 pulse(0 {vdd} {change} 2n 2n {fast/2-2n} {fast})
 
 * ALTERNATING FULL-SCALE SAMPLES IN EITHER MODE
-Vinps inps inpm pulse(2.0 1.0 {0.75*slow} 2n 2n {slow-2n} {2*slow} 8)
+* The two sources of each input add, so the slow samples stop before the change.
+* An eighth slow pulse overlapped the first fast ones and put the inputs at 0 V and 3 V.
+Vinps inps inpm pulse(2.0 1.0 {0.75*slow} 2n 2n {slow-2n} {2*slow} 7)
 Vinpf inpm 0 pulse(0 -1.0 {change+0.75*fast} 2n 2n {fast-2n} {2*fast})
-Vinns inns innm pulse(1.0 2.0 {0.75*slow} 2n 2n {slow-2n} {2*slow} 8)
+Vinns inns innm pulse(1.0 2.0 {0.75*slow} 2n 2n {slow-2n} {2*slow} 7)
 Vinnf innm 0 pulse(0 1.0 {change+0.75*fast} 2n 2n {fast-2n} {2*fast})
 
 .control

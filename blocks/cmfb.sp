@@ -4,32 +4,45 @@
 .subckt cmfb outp outn vctl vcm vbcm p1e p1eb p2 p2b enb en vdd vss
 
 * SENSING CAPACITORS
-XCcp outp vctl cap_cmim w=11.5u l=11.5u                         ; 200 fF, sets the CM loop gain with the top-source gates
+XCcp outp vctl cap_cmim w=11.5u l=11.5u                         ; 200 fF, sets the CM divider with the top-source gates
 XCcn outn vctl cap_cmim w=11.5u l=11.5u
 
 * REFRESH CAPACITORS
-XCrp rp vtp cap_cmim w=11.5u l=11.5u                            ; Cr = Cc halves a CM error every period
-XCrn rn vtn cap_cmim w=11.5u l=11.5u
+* Five times Cc rather than four, because the top-source gates add about 100 fF a
+* side to the vctl plate of Cc. The first share after enable also loses charge,
+* while the outputs sit at the rail and vctl is kicked above vdd, and at 4 x Cc the
+* CM needed a fifth period at ff_hot and 125 kS/s.
+XCrp rp vtp cap_cmim w=25.78u l=25.78u                          ; 1 pF, a CM error shrinks to about a fifth each period
+XCrn rn vtn cap_cmim w=25.78u l=25.78u
 
 * REFRESH IN P2
-XNrp1 rp p2 vcm vss sg13_hv_nmos w=1u l=0.5u                    ; transmission gates, vcm and vbcm lie mid-rail
+* vbcm, vctl and the top plates of Cr sit within 1.1 V of vdd, where an NMOS
+* barely conducts, so the switches on that side are PMOS only.
+XNrp1 rp p2 vcm vss sg13_hv_nmos w=1u l=0.5u                    ; transmission gate, vcm lies mid-rail
 XPrp1 rp p2b vcm vdd sg13_hv_pmos w=1u l=0.5u
-XNrp2 vtp p2 vbcm vss sg13_hv_nmos w=1u l=0.5u
-XPrp2 vtp p2b vbcm vdd sg13_hv_pmos w=1u l=0.5u
+XPrp2 vtp p2b vbcm vdd sg13_hv_pmos w=1u l=0.5u                 ; about 10 kOhm, far below the 100 kOhm of vbcm itself
 XNrn1 rn p2 vcm vss sg13_hv_nmos w=1u l=0.5u
 XPrn1 rn p2b vcm vdd sg13_hv_pmos w=1u l=0.5u
-XNrn2 vtn p2 vbcm vss sg13_hv_nmos w=1u l=0.5u
 XPrn2 vtn p2b vbcm vdd sg13_hv_pmos w=1u l=0.5u
 
 * SHARING IN P1E
-XNsp1 rp p1e outp vss sg13_hv_nmos w=1u l=0.5u
+XNsp1 rp p1e outp vss sg13_hv_nmos w=1u l=0.5u                  ; transmission gate, the outputs lie mid-rail
 XPsp1 rp p1eb outp vdd sg13_hv_pmos w=1u l=0.5u
-XNsp2 vtp p1e vctl vss sg13_hv_nmos w=1u l=0.5u
-XPsp2 vtp p1eb vctl vdd sg13_hv_pmos w=1u l=0.5u
+XPsp2 vtp p1eb vctl vdd sg13_hv_pmos w=1u l=0.5u                ; shares within a few ns into Cc and Cr in series
 XNsn1 rn p1e outn vss sg13_hv_nmos w=1u l=0.5u
 XPsn1 rn p1eb outn vdd sg13_hv_pmos w=1u l=0.5u
-XNsn2 vtn p1e vctl vss sg13_hv_nmos w=1u l=0.5u
 XPsn2 vtn p1eb vctl vdd sg13_hv_pmos w=1u l=0.5u
+
+* DUMMY SWITCHES
+* The channel charge that the PMOS switches leave on vctl and on the top plates of
+* Cr set the static CM error (-7 mV at tt, -15 mV at ff_hot). A half-width dummy on
+* each such node, clocked in antiphase, takes that charge back. clkgen drives p1eb
+* and p2b one inverter ahead of p1e and p2, so each dummy turns on just after its
+* switch has opened.
+XPdtp vtp p2 vtp vdd sg13_hv_pmos w=0.5u l=0.5u                 ; half of XPrp2
+XPdtn vtn p2 vtn vdd sg13_hv_pmos w=0.5u l=0.5u                 ; half of XPrn2
+XPdcp vctl p1e vctl vdd sg13_hv_pmos w=0.5u l=0.5u              ; half of XPsp2
+XPdcn vctl p1e vctl vdd sg13_hv_pmos w=0.5u l=0.5u              ; half of XPsn2
 
 * POWER-DOWN
 * vctl is held at vcm so that Cc starts from 0 V after enable.
