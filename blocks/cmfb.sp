@@ -17,12 +17,16 @@ XCrn rn vtn cap_cmim w=25.78u l=25.78u
 
 * REFRESH IN P2
 * vbcm, vctl and the top plates of Cr sit within 1.1 V of vdd, where an NMOS
-* barely conducts, so the switches on that side are PMOS only.
+* barely conducts, so the PMOS carries those switches. The NMOS beside the vbcm
+* switch is kept because without it the operating point of the loop benches did
+* not converge at tt.
 XNrp1 rp p2 vcm vss sg13_hv_nmos w=1u l=0.5u                    ; transmission gate, vcm lies mid-rail
 XPrp1 rp p2b vcm vdd sg13_hv_pmos w=1u l=0.5u
+XNrp2 vtp p2 vbcm vss sg13_hv_nmos w=1u l=0.5u
 XPrp2 vtp p2b vbcm vdd sg13_hv_pmos w=1u l=0.5u                 ; about 10 kOhm, far below the 100 kOhm of vbcm itself
 XNrn1 rn p2 vcm vss sg13_hv_nmos w=1u l=0.5u
 XPrn1 rn p2b vcm vdd sg13_hv_pmos w=1u l=0.5u
+XNrn2 vtn p2 vbcm vss sg13_hv_nmos w=1u l=0.5u
 XPrn2 vtn p2b vbcm vdd sg13_hv_pmos w=1u l=0.5u
 
 * SHARING IN P1E
@@ -39,7 +43,9 @@ XPsn2 vtn p1eb vctl vdd sg13_hv_pmos w=1u l=0.5u
 * each such node, clocked in antiphase, takes that charge back. clkgen drives p1eb
 * and p2b one inverter ahead of p1e and p2, so each dummy turns on just after its
 * switch has opened.
+XNdtp vtp p2b vtp vss sg13_hv_nmos w=0.5u l=0.5u                ; half of XNrp2
 XPdtp vtp p2 vtp vdd sg13_hv_pmos w=0.5u l=0.5u                 ; half of XPrp2
+XNdtn vtn p2b vtn vss sg13_hv_nmos w=0.5u l=0.5u                ; half of XNrn2
 XPdtn vtn p2 vtn vdd sg13_hv_pmos w=0.5u l=0.5u                 ; half of XPrn2
 XPdcp vctl p1e vctl vdd sg13_hv_pmos w=0.5u l=0.5u              ; half of XPsp2
 XPdcn vctl p1e vctl vdd sg13_hv_pmos w=0.5u l=0.5u              ; half of XPsn2
