@@ -23,7 +23,7 @@ XCrn rn vtn cap_cmim w=25.78u l=25.78u
 XNrp1 rp p2 vcm vss sg13_hv_nmos w=1u l=0.5u                    ; transmission gate, vcm lies mid-rail
 XPrp1 rp p2b vcm vdd sg13_hv_pmos w=1u l=0.5u
 XNrp2 vtp p2 vbcm vss sg13_hv_nmos w=1u l=0.5u
-XPrp2 vtp p2b vbcm vdd sg13_hv_pmos w=1u l=0.5u                 ; about 10 kOhm, far below the 100 kOhm of vbcm itself
+XPrp2 vtp p2b vbcm vdd sg13_hv_pmos w=1u l=0.5u                 ; a few kOhm, below the diode impedance at vbcm, so width would not help
 XNrn1 rn p2 vcm vss sg13_hv_nmos w=1u l=0.5u
 XPrn1 rn p2b vcm vdd sg13_hv_pmos w=1u l=0.5u
 XNrn2 vtn p2 vbcm vss sg13_hv_nmos w=1u l=0.5u
@@ -41,8 +41,9 @@ XPsn2 vtn p1eb vctl vdd sg13_hv_pmos w=1u l=0.5u
 * The channel charge that the PMOS switches leave on vctl and on the top plates of
 * Cr set the static CM error (-7 mV at tt, -15 mV at ff_hot). A half-width dummy on
 * each such node, clocked in antiphase, takes that charge back. clkgen drives p1eb
-* and p2b one inverter ahead of p1e and p2, so each dummy turns on just after its
-* switch has opened.
+* and p2b one inverter ahead of p1e and p2, so each PMOS dummy turns on just after
+* its switch has opened. The NMOS dummies cancel gate overlap charge, which does not
+* depend on that order.
 XNdtp vtp p2b vtp vss sg13_hv_nmos w=0.5u l=0.5u                ; half of XNrp2
 XPdtp vtp p2 vtp vdd sg13_hv_pmos w=0.5u l=0.5u                 ; half of XPrp2
 XNdtn vtn p2b vtn vss sg13_hv_nmos w=0.5u l=0.5u                ; half of XNrn2
