@@ -15,6 +15,28 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 
 - **Slow inverters drove their outputs above vdd.** The gap-setting inverters had their long pull-up PMOS (4.5 to 13 µm) switched at the gate. Its gate-drain capacitance, several times the load on the output, kicked the output 0.6 to 0.9 V above vdd on each rising input and 0.3 to 0.6 V below vss on each falling one, so the drain junction conducted into the well. In the whole SHA this stopped about one mismatch sample in four with "timestep too small" at the rising edge of p1. Cause: the input edge coupled straight into a small node through a large device. Fix: a minimum-size switch at the input with the long PMOS in series below it, its gate on vss. The gaps moved by less than 0.6 ns (`signoff sim signoff/laosha.toml block_clkgen --corner tt`, schematic: 4.3, 3.7, 4.0 and 3.7 ns).
 
+## Common-mode feedback
+
+The figures of this section are from the cm_fast, cm_slow and loop benches on the schematic, by `signoff sim signoff/laosha.toml BENCH --corner C` on 2026-12-25, unless another run is named.
+
+- **Charge injection set the static CM error.** The first cut held its CM 10 mV (tt) to 17 mV (ff_hot) below vcm. The PMOS channel charge left on vctl when p1e opens, and the charge of the vbcm refresh switch carried in by Cr, gave -7.3 mV at tt and -15 mV at ff_hot at 1 MS/s, and -19 mV at ff_hot at 125 kS/s. The vbcm replica gave only -2.6 to -2.8 mV. Fix: half-width dummies clocked in antiphase on vctl and on the vbcm plates of Cr. clkgen drives p1eb and p2b one inverter ahead of p1e and p2, so each PMOS dummy turns on just after its switch has opened. The static error is now -2.3 to +2.5 mV.
+- **PMOS-only switches alone made it worse.** Removing the NMOS halves of the switches near vdd gave -21.8 mV at ff_hot, because the NMOS overlap charge had been cancelling part of the PMOS channel charge. The dummies are needed.
+- **No operating point for the loop benches with a PMOS-only vbcm switch.** At tt the .ac operating point failed (gmin and source stepping) while the transients ran. The NMOS half of the vbcm refresh switch is kept, with its own NMOS dummy.
+- **Remaining static error from the mirror ratios.** At tt and 1 MS/s the top sources need 5.07 µA and the replica sets 5.01 µA, because the tail comes out 1 % under its ratio and each sink 0.8 % over. This leaves -2.3 to -2.6 mV at 1 MS/s, inside the 5 mV budget, so bias.sp is unchanged.
+- **The first share after enable loses charge.** With the outputs at the rail, the share kicks vctl to 3.9 V at ff_hot, above vdd, and the PMOS junctions on vctl conduct. The top-source gates (about 100 fF a side) also take charge while vctl rises from vcm. With Cr = 4 Cc the CM was still 21 mV from vcm at the fourth hold at ff_hot and 125 kS/s. Fix: Cr = 5 Cc (1 pF), which reaches 15 mV there and about a fifth of the error each later period. The CM is now within 20 mV of vcm by the fourth hold in every case.
+- **Overlapping stimulus in cm_slow.** The eighth slow input pulse overlapped the first fast ones, and the two sources add, so the inputs went to 0 V and 3 V after the speed change. The rows start at the twelfth hold and did not change, but the held CM of holds 4 and 6 read up to 84 mV. The bench now gives seven slow pulses.
+
+## Drawn core
+
+- **Magic waits at its prompt after a script error.** The layout target runs Magic with standard input from /dev/null, deletes the GDS first and tests it afterwards, so an error fails the build.
+- **Block testbench included in place of the block.** ngspice resolves `.include blocks/bootsw.sp` from the deck's own folder first and found the block testbench benches/blocks/bootsw.sp. The core bench includes `../blocks/...`.
+- **Well enclosure of thick-oxide n-taps (NW.e1).** The n-well must enclose an n-tap by 0.62 µm there, and the first wells gave 0.5 to 0.6 µm. Wells now reach 0.7 µm past every n-tap, and wells of different nets stay 1.9 µm apart.
+- **Contacts at the edge of the tie bars (Cnt.c, Cnt.g2).** Painting a tie bar wholly as a contact type puts cuts at the active edge. Ties are painted as 0.6 µm of diffusion with the contact type 0.15 µm inside.
+- **Gate vias too close to the drain straps (M2.b).** With `conn_gates 1` and gate vias on, the generator draws Metal2 gate pieces 0.1 µm from the ends of the source and drain straps. The script sets `viagate 0` and brings each gate down from its Metal1 bar through its own via, 0.6 µm below the active.
+- **Small metal pieces (M2.d, M3.d, TV1.d).** A lone via pad or a track touched at one point falls below the minimum area, so tracks are at least 0.6 µm long and the via stack at the tail ring has 0.5 µm pads. The top-plate tab runs 1.0 µm past TopVia1.
+- **Device origin.** gencell places a device by its Magic bounding box, which includes the well of a PMOS and the poly overhang of an NMOS. The script offsets for both and stops with an error if a device lands anywhere else.
+- **Unequal folding-node tracks.** In the common-centroid rows the outer device had the longer track, so foldp carried 50.8 fF against 48.7 fF on foldn. Each mirror pair now has tracks of mirror-image extent, which gives 51.05 fF against 50.03 fF, and outp and outn 33.3 fF and 33.2 fF (`signoff extract signoff/ota_core.toml`).
+
 ## Bootstrapped switch
 
 - **A device sees 3.607 V at ff_hot.** The bootsw block bench at ff_hot (3.6 V) reads 3.607 V as the largest Vgs, Vgd and Vds, against vdd. In hold the topology puts exactly vdd across six devices (the charge, lift and liftoff PMOS against the switch gate, the shield NMOS gate to drain, the clamp and the start device against the stack and the bottom plate). The input edges in hold couple the switch gate 7 mV below vss through the switch's overlap capacitance, and the p1b edge kicks the bottom plate 5 mV below vss through the reset device, so each of these devices reads a few mV above vdd for about a nanosecond. Three attempts, each a `signoff sim signoff/laosha.toml block_bootsw --corner ff_hot` run on the schematic on 2026-12-25:
