@@ -24,19 +24,35 @@ XMpn outn vbpc topn vdd sg13_hv_pmos w=16u l=1u ng=2            ; wide so the to
 XMpp outp vbpc topp vdd sg13_hv_pmos w=16u l=1u ng=2
 
 * SLEW ENHANCER
-* The clamp diode takes the spare tail current (tail minus sink, 4 uA) once a
-* fold node rises, which holds the node near 0.7 V and sets the boost ceiling
-* from the bias alone. Every enhancer device copies the clamp by area.
-XMkp foldp foldp vss vss sg13_hv_nmos w=4u l=1u                 ; clamp, 4 uA at about 0.75 V, off at the 0.3 V rest level
-XMkn foldn foldn vss vss sg13_hv_nmos w=4u l=1u
-XMbp foldn foldp vss vss sg13_hv_nmos w=20u l=1u ng=2           ; 5 x clamp, 16 uA into the far sink where its low Vds costs a fifth
-XMbn foldp foldn vss vss sg13_hv_nmos w=20u l=1u ng=2
-XMsp2 sensep foldp vss vss sg13_hv_nmos w=4u l=1u               ; 1 x clamp, sense for the top boost
-XMsn2 sensen foldn vss vss sg13_hv_nmos w=4u l=1u
-XMdp sensep sensep vdd vdd sg13_hv_pmos w=4u l=1u
+* Only the clamp and the sense device look at a folding node. The sense current
+* first fills a dead zone taken from vbp, so a sense leak below it reaches no boost
+* and the enhancer has no small-signal gain at rest. The clamp takes the spare tail
+* current (4 uA) once a folding node rises, so the sense current and the boost
+* ceiling follow the bias at every corner.
+XMkp foldp foldp vss vss sg13_hv_nmos w=2u l=6u                 ; clamp, W/L of 0.5 keeps its leak at a 0.28 V rest level small against the slow sink
+XMkn foldn foldn vss vss sg13_hv_nmos w=2u l=6u                 ; 8 um2 so that sense and clamp match within about 5 % in weak inversion
+XMsp2 sensep foldp vss vss sg13_hv_nmos w=2.5u l=6u             ; 1.25 x clamp, which makes up for the sink current that the risen node adds
+XMsn2 sensen foldn vss vss sg13_hv_nmos w=2.5u l=6u
+
+* dead zone
+XMlp sensep vbp vdd vdd sg13_hv_pmos w=1.6u l=2u                ; 1/22.5 of the tail, 0.8 uA, a fifth of the spare current
+XMln sensen vbp vdd vdd sg13_hv_pmos w=1.6u l=2u
+
+* top boost
+XMdp sensep sensep vdd vdd sg13_hv_pmos w=4u l=1u               ; takes the sense current above the dead zone, 3.2 uA
 XMdn sensen sensen vdd vdd sg13_hv_pmos w=4u l=1u
-XMup topn sensep vdd vdd sg13_hv_pmos w=20u l=1u ng=2           ; 5 x sense, 20 uA beside the top source of the rising side
-XMun topp sensen vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+XMup topn sensep vdd vdd sg13_hv_pmos w=24u l=1u ng=2           ; 6 x diode, 19 uA beside the top source of the same side
+XMun topp sensen vdd vdd sg13_hv_pmos w=24u l=1u ng=2
+
+* far-sink boost
+XMop drivep sensep vdd vdd sg13_hv_pmos w=4u l=1u               ; 1 x diode into the NMOS mirror
+XMon driven sensen vdd vdd sg13_hv_pmos w=4u l=1u
+XMqp drivep vbn vss vss sg13_hv_nmos w=0.5u l=2u               ; 0.25 uA from the sink bias, pulls the boost off once the sense stops
+XMqn driven vbn vss vss sg13_hv_nmos w=0.5u l=2u
+XMrp drivep drivep vss vss sg13_hv_nmos w=4u l=1u
+XMrn driven driven vss vss sg13_hv_nmos w=4u l=1u
+XMbp foldn drivep vss vss sg13_hv_nmos w=20u l=1u ng=2          ; 5 x diode, 15 uA into the other side's sink, top boost about 1.3 x this
+XMbn foldp driven vss vss sg13_hv_nmos w=20u l=1u ng=2
 
 * POWER-DOWN
 XMzp foldp enb vss vss sg13_hv_nmos w=1u l=0.5u
