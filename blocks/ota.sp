@@ -24,35 +24,35 @@ XMpn outn vbpc topn vdd sg13_hv_pmos w=16u l=1u ng=2            ; wide so the to
 XMpp outp vbpc topp vdd sg13_hv_pmos w=16u l=1u ng=2
 
 * SLEW ENHANCER
-* Only the clamp and the sense device look at a folding node. The sense current
-* first fills a dead zone taken from vbp, so a sense leak below it reaches no boost
-* and the enhancer has no small-signal gain at rest. The clamp takes the spare tail
-* current (4 uA) once a folding node rises, so the sense current and the boost
-* ceiling follow the bias at every corner.
-XMkp foldp foldp vss vss sg13_hv_nmos w=2u l=6u                 ; clamp, W/L of 0.5 keeps its leak at a 0.28 V rest level small against the slow sink
-XMkn foldn foldn vss vss sg13_hv_nmos w=2u l=6u                 ; 8 um2 so that sense and clamp match within about 5 % in weak inversion
-XMsp2 sensep foldp vss vss sg13_hv_nmos w=2.5u l=6u             ; 1.25 x clamp, which makes up for the sink current that the risen node adds
+* Only the clamp and the sense device have their gates on a folding node. Every
+* sense current first fills a dead zone taken from vbp, so a leak below it reaches
+* neither boost and the enhancer has no small-signal gain at rest. The clamp takes
+* the spare tail current once its folding node rises, which sets the boost ceiling
+* from the bias alone.
+XMkp foldp foldp vss vss sg13_hv_nmos w=2u l=6u                 ; W/L of 1/3, clamp and sense leak about 0.5 % of the slow sink at ff_hot
+XMkn foldn foldn vss vss sg13_hv_nmos w=2u l=6u                 ; 12 um2 for a close match to the sense device
+XMsp2 sensep foldp vss vss sg13_hv_nmos w=2.5u l=6u             ; 1.25 x clamp, the risen node adds 0.7 uA to its own sink
 XMsn2 sensen foldn vss vss sg13_hv_nmos w=2.5u l=6u
 
-* dead zone
-XMlp sensep vbp vdd vdd sg13_hv_pmos w=1.6u l=2u                ; 1/22.5 of the tail, 0.8 uA, a fifth of the spare current
+* DEAD ZONE
+XMlp sensep vbp vdd vdd sg13_hv_pmos w=1.6u l=2u                ; tail / 22.5, 0.8 uA or a fifth of the spare current
 XMln sensen vbp vdd vdd sg13_hv_pmos w=1.6u l=2u
 
-* top boost
-XMdp sensep sensep vdd vdd sg13_hv_pmos w=4u l=1u               ; takes the sense current above the dead zone, 3.2 uA
+* TOP BOOST
+XMdp sensep sensep vdd vdd sg13_hv_pmos w=4u l=1u
 XMdn sensen sensen vdd vdd sg13_hv_pmos w=4u l=1u
-XMup topn sensep vdd vdd sg13_hv_pmos w=24u l=1u ng=2           ; 6 x diode, 19 uA beside the top source of the same side
+XMup topn sensep vdd vdd sg13_hv_pmos w=24u l=1u ng=2           ; 6 x diode, about 18 uA into the rising output
 XMun topp sensen vdd vdd sg13_hv_pmos w=24u l=1u ng=2
 
-* far-sink boost
-XMop drivep sensep vdd vdd sg13_hv_pmos w=4u l=1u               ; 1 x diode into the NMOS mirror
+* FAR-SINK BOOST
+XMop drivep sensep vdd vdd sg13_hv_pmos w=4u l=1u
 XMon driven sensen vdd vdd sg13_hv_pmos w=4u l=1u
-XMqp drivep vbn vss vss sg13_hv_nmos w=0.5u l=2u               ; 0.25 uA from the sink bias, pulls the boost off once the sense stops
+XMqp drivep vbn vss vss sg13_hv_nmos w=0.5u l=2u                ; 0.25 uA from the sink bias, pulls the boost off once the sense stops
 XMqn driven vbn vss vss sg13_hv_nmos w=0.5u l=2u
 XMrp drivep drivep vss vss sg13_hv_nmos w=4u l=1u
 XMrn driven driven vss vss sg13_hv_nmos w=4u l=1u
-XMbp foldn drivep vss vss sg13_hv_nmos w=20u l=1u ng=2          ; 5 x diode, 15 uA into the other side's sink, top boost about 1.3 x this
-XMbn foldp driven vss vss sg13_hv_nmos w=20u l=1u ng=2
+XMbp foldn drivep vss vss sg13_hv_nmos w=24u l=1u ng=2          ; 6 x diode, top boost about 1.2 x this so both outputs slew alike
+XMbn foldp driven vss vss sg13_hv_nmos w=24u l=1u ng=2
 
 * POWER-DOWN
 XMzp foldp enb vss vss sg13_hv_nmos w=1u l=0.5u
