@@ -45,13 +45,13 @@ XMup topn sensep vdd vdd sg13_hv_pmos w=24u l=1u ng=2           ; 6 x diode, abo
 XMun topp sensen vdd vdd sg13_hv_pmos w=24u l=1u ng=2
 
 * FAR-SINK BOOST
-XMop drivep sensep vdd vdd sg13_hv_pmos w=4u l=1u
-XMon driven sensen vdd vdd sg13_hv_pmos w=4u l=1u
-XMqp drivep vbn vss vss sg13_hv_nmos w=0.5u l=2u                ; 0.25 uA from the sink bias, pulls the boost off once the sense stops
-XMqn driven vbn vss vss sg13_hv_nmos w=0.5u l=2u
-XMrp drivep drivep vss vss sg13_hv_nmos w=4u l=1u
-XMrn driven driven vss vss sg13_hv_nmos w=4u l=1u
-XMbp foldn drivep vss vss sg13_hv_nmos w=24u l=1u ng=2          ; 6 x diode, top boost about 1.2 x this so both outputs slew alike
+XMop drivep sensep vdd vdd sg13_hv_pmos w=8u l=1u               ; 2 x diode, charges the NMOS mirror gate within the turn-on line
+XMon driven sensen vdd vdd sg13_hv_pmos w=8u l=1u
+XMqp drivep vbn vss vss sg13_hv_nmos w=1u l=2u                  ; 0.5 uA from the sink bias, pulls the boost off once the sense stops
+XMqn driven vbn vss vss sg13_hv_nmos w=1u l=2u
+XMrp drivep drivep vss vss sg13_hv_nmos w=8u l=1u
+XMrn driven driven vss vss sg13_hv_nmos w=8u l=1u
+XMbp foldn drivep vss vss sg13_hv_nmos w=24u l=1u ng=2          ; 3 x diode, top boost about 1.2 x this so both outputs slew alike
 XMbn foldp driven vss vss sg13_hv_nmos w=24u l=1u ng=2
 
 * POWER-DOWN
