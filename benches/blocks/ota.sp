@@ -1,4 +1,4 @@
-ota: enhancer at rest and at its ceiling, outputs held at 1.5 V, both modes
+ota: enhancer at rest and at its ceiling, dead zone and both boosts, outputs held at 1.5 V, both modes
 .include blocks/ota.sp
 .include blocks/bias.sp
 
@@ -23,7 +23,7 @@ Xota inp inn outp outn vbcm vbp vbpc vbnc vbn enb vdd 0 ota
 
 .control
 set wr_singlescale
-save v(xota.foldp) v(xota.foldn) i(voutp) i(voutn) @n.xota.xmsp2.nsg13_hv_nmos[ids] @n.xota.xmkp.nsg13_hv_nmos[ids] @n.xota.xmbp.nsg13_hv_nmos[ids] @n.xota.xmup.nsg13_hv_pmos[ids] @n.xota.xmop.nsg13_hv_pmos[ids] @n.xota.xmlp.nsg13_hv_pmos[ids] @n.xota.xmcp.nsg13_hv_nmos[ids] @n.xota.xmsp.nsg13_hv_nmos[ids] @n.xota.xmtail.nsg13_hv_pmos[ids]
+save v(xota.foldp) v(xota.foldn) i(voutp) i(voutn) @n.xota.xmsp2.nsg13_hv_nmos[ids] @n.xota.xmkp.nsg13_hv_nmos[ids] @n.xota.xmbp.nsg13_hv_nmos[ids] @n.xota.xmup.nsg13_hv_pmos[ids] @n.xota.xmop.nsg13_hv_pmos[ids] @n.xota.xmlp.nsg13_hv_pmos[ids] @n.xota.xmsp.nsg13_hv_nmos[ids] @n.xota.xmtail.nsg13_hv_pmos[ids]
 foreach fast 1 0
   if $fast = 1
     set mode = fast
@@ -33,7 +33,7 @@ foreach fast 1 0
   end
   tran 1n 9u 0 10n
   let sink = @n.xota.xmsp.nsg13_hv_nmos[ids]
-  * every enhancer device that conducts from a rail at rest
+  * clamp, sense and both boosts of one side, with the PMOS that feeds the far-sink mirror
   let rest_boost = abs(@n.xota.xmkp.nsg13_hv_nmos[ids]) + abs(@n.xota.xmsp2.nsg13_hv_nmos[ids]) + abs(@n.xota.xmup.nsg13_hv_pmos[ids]) + abs(@n.xota.xmop.nsg13_hv_pmos[ids]) + abs(@n.xota.xmbp.nsg13_hv_nmos[ids])
   meas tran fold_rest_v find v(xota.foldp) at=2.9u
   meas tran sink_ua find sink at=2.9u
@@ -47,7 +47,6 @@ foreach fast 1 0
   meas tran boost_sink find @n.xota.xmbp.nsg13_hv_nmos[ids] at=8.9u
   meas tran sense find @n.xota.xmsp2.nsg13_hv_nmos[ids] at=8.9u
   meas tran clamp find @n.xota.xmkp.nsg13_hv_nmos[ids] at=8.9u
-  meas tran cascode find @n.xota.xmcp.nsg13_hv_nmos[ids] at=8.9u
   meas tran dead_zone find @n.xota.xmlp.nsg13_hv_pmos[ids] at=8.9u
   meas tran sense_rest find @n.xota.xmsp2.nsg13_hv_nmos[ids] at=2.9u
   let pct = 100 * boost_rest / sink_ua
@@ -67,8 +66,6 @@ foreach fast 1 0
   echo sense_ua_$mode = $&value
   let value = abs(clamp) * scale
   echo clamp_ua_$mode = $&value
-  let value = abs(cascode) * scale
-  echo cascode_ua_$mode = $&value
   let value = abs(dead_zone) * scale
   echo dead_zone_ua_$mode = $&value
   let value = abs(sense_rest) * scale * 1000
