@@ -24,19 +24,35 @@ XMpn outn vbpc topn vdd sg13_hv_pmos w=16u l=1u ng=2            ; wide so the to
 XMpp outp vbpc topp vdd sg13_hv_pmos w=16u l=1u ng=2
 
 * SLEW ENHANCER
-* The clamp diode takes the spare tail current (tail minus sink, 4 uA) once a
-* fold node rises, which holds the node near 0.7 V and sets the boost ceiling
-* from the bias alone. Every enhancer device copies the clamp by area.
-XMkp foldp foldp vss vss sg13_hv_nmos w=4u l=1u                 ; clamp, 4 uA at about 0.75 V, off at the 0.3 V rest level
-XMkn foldn foldn vss vss sg13_hv_nmos w=4u l=1u
-XMbp foldn foldp vss vss sg13_hv_nmos w=20u l=1u ng=2           ; 5 x clamp, 16 uA into the far sink where its low Vds costs a fifth
-XMbn foldp foldn vss vss sg13_hv_nmos w=20u l=1u ng=2
-XMsp2 sensep foldp vss vss sg13_hv_nmos w=4u l=1u               ; 1 x clamp, sense for the top boost
-XMsn2 sensen foldn vss vss sg13_hv_nmos w=4u l=1u
+* Only the clamp and the sense device have their gates on a folding node. Every
+* sense current first fills a dead zone taken from vbp, so a leak below it reaches
+* neither boost and the enhancer has no small-signal gain at rest. The clamp takes
+* the spare tail current once its folding node rises, which sets the boost ceiling
+* from the bias alone.
+XMkp foldp foldp vss vss sg13_hv_nmos w=2u l=6u                 ; W/L of 1/3, clamp and sense leak about 0.5 % of the slow sink at ff_hot
+XMkn foldn foldn vss vss sg13_hv_nmos w=2u l=6u                 ; 12 um2 for a close match to the sense device
+XMsp2 sensep foldp vss vss sg13_hv_nmos w=2.5u l=6u             ; 1.25 x clamp, the risen node adds 0.7 uA to its own sink
+XMsn2 sensen foldn vss vss sg13_hv_nmos w=2.5u l=6u
+
+* DEAD ZONE
+XMlp sensep vbp vdd vdd sg13_hv_pmos w=1.6u l=2u                ; tail / 22.5, 0.8 uA or a fifth of the spare current
+XMln sensen vbp vdd vdd sg13_hv_pmos w=1.6u l=2u
+
+* TOP BOOST
 XMdp sensep sensep vdd vdd sg13_hv_pmos w=4u l=1u
 XMdn sensen sensen vdd vdd sg13_hv_pmos w=4u l=1u
-XMup topn sensep vdd vdd sg13_hv_pmos w=20u l=1u ng=2           ; 5 x sense, 20 uA beside the top source of the rising side
-XMun topp sensen vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+XMup topn sensep vdd vdd sg13_hv_pmos w=24u l=1u ng=2           ; 6 x diode, about 18 uA into the rising output
+XMun topp sensen vdd vdd sg13_hv_pmos w=24u l=1u ng=2
+
+* FAR-SINK BOOST
+XMop drivep sensep vdd vdd sg13_hv_pmos w=8u l=1u               ; 2 x diode, charges the NMOS mirror gate within the turn-on line
+XMon driven sensen vdd vdd sg13_hv_pmos w=8u l=1u
+XMqp drivep vbn vss vss sg13_hv_nmos w=1u l=2u                  ; 0.5 uA from the sink bias, pulls the boost off once the sense stops
+XMqn driven vbn vss vss sg13_hv_nmos w=1u l=2u
+XMrp drivep drivep vss vss sg13_hv_nmos w=8u l=1u
+XMrn driven driven vss vss sg13_hv_nmos w=8u l=1u
+XMbp foldn drivep vss vss sg13_hv_nmos w=24u l=1u ng=2          ; 3 x diode, top boost about 1.2 x this so both outputs slew alike
+XMbn foldp driven vss vss sg13_hv_nmos w=24u l=1u ng=2
 
 * POWER-DOWN
 XMzp foldp enb vss vss sg13_hv_nmos w=1u l=0.5u
