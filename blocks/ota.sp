@@ -35,14 +35,14 @@ XMsp2 sensep foldp vss vss sg13_hv_nmos w=2.5u l=6u             ; 1.25 x clamp, 
 XMsn2 sensen foldn vss vss sg13_hv_nmos w=2.5u l=6u
 
 * DEAD ZONE
-XMlp sensep vbp vdd vdd sg13_hv_pmos w=1.6u l=2u                ; tail / 22.5, 0.8 uA or a fifth of the spare current
-XMln sensen vbp vdd vdd sg13_hv_pmos w=1.6u l=2u
+XMlp sensep vbp vdd vdd sg13_hv_pmos w=0.8u l=2u                ; tail / 45, 0.45 uA, ten times the sense leak at ff_hot and 125 kS/s
+XMln sensen vbp vdd vdd sg13_hv_pmos w=0.8u l=2u
 
 * TOP BOOST
 XMdp sensep sensep vdd vdd sg13_hv_pmos w=4u l=1u
 XMdn sensen sensen vdd vdd sg13_hv_pmos w=4u l=1u
-XMup topn sensep vdd vdd sg13_hv_pmos w=24u l=1u ng=2           ; 6 x diode, about 18 uA into the rising output
-XMun topp sensen vdd vdd sg13_hv_pmos w=24u l=1u ng=2
+XMup topn sensep vdd vdd sg13_hv_pmos w=32u l=1u ng=2           ; 8 x diode, about 25 uA into the rising output
+XMun topp sensen vdd vdd sg13_hv_pmos w=32u l=1u ng=2
 
 * FAR-SINK BOOST
 XMop drivep sensep vdd vdd sg13_hv_pmos w=8u l=1u               ; 2 x diode, charges the NMOS mirror gate within the turn-on line
@@ -51,8 +51,8 @@ XMqp drivep vbn vss vss sg13_hv_nmos w=1u l=2u                  ; 0.5 uA from th
 XMqn driven vbn vss vss sg13_hv_nmos w=1u l=2u
 XMrp drivep drivep vss vss sg13_hv_nmos w=8u l=1u
 XMrn driven driven vss vss sg13_hv_nmos w=8u l=1u
-XMbp foldn drivep vss vss sg13_hv_nmos w=24u l=1u ng=2          ; 3 x diode, top boost about 1.2 x this so both outputs slew alike
-XMbn foldp driven vss vss sg13_hv_nmos w=24u l=1u ng=2
+XMbp foldn drivep vss vss sg13_hv_nmos w=32u l=1u ng=2          ; 4 x diode, both outputs slew within 10 % of each other
+XMbn foldp driven vss vss sg13_hv_nmos w=32u l=1u ng=2
 
 * POWER-DOWN
 XMzp foldp enb vss vss sg13_hv_nmos w=1u l=0.5u
