@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks crossings cases layout rules plot clean
+.PHONY: check test signoff tone blocks crossings headroom cases layout rules plot clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -39,6 +39,10 @@ CROSSING_BENCHES := block_ota block_bias block_bootsw block_clkgen settle_fast l
 
 crossings: build/requirements.done
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+
+# Output-branch saturation while the stage slews, on the schematic at ss_cold.
+headroom:
+	signoff sim sweeps/headroom.toml headroom_fast headroom_slow --corner ss_cold --schematic --samples 0 --out build/headroom
 
 cases: build/requirements.done
 	$(PYTHON) tests/make_cases.py

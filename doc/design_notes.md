@@ -7,9 +7,14 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 - **Enhancer ratios off by half at low drain voltage.** In the first cut every enhancer device had L = 0.5 µm. The sense device, with its drain near 2.4 V, carried 6.8 µA against the clamp's 4 µA, and the boost NMOS, with its drain on the low folding node at 0.22 V, carried 11.5 µA against 16 µA. The slewing currents were then 31.7 µA up and 19.8 µA down, so the output common mode fell during every slew. Cause: channel-length modulation at L = 0.5 µm. Fix: L = 1 µm for the clamp, sense, mirror and boost devices, and a boost NMOS of five clamp units instead of four. The block bench then gives 23.2 µA up and 23.7 µA down at 1 MS/s (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic).
 - **Tail equal to the sink leaves the enhancer undecided.** With a 14 µA tail and 14 µA sinks, the folding node that takes the whole tail has no spare current, so whether it climbs to the sense threshold depends on mismatch. Fix: the tail is 18 µA, 1.25 times the sink, and the spare 4 µA is taken by a diode clamp on each folding node. The clamp holds the node near 0.73 V (tt) while the stage slews and every enhancer device mirrors it, so the boost ceiling is a fixed multiple of the tail-sink difference and scales 8:1 with the bias. The top sources carry 5 µA, the sink less half the tail, and the boost PMOS is one clamp current larger than the boost NMOS so that both outputs slew at the same rate.
 
-- **Open-loop gain changes sign at ff_hot.** The loop benches at ff_hot read a loop phase of -176° at 10 Hz, and the held-output figures were still met. At 125 °C the folding node rests at 0.30 V, close enough to the threshold that the sense device carries 26 nA and the top boost 0.13 µA. With the outputs open, a rise of a folding node lifts the output of its own branch through the top boost, and the cascode's drain conductance carries part of that rise back to the folding node, so this loop has a gain above one and the OTA's differential gain changes sign. The cross-coupled boost NMOS pair adds to it at 125 kS/s. Cause: a rest current that does not scale with the bias. Not fixed yet. The folding node must rest further below the sense threshold at ff_hot, or the sense path needs a dead zone taken from the bias; rows gain, pm and cm_pm at ff_hot and quiescent_boost stand in signoff/pending (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot` and `block_ota --corner ff_hot`, schematic).
+- **Open-loop gain changes sign at ff_hot.** The loop benches at ff_hot read a loop phase of -176° at 10 Hz, and the held-output figures were still met. At 125 °C the folding node rests at 0.30 V, close enough to the threshold that the sense device carried 26 nA and the top boost 0.13 µA. With the outputs open, a rise of a folding node lifts the output of its own branch through the top boost, and the cascode's drain conductance carries part of that rise back to the folding node, so this loop has a gain above one and the OTA's differential gain changes sign. The cross-coupled boost NMOS pair, whose gates sat on the folding nodes, added to it at 125 kS/s. Cause: a rest current that does not scale with the bias. Fix: every sense current first fills a dead zone, a PMOS on vbp at the sense drain, and the far-sink boost is fed from the dead-zoned sense branch through a PMOS output and an NMOS diode with a pull-down on vbn, so only the clamp and the sense device have their gates on a folding node. The clamp and sense devices went to W/L = 1/3 (L = 6 µm), which cuts their rest leak at ff_hot and 125 kS/s to 5 nA. loop_slow at ff_hot then reads 80.9 dB, 86.5° and a CM margin of 89.4° (`signoff sim signoff/laosha.toml loop_slow --corner ff_hot`, schematic).
+- **Enhancer not reliably on at 125 kS/s.** On 30 mismatch samples of the OTA block bench at tt, one sample boosted only 0.53 µA against the 2.6 µA ceiling, and a single run at ss_cold found six such samples. The spare tail current is a quarter of the sink, so a few percent of error in either current moves it a lot, and the tail spread by 6.5 % (σ) at 125 kS/s. Cause: the bias branch that sets vbp had one sink unit and a replica of 8 µm², each carrying 0.25 µA in weak inversion. Fix: four units in that branch (8 µA at 1 MS/s), which halves the tail spread to 3.7 % and costs 6 µA of supply current at 1 MS/s. The worst sample then boosts 1.78 µA at tt (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic). One sample in 30 at ss_cold still reached only 1.29 µA against the row's 1.3 µA.
+- **The dead zone took the slow boost below its row at ss_cold.** With a dead zone of a fifth of the spare current (tail/22.5) and boost ratios of 6 (top) and 2 × 3 (far sink), enhancer_on_slow read 0.831 µA on the worst of 30 samples at ss_cold, two samples under 1.3 µA, and 1.385 µA at tt. In that sample the tail is 6 % low and the sink 4 % high, so the sense current falls to 0.25 µA, and the dead zone of 0.10 µA takes 40 % of it. The runs below are `signoff sim signoff/laosha.toml block_ota --corner C --samples 30`, schematic, each at ss_cold and ff_hot:
+  1. Top and far-sink boosts at 8 and 2 × 4 times the diode. Worst sample 1.107 µA at ss_cold.
+  2. Dead zone halved to tail/45, with ratios of 6. Worst sample 1.085 µA at ss_cold. The sense leak at ff_hot and 125 kS/s is 5 nA against 56 nA of dead zone.
+  3. Both together, kept. Worst samples 1.444 µA (ss_cold), 2.191 µA (tt) and 3.059 µA (ff_hot). The rest current stays at or below 0.63 % of the slow sink on every sample at ff_hot, and the slewing currents at tt are 29.5 µA up and 32.2 µA down at 1 MS/s.
 
-- **Enhancer not reliably on at 125 kS/s.** On 30 mismatch samples of the OTA block bench at tt, one sample boosted only 0.53 µA against the 2.6 µA ceiling, and a single run at ss_cold found six such samples. The spare tail current is a quarter of the sink, so a few percent of error in either current moves it a lot, and the tail spread by 6.5 % (σ) at 125 kS/s. Cause: the bias branch that sets vbp had one sink unit and a replica of 8 µm², each carrying 0.25 µA in weak inversion. Fix: four units in that branch (8 µA at 1 MS/s), which halves the tail spread to 3.7 % and costs 6 µA of supply current at 1 MS/s. The worst sample then boosts 1.78 µA at tt (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic). One sample in 30 at ss_cold still reaches only 1.29 µA against the row's 1.3 µA.
+  The dead zone holds ten times the rest leak where the plan asked for four, so the smaller zone keeps the enhancer without gain at rest.
 
 ## Clock generator
 
