@@ -14,7 +14,7 @@ Vinn inns 0 1.5
 set wr_singlescale
 set wr_vecnames
 save v(p2) v(outp) v(outn) v(vcm)
-tran 0.1n 5u 0 5n
+tran 0.1n 8u 0 5n
 wrdata offset.txt v(p2) v(outp) v(outn) v(vcm)
 .endc
 .end

@@ -57,6 +57,8 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **Loop operating point taken before the CM had settled.** The loop benches first took their operating point at the end of p1 three periods after enable. At ff_hot the switched-capacitor CMFB had then brought the output common mode only part of the way from its preset, and it still stood 0.42 V high, so the .ac run linearised a state the circuit never holds (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot`, schematic). Fix: the operating point is taken at the end of p1 twelve periods after enable, where the CM rows are judged too.
 - **Loop benches railed.** The loop benches break the loop with 1 TΩ resistors that hold the operating point of the end of p1 for the .ac run. With rshunt at 1 TΩ on every node and the junction leakage of the off switches, those resistors no longer set the outputs, which went to a rail, and the gain read some 40 dB low. Fix: 1 GΩ holding resistors; at 1 GΩ and the 1.5 pF loads the hold pole lies near 0.1 Hz, far below the unity-gain frequency.
 
+- **Offset read before the CM had settled.** The offset bench ran 5 µs and measured the last complete hold, the fourth after enable. On mismatch sample 3 at tt the held CM there was still 20.3 mV from vcm, above the 20 mV at which offset.py refuses a hold, and it settled to 9.7 mV by the seventh (the bench's deck rerun by hand to 10 µs). Fix: the bench runs 8 µs.
+
 ## Bias
 
 - **Slow enable settling.** With iref fed straight into the reference resistor, the 2 pF of the iref pin sat behind about 200 kΩ and the enable step recovered with a 450 ns time constant, so vbnc and vbpc took 1.15 µs to settle at 1 MS/s. Fix: a common-gate PMOS between the pin and the reference isolates the pin capacitance.
