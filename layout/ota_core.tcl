@@ -16,13 +16,15 @@ load ota_core -force
 # Each further track, a gate track or one above the fingers of the row below,
 # needs 0.8 more.
 set rows {
-    N1 {gap 30.0 tie vss sd {foldp 2.5 foldn 4.5} gate {vbn -0.9} devices {
+    N1 {gap 44.4 tie vss sd {drivep 0.5 driven 0.5 foldp 2.5 foldn 4.5} gate {vbn -0.9} devices {
+        {Mqp   nmos 1 2 1 -17.58 drivep vbn vss}
         {Dn1a  nmos 7 2 1 -14.30 vss   vss  vss}
         {Msp_a nmos 7 2 2 -11.02 foldp vbn  vss}
         {Msn_a nmos 7 2 2  -5.36 foldn vbn  vss}
         {Msn_b nmos 7 2 2   0.30 foldn vbn  vss}
         {Msp_b nmos 7 2 2   5.96 foldp vbn  vss}
-        {Dn1b  nmos 7 2 1  11.62 vss   vss  vss}}}
+        {Dn1b  nmos 7 2 1  11.62 vss   vss  vss}
+        {Mqn   nmos 1 2 1  14.90 vss   vbn  driven}}}
     N2 {gap 3.0 tie vss sd {foldp 1.5 foldn 3.0 outn 6.0 outp 7.5} gate {vbnc -0.9} devices {
         {Dn2a  nmos 10 1 1 -6.54 vss  vss  vss}
         {Mcp_a nmos 10 1 1 -4.26 outn vbnc foldp}
@@ -30,50 +32,57 @@ set rows {
         {Mcn_b nmos 10 1 1  0.30 outp vbnc foldn}
         {Mcp_b nmos 10 1 1  2.58 outn vbnc foldp}
         {Dn2b  nmos 10 1 1  4.86 vss  vss  vss}}}
-    N3 {gap 3.0 tie vss sd {foldp 0.8 foldn 1.6 sensep 2.4 sensen 2.4} gate {foldp -0.9 foldn -0.9} devices {
-        {Dn3a  nmos 4  1 1 -12.48 vss    vss   vss}
-        {Mbp   nmos 10 1 2 -10.20 foldn  foldp vss}
-        {Msp2  nmos 4  1 1  -6.54 sensep foldp vss}
-        {Mkp   nmos 4  1 1  -4.26 foldp  foldp vss}
-        {Dn3b  nmos 4  1 1  -1.98 vss    vss   vss}
-        {Dn3c  nmos 4  1 1   0.30 vss    vss   vss}
-        {Mkn   nmos 4  1 1   2.58 vss    foldn foldn}
-        {Msn2  nmos 4  1 1   4.86 vss    foldn sensen}
-        {Mbn   nmos 10 1 2   7.14 foldp  foldn vss}
-        {Dn3d  nmos 4  1 1  10.80 vss    vss   vss}}}
-    N4 {gap 3.0 tie vss sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 foldp 6.35 foldn 6.35}
-        gate {enb -0.9 p1e -1.7 p2 -2.5} devices {
+    N3 {gap 3.0 tie vss sd {foldp 0.8 foldn 1.6 sensep 2.4 sensen 2.4 drivep 3.2 driven 3.2}
+        gate {foldp -0.9 foldn -0.9 drivep -1.7 driven -1.7} devices {
+        {Dn3a  nmos 16  1 1 -22.48 vss    vss    vss}
+        {Mbp   nmos 16  1 2 -20.20 foldn  drivep vss}
+        {Mrp   nmos 8   1 1 -16.54 drivep drivep vss}
+        {Msp2  nmos 2.5 6 1 -14.26 vss    foldp  sensep}
+        {Mkp   nmos 2   6 1  -6.98 foldp  foldp  vss}
+        {Mkn   nmos 2   6 1   0.30 vss    foldn  foldn}
+        {Msn2  nmos 2.5 6 1   7.58 sensen foldn  vss}
+        {Mrn   nmos 8   1 1  14.86 vss    driven driven}
+        {Mbn   nmos 16  1 2  17.14 foldp  driven vss}
+        {Dn3b  nmos 16  1 1  20.80 vss    vss    vss}}}
+    N4 {gap 3.8 tie vss sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 foldp 6.35 foldn 6.35}
+        gate {enb -0.9 p1e -1.7 p2 -2.5 p2b -3.3} devices {
+        {Ndtn nmos 0.5 0.5 1 -12.68 vtn  p2b vtn}
         {Mzp  nmos 1 0.5 1 -10.68 foldp enb vss}
         {Nrn2 nmos 1 0.5 1  -8.68 vtn   p2  vbcm}
         {Nrn1 nmos 1 0.5 1  -6.68 rn    p2  vcm}
         {Nsn1 nmos 1 0.5 1  -4.68 rn    p1e outn}
-        {Nsn2 nmos 1 0.5 1  -2.68 vtn   p1e vctl}
         {Nz   nmos 1 0.5 1  -0.59 vctl  enb vcm}
-        {Nsp2 nmos 1 0.5 1   1.50 vctl  p1e vtp}
         {Nsp1 nmos 1 0.5 1   3.50 outp  p1e rp}
         {Nrp1 nmos 1 0.5 1   5.50 vcm   p2  rp}
         {Nrp2 nmos 1 0.5 1   7.50 vbcm  p2  vtp}
-        {Mzn  nmos 1 0.5 1   9.50 vss   enb foldn}}}
-    P1 {gap 8.8 tie vdd sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55}
-        gate {en -0.9 p1eb -1.7 p2b -2.5} devices {
-        {Prn2 pmos 1 0.5 1 -8.68 vtn  p2b  vbcm}
-        {Prn1 pmos 1 0.5 1 -6.68 rn   p2b  vcm}
-        {Psn1 pmos 1 0.5 1 -4.68 rn   p1eb outn}
-        {Psn2 pmos 1 0.5 1 -2.68 vtn  p1eb vctl}
-        {Pz   pmos 1 0.5 1 -0.59 vctl en   vcm}
-        {Psp2 pmos 1 0.5 1  1.50 vctl p1eb vtp}
-        {Psp1 pmos 1 0.5 1  3.50 outp p1eb rp}
-        {Prp1 pmos 1 0.5 1  5.50 vcm  p2b  rp}
-        {Prp2 pmos 1 0.5 1  7.50 vbcm p2b  vtp}}}
-    P2 {gap 6.4 tie vdd sd {sensep 0.8 sensen 0.8 topn 1.6 topp 1.6} gate {sensep -0.9 sensen -0.9} devices {
-        {Dp2a pmos 4  1 1 -10.20 vdd    vdd    vdd}
-        {Mup  pmos 10 1 2  -7.92 topn   sensep vdd}
+        {Mzn  nmos 1 0.5 1   9.50 vss   enb foldn}
+        {Ndtp nmos 0.5 0.5 1 11.50 vtp  p2b vtp}}}
+    P1 {gap 10.4 tie vdd sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55}
+        gate {en -0.9 p1eb -1.7 p2b -2.5 p2 -3.3 p1e -4.1} devices {
+        {Pdtn pmos 0.5 0.5 1 -12.68 vtn  p2   vtn}
+        {Prn2 pmos 1 0.5 1 -10.68 vtn  p2b  vbcm}
+        {Prn1 pmos 1 0.5 1  -8.68 rn   p2b  vcm}
+        {Psn1 pmos 1 0.5 1  -6.68 rn   p1eb outn}
+        {Psn2 pmos 1 0.5 1  -4.68 vtn  p1eb vctl}
+        {Pdcn pmos 0.5 0.5 1 -2.68 vctl p1e  vctl}
+        {Pz   pmos 1 0.5 1  -0.59 vctl en   vcm}
+        {Pdcp pmos 0.5 0.5 1  1.50 vctl p1e  vctl}
+        {Psp2 pmos 1 0.5 1   3.50 vctl p1eb vtp}
+        {Psp1 pmos 1 0.5 1   5.50 outp p1eb rp}
+        {Prp1 pmos 1 0.5 1   7.50 vcm  p2b  rp}
+        {Prp2 pmos 1 0.5 1   9.50 vbcm p2b  vtp}
+        {Pdtp pmos 0.5 0.5 1 11.50 vtp  p2   vtp}}}
+    P2 {gap 6.4 tie vdd sd {sensep 0.8 sensen 0.8 topn 1.6 topp 1.6 drivep 2.4 driven 2.4} gate {sensep -0.9 sensen -0.9} devices {
+        {Dp2a pmos 16 1 1 -12.48 vdd    vdd    vdd}
+        {Mup  pmos 16 1 2 -10.20 topn   sensep vdd}
+        {Mop  pmos 8  1 1  -6.54 drivep sensep vdd}
         {Mdp  pmos 4  1 1  -4.26 sensep sensep vdd}
         {Dp2b pmos 4  1 1  -1.98 vdd    vdd    vdd}
         {Dp2c pmos 4  1 1   0.30 vdd    vdd    vdd}
         {Mdn  pmos 4  1 1   2.58 vdd    sensen sensen}
-        {Mun  pmos 10 1 2   4.86 topp   sensen vdd}
-        {Dp2d pmos 4  1 1   8.52 vdd    vdd    vdd}}}
+        {Mon  pmos 8  1 1   4.86 vdd    sensen driven}
+        {Mun  pmos 16 1 2   7.14 topp   sensen vdd}
+        {Dp2d pmos 16 1 1  10.80 vdd    vdd    vdd}}}
     P3 {gap 3.0 tie vdd sd {topn 1.5 topp 3.0} gate {vtop -0.9} devices {
         {Dp3a  pmos 5 2 1 -9.54 vdd  vdd  vdd}
         {Mtn_a pmos 5 2 1 -6.26 topn vtop vdd}
@@ -95,10 +104,12 @@ set rows {
         {Minn_b pmos 10 0.5 3  0.30 foldn inn tail}
         {Minp_b pmos 10 0.5 3  3.84 foldp inp tail}
         {Dp5b  pmos 10 0.5 1  7.38 tail  tail tail}}}
-    P6 {gap 6.9 tie vdd sd {tail 4.0} gate {vbp -0.9} devices {
+    P6 {gap 6.9 tie vdd sd {sensep 0.4 sensen 0.4 tail 4.0} gate {vbp -0.9} devices {
+        {Mlp   pmos 0.8 2 1 -11.47 sensep vbp vdd}
         {Dp6a  pmos 9 2 1 -8.19 vdd  vdd vdd}
         {Mtail pmos 9 2 4 -4.91 tail vbp vdd}
-        {Dp6b  pmos 9 2 1  5.51 vdd  vdd vdd}}}
+        {Dp6b  pmos 9 2 1  5.51 vdd  vdd vdd}
+        {Mln   pmos 0.8 2 1  8.79 vdd  vbp sensen}}}
 }
 
 # TIES
@@ -112,7 +123,7 @@ set tie_half {vss 30.5 vdd 30.5 tail 9.6}
 # of the top and bottom plates. The Cc row lies below the lowest tie bar and
 # the Cr row below it, each pair 2.3 apart across the axis, where the two Cc
 # bottom plates (vctl) meet. Cr up to 24 um clears the trunks at 27 and more.
-set cap_size {Cc 11.5 Cr 11.5}
+set cap_size {Cc 11.5 Cr 25.78}
 set caps {
     {Ccn Cc -1 outn vctl}
     {Ccp Cc  1 outp vctl}
@@ -125,11 +136,11 @@ set caps {
 # drain tracks in one row, or a capacitor. Each pair of mirror nets gets tracks
 # of mirror-image extent in every row, so that the inner device of a
 # common-centroid row carries as much track as the outer one.
-set mirrors {foldp foldn outp outn topp topn sensep sensen rp rn vtp vtn inp inn}
+set mirrors {foldp foldn outp outn topp topn sensep sensen drivep driven rp rn vtp vtn inp inn}
 set trunks {
-    vctl 0.0 tail 1.0 vcm -2.0 vbcm 2.0 foldp -3.0 foldn 3.0
-    topn -4.0 topp 4.0 sensep -5.0 sensen 5.0
-    outn -27.0 outp 27.0 rn -28.0 rp 28.0 vtn -29.0 vtp 29.0
+    vctl 0.0 tail 1.0 vcm -2.2 vbcm 2.2 p1e -1.6 p2 -1.0 p2b 1.6 foldp -3.0 foldn 3.0
+    topn -4.0 topp 4.0 sensep -5.0 sensen 5.0 drivep -6.0 driven 6.0
+    outn -27.0 outp 27.0 rn -30.0 rp 30.0 vtn -31.0 vtp 31.0
 }
 
 # PORTS
