@@ -122,7 +122,9 @@ set tie_half {vss 30.5 vdd 30.5 tail 9.6}
 # Side of the square MIM in um, then name, kind, side of the axis and the nets
 # of the top and bottom plates. The Cc row lies below the lowest tie bar and
 # the Cr row below it, each pair 2.3 apart across the axis, where the two Cc
-# bottom plates (vctl) meet. Cr up to 24 um clears the trunks at 27 and more.
+# bottom plates (vctl) meet. The 1 pF Cr reaches out to x = 28.1, so the rn
+# and vtn trunks run outside it, at 30 and 31. Over the Cr, the Metal5 landing
+# of the rn trunk would short to the bottom plate.
 set cap_size {Cc 11.5 Cr 25.78}
 set caps {
     {Ccn Cc -1 outn vctl}
