@@ -36,6 +36,20 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **Small metal pieces (M2.d, M3.d, TV1.d).** A lone via pad or a track touched at one point falls below the minimum area, so tracks are at least 0.6 µm long and the via stack at the tail ring has 0.5 µm pads. The top-plate tab runs 1.0 µm past TopVia1.
 - **Device origin.** gencell places a device by its Magic bounding box, which includes the well of a PMOS and the poly overhang of an NMOS. The script offsets for both and stops with an error if a device lands anywhere else.
 - **Unequal folding-node tracks.** In the common-centroid rows the outer device had the longer track, so foldp carried 50.8 fF against 48.7 fF on foldn. Each mirror pair now has tracks of mirror-image extent, which gives 51.05 fF against 50.03 fF, and outp and outn 33.3 fF and 33.2 fF (`signoff extract signoff/ota_core.toml`).
+- **Enhancer and CMFB redrawn.** Each mirror of the redesigned enhancer is placed in one row with its reference. The clamp and sense devices (L = 6 µm) share row N3 with the far-sink diode and boost, and the top-boost diode sits between the top boost and the far-sink PMOS in row P2. The dead-zone PMOS is placed at the ends of the tail row, because it copies the tail from vbp, and the far-sink pull-down at the ends of the sink row, because it copies the sinks from vbn. drivep and driven have trunks of their own at x = ∓6 µm. In the CMFB rows the vctl switches are PMOS only, and the antiphase dummies sit at the row ends (vtp, vtn) and beside the vctl power-down switch (vctl). Their clocks add one gate track to the NMOS switch row and two to the PMOS row.
+- **Cr trunks outside the 1 pF capacitors.** The 25.78 µm Cr reaches x = 28.1 µm, over the old rn and vtn trunks at 28 and 29 µm, where the Metal5 landing of the rn trunk would short to the Cr bottom plate. The rn and vtn trunks now run at 30 and 31 µm.
+- **Fault patch context moved.** With the dead zone added to the tail row, the input-pair fault patch applied only with an offset of 9 lines and a fuzz of 2 (`patch --dry-run -p1`), because the tail row is part of its context. The patch was regenerated against the new script with the same swap, and the run below catches it in LVS.
+- **Open row with nothing under it.** The run below ends in SIGNOFF FAIL although DRC, LVS, the fault and core_pm_fast at every corner pass. The only failure is that signoff/pending still holds ota_core:spec:core_pm_fast, under which nothing fails now that the open-loop gain stays positive at ff_hot with the redesigned enhancer. The row must be removed for the run to pass.
+
+The extracted core (`signoff run signoff/ota_core.toml`, commit 2132e6e) gives:
+
+| Corner | Open-loop gain (dB) | Loop unity gain (MHz) | Phase margin (deg) | CM phase margin (deg) |
+|---|---|---|---|---|
+| tt | 80.1 | 11.4 | 86.9 | 90.1 |
+| ss_cold | 80.6 | 12.2 | 88.9 | 90.6 |
+| ff_hot | 77.7 | 10.1 | 85.8 | 89.9 |
+
+DRC finds no violation and LVS matches 57 devices and 20 ports. The core measures 63.6 µm by 176.0 µm (11192 µm² against the 15000 µm² target). Its wiring adds 56.79 fF to foldp against 55.94 fF to foldn, and 31.55 fF to outp against 31.47 fF to outn. `make rules` gives an LU.b distance of 9.204 µm (10.796 µm margin) and 1.500 µm of space beside wide Metal5, 1.260 µm above the 0.24 µm rule and 0.900 µm above the 0.6 µm rule for lines past 10 µm. No other metal layer has a wide line with a neighbour within 10 µm.
 
 ## Bootstrapped switch
 
