@@ -35,7 +35,7 @@ XMsp2 sensep foldp vss vss sg13_hv_nmos w=2.5u l=6u             ; 1.25 x clamp, 
 XMsn2 sensen foldn vss vss sg13_hv_nmos w=2.5u l=6u
 
 * DEAD ZONE
-XMlp sensep vbp vdd vdd sg13_hv_pmos w=0.8u l=2u                ; tail / 45, 0.45 uA, ten times the sense leak at ff_hot and 125 kS/s
+XMlp sensep vbp vdd vdd sg13_hv_pmos w=0.8u l=2u                ; tail width / 45, 0.45 uA at tt, ten times the sense leak at ff_hot and 125 kS/s
 XMln sensen vbp vdd vdd sg13_hv_pmos w=0.8u l=2u
 
 * TOP BOOST

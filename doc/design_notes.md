@@ -44,7 +44,6 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **Enhancer and CMFB redrawn.** Each mirror of the redesigned enhancer is placed in one row with its reference. The clamp and sense devices (L = 6 µm) share row N3 with the far-sink diode and boost, and the top-boost diode sits between the top boost and the far-sink PMOS in row P2. The dead-zone PMOS is placed at the ends of the tail row, because it copies the tail from vbp, and the far-sink pull-down at the ends of the sink row, because it copies the sinks from vbn. drivep and driven have trunks of their own at x = ∓6 µm. In the CMFB rows the vctl switches are PMOS only, and the antiphase dummies sit at the row ends (vtp, vtn) and beside the vctl power-down switch (vctl). Their clocks add one gate track to the NMOS switch row and two to the PMOS row.
 - **Cr trunks outside the 1 pF capacitors.** The 25.78 µm Cr reaches x = 28.1 µm, over the old rn and vtn trunks at 28 and 29 µm, where the Metal5 landing of the rn trunk would short to the Cr bottom plate. The rn and vtn trunks now run at 30 and 31 µm.
 - **Fault patch context moved.** With the dead zone added to the tail row, the input-pair fault patch applied only with an offset of 9 lines and a fuzz of 2 (`patch --dry-run -p1`), because the tail row is part of its context. The patch was regenerated against the new script with the same swap, and the run below catches it in LVS.
-- **Open row with nothing under it.** The run below ends in SIGNOFF FAIL although DRC, LVS, the fault and core_pm_fast at every corner pass. The only failure is that signoff/pending still holds ota_core:spec:core_pm_fast, under which nothing fails now that the open-loop gain stays positive at ff_hot with the redesigned enhancer. The row must be removed for the run to pass.
 
 The extracted core (`signoff run signoff/ota_core.toml`, commit 2132e6e) gives:
 
