@@ -37,7 +37,7 @@ blocks:
 CROSSING_CORNERS := ss_cold_hv,ss_hot_lv,ff_hot_lv,ff_cold_hv,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES := block_ota block_bias block_bootsw block_clkgen settle_fast loop_fast
 
-crossings: build/requirements.done
+crossings: build/requirements.done layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 
 # Output-branch saturation while the stage slews, on the schematic at ss_cold.

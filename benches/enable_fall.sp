@@ -12,14 +12,14 @@ Vinp inps 0 pulse(2.0 1.0 {0.75*period} 2n 2n {period-2n} {2*period})
 Vinn inns 0 pulse(1.0 2.0 {0.75*period} 2n 2n {period-2n} {2*period})
 
 .control
-save i(vdd) v(xdut.xcore.xota_foldp) v(xdut.xcore.xota_foldn)
+save i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn)
 tran 0.1n 6.5u 0 5n
 
 * AFTER POWER-DOWN
 * The clock keeps running, so the last microsecond holds leakage and the clock input's own charge.
 meas tran charge integ i(vdd) from=5.5u to=6.5u
-meas tran foldp_high max v(xdut.xcore.xota_foldp) from=5.5u to=6.5u
-meas tran foldn_high max v(xdut.xcore.xota_foldn) from=5.5u to=6.5u
+meas tran foldp_high max v(xdut.xcore.foldp) from=5.5u to=6.5u
+meas tran foldn_high max v(xdut.xcore.foldn) from=5.5u to=6.5u
 meas tran charge_on integ i(vdd) from=2.5u to=3.5u
 let idd_off = -charge / 1u * 1e6
 let idd_on = -charge_on / 1u * 1e6

@@ -13,7 +13,7 @@ Vinn inns 0 pulse(1.0 2.0 {0.75*period} 2n 2n {period-2n} {2*period})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(outp) v(outn) v(vcm) i(vdd) v(xdut.xcore.xota_foldp) v(xdut.xcore.xota_foldn)
+save v(p2) v(outp) v(outn) v(vcm) i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn)
 tran 0.1n $&stop 0 5n
-wrdata settle.txt v(p2) v(outp) v(outn) i(vdd) v(xdut.xcore.xota_foldp) v(xdut.xcore.xota_foldn) v(vcm)
+wrdata settle.txt v(p2) v(outp) v(outn) i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn) v(vcm)
 .endc

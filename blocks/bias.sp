@@ -13,7 +13,7 @@ Xspeed_inv_n speed_b speed vss vss sg13_hv_nmos w=1u l=0.45u ; as the enable inv
 Xisolate ref_top vss iref vdd sg13_hv_pmos w=1u l=2u ; long and narrow, pin near 1.8 V leaves headroom above ref_top
 Xres_trim ref_top trim vss rppd w=0.5u l=30u ; 15 kOhm, lifts the slow fold node to the fast level
 Xtrim_short ref_top speed trim vss sg13_hv_nmos w=4u l=0.45u ; about 0.5 kOhm against 11 kOhm
-Xres_ref trim ref_gate vss rppd w=0.5u l=303u ; 156 kOhm, rppd for its 10 % spread, puts the fold node at 0.3 V under the 20u cascodes
+Xres_ref trim ref_gate vss rppd w=0.5u l=255u ; 131 kOhm, rppd for its 10 % spread, fold node at or below 0.31 V with ff devices and wcs resistors
 Xref ref_drain ref_gate vss vss sg13_hv_nmos w=4.15u l=2u ; OTA sink density at 2.08 uA, which includes the current in the source's 20 MOhm
 Xref_cascode ref_gate ref_top ref_drain vss sg13_hv_nmos w=4u l=1u ; OTA cascode density
 Xref_extra extra_drain ref_gate vss vss sg13_hv_nmos w=29.05u l=2u ng=7 ; seven more units for 125 kS/s

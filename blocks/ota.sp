@@ -1,6 +1,6 @@
 * PMOS-input folded cascode with adaptive biasing of the output branch
 * Input inp steers foldp and drives outn; inn steers foldn and drives outp.
-.subckt ota inp inn outp outn vctl vbp vbpc vbnc vbn enb vdd vss
+.subckt ota inp inn outp outn vctl vbp vbpc vbnc vbn enb foldp foldn vdd vss
 
 * INPUT PAIR
 XMtail tail vbp vdd vdd sg13_hv_pmos w=36u l=2u ng=4           ; 18 uA, 1.25 x sink so a slewing fold node always has spare current to rise

@@ -19,11 +19,11 @@ Einp inp cm dm 0 0.5
 Einn inn cm dm 0 -0.5
 Voutp outp 0 1.5
 Voutn outn 0 1.5
-Xota inp inn outp outn vbcm vbp vbpc vbnc vbn enb vdd 0 ota
+Xota inp inn outp outn vbcm vbp vbpc vbnc vbn enb foldp foldn vdd 0 ota
 
 .control
 set wr_singlescale
-save v(xota.foldp) v(xota.foldn) i(voutp) i(voutn) @n.xota.xmsp2.nsg13_hv_nmos[ids] @n.xota.xmkp.nsg13_hv_nmos[ids] @n.xota.xmbp.nsg13_hv_nmos[ids] @n.xota.xmup.nsg13_hv_pmos[ids] @n.xota.xmop.nsg13_hv_pmos[ids] @n.xota.xmlp.nsg13_hv_pmos[ids] @n.xota.xmsp.nsg13_hv_nmos[ids] @n.xota.xmtail.nsg13_hv_pmos[ids]
+save v(foldp) v(foldn) i(voutp) i(voutn) @n.xota.xmsp2.nsg13_hv_nmos[ids] @n.xota.xmkp.nsg13_hv_nmos[ids] @n.xota.xmbp.nsg13_hv_nmos[ids] @n.xota.xmup.nsg13_hv_pmos[ids] @n.xota.xmop.nsg13_hv_pmos[ids] @n.xota.xmlp.nsg13_hv_pmos[ids] @n.xota.xmsp.nsg13_hv_nmos[ids] @n.xota.xmtail.nsg13_hv_pmos[ids]
 foreach fast 1 0
   if $fast = 1
     set mode = fast
@@ -35,12 +35,12 @@ foreach fast 1 0
   let sink = @n.xota.xmsp.nsg13_hv_nmos[ids]
   * clamp, sense and both boosts of one side, with the PMOS that feeds the far-sink mirror
   let rest_boost = abs(@n.xota.xmkp.nsg13_hv_nmos[ids]) + abs(@n.xota.xmsp2.nsg13_hv_nmos[ids]) + abs(@n.xota.xmup.nsg13_hv_pmos[ids]) + abs(@n.xota.xmop.nsg13_hv_pmos[ids]) + abs(@n.xota.xmbp.nsg13_hv_nmos[ids])
-  meas tran fold_rest_v find v(xota.foldp) at=2.9u
+  meas tran fold_rest_v find v(foldp) at=2.9u
   meas tran sink_ua find sink at=2.9u
   meas tran tail_ua find @n.xota.xmtail.nsg13_hv_pmos[ids] at=2.9u
   meas tran boost_rest find rest_boost at=2.9u
-  meas tran clamp_v find v(xota.foldn) at=5.9u
-  meas tran fold_low_v find v(xota.foldp) at=5.9u
+  meas tran clamp_v find v(foldn) at=5.9u
+  meas tran fold_low_v find v(foldp) at=5.9u
   meas tran up_ua find i(voutp) at=5.9u
   meas tran down_ua find i(voutn) at=5.9u
   meas tran boost_top find @n.xota.xmup.nsg13_hv_pmos[ids] at=8.9u

@@ -16,6 +16,12 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 
   The dead zone holds ten times the rest leak where the plan asked for four, so the smaller zone keeps the enhancer without gain at rest.
 
+- **Rest leak above its row with ff devices and wcs resistors.** At the ff_hot_wcs crossing (ff, 125 °C, 3.6 V, wcs passives) quiescent_boost_slow read 1.56 % and the fast mode 0.25 %, because the reference resistor of the bias is 10 % high there and the folding node rests at 0.336 V (125 kS/s) and 0.350 V (1 MS/s). The sense current of 15 nA stays under the 56 nA dead zone, so the boosts stay off, and the figure is the leak of the clamp and the sense device (`make crossings`, schematic). Attempts, each by `signoff sim sweeps/crossings.toml block_ota --corner ff_hot_wcs`, schematic:
+  1. Clamp and sense at L = 10 µm. 1.05 %, and enhancer_on_slow fell to 1.32 µA on the worst sample at ss_cold.
+  2. At L = 12 µm. 0.90 %, and enhancer_on_slow missed at ss_cold (1.28 µA).
+  3. Reference resistor of the bias from 303 µm to 270 µm, the folding node 30 mV lower. 0.90 %.
+  4. Reference resistor at 255 µm (131 kΩ), kept. 0.70 %, with the folding node at 0.292 V and 0.306 V. At ss_cold_bcs it rests at 0.233 V and 0.249 V, and at ss_cold the sinks keep 56 mV of saturation margin while the stage slews (`make headroom`). The worst enhancer_on_slow sample at ss_cold is 1.31 µA and gain_fast at ff_hot 75.6 dB (schematic).
+
 ## Clock generator
 
 - **Slow inverters drove their outputs above vdd.** The gap-setting inverters had their long pull-up PMOS (4.5 to 13 µm) switched at the gate. Its gate-drain capacitance, several times the load on the output, kicked the output 0.6 to 0.9 V above vdd on each rising input and 0.3 to 0.6 V below vss on each falling one, so the drain junction conducted into the well. In the whole SHA this stopped about one mismatch sample in four with "timestep too small" at the rising edge of p1. Cause: the input edge coupled straight into a small node through a large device. Fix: a minimum-size switch at the input with the long PMOS in series below it, its gate on vss. The gaps moved by less than 0.6 ns (`signoff sim signoff/laosha.toml block_clkgen --corner tt`, schematic: 4.3, 3.7, 4.0 and 3.7 ns).
