@@ -148,38 +148,43 @@ def loop_case(prefix, gain, p1, p2, cm_gain, cm_p1, cm_p2):
     write(f"{prefix}_cm_i.txt", ["frequency", "i(vinjc)", "i(vinjc)"], complex_columns(cm_injected))
 
 
+def read_lines(name):
+    with open(os.path.join(HERE, name)) as handle:
+        return handle.read().splitlines(keepends=True)
+
+
+def write_lines(name, lines):
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.writelines(lines)
+
+
+def truncated(lines):
+    """The first half, ending in a third of a line."""
+    cut = lines[: len(lines) // 2]
+    return cut + [cut[-1][: len(cut[-1]) // 3]]
+
+
+def garbled(lines, at):
+    """Two characters of one number changed to letters."""
+    copy = list(lines)
+    copy[at] = copy[at].replace("e", "x", 2)
+    return copy
+
+
 def damaged_cases():
     """Copies of a good table that a reader must refuse."""
-    with open(os.path.join(HERE, "settle_rise_worse.txt")) as handle:
-        lines = handle.read().splitlines(keepends=True)
-    cut = lines[: len(lines) // 2]
-    cut.append(cut[-1][: len(cut[-1]) // 3])
-    with open(os.path.join(HERE, "settle_truncated.txt"), "w") as handle:
-        handle.writelines(cut)
-    garbled = list(lines)
-    garbled[len(lines) // 3] = garbled[len(lines) // 3].replace("e", "x", 2)
-    with open(os.path.join(HERE, "settle_garbled.txt"), "w") as handle:
-        handle.writelines(garbled)
-    with open(os.path.join(HERE, "settle_no_current.txt"), "w") as handle:
-        for line in lines:
-            words = line.split()
-            handle.write(" ".join(words[:4] + words[5:]) + "\n")
-    with open(os.path.join(HERE, "cm_static.txt")) as handle:
-        lines = handle.read().splitlines(keepends=True)
-    cut = lines[: len(lines) // 2]
-    cut.append(cut[-1][: len(cut[-1]) // 3])
-    with open(os.path.join(HERE, "cm_truncated.txt"), "w") as handle:
-        handle.writelines(cut)
-    with open(os.path.join(HERE, "cm_short.txt"), "w") as handle:
-        handle.writelines(lines[: len(lines) // 2])
-    garbled = list(lines)
-    garbled[len(lines) // 4] = garbled[len(lines) // 4].replace("e", "x", 2)
-    with open(os.path.join(HERE, "cm_garbled.txt"), "w") as handle:
-        handle.writelines(garbled)
-    with open(os.path.join(HERE, "tone.txt")) as handle:
-        lines = handle.read().splitlines(keepends=True)
-    with open(os.path.join(HERE, "tone_short.txt"), "w") as handle:
-        handle.writelines(lines[: len(lines) // 2])
+    lines = read_lines("settle_rise_worse.txt")
+    write_lines("settle_truncated.txt", truncated(lines))
+    write_lines("settle_garbled.txt", garbled(lines, len(lines) // 3))
+    write_lines("settle_no_current.txt", [" ".join(line.split()[:4] + line.split()[5:]) + "\n" for line in lines])
+
+    lines = read_lines("cm_static.txt")
+    write_lines("cm_truncated.txt", truncated(lines))
+    write_lines("cm_short.txt", lines[: len(lines) // 2])
+    write_lines("cm_garbled.txt", garbled(lines, len(lines) // 4))
+
+    lines = read_lines("tone.txt")
+    write_lines("tone_short.txt", lines[: len(lines) // 2])
 
 
 def main():
