@@ -37,6 +37,8 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **The first share after enable loses charge.** With the outputs at the rail, the share kicks vctl to 3.9 V at ff_hot, above vdd, and the PMOS junctions on vctl conduct. The top-source gates (about 100 fF a side) also take charge while vctl rises from vcm. With Cr = 4 Cc the CM was still 21 mV from vcm at the fourth hold at ff_hot and 125 kS/s. Fix: Cr = 5 Cc (1 pF), which reaches 15 mV there and about a fifth of the error each later period. The CM is now within 20 mV of vcm by the fourth hold in every case.
 - **Overlapping stimulus in cm_slow.** The eighth slow input pulse overlapped the first fast ones, and the two sources add, so the inputs went to 0 V and 3 V after the speed change. The rows start at the twelfth hold and did not change, but the held CM of holds 4 and 6 read up to 84 mV. The bench now gives seven slow pulses.
 
+- **Static CM error of the drawn core over its budget.** On the extracted core, with the reference resistor of the bias at 131 kΩ, the held CM at 1 MS/s stood -3.85 mV (ss_cold), -4.41 mV (tt) and -5.71 mV (ff_hot) from vcm, against ±5 mV, and settle_fast read 6.94 mV at the ff_hot_lv crossing. The wiring of the core adds about 1.4 mV to the schematic's error, and the lower folding node another 0.5 mV, because the top sources then need less current than the replica sets. Fix: the replica top source 2.5 % narrower (3.9 µm), which moves vbcm down. At ff_hot the static error is then -1.25 mV at 1 MS/s and +1.40 mV at 125 kS/s, and settle_fast reads 2.99 mV. A replica 5 % narrower overshot to +3.37 mV and +3.58 mV, and 7.69 mV in settle_fast (`signoff sim signoff/laosha.toml settle_fast cm_slow cm_fast --corner ff_hot`, extracted core).
+
 ## Drawn core
 
 - **Magic waits at its prompt after a script error.** The layout target runs Magic with standard input from /dev/null, deletes the GDS first and tests it afterwards, so an error fails the build.
