@@ -51,7 +51,7 @@ XMqp drivep vbn vss vss sg13_hv_nmos w=1u l=2u                  ; 0.5 uA from th
 XMqn driven vbn vss vss sg13_hv_nmos w=1u l=2u
 XMrp drivep drivep vss vss sg13_hv_nmos w=8u l=1u
 XMrn driven driven vss vss sg13_hv_nmos w=8u l=1u
-XMbp foldn drivep vss vss sg13_hv_nmos w=32u l=1u ng=2          ; 4 x diode, both outputs slew within 10 % of each other
+XMbp foldn drivep vss vss sg13_hv_nmos w=32u l=1u ng=2          ; 4 x diode, both outputs slew within 12 % of each other
 XMbn foldp driven vss vss sg13_hv_nmos w=32u l=1u ng=2
 
 * POWER-DOWN

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The Laosha design review says that the plan was read before any design work in three independent readings, each given only the specification and the plan, and fixed as listed below. DR1 to DR19 come from that review. DR20 comes from a second reading of the plan and the specification, in which nothing was simulated.
+This table lists every fault found in the Laosha plan and design, with its severity, its fix and the run that covers it. DR1 to DR19 come from three independent readings of the plan before any design work, each given only the specification and the plan. DR20 comes from a second reading, in which nothing was simulated. DR21 to DR25 come from a reading of the plan as amended after the first cut, and DR26 to DR33 from the review of the first cut, whose figures are from its CI run on commit 22af3e6.
 
-Results name the run that made them. "tt" figures are from the schematic, by ``signoff sim signoff/laosha.toml BENCH --corner tt`` on 2026-12-25, and figures at ss_cold and ff_hot come from the same command with that corner on the same day. The slow and fast corners are run by ``signoff run`` in CI, and the rows not yet met there stand in signoff/pending. A cover marked "not built yet" comes with a later step and stands in signoff/pending too.
+Unless a row names another run, results are from ``signoff run signoff/laosha.toml`` on commit 957d8e6 on 2026-12-25, at tt, ss_cold and ff_hot. The whole-SHA benches simulate the extracted OTA core with the other blocks as schematics, and the block benches the schematic. A cover marked "not built yet" comes with a later step and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -17,58 +17,58 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
    * - DR1
      - The boost followed the folding-node excursion, so it was as large at 125 kS/s as at 1 MS/s. The slow mode overshoots, fires the other side and rings through the hold.
      - serious
-     - A diode clamp on each folding node takes the spare tail current (tail minus sink) and holds the node near 0.6 to 0.75 V while the stage slews. Every enhancer device copies the clamp by area, so the ceiling is five times the spare current and scales 8:1 with the bias.
-     - settle_slow with overshoot and boost turn-ons per hold: at tt 0.020 mV, one turn-on per step, 38 mV overshoot per side. On 30 mismatch samples at tt, in the CI run of commit 129fe82, the worst error is 0.026 mV and the largest overshoot 69 mV. Step-size sweep: not built yet.
+     - A diode clamp on each folding node takes the spare tail current (tail minus sink) and holds the node near 0.6 to 1.1 V while the stage slews. The boosts mirror the sense device, so the ceiling is a multiple of the spare current and scales 8:1 with the bias.
+     - settle_slow: one boost turn-on per step at every corner, 0.0035 mV at worst (ss_cold), overshoot 30 to 37 mV per side. settle_slow_mismatch: 0.0038 mV on the worst of 60 samples (tt and ss_cold). Step-size sweep: not built yet.
    * - DR2
      - The boost peaked at the end of the slew and was still on during linear settling. Overshoot of 0.14 V per side at ss_cold fired the other side.
      - serious
      - The clamp of DR1 limits the folding node, so the sense device turns off once the node falls back to its rest level.
-     - settle_fast and settle_slow: at tt one turn-on per step at both speeds. The overshoot per side is 60 mV at 1 MS/s and 38 mV at 125 kS/s (97 mV and 68 mV at ff_hot, in the CI run of commit 129fe82), above the 20 mV line of the budget, while settling is met (0.081 mV and 0.020 mV). Still open for the overshoot line. Step-size sweep: not built yet.
+     - settle_fast and settle_slow: one turn-on per step at every corner. Overshoot per side 71 to 81 mV at 1 MS/s and 30 to 37 mV at 125 kS/s, above the 20 mV line of the budget, while the error is 0.016 mV and 0.0035 mV at worst. The headroom benches show that no conducting device of the output branch leaves saturation meanwhile (DR29). Step-size sweep: not built yet.
    * - DR3
      - The enhancer's budget lines did not describe the enhancer (no ceiling, no scaling, 2.5 times spread over corners).
      - serious
      - Ceiling from the bias as in DR1. The settling budget has separate lines for turn-on, slew at the ceiling and turn-off.
-     - OTA block bench at tt: boost PMOS 18.4 µA at 1 MS/s and 2.9 µA at 125 kS/s at the ceiling; slewing currents 23.2 µA up and 23.7 µA down. settle_fast at ss_cold and ff_hot in CI.
+     - OTA block bench: boost PMOS at the ceiling 17.1 to 30.8 µA at 1 MS/s and 1.31 to 5.70 µA at 125 kS/s over 30 samples at each corner. Slewing currents at tt 29.1 µA up and 30.5 µA down at 1 MS/s (``signoff sim signoff/laosha.toml block_ota``, schematic).
    * - DR4
      - Linear settling was budgeted at -40 °C, but gm/Id is lowest at ff_hot.
      - minor
      - Input pair near L = 0.5 µm and 30 µm² per device, τ taken at ff_hot.
-     - settle_fast at ff_hot in CI.
+     - settle_fast at ff_hot: 0.011 mV, settled to 1 mV 204 ns after p2 rises.
    * - DR5
      - About 70 whole-SHA transients at 3 min each come close to the CI allowance.
      - minor
-     - The CPU time of settle_fast was measured first: 15 s at tt. Benches start from power-down and measure from the third period after enable.
+     - The CPU time of settle_fast was measured first. Benches start from power-down and measure from the fourth period after enable.
      - CI wall time, recorded in the README.
    * - DR6
      - The offset was budgeted at the OTA input, but the held output carries Vos/β.
      - minor
      - Budget at the output. Input pair 30 µm², sinks 56 µm².
-     - offset row, 30 samples at tt: σ = 2.31 mV in the CI run of commit 129fe82.
+     - offset, 30 samples at tt: σ = 2.35 mV against 3 mV.
    * - DR7
      - Small sinks need 0.35 V of drain voltage at ff_hot and leave the sense device too close to its threshold.
      - minor
-     - Sinks of 56 µm².
-     - Rows quiescent_boost_fast and quiescent_boost_slow (OTA block bench, at most 1 % of the sink). At tt the folding node rests at 0.314 V and 0.301 V and the quiescent boost is 0.014 % and 0.075 %. At ff_hot, on 30 mismatch samples, the node rests at 0.29 to 0.31 V and 0.27 to 0.29 V, and the quiescent boost is 1.5 to 2.2 % at 1 MS/s and 7.7 to 12 % at 125 kS/s, so the fix does not hold there. The rest current also makes the open-loop gain change sign at ff_hot (see the design notes). Still open, and listed in signoff/pending.
+     - Sinks of 56 µm², the folding node at rest near 0.26 V at ff_hot, and the dead zone of DR21 and DR25.
+     - quiescent_boost_fast and quiescent_boost_slow on 30 samples at every corner: 0.057 % and 0.34 % at worst (ff_hot), against 1 %. At the ff_hot_wcs crossing 0.11 % and 0.70 % (Crossings).
    * - DR8
      - The bootstrapped gate sits up to 5.6 V above the substrate, and the discharge device saw 4.6 V.
      - minor
      - Device voltages limited to vdd in Vgs, Vgd and Vds, with a series NMOS (gate at vdd) in the discharge path.
-     - bootsw block bench at ff_hot: largest Vgs, Vgd and Vds 3.607 V at vdd = 3.6 V, 7 mV over. Still open.
+     - bootsw block bench at ff_hot: largest Vgs, Vgd and Vds 3.607 V at vdd = 3.6 V, 7 mV over. Open, see DR28.
    * - DR9
      - Unequal plain slewing currents dip the output CM during each slew.
      - minor
      - CM judged on the held outputs at the end of each hold, and the peak excursion printed.
-     - cm_fast and cm_slow at tt: end-of-hold rows met; the peak CM excursion during slewing is 161 mV, far above the 25 mV foreseen. Still open.
+     - cm_fast and cm_slow: end-of-hold rows met. The CM moves by up to 150 mV (tt) while the stage slews, against 25 mV foreseen. The headroom benches show that the output branch stays in saturation at that peak (DR29).
    * - DR10
      - With en falling during a slew, the high folding node keeps the enhancer on in power-down.
      - minor
      - Both folding nodes are pulled to vss while en is low.
-     - A cm bench case with en falling in a hold: not built yet.
+     - enable_fall bench (DR30): supply 0.11 µA and folding nodes at 4.0 mV at worst (ff_hot).
    * - DR11
      - After enable at ss_cold, vctl parked at vdd left Cc far from its final charge, and 12 periods were not enough.
      - minor
-     - Outputs and vctl held at vcm in power-down, Cr = Cc.
-     - cm_enable_fast and cm_enable_slow: 9.8 mV and 10.8 mV at tt, 4.6 mV and 5.9 mV at ss_cold, 17.5 mV and 16.2 mV at ff_hot.
+     - Outputs and vctl held at vcm in power-down, and Cr of five times Cc (DR23).
+     - cm_enable_fast and cm_enable_slow: 1.33 mV and 1.46 mV at worst (ff_hot), against 20 mV.
    * - DR12
      - The OTA input CM moves with the input CM in hold, and the tail runs out of headroom at ss_cold with both inputs at 1.0 V.
      - minor
@@ -83,34 +83,121 @@ Results name the run that made them. "tt" figures are from the schematic, by ``s
      - A gain of 2000 over the swing allows HD3 near -74 dBc from the OTA alone.
      - minor
      - Gain of at least 5000 over ±1 V differential for the stretch row.
-     - tone: THD -85.8 dBc at tt.
+     - tone: THD -122.3 dBc at tt and -118.7 dBc at worst (ff_hot), 64 held samples, no noise. The first cut read -85.8 dBc while its CM stood 55 to 250 mV high.
    * - DR15
      - Body effect moves the bootstrapped switch's Ron by about 12 % over the swing.
      - minor
      - Ron ≤ 400 Ω and a 60 ps line for Ron·Cs.
-     - bootsw block bench at ff_hot: Ron 216 to 240 Ω, Ron·Cs varies by 24 ps. tone rows.
+     - bootsw block bench: Ron 240 Ω and a Ron·Cs variation of 24 ps at worst (ff_hot).
    * - DR16
      - With a sense-to-boost gain of 1 the enhancer averages about 9 µA.
      - minor
-     - The gain is 5 (boost PMOS five sense units). With the ceiling from the spare tail current this keeps the enhancer inside its supply budget.
-     - idd_fast: 41.6 µA at tt in all, against 42 µA budgeted, after four units went into the tail's bias branch (DR20).
+     - A top-boost gain of 8 and a far-sink gain of 2 × 4 after the dead zone.
+     - idd_fast: 42.5 µA at tt against 60 µA, 43.6 µA at ff_hot.
    * - DR17
      - A vbcm replica error leaves a static CM error of ΔV/0.8.
      - minor
-     - vbcm from a replica of the top source and its cascode at the same drain voltages.
-     - cm rows: the end-of-hold CM error is 9 to 11 mV at tt, above the 5 mV static budget and within the 20 mV rows. Still open for the budget.
+     - vbcm from a replica of the top source and its cascode at the same drain voltages, the replica 2.5 % narrower to centre the error of the drawn core.
+     - cm_static_fast and cm_static_slow: -1.25 mV and +1.40 mV at worst (ff_hot), within ±5 mV. At the ff_hot_wcs crossing settle_fast holds its CM 6.0 mV from vcm, listed in signoff/pending.
    * - DR18
      - At ss_cold the folding node climbs slowly, so full boost arrives late.
      - minor
-     - The spare tail current lifts the node to the clamp; the sense device has the clamp's density.
-     - settle_fast at ss_cold in CI.
+     - The spare tail current lifts the node to the clamp. The sense device has the clamp's length.
+     - settle_fast at ss_cold: 0.016 mV, settled to 1 mV 205 ns after p2 rises.
    * - DR19
      - Each boost mirror gate discharged through its own diode, so the boost decayed slowly and moved the held output late in the hold.
      - minor
-     - None in the first cut: the sense devices stop once the clamp releases the folding node, and the mirror diodes then discharge their gates.
-     - Settling rows take the final value at the end of the hold: 0.081 mV at tt.
+     - The sense devices stop once the clamp releases the folding node, the dead zone takes the sense current first, and the far-sink mirror gate has a pull-down on vbn.
+     - Settling rows take the final value at the end of the hold: 0.013 mV at tt.
    * - DR20
      - With the tail equal to the folding sink, the folding node that takes the whole tail has no spare current to reach the sense threshold, so mismatch decides whether the enhancer turns on.
      - serious
-     - Tail of 1.25 times the sink, and the clamp diode that takes the spare current.
-     - Rows enhancer_on_fast and enhancer_on_slow: boost at the ceiling on 30 mismatch samples of the OTA block bench. With one unit in the tail's bias branch the worst samples were 10.9 µA at 1 MS/s and 0.53 µA at 125 kS/s, against 9 µA and 1.3 µA, because the tail spread by 6.5 % (σ) at 125 kS/s. With four units the worst samples are 14.9 µA and 1.78 µA at tt. Rows settle_fast_mismatch and settle_slow_mismatch run the settling benches on the same 30 samples at tt: every sample turns the enhancer on once per step, and the worst errors are 0.101 mV and 0.026 mV in the CI run of commit 129fe82. A single-bench run at ss_cold meets enhancer_on_fast (13.6 µA at worst) and misses enhancer_on_slow on one sample of 30 (1.29 µA), which is listed in signoff/pending.
+     - Tail of 1.25 times the sink, the clamp diode that takes the spare current, and four units in the tail's bias branch.
+     - enhancer_on_fast and enhancer_on_slow on 30 samples at every corner: 17.1 µA and 1.31 µA at worst (ss_cold), against 9 µA and 1.3 µA. settle_fast_mismatch and settle_slow_mismatch on 30 samples at tt and ss_cold: every sample turns the enhancer on once per step, 0.081 mV and 0.0038 mV at worst.
+   * - DR21
+     - The far-sink boost NMOS took its gate straight from the folding node, so no dead zone could be subtracted there. At ff_hot it leaked 0.13 µA, negative conductance across the folding nodes that is not scaled down at 125 kS/s.
+     - serious
+     - Only the clamp and the sense device sit on a folding node. The far sink is fed from the dead-zoned sense branch through a PMOS output and an NMOS diode with a 0.5 µA pull-down on vbn.
+     - loop_fast and loop_slow at ff_hot: 75.7 dB and 80.9 dB, phase margin 85.9° and 84.8°, CM margin 89.9° and 89.2°. quiescent_boost on 30 samples at ff_hot: 0.057 % and 0.34 %. settle_fast at ss_cold: 0.016 mV.
+   * - DR22
+     - The plan gave tail 14, sinks 14 and top sources 7 µA, so the enhancer would never fire. The built split (18, 14, 5) slews 5 µA up and 9 µA down and pushes the CM during the slew.
+     - serious
+     - The built currents are those of the plan now. Top boost 8 times and far-sink boost 2 × 4 times the dead-zoned sense current, so both outputs slew within 12 % of each other.
+     - OTA block bench: 29.1 µA up and 30.5 µA down at 1 MS/s and 4.4 µA both ways at 125 kS/s at tt, 27.5 µA and 30.8 µA at 1 MS/s at ff_hot. CM peak printed by cm_fast and cm_slow: 150 mV (tt), 139 mV (ss_cold), 135 mV (ff_hot).
+   * - DR23
+     - A preset of Cc in power-down cannot track, because the bias and vbcm are off there, and the first held CM stood up to 1.54 V from vcm.
+     - serious
+     - Cr of five times Cc (1 pF), so a CM error shrinks to about a fifth each period.
+     - cm_fast and cm_slow print the held CM of each of the first 12 holds: within 20 mV of vcm by the third or fourth hold at every corner. The settle, tone and offset benches measure only holds within 20 mV and print their held CM.
+   * - DR24
+     - The drawn core's row was its DC gain, which a capacitance-only extraction cannot change, and the core alone has no DC path at its inputs or at vctl.
+     - minor
+     - The row is the phase margin at 1 MS/s, built as the loop benches with the switches and capacitors as bench parts.
+     - core_pm_fast on the extracted core: 86.9° (tt), 88.9° (ss_cold), 85.9° (ff_hot). ``signoff run signoff/ota_core.toml`` on commit 957d8e6: SIGNOFF PASS.
+   * - DR25
+     - The dead zone scales with the bias and the leak does not. A 10 % dead zone at 125 kS/s and ff_hot was only 1.9 times the 26 nA leak of the first cut.
+     - minor
+     - The plan asked for a 20 % dead zone with a top ratio of 6. The built enhancer has clamp and sense devices at L = 6 µm, whose leak at ff_hot and 125 kS/s is 5 nA, so a dead zone of tail/45 (56 nA there, 11 times the leak) with ratios of 8 and 2 × 4 keeps the slow boost on at ss_cold on every sample. The design notes record the attempts.
+     - quiescent_boost_slow on 30 samples at ff_hot: 0.34 % at worst. enhancer_on_slow at ss_cold: 1.31 µA at worst. settle_fast at ss_cold: 0.016 mV.
+   * - DR26
+     - The enhancer was on at rest at ff_hot. The sense device leaked 26 nA and the top boost 0.13 µA at a 0.30 V folding node, the loop phase at 10 Hz read -176° (1 MS/s) and -179° (125 kS/s), gain, pm and cm_pm gave no value at ff_hot, and quiescent_boost read 1.85 % and 9.5 %.
+     - serious
+     - Dead zone on both boost paths and the far-sink feed of DR21, clamp and sense at W/L = 1/3, and the folding node resting lower (reference resistor of 131 kΩ).
+     - Every loop row met at ff_hot (DR21). quiescent_boost met at every corner on 30 samples. enhancer_on met on 30 samples at every corner (DR20). settle_fast_mismatch and settle_slow_mismatch at tt and ss_cold (DR20). The dead zone costs no settling time at ss_cold. With its two devices taken out, settle_fast and settle_slow settled to 1 mV after 252 ns and 1422 ns, against 191 ns and 1051 ns with them (single-bench runs at ss_cold on the schematic of commit 2df198f).
+   * - DR27
+     - The held CM settled to -10 mV (tt) and -17 mV (ff_hot) from vcm, and after enable the first held CM stood 1.07 V (tt) and 1.54 V (ff_hot) high and only halved each period, so the settle, tone and offset benches measured while the CM was 55 to 250 mV high.
+     - serious
+     - Half-width antiphase dummies on vctl and on the vbcm plates of Cr, PMOS-only switches on vctl, Cr of five times Cc, and the replica of DR17. Benches that do not judge start-up skip holds whose CM is more than 20 mV from vcm, and print the held CM.
+     - cm_static_fast and cm_static_slow within ±1.4 mV at every corner, cm_held_fast 2.99 mV at worst. Within 20 mV of vcm by the fourth hold (DR23). The planted fault cmfb_dummy_phase is caught by cm_held_fast.
+   * - DR28
+     - The bootstrapped switch put 3.607 V across a device at ff_hot, above the 3.6 V supply.
+     - minor
+     - None kept. Three attempts are recorded in the design notes, the best at 3.604 V.
+     - bootsw block bench at ff_hot: largest Vgs 3.607 V, Vgd 3.607 V, Vds 3.607 V. At the ss_cold_hv crossing 3.608 V. Open, listed in signoff/pending.
+   * - DR29
+     - Overshoot of 60 and 97 mV per side (tt, ff_hot) against the 20 mV budget line, and the CM moved by up to 161 mV while the stage slewed.
+     - minor
+     - Shown, not mended: no device of the output branch that carries current leaves saturation at the CM peak.
+     - ``make headroom`` at ss_cold, schematic: the sinks, cascodes and top sources keep at least 15.5 mV of saturation margin at 1 MS/s and 120 mV at 125 kS/s while the CM swings from -148 mV to +69 mV. The NMOS cascode whose folding node sits at the clamp is cut off (below 0.1 µA) and drops below its saturation voltage for about 19 ns, which the bench leaves out (its deck rerun by hand with the device currents written out, commit a0ee1e3).
+   * - DR30
+     - en falling in the middle of a hold had no bench (DR10).
+     - minor
+     - The enable_fall bench drops en 20 ns into a slewing hold and reads the supply and the folding nodes in the third microsecond after.
+     - enable_fall_idd 0.11 µA (at most 1 µA) and enable_fall_fold 4.0 mV (at most 50 mV) at worst (ff_hot).
+   * - DR31
+     - The settle benches did not print the settling time.
+     - minor
+     - settle.py prints t_settle_ns, the time after p2 rises from which the differential error stays within 1 mV, for both step directions. A synthetic case tests it.
+     - 1 MS/s: 201 ns (tt), 205 ns (ss_cold), 204 ns (ff_hot) of the 380 ns. 125 kS/s: 1.10 µs, 1.19 µs and 1.10 µs of the 3.5 µs. No row is set on it.
+   * - DR32
+     - The bias lines to the core carried no wire load.
+     - minor
+     - 30 fF on each of vbp, vbpc, vbnc, vbn and vbcm at the sha level, an estimate for about 200 µm of Metal2 to the drawn core until the top level is drawn.
+     - Every whole-SHA bench includes it.
+   * - DR33
+     - Small mends: the loop and settle decks came in pairs that differ only in period, speed and stop time, the review table and the README did not say plainly what they are, and ``make tone`` needed packages that only the CI script installed.
+     - minor
+     - One body per pair (benches/loop.inc and benches/settle.inc). The opening sentences below and in the README. ``make tone`` and ``make check`` install requirements.txt first.
+     - Every bench of the signoff run. ``.ci/run`` on a fresh clone, README.
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. The fault in the enhancer comes with the model, because it must move a figure of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cmfb_dummy_phase
+     - One of the two dummies on vctl is clocked by p1eb, in phase with the switch it should cancel, in the schematic and in the layout script.
+     - cm_held_fast (settle_fast) in ``signoff run signoff/laosha.toml``
+   * - clkgen_feedback_phase
+     - The break-before-make feedback of clkgen is taken from the wrong phase.
+     - clkgen_gap_p1_p2 (block_clkgen) in ``signoff run signoff/laosha.toml``
+   * - input_pair_crossed
+     - The cross-connection of the common-centroid input pair is swapped in the layout script.
+     - LVS in ``signoff run signoff/ota_core.toml``

@@ -2,7 +2,7 @@
 
 Laosha is a fully differential flip-around sample-and-hold amplifier for the 12-bit SAR of a sensor-interface chip, built from the 3.3 V sg13_hv devices of IHP SG13G2. One 1 pF cap_cmim per side samples the input on its bottom plate and then flips around the OTA as the feedback capacitor, so the held output equals the sampled input with no capacitor ratio in the gain. The speed pin selects 1 MS/s or 125 kS/s and scales every bias current 8:1.
 
-The OTA is a PMOS-input folded cascode with adaptive biasing of its output branch. Sense devices on the folding nodes are off at rest and, while the stage slews, add current to the top source of their own side and to the folding sink of the other side. A diode clamp on each folding node takes the spare tail current (tail 1.25 times the sink), so the boost has a ceiling set by the bias and scales with the speed pin.
+The OTA is a PMOS-input folded cascode with adaptive biasing of its output branch. A sense device on each folding node is off at rest and, while the stage slews, adds current to the top source of its own side and to the folding sink of the other side. A diode clamp on each folding node takes the spare tail current (tail 1.25 times the sink), so the boost has a ceiling set by the bias and scales with the speed pin. Each sense current first fills a dead zone taken from the bias, so the enhancer has no small-signal gain at rest.
 
 ```
               clk ──► clkgen ──► p1 p1e p2 (and complements), p2 to the SAR
@@ -18,40 +18,69 @@ The OTA is a PMOS-input folded cascode with adaptive biasing of its output branc
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner (tt, 3.3 V, 27 °C). They come from the CI run of `signoff run signoff/laosha.toml` on a fresh clone of commit 129fe82, on 2026-12-25, with the bench named in the last column. The same run covers ss_cold and ff_hot. At ff_hot the enhancer's rest current is too large, so the quiescent_boost rows miss and the loop benches read no gain or margin there. These rows, the model rows and the parts not yet built are listed in signoff/pending. Rows marked "own" are the project's own, beside the specification's.
+The table gives the worst figure over tt, ss_cold and ff_hot from `signoff run signoff/laosha.toml` on commit 957d8e6, on 2026-12-25. The whole-SHA benches (settle, loop, tone, offset, cm, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the switches as schematics. They are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. The model rows and the parts not yet built stand in signoff/pending.
 
-| Row | Limit | Figure at tt | From | Bench |
-|---|---|---|---|---|
-| settle_fast | ≤ 1 mV | 0.081 mV | schematic | settle_fast |
-| settle_slow | ≤ 1 mV | 0.020 mV | schematic | settle_slow |
-| gain_fast | ≥ 66 dB | 80.2 dB | schematic | loop_fast |
-| pm_fast | ≥ 55° | 87.8° | schematic | loop_fast |
-| cm_pm_fast | ≥ 55° | 90.3° | schematic | loop_fast |
-| gain_slow | ≥ 66 dB | 85.2 dB | schematic | loop_slow |
-| pm_slow | ≥ 55° | 86.3° | schematic | loop_slow |
-| cm_pm_slow | ≥ 55° | 89.4° | schematic | loop_slow |
-| thd_tt, thd | ≤ -70 dBc, ≤ -64 dBc | -85.8 dBc | schematic | tone |
-| function_tt, function | ±0.2 %, ±0.5 % | -0.004 % | schematic | tone |
-| offset | σ ≤ 3 mV | 2.31 mV (30 samples) | schematic | offset |
-| cm_enable_fast | ≤ 20 mV | 9.7 mV | schematic | cm_fast |
-| cm_to_slow | ≤ 20 mV | 11.1 mV | schematic | cm_fast |
-| cm_enable_slow | ≤ 20 mV | 10.8 mV | schematic | cm_slow |
-| cm_to_fast | ≤ 20 mV | 10.1 mV | schematic | cm_slow |
-| idd_fast | ≤ 60 µA | 41.6 µA | schematic | settle_fast |
-| idd_slow | ≤ 10 µA | 5.2 µA | schematic | settle_slow |
-| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.101 mV at worst | schematic | settle_fast |
-| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.026 mV at worst | schematic | settle_slow |
-| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 14.9 µA at worst | schematic | block_ota |
-| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 1.78 µA at worst | schematic | block_ota |
-| quiescent_boost_fast (own) | ≤ 1 % | 0.014 % (1.85 % at ff_hot, missed) | schematic | block_ota |
-| quiescent_boost_slow (own) | ≤ 1 % | 0.075 % (9.5 % at ff_hot, missed) | schematic | block_ota |
-| model_fast, model_slow, sndr_model | | not built | | |
+| Row | Limit | Worst figure | Corner | From | Bench |
+|---|---|---|---|---|---|
+| settle_fast | ≤ 1 mV | 0.016 mV | ss_cold | extracted | settle_fast |
+| settle_slow | ≤ 1 mV | 0.0035 mV | ss_cold | extracted | settle_slow |
+| gain_fast | ≥ 66 dB | 75.7 dB | ff_hot | extracted | loop_fast |
+| pm_fast | ≥ 55° | 85.9° | ff_hot | extracted | loop_fast |
+| cm_pm_fast | ≥ 55° | 89.9° | ff_hot | extracted | loop_fast |
+| gain_slow | ≥ 66 dB | 80.9 dB | ff_hot | extracted | loop_slow |
+| pm_slow | ≥ 55° | 84.8° | ff_hot | extracted | loop_slow |
+| cm_pm_slow | ≥ 55° | 89.2° | ff_hot | extracted | loop_slow |
+| thd_tt, thd | ≤ -70 dBc, ≤ -64 dBc | -122.3 dBc (tt), -118.7 dBc | ff_hot | extracted | tone |
+| function_tt, function | ±0.2 %, ±0.5 % | -0.019 % (tt), -0.025 % | ff_hot | extracted | tone |
+| offset | σ ≤ 3 mV | 2.35 mV (30 samples) | tt | extracted | offset |
+| cm_enable_fast | ≤ 20 mV | 1.33 mV | ff_hot | extracted | cm_fast |
+| cm_to_slow | ≤ 20 mV | 1.46 mV | ff_hot | extracted | cm_fast |
+| cm_enable_slow | ≤ 20 mV | 1.46 mV | ff_hot | extracted | cm_slow |
+| cm_to_fast | ≤ 20 mV | 1.33 mV | ff_hot | extracted | cm_slow |
+| idd_fast | ≤ 60 µA | 42.5 µA | tt | extracted | settle_fast |
+| idd_slow | ≤ 10 µA | 5.3 µA | tt | extracted | settle_slow |
+| core_pm_fast (drawn core) | ≥ 55° | 85.9° | ff_hot | extracted | core |
+| cm_static_fast (own) | ±5 mV | -1.25 mV | ff_hot | extracted | cm_slow |
+| cm_static_slow (own) | ±5 mV | +1.40 mV | ff_hot | extracted | cm_fast |
+| cm_held_fast (own) | ≤ 5 mV | 2.99 mV | ff_hot | extracted | settle_fast |
+| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.081 mV | ss_cold | extracted | settle_fast |
+| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.0038 mV | ss_cold | extracted | settle_slow |
+| enable_fall_idd (own) | ≤ 1 µA | 0.11 µA | ff_hot | extracted | enable_fall |
+| enable_fall_fold (own) | ≤ 50 mV | 4.0 mV | ff_hot | extracted | enable_fall |
+| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 17.1 µA | ss_cold | schematic | block_ota |
+| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 1.31 µA | ss_cold | schematic | block_ota |
+| quiescent_boost_fast (own) | ≤ 1 %, 30 samples | 0.057 % | ff_hot | schematic | block_ota |
+| quiescent_boost_slow (own) | ≤ 1 %, 30 samples | 0.34 % | ff_hot | schematic | block_ota |
+| clkgen gaps (own, four rows) | 2 to 10 ns | 3.73 ns at least | tt | schematic | block_clkgen |
+| bootsw_ron (own) | ≤ 400 Ω | 240 Ω | ff_hot | schematic | block_bootsw |
+| bootsw_ron_cs (own) | ≤ 60 ps | 24 ps | ff_hot | schematic | block_bootsw |
+| bias_settle_fast (own) | ≤ 1000 ns | 762 ns | ss_cold | schematic | block_bias |
+| bias_settle_slow (own) | ≤ 8000 ns | 2930 ns | ss_cold | schematic | block_bias |
+| model_fast, model_slow, sndr_model | | not built | | | |
 
-The mismatch draws follow the order of the devices in the netlist. When the hold network moved into a subcircuit of its own (commit 129fe82, no device changed), the offset σ over the same 30 seeds moved from 2.03 mV to 2.31 mV and the worst settle_fast_mismatch sample from 0.117 mV to 0.101 mV. With 30 samples the σ itself is known only to about ±13 %.
+The tone figures come from 64 held samples without noise. The first cut read -85.8 dBc at tt while its output CM still stood 55 to 250 mV above vcm.
+
+The settling rows read the error 380 ns (1 MS/s) and 3.5 µs (125 kS/s) into the hold. The settle benches also print the time after p2 rises from which the differential error stays within 1 mV, for both step directions. It is the designer's margin and has no row.
+
+| Corner | 1 MS/s, rising and falling step | 125 kS/s, rising and falling step |
+|---|---|---|
+| tt | 201 ns, 200 ns | 1105 ns, 1104 ns |
+| ss_cold | 205 ns, 205 ns | 1186 ns, 1186 ns |
+| ff_hot | 204 ns, 203 ns | 1104 ns, 1100 ns |
+
+The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from `make crossings`. There settle_fast holds its CM 6.0 mV from vcm at ff_hot_wcs, over the project's own 5 mV line, which stands in signoff/pending. The bootstrapped switch puts up to 3.607 V across a device at ff_hot, 7 mV over vdd, which stands in signoff/pending too. While the stage slews the overshoot is 71 to 81 mV per side at 1 MS/s and the output CM moves by up to 150 mV. `make headroom` shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
+
+## Drawn core
+
+The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.tcl, a Magic script that places the kit's device generators in rows: a common-centroid input pair with dummies, interdigitated sinks, cascodes and top sources, each enhancer mirror in one row with its reference, and the CMFB capacitors in pairs about the axis. `make layout` builds build/layout/ota_core.gds. `signoff run signoff/ota_core.toml` finds no DRC error and an LVS match, and the core bench reads a phase margin of 85.9° to 88.9° on the extracted core (SIGNOFF PASS, commit 957d8e6). The core measures 63.6 µm by 176.0 µm, 11,192 µm².
+
+![OTA core](doc/ota_core.png)
+
+The plot is rendered from the built GDS by `make plot`. `make rules` runs layout/rules.py on it. On commit 957d8e6 the largest distance from N+ outside a well to a substrate tie is 9.2 µm against the 20 µm of LU.b (10.8 µm margin), and the least space beside a wide Metal5 line is 1.5 µm, 1.26 µm above the 0.24 µm rule and 0.9 µm above the 0.6 µm rule for lines past 10 µm. No other metal layer has a wide line with a neighbour within 10 µm. signoff's DRC stays the judge of these rules.
 
 ![Held tone at tt](doc/tone_tt.png)
 
-The plot is from the schematic at tt, made by `make tone` on commit 129fe82 on 2026-12-25 (THD -85.8 dBc, gain error -0.004 %).
+The tone plot is from the extracted core at tt, made by `make tone` on commit 957d8e6 on 2026-12-25 (THD -122.3 dBc, gain error -0.019 %).
 
 ## Use
 
@@ -59,11 +88,20 @@ The main job simulates the held tone at tt and plots it to doc/tone_tt.png:
 
     make tone
 
-The test command, which CI runs, passes the measurement tests and then runs `signoff run` on each configuration in signoff/, printing signoff/pending:
+The test command, which CI runs, passes the tests of the measurement scripts and of layout/rules.py, builds the GDS of the core, measures it with layout/rules.py and runs `signoff run` on each configuration in signoff/, printing signoff/pending:
 
     make check
 
-The project needs ngspice (45 was used), the IHP SG13G2 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of the specification at the three corners and on the mismatch samples. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+Both commands install requirements.txt with pip first. The project also needs ngspice (45 was used), Magic, the IHP SG13G2 PDK under $PDK_ROOT, $PYTHON_EXE naming a Python with the klayout module, and `signoff`. `signoff` is the sign-off command installed on this machine. It is not part of the project, and the project does not test it. `signoff run` judges every row of the specification at the three corners and on the mismatch samples, and for the drawn core also DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+Runs outside CI, each recorded in the docs:
+
+| Command | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at six crossings of the specification's ranges (doc/crossings.md) |
+| `make headroom` | the saturation margin of the output branch while the stage slews, schematic, ss_cold |
+| `make blocks` | the block benches at one corner (`CORNER=ss_cold`) |
+| `make plot` | the layout plot, doc/ota_core.png |
 
 ## Layout of the project
 
@@ -72,9 +110,11 @@ The project needs ngspice (45 was used), the IHP SG13G2 PDK under $PDK_ROOT, Pyt
 | blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen |
 | benches/ | ngspice decks for the whole SHA, and benches/blocks/ for each block alone |
 | meas/ | measurement scripts run after each deck |
-| tests/ | pytest tests of meas/ on the synthetic waveforms in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | review table, design notes and plots |
+| layout/ | the Magic script of the drawn core, its plot script and rules.py |
+| tests/ | pytest tests of meas/ on the synthetic waveforms in tests/cases/, tests of rules.py on GDS cases written by tests/make_gds_cases.py, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| sweeps/ | configurations for `signoff sim` runs outside CI (crossings, headroom) |
+| doc/ | review table, design notes, crossings and plots |
 
 ## Simulation time
 

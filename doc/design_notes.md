@@ -52,6 +52,8 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **Enhancer and CMFB redrawn.** Each mirror of the redesigned enhancer is placed in one row with its reference. The clamp and sense devices (L = 6 µm) share row N3 with the far-sink diode and boost, and the top-boost diode sits between the top boost and the far-sink PMOS in row P2. The dead-zone PMOS is placed at the ends of the tail row, because it copies the tail from vbp, and the far-sink pull-down at the ends of the sink row, because it copies the sinks from vbn. drivep and driven have trunks of their own at x = ∓6 µm. In the CMFB rows the vctl switches are PMOS only, and the antiphase dummies sit at the row ends (vtp, vtn) and beside the vctl power-down switch (vctl). Their clocks add one gate track to the NMOS switch row and two to the PMOS row.
 - **Cr trunks outside the 1 pF capacitors.** The 25.78 µm Cr reaches x = 28.1 µm, over the old rn and vtn trunks at 28 and 29 µm, where the Metal5 landing of the rn trunk would short to the Cr bottom plate. The rn and vtn trunks now run at 30 and 31 µm.
 - **Fault patch context moved.** With the dead zone added to the tail row, the input-pair fault patch applied only with an offset of 9 lines and a fuzz of 2 (`patch --dry-run -p1`), because the tail row is part of its context. The patch was regenerated against the new script with the same swap, and the run below catches it in LVS.
+- **Circuit fault without effect on the drawn core.** Once the whole-SHA benches simulated the extracted core, the planted CMFB fault (a dummy on vctl clocked in phase with its switch) changed only blocks/cmfb.sp. signoff then simulated the unchanged layout, extracted without the schematic's net names because LVS no longer matched, and the fold probes found no vector. The fault now patches the layout script too and is rebuilt by `make layout`, as the same slip would reach both. It reads 8.1 mV (tt), 5.2 mV (ss_cold) and 12.4 mV (ff_hot) in cm_held_fast, against 5 mV (`signoff run signoff/laosha.toml --only faults`, commit 957d8e6 with the new patch).
+- **Probes of the folding nodes.** The extracted core names a net of a subcircuit instance xota_foldp, the schematic xota.foldp, so no one probe served both. ota_core now names foldp and foldn at its own level, and the benches probe v(xdut.xcore.foldp) on either netlist.
 
 The extracted core (`signoff run signoff/ota_core.toml`, commit 2132e6e) gives:
 
