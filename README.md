@@ -118,4 +118,4 @@ Runs outside CI, each recorded in the docs:
 
 ## Simulation time
 
-One settle_fast run (5.1 µs of the whole SHA) takes 15 s of CPU at tt. The whole CI job, `.ci/run` on a fresh clone of commit 129fe82 with 8 cores, took 6 min 22 s of wall time and 49 min of CPU on 2026-12-25. Its slowest benches were the tone runs at ss_cold and ff_hot, about 156 s each, read from the file times of their run folders.
+One settle_fast run (6.1 µs of the whole SHA) takes about 23 s of CPU at tt on the extracted core. The whole CI job, `.ci/run` on a fresh clone of commit 0d63893 with an empty HOME and 8 cores, took 12 min 26 s of wall time and 93 min of CPU on 2026-12-25 (`/usr/bin/time -v`). Its slowest benches were the tone runs, 196 to 209 s each at the three corners, read from the file times of their run folders.
