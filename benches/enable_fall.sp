@@ -1,15 +1,8 @@
 enable_fall: en falls 20 ns into a hold while the stage slews, at 1 MS/s
-.include blocks/sha.sp
-.include benches/fixture.sp
-.include benches/dut.sp
-.param period=1u
-.param fall=3.52u
+.param period=1u speed_level={vdd} fall=3.52u
+.include benches/steps.inc
 
 Ven en 0 pwl(0 0 0.2u 0 0.202u {vdd} {fall} {vdd} {fall+2n} 0)
-Vspeed speed 0 {vdd}
-Vclk clks 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
-Vinp inps 0 pulse(2.0 1.0 {0.75*period} 2n 2n {period-2n} {2*period})
-Vinn inns 0 pulse(1.0 2.0 {0.75*period} 2n 2n {period-2n} {2*period})
 
 .control
 save i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn)

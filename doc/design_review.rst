@@ -83,7 +83,7 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - A gain of 2000 over the swing allows HD3 near -74 dBc from the OTA alone.
      - minor
      - Gain of at least 5000 over ±1 V differential for the stretch row.
-     - tone: THD -122.3 dBc at tt and -118.7 dBc at worst (ff_hot), 64 held samples, no noise. The first cut read -85.8 dBc while its CM stood 55 to 250 mV high.
+     - tone: THD -122.3 dBc at tt and -118.7 dBc at worst (ff_hot), 64 held samples, no noise. The first cut read -85.8 dBc while its CM stood 55 to 250 mV high (schematic, CI run of commit 129fe82).
    * - DR15
      - Body effect moves the bootstrapped switch's Ron by about 12 % over the swing.
      - minor

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, fail, holds, report  # noqa: E402
+from wave import MeasureError, Transient, fail, held_common, holds, report  # noqa: E402
 
 
 def held(wave, intervals, event, stop, guard):
@@ -16,8 +16,7 @@ def held(wave, intervals, event, stop, guard):
     errors, peaks = [], []
     for rise, fall in chosen:
         end = fall - guard
-        common = (wave.at("v(outp)", end) + wave.at("v(outn)", end)) / 2
-        errors.append(common - wave.at("v(vcm)", end))
+        errors.append(held_common(wave, end))
         inside = wave.window(rise, end)
         excursion = (wave["v(outp)"][inside] + wave["v(outn)"][inside]) / 2 - wave["v(vcm)"][inside]
         peaks.append(float(np.abs(excursion).max()))

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, fail, held_common, holds, report  # noqa: E402
+from wave import MeasureError, Transient, fail, holds, report, settled_common  # noqa: E402
 
 
 def measure(wave, start, vdd, guard=1e-9, cm_limit=20e-3):
@@ -13,9 +13,7 @@ def measure(wave, start, vdd, guard=1e-9, cm_limit=20e-3):
     if not intervals:
         raise MeasureError(f"{wave.path}: no complete hold after {start:.4g} s")
     end = intervals[-1][1] - guard
-    common = abs(held_common(wave, end))
-    if common > cm_limit:
-        raise MeasureError(f"{wave.path}: held CM {1e3 * common:.1f} mV from vcm, more than {1e3 * cm_limit:g} mV")
+    common = settled_common(wave, [end], cm_limit)
     return {"vos_mv": 1e3 * (wave.at("v(outp)", end) - wave.at("v(outn)", end)), "cm_held_mv": 1e3 * common}
 
 

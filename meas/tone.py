@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, crossings, fail, held_common, holds, report  # noqa: E402
+from wave import MeasureError, Transient, crossings, fail, holds, report, settled_common  # noqa: E402
 
 
 def spectrum_figures(held, sampled, cycles, harmonics=9):
@@ -41,9 +41,7 @@ def records(wave, start, count, vdd, guard=1e-9, cm_limit=20e-3):
     if len(intervals) < count:
         raise MeasureError(f"{wave.path}: {len(intervals)} holds after {start:.4g} s, {count} needed")
     intervals = intervals[:count]
-    common = max(abs(held_common(wave, fall - guard)) for _, fall in intervals)
-    if common > cm_limit:
-        raise MeasureError(f"{wave.path}: held CM {1e3 * common:.1f} mV from vcm, more than {1e3 * cm_limit:g} mV")
+    common = settled_common(wave, [fall - guard for _, fall in intervals], cm_limit)
     held = np.array([wave.at("v(outp)", fall - guard) - wave.at("v(outn)", fall - guard) for _, fall in intervals])
 
     instants = crossings(wave.time, wave["v(xdut.p1e)"], threshold, rising=False)

@@ -131,6 +131,14 @@ def held_common(wave, instant):
     return common - wave.at("v(vcm)", instant)
 
 
+def settled_common(wave, instants, limit):
+    """Largest held CM error over the instants, refused beyond limit."""
+    common = max(abs(held_common(wave, instant)) for instant in instants)
+    if common > limit:
+        raise MeasureError(f"{wave.path}: held CM {1e3 * common:.1f} mV from vcm, more than {1e3 * limit:g} mV")
+    return common
+
+
 def settle_time(time, error, tolerance):
     """Time from the first sample after which |error| stays within tolerance."""
     outside = np.flatnonzero(np.abs(error) > tolerance)

@@ -58,9 +58,11 @@ The table gives the worst figure over tt, ss_cold and ff_hot from `signoff run s
 | bias_settle_slow (own) | ≤ 8000 ns | 2930 ns | ss_cold | schematic | block_bias |
 | model_fast, model_slow, sndr_model | | not built | | | |
 
-The tone figures come from 64 held samples without noise. The first cut read -85.8 dBc at tt while its output CM still stood 55 to 250 mV above vcm.
+The tone figures come from 64 held samples without noise. The first cut read -85.8 dBc at tt (schematic, CI run of commit 129fe82) while its output CM still stood 55 to 250 mV above vcm.
 
 The settling rows read the error 380 ns (1 MS/s) and 3.5 µs (125 kS/s) into the hold. The settle benches also print the time after p2 rises from which the differential error stays within 1 mV, for both step directions. It is the designer's margin and has no row.
+
+Settling times below are from the same run, on the extracted core.
 
 | Corner | 1 MS/s, rising and falling step | 125 kS/s, rising and falling step |
 |---|---|---|
@@ -68,7 +70,7 @@ The settling rows read the error 380 ns (1 MS/s) and 3.5 µs (125 kS/s) into the
 | ss_cold | 205 ns, 205 ns | 1186 ns, 1186 ns |
 | ff_hot | 204 ns, 203 ns | 1104 ns, 1100 ns |
 
-The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from `make crossings`. There settle_fast holds its CM 6.0 mV from vcm at ff_hot_wcs, over the project's own 5 mV line, which stands in signoff/pending. The bootstrapped switch puts up to 3.607 V across a device at ff_hot, 7 mV over vdd, which stands in signoff/pending too. While the stage slews the overshoot is 71 to 81 mV per side at 1 MS/s and the output CM moves by up to 150 mV. `make headroom` shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
+The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from `make crossings` on commit 957d8e6. There settle_fast holds its CM 6.0 mV from vcm at ff_hot_wcs (extracted core), over the project's own 5 mV line, which stands in signoff/pending. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending too. In the same run, while the stage slews, the overshoot is 71 to 81 mV per side at 1 MS/s and the output CM moves by up to 150 mV (extracted core). `make headroom` on commit 957d8e6 shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
 
 ## Drawn core
 
@@ -76,7 +78,7 @@ The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.
 
 ![OTA core](doc/ota_core.png)
 
-The plot is rendered from the built GDS by `make plot`. `make rules` runs layout/rules.py on it. On commit 957d8e6 the largest distance from N+ outside a well to a substrate tie is 9.2 µm against the 20 µm of LU.b (10.8 µm margin), and the least space beside a wide Metal5 line is 1.5 µm, 1.26 µm above the 0.24 µm rule and 0.9 µm above the 0.6 µm rule for lines past 10 µm. No other metal layer has a wide line with a neighbour within 10 µm. signoff's DRC stays the judge of these rules.
+The plot is rendered from the built GDS by `make plot`. `make rules` runs layout/rules.py on it. In the CI run of commit acd3fcd the largest distance from N+ outside a well to a substrate tie is 9.2 µm against the 20 µm of LU.b (10.8 µm margin), and the least space beside a wide Metal5 line is 1.5 µm, 1.26 µm above the 0.24 µm rule and 0.9 µm above the 0.6 µm rule for lines past 10 µm. No other metal layer has a wide line with a neighbour within 10 µm. signoff's DRC stays the judge of these rules.
 
 ![Held tone at tt](doc/tone_tt.png)
 
@@ -118,4 +120,4 @@ Runs outside CI, each recorded in the docs:
 
 ## Simulation time
 
-One settle_fast run (6.1 µs of the whole SHA) takes about 23 s of CPU at tt on the extracted core. The whole CI job, `.ci/run` on a fresh clone of commit 0d63893 with an empty HOME and 8 cores, took 12 min 26 s of wall time and 93 min of CPU on 2026-12-25 (`/usr/bin/time -v`). Its slowest benches were the tone runs, 196 to 209 s each at the three corners, read from the file times of their run folders.
+One settle_fast run (6.1 µs of the whole SHA) takes 17 s of CPU at tt on the extracted core (`signoff sim signoff/laosha.toml settle_fast` under `/usr/bin/time`, one run alone, 2026-12-25). The whole CI job, `.ci/run` on a fresh clone of commit 0d63893 with an empty HOME and 8 cores, took 12 min 26 s of wall time and 93 min of CPU on 2026-12-25 (`/usr/bin/time -v`). Its slowest benches were the tone runs, 196 to 209 s each at the three corners, read from the file times of their run folders.

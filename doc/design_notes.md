@@ -9,7 +9,7 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 
 - **Open-loop gain changes sign at ff_hot.** The loop benches at ff_hot read a loop phase of -176° at 10 Hz, and the held-output figures were still met. At 125 °C the folding node rests at 0.30 V, close enough to the threshold that the sense device carried 26 nA and the top boost 0.13 µA. With the outputs open, a rise of a folding node lifts the output of its own branch through the top boost, and the cascode's drain conductance carries part of that rise back to the folding node, so this loop has a gain above one and the OTA's differential gain changes sign. The cross-coupled boost NMOS pair, whose gates sat on the folding nodes, added to it at 125 kS/s. Cause: a rest current that does not scale with the bias. Fix: every sense current first fills a dead zone, a PMOS on vbp at the sense drain, and the far-sink boost is fed from the dead-zoned sense branch through a PMOS output and an NMOS diode with a pull-down on vbn, so only the clamp and the sense device have their gates on a folding node. The clamp and sense devices went to W/L = 1/3 (L = 6 µm), which cuts their rest leak at ff_hot and 125 kS/s to 5 nA. loop_slow at ff_hot then reads 80.9 dB, 86.5° and a CM margin of 89.4° (`signoff sim signoff/laosha.toml loop_slow --corner ff_hot`, schematic).
 - **Enhancer not reliably on at 125 kS/s.** On 30 mismatch samples of the OTA block bench at tt, one sample boosted only 0.53 µA against the 2.6 µA ceiling, and a single run at ss_cold found six such samples. The spare tail current is a quarter of the sink, so a few percent of error in either current moves it a lot, and the tail spread by 6.5 % (σ) at 125 kS/s. Cause: the bias branch that sets vbp had one sink unit and a replica of 8 µm², each carrying 0.25 µA in weak inversion. Fix: four units in that branch (8 µA at 1 MS/s), which halves the tail spread to 3.7 % and costs 6 µA of supply current at 1 MS/s. The worst sample then boosts 1.78 µA at tt (`signoff sim signoff/laosha.toml block_ota --corner tt`, schematic). One sample in 30 at ss_cold still reached only 1.29 µA against the row's 1.3 µA.
-- **The dead zone took the slow boost below its row at ss_cold.** With a dead zone of a fifth of the spare current (tail/22.5) and boost ratios of 6 (top) and 2 × 3 (far sink), enhancer_on_slow read 0.831 µA on the worst of 30 samples at ss_cold, two samples under 1.3 µA, and 1.385 µA at tt. In that sample the tail is 6 % low and the sink 4 % high, so the sense current falls to 0.25 µA, and the dead zone of 0.10 µA takes 40 % of it. The runs below are `signoff sim signoff/laosha.toml block_ota --corner C --samples 30`, schematic, each at ss_cold and ff_hot:
+- **The dead zone took the slow boost below its row at ss_cold.** With a dead zone of a fifth of the spare current (tail/22.5) and boost ratios of 6 (top) and 2 × 3 (far sink), enhancer_on_slow read 0.831 µA on the worst of 30 samples at ss_cold, two samples under 1.3 µA, and 1.385 µA at tt (`signoff sim signoff/laosha.toml block_ota --samples 30` on commit ab1b2cf, schematic). In that sample the tail is 6 % low and the sink 4 % high, so the sense current falls to 0.25 µA, and the dead zone of 0.10 µA takes 40 % of it. The runs below are `signoff sim signoff/laosha.toml block_ota --corner C --samples 30`, schematic, each at ss_cold and ff_hot:
   1. Top and far-sink boosts at 8 and 2 × 4 times the diode. Worst sample 1.107 µA at ss_cold.
   2. Dead zone halved to tail/45, with ratios of 6. Worst sample 1.085 µA at ss_cold. The sense leak at ff_hot and 125 kS/s is 5 nA against 56 nA of dead zone.
   3. Both together, kept. Worst samples 1.444 µA (ss_cold), 2.191 µA (tt) and 3.059 µA (ff_hot). The rest current stays at or below 0.63 % of the slow sink on every sample at ff_hot, and the slewing currents at tt are 29.5 µA up and 32.2 µA down at 1 MS/s.
@@ -20,7 +20,7 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
   1. Clamp and sense at L = 10 µm. 1.05 %, and enhancer_on_slow fell to 1.32 µA on the worst sample at ss_cold.
   2. At L = 12 µm. 0.90 %, and enhancer_on_slow missed at ss_cold (1.28 µA).
   3. Reference resistor of the bias from 303 µm to 270 µm, the folding node 30 mV lower. 0.90 %.
-  4. Reference resistor at 255 µm (131 kΩ), kept. 0.70 %, with the folding node at 0.292 V and 0.306 V. At ss_cold_bcs it rests at 0.233 V and 0.249 V, and at ss_cold the sinks keep 56 mV of saturation margin while the stage slews (`make headroom`). The worst enhancer_on_slow sample at ss_cold is 1.31 µA and gain_fast at ff_hot 75.6 dB (schematic).
+  4. Reference resistor at 255 µm (131 kΩ), kept. 0.70 %, with the folding node at 0.292 V and 0.306 V. At ss_cold_bcs it rests at 0.233 V and 0.249 V, and at ss_cold the sinks keep 56 mV of saturation margin while the stage slews (`make headroom`). The worst enhancer_on_slow sample at ss_cold is 1.31 µA (`block_ota --corner ss_cold --samples 30`) and gain_fast at ff_hot 75.6 dB (`loop_fast --corner ff_hot --schematic`), both by `signoff sim signoff/laosha.toml` on the schematic.
 
 ## Clock generator
 
@@ -37,7 +37,7 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **The first share after enable loses charge.** With the outputs at the rail, the share kicks vctl to 3.9 V at ff_hot, above vdd, and the PMOS junctions on vctl conduct. The top-source gates (about 100 fF a side) also take charge while vctl rises from vcm. With Cr = 4 Cc the CM was still 21 mV from vcm at the fourth hold at ff_hot and 125 kS/s. Fix: Cr = 5 Cc (1 pF), which reaches 15 mV there and about a fifth of the error each later period. The CM is now within 20 mV of vcm by the fourth hold in every case.
 - **Overlapping stimulus in cm_slow.** The eighth slow input pulse overlapped the first fast ones, and the two sources add, so the inputs went to 0 V and 3 V after the speed change. The rows start at the twelfth hold and did not change, but the held CM of holds 4 and 6 read up to 84 mV. The bench now gives seven slow pulses.
 
-- **Static CM error of the drawn core over its budget.** On the extracted core, with the reference resistor of the bias at 131 kΩ, the held CM at 1 MS/s stood -3.85 mV (ss_cold), -4.41 mV (tt) and -5.71 mV (ff_hot) from vcm, against ±5 mV, and settle_fast read 6.94 mV at the ff_hot_lv crossing. The wiring of the core adds about 1.4 mV to the schematic's error, and the lower folding node another 0.5 mV, because the top sources then need less current than the replica sets. Fix: the replica top source 2.5 % narrower (3.9 µm), which moves vbcm down. At ff_hot the static error is then -1.25 mV at 1 MS/s and +1.40 mV at 125 kS/s, and settle_fast reads 2.99 mV. A replica 5 % narrower overshot to +3.37 mV and +3.58 mV, and 7.69 mV in settle_fast (`signoff sim signoff/laosha.toml settle_fast cm_slow cm_fast --corner ff_hot`, extracted core).
+- **Static CM error of the drawn core over its budget.** On the extracted core, with the reference resistor of the bias at 131 kΩ, the held CM at 1 MS/s (cm_slow) stood -3.85 mV (ss_cold), -4.41 mV (tt) and -5.71 mV (ff_hot) from vcm, against ±5 mV (`signoff run signoff/laosha.toml` on commit e68c5af, stopped once these benches had run), and settle_fast read 6.94 mV at the ff_hot_lv crossing (`make crossings` on the same commit). At ff_hot the extracted core had read -4.74 mV against -3.35 mV on the schematic before the resistor changed (full runs of commits b8a5449 and 39e9b0e). Fix: the replica top source 2.5 % narrower (3.9 µm), which moves vbcm down. At ff_hot the static error is then -1.25 mV at 1 MS/s and +1.40 mV at 125 kS/s, and settle_fast reads 2.99 mV. A replica 5 % narrower overshot to +3.37 mV and +3.58 mV, and 7.69 mV in settle_fast (`signoff sim signoff/laosha.toml settle_fast cm_slow cm_fast --corner ff_hot`, extracted core).
 
 ## Drawn core
 
@@ -80,7 +80,9 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
 - **Loop operating point taken before the CM had settled.** The loop benches first took their operating point at the end of p1 three periods after enable. At ff_hot the switched-capacitor CMFB had then brought the output common mode only part of the way from its preset, and it still stood 0.42 V high, so the .ac run linearised a state the circuit never holds (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot`, schematic). Fix: the operating point is taken at the end of p1 twelve periods after enable, where the CM rows are judged too.
 - **Loop benches railed.** The loop benches break the loop with 1 TΩ resistors that hold the operating point of the end of p1 for the .ac run. With rshunt at 1 TΩ on every node and the junction leakage of the off switches, those resistors no longer set the outputs, which went to a rail, and the gain read some 40 dB low. Fix: 1 GΩ holding resistors; at 1 GΩ and the 1.5 pF loads the hold pole lies near 0.1 Hz, far below the unity-gain frequency.
 
-- **Offset read before the CM had settled.** The offset bench ran 5 µs and measured the last complete hold, the fourth after enable. On mismatch sample 3 at tt the held CM there was still 20.3 mV from vcm, above the 20 mV at which offset.py refuses a hold, and it settled to 9.7 mV by the seventh (the bench's deck rerun by hand to 10 µs). Fix: the bench runs 8 µs.
+- **Offset read before the CM had settled.** The offset bench ran 5 µs and measured the last complete hold, the fourth after enable. In `signoff run signoff/laosha.toml` on commit 39e9b0e (schematic), on mismatch sample 3 at tt the held CM there was still 20.3 mV from vcm, above the 20 mV at which offset.py refuses a hold, and it settled to 9.7 mV by the seventh (the bench's deck rerun by hand to 10 µs). Fix: the bench runs 8 µs.
+
+- **Saturation margin of a device that is off.** The first headroom bench took vds - vdss of each output-branch device over the whole hold and read -78 mV at ss_cold for an NMOS cascode. Written out by hand, that cascode was the one whose folding node sat at the clamp, it carried no current and its margin was below zero for about 19 ns (deck of `make headroom` rerun with the currents written out, commit a0ee1e3, schematic). Fix: the bench counts the margin only while a device carries more than 2 % of its rest current (0.1 µA at 1 MS/s, 12.5 nA at 125 kS/s).
 
 ## Bias
 
