@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks crossings headroom cases layout rules plot clean
+.PHONY: check test model-test signoff tone blocks crossings headroom cases layout rules plot clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -13,10 +13,15 @@ build/requirements.done: requirements.txt
 	mkdir -p build && touch $@
 
 # CHECK
-check: test rules signoff
+check: test model-test rules signoff
 
 test: build/requirements.done
 	$(PYTHON) -m pytest -q tests
+
+model-test:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_laosha_sha.vvp model/laosha_sha.sv model/tb_laosha_sha.sv
+	vvp -n build/model/tb_laosha_sha.vvp
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

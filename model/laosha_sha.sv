@@ -1,0 +1,149 @@
+// Real-number model of the Laosha sample-and-hold amplifier.
+`timescale 1ns / 1ps
+
+module laosha_sha #(
+  // 1 MS/s
+  parameter real A0_FAST       = 8700.0,
+  parameter real BETA_FAST     = 0.85,
+  parameter real TAU_NS_FAST   = 14.0,
+  parameter real SR_PLAIN_FAST = 7.4,     // V/us
+  parameter real SR_BOOST_FAST = 21.0,    // V/us
+  parameter real ERR_TH_FAST   = 0.12,    // V, differential
+  parameter real T_ON_NS_FAST  = 25.0,
+  parameter real SHARE_FAST    = 0.69,
+  parameter real NOISE_UV_FAST = 150.0,   // rms, differential
+  parameter real STEP_NS_FAST  = 0.1,
+
+  // 125 kS/s
+  parameter real A0_SLOW       = 12000.0,
+  parameter real BETA_SLOW     = 0.85,
+  parameter real TAU_NS_SLOW   = 110.0,
+  parameter real SR_PLAIN_SLOW = 0.93,
+  parameter real SR_BOOST_SLOW = 2.6,
+  parameter real ERR_TH_SLOW   = 0.12,
+  parameter real T_ON_NS_SLOW  = 200.0,
+  parameter real SHARE_SLOW    = 0.69,
+  parameter real NOISE_UV_SLOW = 150.0,
+  parameter real STEP_NS_SLOW  = 0.8,
+
+  parameter real    VCM  = 1.5,
+  parameter integer SEED = 1
+) (
+  input  real  inp,
+  input  real  inn,
+  input  logic clk,
+  input  logic speed,
+  input  logic en,
+  output real  outp,
+  output real  outn,
+  output logic p2
+);
+
+  // Stepping stops once the error is below 1 nV, so that long tone runs stay short.
+  localparam real    SETTLED = 1e-9;
+  localparam integer TAIL_STRIDE = 10;
+
+  real    vod = 0.0;         // differential output
+  real    held = 0.0;        // differential output at the end of the last hold
+  real    target;
+  real    hold_start;
+  integer hold_count = 0;
+  logic   holding = 1'b0;
+  integer seed = SEED;
+
+  real tau_ns, sr_plain, sr_boost, err_th, t_on_ns, step_ns, decay;
+
+  assign p2   = en && !clk;
+  assign outp = VCM + vod / 2.0;
+  assign outn = VCM - vod / 2.0;
+
+  // SAMPLING INSTANT
+  always @(negedge clk)
+    if (en === 1'b1 && clk === 1'b0) begin : sample
+      real vid, a0, beta, share, noise_uv, loop_gain;
+
+      vid = inp - inn;
+      if (speed) begin
+        a0 = A0_FAST;        beta = BETA_FAST;          tau_ns = TAU_NS_FAST;
+        sr_plain = SR_PLAIN_FAST;  sr_boost = SR_BOOST_FAST;  err_th = ERR_TH_FAST;
+        t_on_ns = T_ON_NS_FAST;    share = SHARE_FAST;        noise_uv = NOISE_UV_FAST;
+        step_ns = STEP_NS_FAST;
+      end else begin
+        a0 = A0_SLOW;        beta = BETA_SLOW;          tau_ns = TAU_NS_SLOW;
+        sr_plain = SR_PLAIN_SLOW;  sr_boost = SR_BOOST_SLOW;  err_th = ERR_TH_SLOW;
+        t_on_ns = T_ON_NS_SLOW;    share = SHARE_SLOW;        noise_uv = NOISE_UV_SLOW;
+        step_ns = STEP_NS_SLOW;
+      end
+
+      loop_gain = a0 * beta;
+      target = vid * loop_gain / (1.0 + loop_gain) + 1e-9 * $dist_normal(seed, 0, $rtoi(noise_uv * 1e3 + 0.5));
+      decay = 1.0 - $exp(-step_ns / tau_ns);
+
+      vod = share * held;
+      hold_start = $realtime;
+      hold_count = hold_count + 1;
+      holding = 1'b1;
+    end
+
+  // HOLD END AND POWER-DOWN
+  // An unknown clk or en ends the hold as well, so that the outputs rest at VCM.
+  always @(clk or en)
+    if (!(en === 1'b1 && clk === 1'b0)) begin
+      if (holding)
+        held = vod;
+      holding = 1'b0;
+      vod = 0.0;
+      if (en !== 1'b1)
+        held = 0.0;
+    end
+
+  // HOLD STEPPING
+  // Once a step is within the lower slew limit, every later step is too, and the
+  // response is an exact exponential at any step size. The tail is then taken
+  // TAIL_STRIDE steps at a time to keep long runs short.
+  always begin : stepping
+    integer number, steps;
+    real    error, size, linear, limit, slowest, tail_decay;
+    logic   tail;
+
+    wait (holding);
+    number = hold_count;
+    steps = 0;
+    tail = 1'b0;
+    slowest = (sr_plain < sr_boost ? sr_plain : sr_boost) * step_ns * 1e-3;
+    tail_decay = 1.0 - $exp(-TAIL_STRIDE * step_ns / tau_ns);
+    error = target - vod;
+    size = error < 0.0 ? -error : error;
+
+    while (holding && number == hold_count && size >= SETTLED) begin
+      if (tail) begin
+        #(TAIL_STRIDE * step_ns);
+        if (holding && number == hold_count)
+          vod = vod + error * tail_decay;
+      end else begin
+        #(step_ns);
+        if (holding && number == hold_count) begin
+          linear = error * decay;
+          if (steps * step_ns >= t_on_ns && size > err_th)
+            limit = sr_boost * step_ns * 1e-3;
+          else
+            limit = sr_plain * step_ns * 1e-3;
+
+          if (linear > limit)
+            vod = vod + limit;
+          else if (linear < -limit)
+            vod = vod - limit;
+          else
+            vod = vod + linear;
+          steps = steps + 1;
+        end
+      end
+
+      error = target - vod;
+      size = error < 0.0 ? -error : error;
+      tail = size * decay <= slowest;
+    end
+    wait (!holding || number != hold_count);
+  end
+
+endmodule

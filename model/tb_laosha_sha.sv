@@ -1,0 +1,326 @@
+`timescale 1ns / 1ps
+
+module tb_laosha_sha;
+
+  localparam real FAST_NS = 1000.0;   // clock periods
+  localparam real SLOW_NS = 8000.0;
+  localparam real READ_NS = 0.05;     // reads fall between model steps
+  localparam real ZERO = 0.0;
+
+  real  inp = 1.5, inn = 1.5;
+  logic clk, speed, en;
+  real  outp, outn;
+  logic p2;
+
+  laosha_sha #(.NOISE_UV_FAST(0.0), .NOISE_UV_SLOW(0.0)) dut (
+    .inp(inp), .inn(inn), .clk(clk), .speed(speed), .en(en),
+    .outp(outp), .outn(outn), .p2(p2)
+  );
+
+  // Noise is checked on its own instance with the default 150 uV.
+  logic noise_clk = 1'b1, noise_en = 1'b0;
+  real  noise_outp, noise_outn;
+  logic noise_p2;
+
+  laosha_sha #(.SEED(5)) noisy (
+    .inp(ZERO), .inn(ZERO), .clk(noise_clk), .speed(1'b1), .en(noise_en),
+    .outp(noise_outp), .outn(noise_outn), .p2(noise_p2)
+  );
+
+  real    held_inputs [4] = '{1.0, -0.5, 0.25, -1.0};   // held-value cases
+  integer checks = 0, failures = 0;
+  real    hold_begin;
+
+  // HELPERS
+  task automatic check(input string name, input logic pass, input string detail);
+    checks = checks + 1;
+    if (pass !== 1'b1) begin
+      failures = failures + 1;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  function automatic real difference();
+    return outp - outn;
+  endfunction
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real closed_loop(input real vid, input logic fast);
+    real loop_gain;
+    loop_gain = fast ? dut.A0_FAST * dut.BETA_FAST : dut.A0_SLOW * dut.BETA_SLOW;
+    return vid * loop_gain / (1.0 + loop_gain);
+  endfunction
+
+  function automatic logic near(input real value, input real expected, input real tolerance);
+    return magnitude(value - expected) <= tolerance;
+  endfunction
+
+  function automatic logic finite(input real value);
+    return value == value && magnitude(value) < 1e30;
+  endfunction
+
+  // Sample phase of half a period with the differential input vid, then the falling edge.
+  task automatic sample(input real vid, input real period_ns);
+    clk = 1'b1;
+    inp = 1.5 + vid / 2.0;
+    inn = 1.5 - vid / 2.0;
+    #(period_ns / 2.0) clk = 1'b0;
+    hold_begin = $realtime;
+  endtask
+
+  task automatic read_at(input real offset_ns, output real value);
+    if (hold_begin + offset_ns < $realtime)
+      $fatal(1, "tb_laosha_sha: read at %g ns into the hold lies in the past", offset_ns);
+    #(hold_begin + offset_ns - $realtime);
+    value = difference();
+  endtask
+
+  // Differential value 1 ps before the hold of half a period ends.
+  task automatic read_held(input real period_ns, output real value);
+    read_at(period_ns / 2.0 - 0.001, value);
+    #0.001;
+  endtask
+
+  // Plain hold of half a period, returning the held value.
+  task automatic hold(input real vid, input real period_ns, output real value);
+    sample(vid, period_ns);
+    read_held(period_ns, value);
+  endtask
+
+  // RESET MONITOR
+  // Once en has been low, p2 must be known whenever clk is, and the outputs must
+  // never be NaN. The check runs after the continuous assignments have settled.
+  logic  watching = 1'b0;
+  string nan_seen = "", unknown_seen = "";
+
+  always @(p2 or clk or en or outp or outn) begin
+    #0;
+    if ((!finite(outp) || !finite(outn)) && nan_seen == "")
+      nan_seen = $sformatf("outp %g outn %g at %0t ps", outp, outn, $time);
+    if (watching && (clk === 1'b0 || clk === 1'b1) && p2 !== 1'b0 && p2 !== 1'b1 && unknown_seen == "")
+      unknown_seen = $sformatf("p2 %b with clk %b en %b at %0t ps", p2, clk, en, $time);
+  end
+
+  // TESTS
+  initial begin : tests
+    real value, early, late, slope, ratio, previous, start, final_value, fast_error, slow_error;
+    real at_8, at_20, at_24, at_40, at_56, at_86, at_94, at_120, at_150, at_160, at_250, at_320, at_480, at_2000;
+    integer index;
+
+    // Power-up with unknown controls
+    #1;
+    check("outputs are at VCM with clk and en unknown", near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12),
+          $sformatf("outp %g outn %g", outp, outn));
+    clk = 1'bz;
+    #1;
+    check("outputs are at VCM with clk high-impedance", near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12),
+          $sformatf("outp %g outn %g", outp, outn));
+    en = 1'b0;
+    watching = 1'b1;
+    #1;
+    check("p2 is low once en is low, with clk high-impedance", p2 === 1'b0, $sformatf("p2 %b", p2));
+    clk = 1'b1;
+    speed = 1'b1;
+    #10 en = 1'b1;
+    #1;
+    check("p2 is low in the sample phase after en rises", p2 === 1'b0, $sformatf("p2 %b", p2));
+
+    // Held value against the input, both speeds
+    for (index = 0; index < 4; index = index + 1) begin
+      speed = 1'b1;
+      hold(held_inputs[index], FAST_NS, value);
+      check($sformatf("1 MS/s hold of %g V ends at vid*A0*BETA/(1+A0*BETA) within 1 uV", held_inputs[index]),
+            near(value, closed_loop(held_inputs[index], 1'b1), 1e-6),
+            $sformatf("held %.9f V, expected %.9f V", value, closed_loop(held_inputs[index], 1'b1)));
+    end
+    for (index = 0; index < 4; index = index + 1) begin
+      speed = 1'b0;
+      hold(held_inputs[index], SLOW_NS, value);
+      check($sformatf("125 kS/s hold of %g V ends at vid*A0*BETA/(1+A0*BETA) within 1 uV", held_inputs[index]),
+            near(value, closed_loop(held_inputs[index], 1'b0), 1e-6),
+            $sformatf("held %.9f V, expected %.9f V", value, closed_loop(held_inputs[index], 1'b0)));
+    end
+
+    // Sample phase
+    clk = 1'b1;
+    #READ_NS;
+    check("outputs are at VCM and p2 low in the sample phase",
+          near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12) && p2 === 1'b0,
+          $sformatf("outp %g outn %g p2 %b", outp, outn, p2));
+
+    // Full-scale step at 1 MS/s, from +1 V to -1 V
+    speed = 1'b1;
+    hold(1.0, FAST_NS, previous);
+    sample(-1.0, FAST_NS);
+    final_value = closed_loop(-1.0, 1'b1);
+    read_at(READ_NS, start);
+    check("p2 is high in the hold", p2 === 1'b1, $sformatf("p2 %b", p2));
+    check("1 MS/s hold starts at SHARE times the last held value", near(start, dut.SHARE_FAST * previous, 1e-12),
+          $sformatf("start %.9f V, last held %.9f V", start, previous));
+    read_at(8.0 + READ_NS, at_8);
+    read_at(20.0 + READ_NS, at_20);
+    read_at(24.0 + READ_NS, at_24);
+    read_at(40.0 + READ_NS, at_40);
+    read_at(56.0 + READ_NS, at_56);
+    read_at(86.0 + READ_NS, at_86);
+    read_at(94.0 + READ_NS, at_94);
+    read_at(120.0 + READ_NS, at_120);
+    read_at(150.0 + READ_NS, at_150);
+    read_at(250.0 + READ_NS, at_250);
+    read_held(FAST_NS, value);
+
+    slope = (at_24 - at_8) / 16e-3;
+    check("1 MS/s output slews at SR_PLAIN before T_ON", near(slope, -dut.SR_PLAIN_FAST, 0.01 * dut.SR_PLAIN_FAST),
+          $sformatf("%.4f V/us from 8 ns to 24 ns", slope));
+    check("1 MS/s full-scale step is still slewing 20 ns into the hold", magnitude(at_20 - final_value) > 1.0,
+          $sformatf("error %.4f V", at_20 - final_value));
+    slope = (at_56 - at_40) / 16e-3;
+    check("1 MS/s output slews at SR_BOOST after T_ON with the error above ERR_TH",
+          near(slope, -dut.SR_BOOST_FAST, 0.01 * dut.SR_BOOST_FAST), $sformatf("%.4f V/us from 40 ns to 56 ns", slope));
+    ratio = (at_94 - final_value) / (at_86 - final_value);
+    check("1 MS/s error decays with TAU once the boosted step is no longer slew-limited",
+          near(ratio, $exp(-8.0 / dut.TAU_NS_FAST), 0.01 * $exp(-8.0 / dut.TAU_NS_FAST)),
+          $sformatf("error ratio %.5f from 86 ns to 94 ns", ratio));
+    ratio = (at_150 - final_value) / (at_120 - final_value);
+    check("1 MS/s linear tail decays with TAU", near(ratio, $exp(-30.0 / dut.TAU_NS_FAST), 0.01 * $exp(-30.0 / dut.TAU_NS_FAST)),
+          $sformatf("error ratio %.5f from 120 ns to 150 ns", ratio));
+    check("1 MS/s error 250 ns into the hold is under a thousandth of that at 20 ns",
+          magnitude(at_250 - final_value) < magnitude(at_20 - final_value) / 1000.0,
+          $sformatf("%.3g V at 250 ns, %.3g V at 20 ns", at_250 - final_value, at_20 - final_value));
+
+    // Full-scale step at 125 kS/s
+    speed = 1'b0;
+    hold(1.0, SLOW_NS, previous);
+    sample(-1.0, SLOW_NS);
+    final_value = closed_loop(-1.0, 1'b0);
+    read_at(READ_NS, start);
+    check("125 kS/s hold starts at SHARE times the last held value", near(start, dut.SHARE_SLOW * previous, 1e-12),
+          $sformatf("start %.9f V, last held %.9f V", start, previous));
+    read_at(8.0 + READ_NS, at_8);
+    read_at(24.0 + READ_NS, at_24);
+    read_at(160.0 + READ_NS, at_160);
+    read_at(320.0 + READ_NS, at_320);
+    read_at(480.0 + READ_NS, at_480);
+    read_at(2000.0 + READ_NS, at_2000);
+    read_held(SLOW_NS, value);
+
+    slope = (at_24 - at_8) / 16e-3;
+    check("125 kS/s output slews at SR_PLAIN before T_ON", near(slope, -dut.SR_PLAIN_SLOW, 0.01 * dut.SR_PLAIN_SLOW),
+          $sformatf("%.4f V/us from 8 ns to 24 ns", slope));
+    check("125 kS/s full-scale step is still slewing 160 ns into the hold", magnitude(at_160 - final_value) > 1.0,
+          $sformatf("error %.4f V", at_160 - final_value));
+    slope = (at_480 - at_320) / 160e-3;
+    check("125 kS/s output slews at SR_BOOST after T_ON with the error above ERR_TH",
+          near(slope, -dut.SR_BOOST_SLOW, 0.01 * dut.SR_BOOST_SLOW), $sformatf("%.4f V/us from 320 ns to 480 ns", slope));
+    check("125 kS/s error 2 us into the hold is under a thousandth of that at 160 ns",
+          magnitude(at_2000 - final_value) < magnitude(at_160 - final_value) / 1000.0,
+          $sformatf("%.3g V at 2 us, %.3g V at 160 ns", at_2000 - final_value, at_160 - final_value));
+
+    // Speed change at 1 MS/s clocking
+    speed = 1'b1;
+    hold(1.0, FAST_NS, value);
+    sample(-1.0, FAST_NS);
+    #4 speed = 1'b0;
+    read_at(8.0 + READ_NS, early);
+    read_at(24.0 + READ_NS, late);
+    slope = (late - early) / 16e-3;
+    check("speed falling within a hold leaves that hold on the 1 MS/s set", near(slope, -dut.SR_PLAIN_FAST, 0.01 * dut.SR_PLAIN_FAST),
+          $sformatf("%.4f V/us from 8 ns to 24 ns", slope));
+    read_at(100.0 + READ_NS, fast_error);
+    fast_error = magnitude(fast_error - closed_loop(-1.0, 1'b1));
+    read_held(FAST_NS, value);
+    sample(1.0, FAST_NS);
+    read_at(8.0 + READ_NS, early);
+    read_at(24.0 + READ_NS, late);
+    slope = (late - early) / 16e-3;
+    check("the hold after speed falls slews at the 125 kS/s SR_PLAIN", near(slope, dut.SR_PLAIN_SLOW, 0.01 * dut.SR_PLAIN_SLOW),
+          $sformatf("%.4f V/us from 8 ns to 24 ns", slope));
+    read_at(100.0 + READ_NS, slow_error);
+    slow_error = magnitude(slow_error - closed_loop(1.0, 1'b0));
+    check("the 125 kS/s set leaves ten times the 1 MS/s error 100 ns into the hold", slow_error > 10.0 * fast_error,
+          $sformatf("%.4g V against %.4g V", slow_error, fast_error));
+    read_held(FAST_NS, value);
+    speed = 1'b1;
+    sample(-1.0, FAST_NS);
+    read_at(8.0 + READ_NS, early);
+    read_at(24.0 + READ_NS, late);
+    slope = (late - early) / 16e-3;
+    check("the hold after speed rises slews at the 1 MS/s SR_PLAIN", near(slope, -dut.SR_PLAIN_FAST, 0.01 * dut.SR_PLAIN_FAST),
+          $sformatf("%.4f V/us from 8 ns to 24 ns", slope));
+    read_held(FAST_NS, value);
+
+    // en low
+    hold(1.0, FAST_NS, value);
+    sample(-1.0, FAST_NS);
+    #30 en = 1'b0;
+    #READ_NS;
+    check("en falling within a hold puts the outputs at VCM and p2 low",
+          near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12) && p2 === 1'b0,
+          $sformatf("outp %g outn %g p2 %b", outp, outn, p2));
+    sample(0.5, FAST_NS);
+    read_at(100.0, value);
+    check("with en low a clock period starts no hold",
+          near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12) && p2 === 1'b0,
+          $sformatf("outp %g outn %g p2 %b", outp, outn, p2));
+    read_held(FAST_NS, value);
+    clk = 1'b1;
+    #10 en = 1'b1;
+    sample(0.5, FAST_NS);
+    #READ_NS;
+    check("the first hold after en rises starts from zero", near(difference(), 0.0, 1e-12),
+          $sformatf("start %.9f V", difference()));
+    read_held(FAST_NS, value);
+    check("the first hold after en rises ends at vid*A0*BETA/(1+A0*BETA) within 1 uV",
+          near(value, closed_loop(0.5, 1'b1), 1e-6), $sformatf("held %.9f V", value));
+
+    // Unknown clk within a hold
+    sample(-0.5, FAST_NS);
+    #50 clk = 1'bx;
+    #READ_NS;
+    check("clk unknown within a hold puts the outputs at VCM", near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12),
+          $sformatf("outp %g outn %g", outp, outn));
+    clk = 1'b1;
+    hold(0.25, FAST_NS, value);
+    check("holds after an unknown clk end at vid*A0*BETA/(1+A0*BETA) within 1 uV",
+          near(value, closed_loop(0.25, 1'b1), 1e-6), $sformatf("held %.9f V", value));
+
+    // Noise
+    begin : noise
+      integer count, seed, draw;
+      real held, power, worst;
+
+      seed = noisy.SEED;
+      power = 0.0;
+      worst = 0.0;
+      noise_en = 1'b1;
+      for (count = 0; count < 256; count = count + 1) begin
+        #(FAST_NS / 2.0) noise_clk = 1'b0;
+        #(FAST_NS / 2.0 - 0.001) held = noise_outp - noise_outn;
+        #0.001 noise_clk = 1'b1;
+        draw = $dist_normal(seed, 0, $rtoi(noisy.NOISE_UV_FAST * 1e3 + 0.5));
+        worst = magnitude(held - 1e-9 * draw) > worst ? magnitude(held - 1e-9 * draw) : worst;
+        power = power + held * held;
+      end
+      check("held noise repeats the $dist_normal sequence of SEED within 2 nV", worst <= 2e-9,
+            $sformatf("largest difference %.3g V", worst));
+      check("held noise is NOISE_UV rms within 15 % over 256 holds",
+            near(1e6 * $sqrt(power / 256.0), noisy.NOISE_UV_FAST, 0.15 * noisy.NOISE_UV_FAST),
+            $sformatf("%.1f uV rms", 1e6 * $sqrt(power / 256.0)));
+    end
+
+    // Reset monitor
+    check("outputs are never NaN", nan_seen == "", nan_seen);
+    check("p2 is known once en has been low and clk is known", unknown_seen == "", unknown_seen);
+
+    // SUMMARY
+    if (failures == 0)
+      $display("tb_laosha_sha: PASS, %0d checks", checks);
+    else
+      $fatal(1, "tb_laosha_sha: FAIL, %0d of %0d checks", failures, checks);
+    $finish;
+  end
+
+endmodule

@@ -90,11 +90,11 @@ The main job simulates the held tone at tt and plots it to doc/tone_tt.png:
 
     make tone
 
-The test command, which CI runs, passes the tests of the measurement scripts and of layout/rules.py, builds the GDS of the core, measures it with layout/rules.py and runs `signoff run` on each configuration in signoff/, printing signoff/pending:
+The test command, which CI runs, passes the tests of the measurement scripts, the model's testbench and the tests of layout/rules.py, builds the GDS of the core, measures it with layout/rules.py and runs `signoff run` on each configuration in signoff/, printing signoff/pending:
 
     make check
 
-Both commands install requirements.txt with pip first. The project also needs ngspice (45 was used), Magic, the IHP SG13G2 PDK under $PDK_ROOT, $PYTHON_EXE naming a Python with the klayout module, and `signoff`. `signoff` is the sign-off command installed on this machine. It is not part of the project, and the project does not test it. `signoff run` judges every row of the specification at the three corners and on the mismatch samples, and for the drawn core also DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+Both commands install requirements.txt with pip first. The project also needs ngspice (45 was used), Icarus Verilog (13 was used), Magic, the IHP SG13G2 PDK under $PDK_ROOT, $PYTHON_EXE naming a Python with the klayout module, and `signoff`. `signoff` is the sign-off command installed on this machine. It is not part of the project, and the project does not test it. `signoff run` judges every row of the specification at the three corners and on the mismatch samples, and for the drawn core also DRC and LVS. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Runs outside CI, each recorded in the docs:
 
@@ -105,6 +105,12 @@ Runs outside CI, each recorded in the docs:
 | `make blocks` | the block benches at one corner (`CORNER=ss_cold`) |
 | `make plot` | the layout plot, doc/ota_core.png |
 
+## Model
+
+model/laosha_sha.sv is a real-number SystemVerilog model of the SHA for system simulations of the SAR. At each falling clk edge it takes inp − inn and picks the 1 MS/s or 125 kS/s parameter set from the speed pin. The hold starts from SHARE times the last held value, because the SAR load keeps that charge, and steps towards the sampled value times A0·β/(1 + A0·β) plus one Gaussian noise draw from the seed. Each step follows a single pole of time constant TAU_NS and is limited to the plain slew rate, or to the boosted one once T_ON_NS has passed with the error above ERR_TH. In the sample phase and with en low the outputs sit at VCM. The defaults are plausible values and are not fitted to the transistor runs yet.
+
+`make model-test` runs the self-checking testbench model/tb_laosha_sha.sv in Icarus Verilog and fails on any missed check. model/drive_laosha_sha.sv drives the model with the full-scale steps of the settle benches, in a table that meas/wave.py reads, or with a coherent tone. It takes its parameters from an included laosha_params.svh, so that a fit can compile it with its own set. A 4096-sample tone at 1 MS/s with the default parameters takes 7 s of CPU (`vvp` of the drive bench with `+stimulus=tone +samples=4096 +cycles=1867`, one run alone).
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -112,6 +118,7 @@ Runs outside CI, each recorded in the docs:
 | blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen |
 | benches/ | ngspice decks for the whole SHA, and benches/blocks/ for each block alone |
 | meas/ | measurement scripts run after each deck |
+| model/ | the real-number model of the SHA, its testbench and the drive bench for parameter fits |
 | layout/ | the Magic script of the drawn core, its plot script and rules.py |
 | tests/ | pytest tests of meas/ on the synthetic waveforms in tests/cases/, tests of rules.py on GDS cases written by tests/make_gds_cases.py, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
