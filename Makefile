@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks crossings headroom cases layout rules plot clean
+.PHONY: check test signoff tone blocks crossings headroom step-sweep tone-cm-sweep cases layout rules plot clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -43,6 +43,25 @@ crossings: build/requirements.done layout
 # Output-branch saturation while the stage slews, on the schematic at ss_cold.
 headroom:
 	signoff sim sweeps/headroom.toml headroom_fast headroom_slow --corner ss_cold --schematic --samples 0 --out build/headroom
+
+# STEP AND INPUT CM SWEEPS
+# Run once on the extracted core and recorded in doc/sweeps.md. The plot is drawn
+# even when a run fails, to keep the failure in its table, and the target then
+# exits with the status of signoff.
+STEP_SIZES := 0.1,0.2,0.5,1.0,1.5,2.0
+STEP_OUT ?= build/step_sweep
+TONE_CM_OUT ?= build/tone_cm_sweep
+SWEEP_JOBS ?= 3
+
+step-sweep: build/requirements.done layout
+	status=0; signoff sim sweeps/steps.toml steps_fast steps_slow --corner ss_cold,ff_hot --samples 0 \
+	    --at vstep=$(STEP_SIZES) -j $(SWEEP_JOBS) --out $(STEP_OUT) || status=$$?; \
+	$(PYTHON) meas/plot_steps.py $(STEP_OUT) doc/step_sweep.png \
+	    --title "Settling against step size, make step-sweep, commit $$(git describe --always --dirty), $$(date +%F), extracted core" \
+	    && exit $$status
+
+tone-cm-sweep: build/requirements.done layout
+	signoff sim signoff/laosha.toml tone --corner ss_cold --samples 0 --at vicm=1.8,1.2 -j $(SWEEP_JOBS) --out $(TONE_CM_OUT)
 
 cases: build/requirements.done
 	$(PYTHON) tests/make_cases.py

@@ -4,12 +4,23 @@ tone: 64 held samples of a 29/64 fs coherent tone, 2 Vpp differential, at 1 MS/s
 .include benches/dut.sp
 .param period=1u
 .param ftone={29/(64*period)}
+.param vicm=1.5                 ; input common mode, swept by make tone-cm-sweep
 
 Ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
 Vspeed speed 0 {vdd}
 Vclk clks 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
+
+* INPUTS
+* The default keeps the literal 1.5 V. numparam writes {vicm} as
+* 1.500000000000000e+00, which ngspice 45 reads one ulp above 1.5, and that
+* alone moved THD at tt from -122.3 to -120.4 dBc on the extracted core.
+.if (vicm == 1.5)
 Vinp inps 0 sin(1.5 0.5 {ftone})
 Vinn inns 0 sin(1.5 -0.5 {ftone})
+.else
+Vinp inps 0 sin({vicm} 0.5 {ftone})
+Vinn inns 0 sin({vicm} -0.5 {ftone})
+.endif
 
 .control
 set wr_singlescale

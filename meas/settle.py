@@ -1,4 +1,4 @@
-"""Settling of the held output after full-scale steps, supply current and boost activity."""
+"""Settling of the held output after its input steps, supply current and boost activity."""
 
 import argparse
 import os
@@ -64,7 +64,7 @@ def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5, tole
         turnons = max(turnons, count)
 
     if not errors["rise"] or not errors["fall"]:
-        raise MeasureError(f"{wave.path}: needs at least one rising and one falling full-scale step "
+        raise MeasureError(f"{wave.path}: needs at least one rising and one falling step of {least_step:g} V or more "
                            f"with the held CM within {1e3 * cm_limit:g} mV of vcm")
 
     rise_error = max(abs(value) for value in errors["rise"])
@@ -100,6 +100,7 @@ def main(argv=None):
     parser.add_argument("--window", type=float, required=True, help="seconds into hold")
     parser.add_argument("--start", type=float, required=True, help="first hold measured starts after this")
     parser.add_argument("--fold", action="append", default=[], help="fold-node column, for boost turn-ons")
+    parser.add_argument("--least-step", type=float, default=1.5, help="smallest differential step measured, volts")
     args = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
@@ -108,7 +109,7 @@ def main(argv=None):
         wave = Transient(path)
         if vdd is None:
             vdd = float(wave["v(p2)"].max())
-        report(measure(wave, args.window, args.start, vdd, folds=args.fold))
+        report(measure(wave, args.window, args.start, vdd, folds=args.fold, least_step=args.least_step))
     except MeasureError as error:
         fail(error)
 

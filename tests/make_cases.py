@@ -25,24 +25,25 @@ def phase(time, period, start, stop):
 
 # ---- Settling --------------------------------------------------------------
 # 2 us periods, hold from 1.0 us to 1.98 us. The held differential output
-# alternates between +1 V and -1 V: a 100 ns ramp to the final value plus the
-# overshoot, then an exponential return whose value 380 ns into hold is the
-# error asked for. The rising fold node carries one boost pulse per step, and
-# the extra pulse (if any) fires the other side once more. The held CM stands
-# cm_offset above vcm in the holds that start before cm_until.
+# alternates between +step/2 and -step/2 (2 V steps unless given): a 100 ns
+# ramp to the final value plus the overshoot, then an exponential return whose
+# value 380 ns into hold is the error asked for. The rising fold node carries
+# one boost pulse per step unless boost is off, and the extra pulse (if any)
+# fires the other side once more. The held CM stands cm_offset above vcm in the
+# holds that start before cm_until.
 
 def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, idd, extra_pulse,
-                cm_offset=0.0, cm_until=0.0):
+                cm_offset=0.0, cm_until=0.0, step=2.0, boost=True):
     period, ramp, window = 2e-6, 100e-9, 380e-9
     time = np.arange(0, 10e-6, 4e-9)
     p2 = phase(time, period, 1.0e-6, 1.98e-6)
     diff = np.zeros_like(time)
     fold_p = np.full_like(time, 0.3)
     fold_n = np.full_like(time, 0.3)
-    previous = -1.0
+    previous = -step / 2
     for index in range(5):
         start = index * period + 1.0e-6
-        final = 1.0 if index % 2 == 0 else -1.0
+        final = step / 2 if index % 2 == 0 else -step / 2
         error, overshoot = (rise_error, rise_overshoot) if final > 0 else (fall_error, fall_overshoot)
         peak = 2 * overshoot
         tau = (window - ramp) / np.log(peak / error)
@@ -53,11 +54,12 @@ def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, id
         decay = final + sign * peak * np.exp(-(elapsed - ramp) / tau)
         diff[inside] = np.where(elapsed < ramp, slew, decay)
         rising, other = (fold_p, fold_n) if final > 0 else (fold_n, fold_p)
-        rising[inside] += 0.4 * ((elapsed > 10e-9) & (elapsed < 90e-9))
+        if boost:
+            rising[inside] += 0.4 * ((elapsed > 10e-9) & (elapsed < 90e-9))
         if extra_pulse:
             other[inside] += 0.4 * ((elapsed > 150e-9) & (elapsed < 170e-9))
         previous = final
-    diff[time < 1.0e-6] = -1.0
+    diff[time < 1.0e-6] = -step / 2
     local = np.mod(time, period)
     current = -(idd + 10e-6 * ((local > 1.1e-6) & (local < 1.2e-6)))
     common = 1.5 + cm_offset * (time < cm_until + 1.0e-6)
@@ -199,6 +201,9 @@ def main():
     settle_case("settle_cm_off.txt", rise_error=0.8e-3, fall_error=0.3e-3,
                 rise_overshoot=10e-3, fall_overshoot=4e-3, idd=40e-6, extra_pulse=False,
                 cm_offset=0.04, cm_until=10e-6)
+    settle_case("settle_small_step.txt", rise_error=0.4e-3, fall_error=0.2e-3,
+                rise_overshoot=3e-3, fall_overshoot=1.5e-3, idd=40e-6, extra_pulse=False,
+                step=0.2, boost=False)
     tone_case("tone.txt", gain=0.999, third=0.999e-3)
     cm_case("cm_enable_worse.txt", enable_start=0.08, change_start=0.02)
     cm_case("cm_change_worse.txt", enable_start=-0.02, change_start=-0.06)

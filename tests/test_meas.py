@@ -123,6 +123,32 @@ def test_settle_window_longer_than_hold():
         settle.measure(Transient(case("settle_rise_worse.txt")), 1.5e-6, 6e-6, 3.3)
 
 
+def test_settle_small_steps_with_least_step():
+    wave = Transient(case("settle_small_step.txt"))
+    with pytest.raises(MeasureError):
+        settle.measure(wave, 380e-9, 2e-6, 3.3, folds=FOLDS)
+    figures = settle.measure(wave, 380e-9, 2e-6, 3.3, folds=FOLDS, least_step=0.1)
+    assert figures["err_rise_mv"] == pytest.approx(0.4, rel=0.02)
+    assert figures["err_fall_mv"] == pytest.approx(0.2, rel=0.02)
+    assert figures["overshoot_mv"] == pytest.approx(3.0, rel=0.01)
+    assert figures["boost_turnons"] == 0
+    # 6 mV and 3 mV peaks after the 100 ns ramp, both decaying with 103.4 ns
+    assert figures["t_settle_rise_ns"] == pytest.approx(285.3, abs=1.5)
+    assert figures["t_settle_fall_ns"] == pytest.approx(213.6, abs=1.5)
+    with pytest.raises(MeasureError):
+        settle.measure(wave, 380e-9, 2e-6, 3.3, least_step=0.25)
+
+
+def test_settle_script_least_step():
+    arguments = ("--file", "settle_small_step.txt", "--window", "380e-9", "--start", "2e-6")
+    result = run("settle.py", *arguments, "--least-step", "0.1")
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["err_mv"] == pytest.approx(0.4, rel=0.02)
+    default = run("settle.py", *arguments)
+    assert default.returncode != 0
+    assert "1.5 V" in default.stderr
+
+
 # ---- TONE
 
 def test_tone_known_distortion_and_gain():
@@ -303,3 +329,38 @@ def test_offset_refuses_common_mode_off():
         offset.measure(Transient(case("settle_cm_off.txt")), 2e-6, 3.3)
     figures = offset.measure(Transient(case("settle_cm_off.txt")), 2e-6, 3.3, cm_limit=50e-3)
     assert figures["cm_held_mv"] == pytest.approx(40.0, rel=1e-3)
+
+
+# ---- STEP SWEEP PLOT
+
+def step_sweep_folder(root, post):
+    for bench in ("steps_fast", "steps_slow"):
+        for step in ("0.1", "2.0"):
+            folder = root / "spec" / bench / f"ss_cold_vstep_{step}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(post)
+    return root
+
+
+GOOD_POST = "err_mv = 0.0126\nt_settle_ns = 205\novershoot_mv = 75.6\nboost_turnons = 1\n"
+
+
+def test_plot_steps_draws_good_sweep(tmp_path):
+    folder = step_sweep_folder(tmp_path / "run", GOOD_POST)
+    image = tmp_path / "steps.png"
+    result = subprocess.run([sys.executable, os.path.join(MEAS, "plot_steps.py"), str(folder), str(image)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert image.stat().st_size > 0
+    assert result.stdout.count("| ss_cold |") == 4
+
+
+@pytest.mark.parametrize("post", [None, GOOD_POST.replace("205", "2x5"), GOOD_POST[:40]])
+def test_plot_steps_rejects_missing_or_garbled_sweep(tmp_path, post):
+    folder = tmp_path / "run" if post is None else step_sweep_folder(tmp_path / "run", post)
+    image = tmp_path / "steps.png"
+    result = subprocess.run([sys.executable, os.path.join(MEAS, "plot_steps.py"), str(folder), str(image)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    assert not image.exists()
