@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test signoff tone blocks crossings headroom cases layout rules plot clean
+.PHONY: check test signoff tone plots blocks crossings headroom cases layout rules plot clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -26,6 +26,26 @@ signoff: layout
 tone: build/requirements.done
 	signoff sim signoff/laosha.toml tone --corner $(CORNER)
 	$(PYTHON) meas/plot_tone.py $(SIM).tone/spec/tone/$(CORNER)/tone.txt doc/tone_$(CORNER).png --title "Held tone, extracted core, $(CORNER), make tone"
+
+# DATASHEET PLOTS
+PLOTS ?= build/plots
+PLOT_CORNERS := tt ss_cold ff_hot
+JOBS ?= 2
+COMMA := ,
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD || echo -dirty)
+PLOT_RUN = extracted core, make plots on commit $(COMMIT)
+
+plots: build/requirements.done layout
+	signoff sim signoff/laosha.toml settle_fast loop_fast --corner $(subst $() ,$(COMMA),$(PLOT_CORNERS)) --samples 0 -j $(JOBS) --out $(PLOTS)/corners
+	signoff sim signoff/laosha.toml cm_fast --corner tt --samples 0 -j $(JOBS) --out $(PLOTS)/cm
+	$(PYTHON) meas/plot_settle.py doc/settle.png \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOTS)/corners/spec/settle_fast/$(corner)/settle.txt) \
+		--title "Last rising full-scale hold of settle_fast at $(subst $() ,$(COMMA) ,$(PLOT_CORNERS)), $(PLOT_RUN)"
+	$(PYTHON) meas/plot_loop.py doc/loop.png \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOTS)/corners/spec/loop_fast/$(corner)) \
+		--title "Differential loop gain in hold, loop_fast at $(subst $() ,$(COMMA) ,$(PLOT_CORNERS)), $(PLOT_RUN)"
+	$(PYTHON) meas/plot_cm.py $(PLOTS)/cm/spec/cm_fast/tt/cm.txt doc/cm.png --enable 2e-6 --change 16e-6 \
+		--title "Held output CM of cm_fast at tt, 1 MS/s then 125 kS/s, $(PLOT_RUN)"
 
 # BLOCK BENCHES
 blocks:

@@ -35,17 +35,29 @@ def margin(frequency, loop, label):
     return 180 + phase_at, crossing
 
 
-def measure(dm_voltage, dm_current, cm_voltage, cm_current):
-    frequency = dm_voltage.frequency
-    for sweep in (dm_current, cm_voltage, cm_current):
+def same_frequencies(reference, *sweeps):
+    frequency = reference.frequency
+    for sweep in sweeps:
         if len(sweep.frequency) != len(frequency) or np.any(np.abs(sweep.frequency / frequency - 1) > 1e-9):
-            raise MeasureError(f"{sweep.path}: frequencies differ from {dm_voltage.path}")
+            raise MeasureError(f"{sweep.path}: frequencies differ from {reference.path}")
 
+
+def differential_loop(dm_voltage, dm_current):
+    """Loop gain at the breaks between Cs and the core inputs."""
+    same_frequencies(dm_voltage, dm_current)
     forward = dm_voltage["v(xgp)"] - dm_voltage["v(xgn)"]
     back = dm_voltage["v(xp)"] - dm_voltage["v(xn)"]
-    output = dm_voltage["v(outp)"] - dm_voltage["v(outn)"]
     injected = (dm_current["i(vinjp)"] - dm_current["i(vinjn)"]) / 2
-    dm_loop = middlebrook(forward, back, injected)
+    return middlebrook(forward, back, injected)
+
+
+def measure(dm_voltage, dm_current, cm_voltage, cm_current):
+    frequency = dm_voltage.frequency
+    same_frequencies(dm_voltage, dm_current, cm_voltage, cm_current)
+
+    forward = dm_voltage["v(xgp)"] - dm_voltage["v(xgn)"]
+    output = dm_voltage["v(outp)"] - dm_voltage["v(outn)"]
+    dm_loop = differential_loop(dm_voltage, dm_current)
     pm, crossing = margin(frequency, dm_loop, "differential loop")
 
     cm_loop = middlebrook(cm_voltage["v(vtop)"], cm_voltage["v(vctl)"], cm_current["i(vinjc)"])

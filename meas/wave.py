@@ -152,6 +152,17 @@ def settle_time(time, error, tolerance):
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
+def corner_tables(pairs):
+    """CORNER=PATH arguments as (corner, path) in the order given."""
+    tables = []
+    for pair in pairs:
+        corner, _, path = pair.partition("=")
+        if not corner or not path:
+            raise MeasureError(f"{pair}: expected CORNER=TABLE")
+        tables.append((corner, path))
+    return tables
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -186,6 +186,10 @@ def damaged_cases():
     lines = read_lines("tone.txt")
     write_lines("tone_short.txt", lines[: len(lines) // 2])
 
+    lines = read_lines("loop_a_dm_v.txt")
+    write_lines("loop_garbled_dm_v.txt", garbled(lines, len(lines) // 2))
+    write_lines("loop_garbled_dm_i.txt", read_lines("loop_a_dm_i.txt"))
+
 
 def main():
     os.makedirs(HERE, exist_ok=True)

@@ -84,6 +84,25 @@ The plot is rendered from the built GDS by `make plot`. `make rules` runs layout
 
 The tone plot is from the extracted core at tt, made by `make tone` on commit 957d8e6 on 2026-12-25 (THD -122.3 dBc, gain error -0.019 %).
 
+## Symbol
+
+blocks/sha.sym is the xschem symbol of the sha, with the inputs on the left, the outputs on the right and the supplies at top and bottom. An instance netlists as `X1 inp inn outp outn vcm iref clk speed en p2 p2b vdd vss sha`, in the order of the `.subckt sha` line of blocks/sha.sp, and the symbol adds `.include` of the blocks/sha.sp found beside it. blocks/ must be in XSCHEM_LIBRARY_PATH. The netlist that uses it must also provide ota_core (the extracted netlist, or blocks/ota_core.sp with ota.sp and cmfb.sp), bias, bootsw, clkgen and the PDK models.
+
+| Port | Direction | Side | Function |
+|---|---|---|---|
+| inp, inn | in | left | differential input |
+| vcm | in | left | common-mode reference (1.5 V in the benches) |
+| iref | in | left | bias current into the pin (2 µA in the benches) |
+| clk | in | left | sampling clock, one period per sample |
+| speed | in | left | high for 1 MS/s, low for 125 kS/s |
+| en | in | left | high to enable, low for power-down |
+| outp, outn | out | right | held differential output |
+| p2, p2b | out | right | hold phase and its complement, for the SAR's sampling switch |
+| vdd | inout | top | 3.3 V supply |
+| vss | inout | bottom | ground |
+
+We checked the symbol with xschem 3.4.7 in batch mode (`xschem -n -s -q -x`) on a schematic holding one instance with a pin on every port. The instance line came out in the order of the `.subckt sha` line, and the netlist included blocks/sha.sp.
+
 ## Use
 
 The main job simulates the held tone at tt and plots it to doc/tone_tt.png:
@@ -102,6 +121,7 @@ Runs outside CI, each recorded in the docs:
 |---|---|
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges (doc/crossings.md) |
 | `make headroom` | the saturation margin of the output branch while the stage slews, schematic, ss_cold |
+| `make plots` | settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt on the extracted core, plotted to doc/settle.png, doc/loop.png and doc/cm.png |
 | `make blocks` | the block benches at one corner (`CORNER=ss_cold`) |
 | `make plot` | the layout plot, doc/ota_core.png |
 
@@ -109,9 +129,9 @@ Runs outside CI, each recorded in the docs:
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen |
+| blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen, and the xschem symbol of the sha |
 | benches/ | ngspice decks for the whole SHA, and benches/blocks/ for each block alone |
-| meas/ | measurement scripts run after each deck |
+| meas/ | measurement scripts run after each deck, and the plot scripts |
 | layout/ | the Magic script of the drawn core, its plot script and rules.py |
 | tests/ | pytest tests of meas/ on the synthetic waveforms in tests/cases/, tests of rules.py on GDS cases written by tests/make_gds_cases.py, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
