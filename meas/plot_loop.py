@@ -36,7 +36,7 @@ def main(argv=None):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for corner, frequency, gain, pm, crossing in traces:
         phase = np.degrees(np.unwrap(np.angle(gain)))
         phase_at = np.interp(np.log10(crossing), np.log10(frequency), phase)
@@ -63,7 +63,7 @@ def main(argv=None):
     bottom.grid(alpha=0.3, which="both", linewidth=0.4)
 
     if args.title:
-        top.set_title(args.title, fontsize=8)
+        figure.suptitle(args.title, fontsize=8)
     figure.tight_layout()
     figure.savefig(args.image, dpi=100)
 
