@@ -72,6 +72,22 @@ Settling times below are from the same run, on the extracted core.
 
 The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from `make crossings` on commit 957d8e6. There settle_fast holds its CM 6.0 mV from vcm at ff_hot_wcs (extracted core), over the project's own 5 mV line, which stands in signoff/pending. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending too. In the same run, while the stage slews, the overshoot is 71 to 81 mV per side at 1 MS/s and the output CM moves by up to 150 mV (extracted core). `make headroom` on commit 957d8e6 shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
 
+## Datasheet curves
+
+`make plots` on commit 9593a4b ran settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt, all on the extracted core, and drew the three plots below. Each plot names its run in its title.
+
+![Settling at three corners](doc/settle.png)
+
+The settling plot shows the last rising full-scale hold of settle_fast from p2 rising. The error against the hold's own final value falls below 1 mV after 201 ns (tt), 205 ns (ss_cold) and 204 ns (ff_hot), and reads 0.013 mV, 0.016 mV and 0.011 mV at 380 ns.
+
+![Loop gain at three corners](doc/loop.png)
+
+The loop plot is the differential loop gain in the hold configuration, from the Middlebrook injection of loop_fast. It crosses 0 dB at 11.4 MHz (tt), 12.2 MHz (ss_cold) and 10.0 MHz (ff_hot), with 86.9°, 88.9° and 85.9° of phase margin.
+
+![Held output CM at tt](doc/cm.png)
+
+The CM plot gives the held output CM against vcm at the end of every hold of cm_fast, after en rises at 1 MS/s and after the change to 125 kS/s. The CM rows read from the 12th hold on (shaded). The first hold after enable stands 974 mV above vcm, and every hold from the 4th on is within 20 mV. After the change every hold from the 3rd on is within 20 mV. From the 12th hold on the worst is 0.84 mV after enable and 0.14 mV after the change.
+
 ## Drawn core
 
 The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.tcl, a Magic script that places the kit's device generators in rows: a common-centroid input pair with dummies, interdigitated sinks, cascodes and top sources, each enhancer mirror in one row with its reference, and the CMFB capacitors in pairs about the axis. `make layout` builds build/layout/ota_core.gds. `signoff run signoff/ota_core.toml` finds no DRC error and an LVS match, and the core bench reads a phase margin of 85.9° to 88.9° on the extracted core (SIGNOFF PASS, commit 957d8e6). The core measures 63.6 µm by 176.0 µm, 11,192 µm².
