@@ -72,6 +72,22 @@ Settling times below are from the same run, on the extracted core.
 
 The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from `make crossings` on commit 957d8e6. There settle_fast holds its CM 6.0 mV from vcm at ff_hot_wcs (extracted core), over the project's own 5 mV line, which stands in signoff/pending. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending too. In the same run, while the stage slews, the overshoot is 71 to 81 mV per side at 1 MS/s and the output CM moves by up to 150 mV (extracted core). `make headroom` on commit 957d8e6 shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
 
+## Datasheet curves
+
+`make plots` on commit 9593a4b ran settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt, all on the extracted core, and drew the three plots below. Each plot names its run in its title.
+
+![Settling at three corners](doc/settle.png)
+
+The settling plot shows the last rising full-scale hold of settle_fast from p2 rising. The error against the hold's own final value falls below 1 mV after 201 ns (tt), 205 ns (ss_cold) and 204 ns (ff_hot), and reads 0.013 mV, 0.016 mV and 0.011 mV at 380 ns.
+
+![Loop gain at three corners](doc/loop.png)
+
+The loop plot is the differential loop gain in the hold configuration, from the Middlebrook injection of loop_fast. It crosses 0 dB at 11.4 MHz (tt), 12.2 MHz (ss_cold) and 10.0 MHz (ff_hot), with 86.9°, 88.9° and 85.9° of phase margin.
+
+![Held output CM at tt](doc/cm.png)
+
+The CM plot gives the held output CM against vcm at the end of every hold of cm_fast, after en rises at 1 MS/s and after the change to 125 kS/s. The CM rows read from the 12th hold on (shaded). The first hold after enable stands 974 mV above vcm, and every hold from the 4th on is within 20 mV. After the change every hold from the 3rd on is within 20 mV. From the 12th hold on the worst is 0.84 mV after enable and 0.14 mV after the change.
+
 ## Drawn core
 
 The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.tcl, a Magic script that places the kit's device generators in rows: a common-centroid input pair with dummies, interdigitated sinks, cascodes and top sources, each enhancer mirror in one row with its reference, and the CMFB capacitors in pairs about the axis. `make layout` builds build/layout/ota_core.gds. `signoff run signoff/ota_core.toml` finds no DRC error and an LVS match, and the core bench reads a phase margin of 85.9° to 88.9° on the extracted core (SIGNOFF PASS, commit 957d8e6). The core measures 63.6 µm by 176.0 µm, 11,192 µm².
@@ -83,6 +99,25 @@ The plot is rendered from the built GDS by `make plot`. `make rules` runs layout
 ![Held tone at tt](doc/tone_tt.png)
 
 The tone plot is from the extracted core at tt, made by `make tone` on commit 957d8e6 on 2026-12-25 (THD -122.3 dBc, gain error -0.019 %).
+
+## Symbol
+
+blocks/sha.sym is the xschem symbol of the sha, with the inputs on the left, the outputs on the right and the supplies at top and bottom. An instance netlists as `X1 inp inn outp outn vcm iref clk speed en p2 p2b vdd vss sha`, in the order of the `.subckt sha` line of blocks/sha.sp, and the symbol adds `.include` of the blocks/sha.sp found beside it. blocks/ must be in XSCHEM_LIBRARY_PATH. The netlist that uses it must also provide ota_core (the extracted netlist, or blocks/ota_core.sp with ota.sp and cmfb.sp), bias, bootsw, clkgen and the PDK models.
+
+| Port | Direction | Side | Function |
+|---|---|---|---|
+| inp, inn | in | left | differential input |
+| vcm | in | left | common-mode reference (1.5 V in the benches) |
+| iref | in | left | bias current into the pin (2 µA in the benches) |
+| clk | in | left | sampling clock, one period per sample |
+| speed | in | left | high for 1 MS/s, low for 125 kS/s |
+| en | in | left | high to enable, low for power-down |
+| outp, outn | out | right | held differential output |
+| p2, p2b | out | right | hold phase and its complement, for the SAR's sampling switch |
+| vdd | inout | top | 3.3 V supply |
+| vss | inout | bottom | ground |
+
+We checked the symbol with xschem 3.4.7 in batch mode (`xschem -n -s -q -x`) on a schematic holding one instance with a pin on every port. The instance line came out in the order of the `.subckt sha` line, and the netlist included blocks/sha.sp.
 
 ## Use
 
@@ -102,6 +137,7 @@ Runs outside CI, each recorded in the docs:
 |---|---|
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges (doc/crossings.md) |
 | `make headroom` | the saturation margin of the output branch while the stage slews, schematic, ss_cold |
+| `make plots` | settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt on the extracted core, plotted to doc/settle.png, doc/loop.png and doc/cm.png |
 | `make blocks` | the block benches at one corner (`CORNER=ss_cold`) |
 | `make plot` | the layout plot, doc/ota_core.png |
 
@@ -115,9 +151,9 @@ model/laosha_sha.sv is a real-number SystemVerilog model of the SHA for system s
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen |
+| blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen, and the xschem symbol of the sha |
 | benches/ | ngspice decks for the whole SHA, and benches/blocks/ for each block alone |
-| meas/ | measurement scripts run after each deck |
+| meas/ | measurement scripts run after each deck, and the plot scripts |
 | model/ | the real-number model of the SHA, its testbench and the drive bench for parameter fits |
 | layout/ | the Magic script of the drawn core, its plot script and rules.py |
 | tests/ | pytest tests of meas/ on the synthetic waveforms in tests/cases/, tests of rules.py on GDS cases written by tests/make_gds_cases.py, and the planted faults in tests/faults/ |
