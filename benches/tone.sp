@@ -11,16 +11,8 @@ Vspeed speed 0 {vdd}
 Vclk clks 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
 
 * INPUTS
-* The default keeps the literal 1.5 V. numparam writes {vicm} as
-* 1.500000000000000e+00, which ngspice 45 reads one ulp above 1.5, and that
-* alone moved THD at tt from -122.3 to -120.4 dBc on the extracted core.
-.if (vicm == 1.5)
-Vinp inps 0 sin(1.5 0.5 {ftone})
-Vinn inns 0 sin(1.5 -0.5 {ftone})
-.else
 Vinp inps 0 sin({vicm} 0.5 {ftone})
 Vinn inns 0 sin({vicm} -0.5 {ftone})
-.endif
 
 .control
 set wr_singlescale

@@ -3,26 +3,28 @@
 
 module laosha_sha #(
   // 1 MS/s
-  parameter real A0_FAST       = 8700.0,
-  parameter real BETA_FAST     = 0.85,
-  parameter real TAU_NS_FAST   = 14.0,
-  parameter real SR_PLAIN_FAST = 7.4,     // V/us
+  parameter real A0_FAST       = 8760.0,
+  parameter real BETA_FAST     = 0.99,
+  parameter real TAU_NS_FAST   = 19.3,
+  parameter real SR_PLAIN_FAST = 7.3,     // V/us
   parameter real SR_BOOST_FAST = 21.0,    // V/us
-  parameter real ERR_TH_FAST   = 0.12,    // V, differential
-  parameter real T_ON_NS_FAST  = 25.0,
-  parameter real SHARE_FAST    = 0.69,
+  parameter real ERR_TH_FAST   = -0.02,   // V, differential
+  parameter real T_ON_NS_FAST  = 37.0,
+  parameter real T_OFF_NS_FAST = 5.5,
+  parameter real SHARE_FAST    = 0.70,
   parameter real NOISE_UV_FAST = 150.0,   // rms, differential
   parameter real STEP_NS_FAST  = 0.1,
 
   // 125 kS/s
-  parameter real A0_SLOW       = 12000.0,
-  parameter real BETA_SLOW     = 0.85,
-  parameter real TAU_NS_SLOW   = 110.0,
-  parameter real SR_PLAIN_SLOW = 0.93,
-  parameter real SR_BOOST_SLOW = 2.6,
-  parameter real ERR_TH_SLOW   = 0.12,
-  parameter real T_ON_NS_SLOW  = 200.0,
-  parameter real SHARE_SLOW    = 0.69,
+  parameter real A0_SLOW       = 15500.0,
+  parameter real BETA_SLOW     = 0.99,
+  parameter real TAU_NS_SLOW   = 101.5,
+  parameter real SR_PLAIN_SLOW = 0.90,
+  parameter real SR_BOOST_SLOW = 2.74,
+  parameter real ERR_TH_SLOW   = 0.023,
+  parameter real T_ON_NS_SLOW  = 46.0,
+  parameter real T_OFF_NS_SLOW = 46.0,
+  parameter real SHARE_SLOW    = 0.72,
   parameter real NOISE_UV_SLOW = 150.0,
   parameter real STEP_NS_SLOW  = 0.8,
 
@@ -51,7 +53,7 @@ module laosha_sha #(
   logic   holding = 1'b0;
   integer seed = SEED;
 
-  real tau_ns, sr_plain, sr_boost, err_th, t_on_ns, step_ns, decay;
+  real tau_ns, sr_plain, sr_boost, err_th, t_on_ns, t_off_ns, step_ns, decay;
 
   assign p2   = en && !clk;
   assign outp = VCM + vod / 2.0;
@@ -66,12 +68,14 @@ module laosha_sha #(
       if (speed) begin
         a0 = A0_FAST;        beta = BETA_FAST;          tau_ns = TAU_NS_FAST;
         sr_plain = SR_PLAIN_FAST;  sr_boost = SR_BOOST_FAST;  err_th = ERR_TH_FAST;
-        t_on_ns = T_ON_NS_FAST;    share = SHARE_FAST;        noise_uv = NOISE_UV_FAST;
+        t_on_ns = T_ON_NS_FAST;    t_off_ns = T_OFF_NS_FAST;  share = SHARE_FAST;
+        noise_uv = NOISE_UV_FAST;
         step_ns = STEP_NS_FAST;
       end else begin
         a0 = A0_SLOW;        beta = BETA_SLOW;          tau_ns = TAU_NS_SLOW;
         sr_plain = SR_PLAIN_SLOW;  sr_boost = SR_BOOST_SLOW;  err_th = ERR_TH_SLOW;
-        t_on_ns = T_ON_NS_SLOW;    share = SHARE_SLOW;        noise_uv = NOISE_UV_SLOW;
+        t_on_ns = T_ON_NS_SLOW;    t_off_ns = T_OFF_NS_SLOW;  share = SHARE_SLOW;
+        noise_uv = NOISE_UV_SLOW;
         step_ns = STEP_NS_SLOW;
       end
 
@@ -98,24 +102,31 @@ module laosha_sha #(
     end
 
   // HOLD STEPPING
-  // Once a step is within the lower slew limit, every later step is too, and the
-  // response is an exact exponential at any step size. The tail is then taken
+  // The core settles as a single pole whose rate is limited to the plain slew
+  // rate. From t_on the enhancer adds the difference to the boosted rate in the
+  // direction of the step, until the error falls to the threshold and for t_off
+  // after it. Once the boost is off and a step is within the plain slew limit,
+  // the response is an exact exponential at any step size, so the tail is taken
   // TAIL_STRIDE steps at a time to keep long runs short.
   always begin : stepping
     integer number, steps;
-    real    error, size, linear, limit, slowest, tail_decay;
-    logic   tail;
+    real    error, size, linear, limit, push, direction, off_since, tail_decay;
+    logic   boost_done, tail;
 
     wait (holding);
     number = hold_count;
     steps = 0;
+    boost_done = 1'b0;
+    off_since = -1.0;
     tail = 1'b0;
-    slowest = (sr_plain < sr_boost ? sr_plain : sr_boost) * step_ns * 1e-3;
+    limit = sr_plain * step_ns * 1e-3;
+    push = (sr_boost - sr_plain) * step_ns * 1e-3;
     tail_decay = 1.0 - $exp(-TAIL_STRIDE * step_ns / tau_ns);
     error = target - vod;
+    direction = error < 0.0 ? -1.0 : 1.0;
     size = error < 0.0 ? -error : error;
 
-    while (holding && number == hold_count && size >= SETTLED) begin
+    while (holding && number == hold_count && (size >= SETTLED || !boost_done)) begin
       if (tail) begin
         #(TAIL_STRIDE * step_ns);
         if (holding && number == hold_count)
@@ -124,24 +135,28 @@ module laosha_sha #(
         #(step_ns);
         if (holding && number == hold_count) begin
           linear = error * decay;
-          if (steps * step_ns >= t_on_ns && size > err_th)
-            limit = sr_boost * step_ns * 1e-3;
-          else
-            limit = sr_plain * step_ns * 1e-3;
-
           if (linear > limit)
-            vod = vod + limit;
+            linear = limit;
           else if (linear < -limit)
-            vod = vod - limit;
-          else
-            vod = vod + linear;
+            linear = -limit;
+          vod = vod + linear;
+
+          // ENHANCER
+          if (!boost_done && steps * step_ns >= t_on_ns) begin
+            if (off_since < 0.0 && direction * error <= err_th)
+              off_since = steps * step_ns;
+            if (off_since >= 0.0 && steps * step_ns - off_since >= t_off_ns)
+              boost_done = 1'b1;
+            else
+              vod = vod + direction * push;
+          end
           steps = steps + 1;
         end
       end
 
       error = target - vod;
       size = error < 0.0 ? -error : error;
-      tail = size * decay <= slowest;
+      tail = boost_done && size * decay <= limit;
     end
     wait (!holding || number != hold_count);
   end

@@ -107,7 +107,7 @@ module tb_laosha_sha;
   // TESTS
   initial begin : tests
     real value, early, late, slope, ratio, previous, start, final_value, fast_error, slow_error;
-    real at_8, at_20, at_24, at_40, at_56, at_86, at_94, at_120, at_150, at_160, at_250, at_320, at_480, at_2000;
+    real at_8, at_20, at_24, at_40, at_56, at_120, at_150, at_160, at_250, at_320, at_480, at_2000;
     integer index;
 
     // Power-up with unknown controls
@@ -165,8 +165,6 @@ module tb_laosha_sha;
     read_at(24.0 + READ_NS, at_24);
     read_at(40.0 + READ_NS, at_40);
     read_at(56.0 + READ_NS, at_56);
-    read_at(86.0 + READ_NS, at_86);
-    read_at(94.0 + READ_NS, at_94);
     read_at(120.0 + READ_NS, at_120);
     read_at(150.0 + READ_NS, at_150);
     read_at(250.0 + READ_NS, at_250);
@@ -180,10 +178,9 @@ module tb_laosha_sha;
     slope = (at_56 - at_40) / 16e-3;
     check("1 MS/s output slews at SR_BOOST after T_ON with the error above ERR_TH",
           near(slope, -dut.SR_BOOST_FAST, 0.01 * dut.SR_BOOST_FAST), $sformatf("%.4f V/us from 40 ns to 56 ns", slope));
-    ratio = (at_94 - final_value) / (at_86 - final_value);
-    check("1 MS/s error decays with TAU once the boosted step is no longer slew-limited",
-          near(ratio, $exp(-8.0 / dut.TAU_NS_FAST), 0.01 * $exp(-8.0 / dut.TAU_NS_FAST)),
-          $sformatf("error ratio %.5f from 86 ns to 94 ns", ratio));
+    check("1 MS/s boost runs T_OFF past the threshold, so the output passes its final value",
+          (at_120 - final_value) * (at_20 - final_value) < 0.0,
+          $sformatf("error %.4f V at 20 ns, %.4f V at 120 ns", at_20 - final_value, at_120 - final_value));
     ratio = (at_150 - final_value) / (at_120 - final_value);
     check("1 MS/s linear tail decays with TAU", near(ratio, $exp(-30.0 / dut.TAU_NS_FAST), 0.01 * $exp(-30.0 / dut.TAU_NS_FAST)),
           $sformatf("error ratio %.5f from 120 ns to 150 ns", ratio));

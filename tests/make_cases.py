@@ -150,6 +150,71 @@ def loop_case(prefix, gain, p1, p2, cm_gain, cm_p1, cm_p2):
     write(f"{prefix}_cm_i.txt", ["frequency", "i(vinjc)", "i(vinjc)"], complex_columns(cm_injected))
 
 
+# ---- Model fit -------------------------------------------------------------
+# 1 us periods with the hold (p2) from 0.51 us to 0.995 us. Each hold starts at
+# 0.7 times the last held value, reached in 2 ns, and then follows the model's
+# own equations: plain slewing at 7 V/us, the boost adding 13 V/us from 30 ns
+# until the error falls to zero and for 6 ns after it, and a single pole of
+# tau. The held value alternates between +1 V and -1 V, and the first hold
+# comes before the measured ones.
+
+def slew_trajectory(start, target, tau, plain=7e6, boosted=20e6, turn_on=30e-9, turn_off=6e-9,
+                    step=0.01e-9, length=480e-9):
+    time = np.arange(0, length, step)
+    value = np.empty_like(time)
+    direction = np.sign(target - start)
+    decay = 1 - np.exp(-step / tau)
+    level, off_since, done = start, None, False
+    for index, instant in enumerate(time):
+        error = target - level
+        level += np.clip(error * decay, -plain * step, plain * step)
+        if not done and instant >= turn_on:
+            if off_since is None and direction * error <= 0:
+                off_since = instant
+            if off_since is not None and instant - off_since >= turn_off:
+                done = True
+            else:
+                level += direction * (boosted - plain) * step
+        value[index] = level
+    return time, value
+
+
+def model_case(name, taus, share=0.7):
+    period, rise, fall = 1e-6, 0.51e-6, 0.995e-6
+    times, levels, highs = [], [], []
+    held, begin = -1.0, 0.0
+    for number, tau in enumerate(taus):
+        low = np.arange(begin, number * period + rise - 0.02e-9, 5e-9)
+        times += [low, [number * period + rise - 0.02e-9]]
+        levels += [np.zeros_like(low), [0.0]]
+        highs += [np.zeros_like(low), [0.0]]
+
+        target = 1.0 if held < 0 else -1.0
+        local, value = slew_trajectory(share * held, target, tau, length=fall - rise)
+        ticks = np.round(local / 1e-12).astype(int)
+        keep = np.where(local < 200e-9, ticks % 250 == 0, ticks % 2000 == 0)
+        times.append(number * period + rise + local[keep])
+        levels.append(value[keep])
+        highs.append(np.full(np.count_nonzero(keep), VDD))
+        held = value[-1]
+        begin = number * period + fall + 0.02e-9
+    low = np.arange(begin, begin + 20e-9, 5e-9)
+    times.append(low)
+    levels.append(np.zeros_like(low))
+    highs.append(np.zeros_like(low))
+    time, diff, p2 = (np.concatenate(part) for part in (times, levels, highs))
+    write(name, ["time", "v(p2)", "v(outp)", "v(outn)", "v(vcm)"],
+          [time, p2, 1.5 + diff / 2, 1.5 - diff / 2, np.full_like(time, 1.5)])
+
+
+def noise_case(name, contributions):
+    """A print of the integrated noise: onoise_total and one line for each part."""
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write(f"onoise_total = {np.sqrt(np.sum(np.square(contributions))):.10e}\n")
+        for index, value in enumerate(contributions):
+            handle.write(f"onoise_total_n.xdev{index}.nsg13_hv_nmos_idid = {value:.10e}\n")
+
+
 def read_lines(name):
     with open(os.path.join(HERE, name)) as handle:
         return handle.read().splitlines(keepends=True)
@@ -214,6 +279,11 @@ def main():
     cm_case("cm_static.txt", enable_start=-0.3, change_start=0.05, static=-3e-3, bump=(16, 0.06))
     loop_case("loop_a", gain=3000.0, p1=1e3, p2=20e6, cm_gain=300.0, cm_p1=1e4, cm_p2=5e6)
     loop_case("loop_b", gain=10000.0, p1=1e3, p2=5e6, cm_gain=3000.0, cm_p1=1e3, cm_p2=50e6)
+    model_case("model_slew.txt", taus=[18e-9] * 3)
+    model_case("model_rise_slower.txt", taus=[18e-9, 18e-9, 24e-9, 18e-9, 30e-9])
+    model_case("model_fall_slower.txt", taus=[18e-9, 30e-9, 18e-9, 24e-9, 18e-9])
+    noise_case("model_noise.txt", [60e-6, 80e-6])
+    noise_case("model_noise_negative.txt", [60e-6, -80e-6])
     damaged_cases()
 
 

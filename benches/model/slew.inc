@@ -1,0 +1,43 @@
+* period, speed_level and stop come from the deck that includes this body
+* The core and bias in the SHA's own hold network and load, with the clock phases
+* as ideal bench sources, so the slewing seen here is that of the core and what it
+* drives, without the clock generator.
+.include blocks/sha.sp
+.include benches/fixture.sp
+.csparam stop={stop}
+
+* CONTROL AND BIAS
+Ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
+Venb enb 0 pwl(0 {vdd} 0.2u {vdd} 0.202u 0)
+Vspeed speed 0 {speed_level}
+Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd 0 bias
+Xwires vbp vbpc vbnc vbn vbcm 0 bias_wires
+
+* PHASES
+* Sample while p1 is high. p1e opens the top plates 4 ns before p1 opens the
+* bottom plates, and p2 rises 4 ns after p1 falls.
+Vp1e p1e 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-4n} {period})
+Vp1eb p1eb 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-4n} {period})
+Vp1 p1 0 pulse({vdd} 0 {period/2+4n} 2n 2n {period/2-8n} {period})
+Vp1b p1b 0 pulse(0 {vdd} {period/2+4n} 2n 2n {period/2-8n} {period})
+Vp2 p2 0 pulse(0 {vdd} {period/2+10n} 2n 2n {period/2-18n} {period})
+Vp2b p2b 0 pulse({vdd} 0 {period/2+10n} 2n 2n {period/2-18n} {period})
+
+* INPUT STEPS
+Vinp inps 0 pulse(2.0 1.0 {0.75*period} 2n 2n {period-2n} {2*period})
+Vinn inns 0 pulse(1.0 2.0 {0.75*period} 2n 2n {period-2n} {2*period})
+
+* HOLD NETWORK AND CORE AS IN THE SHA
+Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd 0 sha_hold
+Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
+
+* SAR LOAD
+Xload outp outn p2 p2b vdd 0 sar_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(p2) v(outp) v(outn) v(vcm)
+tran 0.1n $&stop 0 1n
+wrdata slew.txt v(p2) v(outp) v(outn) v(vcm)
+.endc
