@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test model-test signoff tone plots blocks crossings headroom step-sweep tone-cm-sweep cases layout rules plot clean
+.PHONY: check test model-test signoff tone plots blocks crossings headroom step-sweep tone-cm-sweep sndr-sweep cases layout rules plot clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -87,6 +87,11 @@ step-sweep: build/requirements.done layout
 
 tone-cm-sweep: build/requirements.done layout
 	signoff sim signoff/laosha.toml tone --corner ss_cold --samples 0 --at vicm=1.8,1.2 -j $(SWEEP_JOBS) --out $(TONE_CM_OUT)
+
+# The model bench at tt fits the parameters that the sweep then uses.
+sndr-sweep: build/requirements.done layout
+	signoff sim signoff/laosha.toml model --corner tt --samples 0 --out build/sndr_sweep
+	$(PYTHON) meas/sndr_sweep.py build/sndr_sweep/spec/model/tt/laosha_params.svh build/sndr_sweep/amplitudes
 
 cases: build/requirements.done
 	$(PYTHON) tests/make_cases.py

@@ -143,3 +143,22 @@ def test_parameter_file(tmp_path):
     text = path.read_text()
     assert ".TAU_NS_FAST(19)" in text and ".TAU_NS_SLOW(100)" in text and ".SEED(3)" in text
     assert text.count("(") == 2 * len(fit) + 1
+
+
+# ---- SNDR SWEEP
+
+def test_sndr_sweep_with_the_default_parameters(tmp_path):
+    import sndr_sweep
+
+    # 150 uV rms of noise against a 1 V and a 0.1 V peak
+    results = dict(sndr_sweep.sweep(os.path.join(HERE, "..", "model", "laosha_params.svh"), str(tmp_path),
+                                    (1.0, 0.1), 512, 59))
+    assert results[1.0] == pytest.approx(20 * math.log10(0.7071 / 150e-6), abs=1.5)
+    assert results[1.0] - results[0.1] == pytest.approx(20.0, abs=2.0)
+
+
+def test_sndr_sweep_needs_its_parameters(tmp_path):
+    done = subprocess.run([sys.executable, os.path.join(MEAS, "sndr_sweep.py"), str(tmp_path / "none.svh"), str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr

@@ -84,6 +84,21 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
 
 - **Saturation margin of a device that is off.** The first headroom bench took vds - vdss of each output-branch device over the whole hold and read -78 mV at ss_cold for an NMOS cascode. Written out by hand, that cascode was the one whose folding node sat at the clamp, it carried no current and its margin was below zero for about 19 ns (deck of `make headroom` rerun with the currents written out, commit a0ee1e3, schematic). Fix: the bench counts the margin only while a device carries more than 2 % of its rest current (0.1 µA at 1 MS/s, 12.5 nA at 125 kS/s).
 
+## Model
+
+The model bench fits its parameters from three block runs at the corner it is given, on the extracted core: the loop bench in the hold configuration with a noise analysis added (A0, β, loop crossover, held-output noise), and benches/model/slew_fast.sp and slew_slow.sp, which run the core and bias in the SHA's own hold network and SAR load with the clock phases as ideal bench sources. The attempts below are `signoff sim signoff/laosha.toml model` runs on 2026-12-25, schematic for bias, bootsw and clkgen and extracted for the core.
+
+- **Slewing currents from the OTA alone do not describe the hold.** The OTA block bench, with the outputs held at 1.5 V by sources, reads about 25 µA of top boost at tt, where the whole SHA carries 15 to 19 µA while it slews (settle_fast deck rerun by hand with the device currents written out, schematic, tt). In the flip-around hold the OTA inputs move with the output, so the tail node climbs at about 9 V/µs and its capacitance takes 1.4 µA of the 4 µA of spare tail current, and the sense device gets less. Fix: the slewing is fitted from the core in its hold network (the slew benches), and expressed as slew rates of the differential output. With ideal bench switches in place of the SHA's hold network the core slewed 8 % faster and started each hold 0.08 V further from its target, so the slew benches use the real hold network and load.
+- **Settling time of the model against the transistors, three attempts.** The row holds the model's time to settle within 1 mV within 10 % of the whole SHA's, in both modes at every corner.
+  1. The model as first written: plain slewing, then the boosted rate while the error is above the threshold, then a single pole at the loop crossover (τ = 14.0 ns at tt, 79.8 ns at 125 kS/s), with the boosted rate taken at the steepest slope. At tt the model settled in 169 ns against 201 ns (-15.9 %) and in 929 ns against 1105 ns (-15.9 %), and at 125 kS/s its error 480 ns into the hold was 44 % low, because the boost surges as it turns on and the steepest slope overstates it.
+  2. The boosted rate as the median over the boosted stretch, and a boost that runs on for a lag t_off past the threshold, fitted to the overshoot of the slew bench (88.6 mV at tt, 1 MS/s). The transistors overshoot because the boost mirrors take time to turn off. At tt: -12.6 % (1 MS/s) and -7.3 % (125 kS/s), slew errors within 1.5 %.
+  3. The pole taken from the recovery of the slew bench, the time constant that takes its overshoot peak down to 1 mV in the time seen there: 19.3 ns against the loop's 14.0 ns at tt. After a full-scale slew the transistors settle more slowly than the loop crossover says. We have not traced this. The boost gates, which recover through the dead-zone current (DR19), are the likely cause. At tt: -0.6 % and +0.3 %.
+
+  The third is kept, with two mends for 125 kS/s at ff_hot, where the boost surges to twice its plateau within 60 ns and no plain stretch is longer than 15 ns. There the boosted line is a straight line through the whole boosted stretch and meets the plain one before the hold starts, so the boost counts as on from the start, and the slope is taken every 0.5 ns and smoothed over 2 ns in both modes (it had been smoothed over 16 ns at 125 kS/s). The loop crossover is still fitted and printed (tau_loop_ns). The slew error is read at 60 ns (1 MS/s) and 240 ns (125 kS/s), inside the shortest slew of each mode. 480 ns had fallen within 75 mV of the end of the slew at ff_hot, where a 10 % row reads the last few millivolts.
+- **Final value read during the load switch's own edge.** The slew bench read its held values 1 ns before p2 crosses its middle, as settle.py does. With the 2 ns bench edges the load switch is already opening there, and at ff_hot the held values read 1.1 % high. Fix: the model bench reads every final value, on the slew bench, the whole SHA and the model alike, 3 ns before p2 falls.
+- **Plain rate hidden by the surge.** With the first smoothing window of 16 ns at 125 kS/s, the plain stretch at ss_cold started inside the charge sharing of the first nanoseconds and read a negative rate. Fix: the fit starts 5 ns into the hold plus the 2 ns smoothing window in both modes.
+- **Noise of the held output.** The 1 GΩ ties of the loop bench would add their kT/C across the top plates, so the noise analysis makes them silent. The sampled kT/C of both Cs, 2kT/(β·Cs), is added to the .noise figure. The fully-on load and flip switches read 22 µV and 10 µV of channel noise each at tt, where the switch alone would give kT/C of the load, because the closed-loop output resistance of the OTA (about 10 kΩ by estimate) shares that noise and is counted in the OTA's part. Every part of the print is checked for a negative or missing value.
+
 ## Bias
 
 - **Slow enable settling.** With iref fed straight into the reference resistor, the 2 pF of the iref pin sat behind about 200 kΩ and the enable step recovered with a 450 ns time constant, so vbnc and vbpc took 1.15 µs to settle at 1 MS/s. Fix: a common-gate PMOS between the pin and the reference isolates the pin capacitance.
