@@ -239,6 +239,7 @@ def simulate(folder, name, text):
 
 
 def icarus(folder, name, arguments):
+    folder = os.path.abspath(folder)
     binary = os.path.join(folder, "laosha_sha.vvp")
     if not os.path.isfile(binary):
         compile_ = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,

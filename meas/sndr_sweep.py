@@ -18,6 +18,7 @@ def sweep(parameters, folder, amplitudes, samples, cycles):
     """SNDR in dB for each differential peak amplitude in volts."""
     if not os.path.isfile(parameters):
         raise MeasureError(f"{parameters}: no such file")
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     shutil.copy(parameters, os.path.join(folder, "laosha_params.svh"))
     results = []

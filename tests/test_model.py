@@ -151,7 +151,9 @@ def test_sndr_sweep_with_the_default_parameters(tmp_path):
     import sndr_sweep
 
     # 150 uV rms of noise against a 1 V and a 0.1 V peak
-    results = dict(sndr_sweep.sweep(os.path.join(HERE, "..", "model", "laosha_params.svh"), str(tmp_path),
+    # a folder given relative to the project, as make sndr-sweep gives it
+    folder = os.path.relpath(tmp_path)
+    results = dict(sndr_sweep.sweep(os.path.join(HERE, "..", "model", "laosha_params.svh"), folder,
                                     (1.0, 0.1), 512, 59))
     assert results[1.0] == pytest.approx(20 * math.log10(0.7071 / 150e-6), abs=1.5)
     assert results[1.0] - results[0.1] == pytest.approx(20.0, abs=2.0)

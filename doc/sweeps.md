@@ -77,4 +77,4 @@ Finding: THD and gain error do not move with the input CM at ss_cold. The THD fi
 
 The parameters leave the step decks of CI as they were. With vstep at its default, settle_fast and enable_fall at tt print exactly the figures of commit f7d8824, and settle_fast writes the same waveform to the bit (`signoff sim signoff/laosha.toml BENCH --corner tt --samples 0`, before and after the parameter was added).
 
-The tone deck differs. numparam writes vicm = 1.5 as 1.500000000000000e+00, which ngspice 45 reads one ulp above 1.5, and that alone moved THD at tt from -122.3 dBc to -120.4 dBc on the extracted core, with the gain error the same within 0.000001 %. We keep the braced value in the source rather than a literal default behind a condition, so the tone figures of the results run from this commit on come from the braced value. At THD below -110 dBc the figure is at the numerical floor of the simulation, which the 1.9 dB change shows.
+The tone deck differs. numparam writes vicm = 1.5 as 1.500000000000000e+00, which ngspice 45 reads one ulp above 1.5, and that alone moved THD at tt from -122.3 dBc to -120.4 dBc on the extracted core, with the gain error the same within 0.000001 %. We keep the braced value in the source rather than a literal default behind a condition, so the tone figures of the results run come from the braced value. At THD below -110 dBc the figure is at the numerical floor of the simulation, which the 1.9 dB change shows.
