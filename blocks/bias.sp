@@ -34,13 +34,15 @@ Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=15.84u l=2u ng=4 ; 4/9 of the tail,
 Xclamp_vbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 
 * TOP SOURCE BRANCH
-Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=4u l=2u ; 2 uA at 1 MS/s
-Xstack_sink_cascode vbpc vbnc stack_drain vss sg13_hv_nmos w=4u l=1u ; as the tail branch
-Xres_stack vbcm split vss rppd w=0.5u l=277u ; 142 kOhm, top source drain at vdd - 0.3 V with 2 uA
+Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=8u l=2u ng=2 ; 4 uA at 1 MS/s, two units so that vbcm recovers from each refresh of Cr within the hold
+Xstack_sink_cascode vbpc vbnc stack_drain vss sg13_hv_nmos w=8u l=1u ng=2 ; as the tail branch
+Xres_stack vbcm split vss rppd w=0.5u l=277u ; 142 kOhm, with its twin in parallel the top source drain sits at vdd - 0.3 V
+Xres_stack_twin vbcm split vss rppd w=0.5u l=277u ; as Xres_stack
 Xres_stack_slow split vbpc vss rppd w=0.5u l=2553u ; total 10 times larger at 0.25 uA, where the cascode needs 80 mV more source-gate voltage than the top source
-Xslow_short vbpc speed_b split vdd sg13_hv_pmos w=4u l=0.45u ; 2 to 5 kOhm, shorts the slow part at 1 MS/s
-Xtop_replica replica_drain vbcm vdd vdd sg13_hv_pmos w=3.9u l=2u ; 2/5 of the top source less 2.5 %, centres the static CM error of the drawn core
-Xtop_cascode_replica vbcm vbpc replica_drain vdd sg13_hv_pmos w=6.4u l=1u ; 2/5 of its cascode
+Xres_stack_slow_twin split vbpc vss rppd w=0.5u l=2553u ; as Xres_stack_slow
+Xslow_short vbpc speed_b split vdd sg13_hv_pmos w=8u l=0.45u ; 1 to 2.5 kOhm, shorts the slow part at 1 MS/s
+Xtop_replica replica_drain vbcm vdd vdd sg13_hv_pmos w=7.8u l=2u ng=2 ; 4/5 of the top source less 2.5 %, centres the static CM error of the drawn core
+Xtop_cascode_replica vbcm vbpc replica_drain vdd sg13_hv_pmos w=12.8u l=1u ng=2 ; 4/5 of its cascode
 Xclamp_vbcm vbcm en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 Xclamp_vbpc vbpc en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 

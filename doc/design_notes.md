@@ -39,6 +39,13 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 
 - **Static CM error of the drawn core over its budget.** On the extracted core, with the reference resistor of the bias at 131 kΩ, the held CM at 1 MS/s (cm_slow) stood -3.85 mV (ss_cold), -4.41 mV (tt) and -5.71 mV (ff_hot) from vcm, against ±5 mV (`signoff run signoff/laosha.toml` on commit e68c5af, stopped once these benches had run), and settle_fast read 6.94 mV at the ff_hot_lv crossing (`make crossings` on the same commit). At ff_hot the extracted core had read -4.74 mV against -3.35 mV on the schematic before the resistor changed (full runs of commits b8a5449 and 39e9b0e). Fix: the replica top source 2.5 % narrower (3.9 µm), which moves vbcm down. At ff_hot the static error is then -1.25 mV at 1 MS/s and +1.40 mV at 125 kS/s, and settle_fast reads 2.99 mV. A replica 5 % narrower overshot to +3.37 mV and +3.58 mV, and 7.69 mV in settle_fast (`signoff sim signoff/laosha.toml settle_fast cm_slow cm_fast --corner ff_hot`, extracted core).
 
+- **Held CM over its line at the ff_hot_wcs crossing.** settle_fast held its CM 6.04 mV from vcm at ff_hot_wcs and 2.99 mV at ff_hot, against the 5 mV of cm_held_fast (`signoff sim sweeps/crossings.toml settle_fast --corner ff_hot_wcs,ff_hot --samples 0` on commit 7827b44, extracted core). The static error is not the cause, because cm_slow and cm_fast at ff_hot_wcs read +0.18 mV at 1 MS/s and +1.19 mV at 125 kS/s (same command with those benches). settle_fast judges the fifth and sixth holds after enable, where the CM is still settling from enable: 94, 23.4, 6.04 and 1.71 mV at holds 3 to 6, a quarter of the error left each period where Cr = 5 Cc should leave a sixth. The deck of that run, rerun by hand with more probes, shows why. At each rising p2 the refresh switch joins the Cr plate to vbcm while the other plate falls from the CM of the last p1e to vcm, so vbcm is pulled down by most of that CM error (79 mV at the start of hold 3, after +94 mV in p1e). The replica diode carries 2 µA and recovers vbcm with a time constant near 200 ns, so vbcm is still 8.5 mV low when p2 ends and Cr stores part of the error. At ff_hot it is 5.4 mV low there, and the static error of -1.3 mV takes part of the tail off the figure. With the core's vbcm driven from an ideal source at its settled 2.8214 V the same deck reads 1.96 mV, and a sixth of the error is left each period. Attempts, each run as that crossing command and as `signoff sim signoff/laosha.toml settle_fast cm_fast cm_slow --corner tt,ss_cold,ff_hot --samples 0` on the extracted core, with bias.sp changed on commit 7827b44:
+  1. The top-source replica branch at twice the current (4 µA at 1 MS/s), with the stack sink, the replica, its cascode and the slow-mode short twice as wide and a second stack resistor of each length in parallel, so vbcm and vbpc keep their levels and the diode has twice the transconductance. 2.06 mV at ff_hot_wcs. At tt, ss_cold and ff_hot cm_held_fast reads 0.63, 0.66 and 1.00 mV, the static error -0.84, -0.78 and -1.34 mV at 1 MS/s and -0.05, -1.02 and +1.60 mV at 125 kS/s, and the enable and change rows 1.66 mV at most. The supply current rises by 2 µA (idd_fast 45.6 µA at ff_hot). Kept.
+  2. A 2 pF capacitor from vbcm to vdd with the replica unchanged. 9.93 mV at ff_hot_wcs and 6.39 mV at ff_hot (settle_fast only, cm_fast and cm_slow were not run). The capacitor takes a smaller step, but the diode needs longer in proportion to recover it, so more of the error is left when p2 ends. Dropped.
+  3. The replica 1.25 % narrower than 2/5 of the top source instead of 2.5 % (3.95 µm), which moves the static error down to offset the tail. 3.75 mV at ff_hot_wcs, and every CM row is met at tt, ss_cold and ff_hot (cm_held_fast 2.52 mV at most), but the static error at 1 MS/s goes to -2.60, -2.28 and -3.50 mV, most of the ±5 mV budget, and the slow tail stays. Dropped.
+
+  With the kept branch the bias settles after enable within 707 ns at 1 MS/s and 2496 ns at 125 kS/s at ss_cold, against 762 ns and 2930 ns in the results run of commit 957d8e6 (`signoff sim signoff/laosha.toml block_bias --corner ss_cold,ff_hot --samples 0`, schematic).
+
 ## Drawn core
 
 - **Magic waits at its prompt after a script error.** The layout target runs Magic with standard input from /dev/null, deletes the GDS first and tests it afterwards, so an error fails the build.
