@@ -18,12 +18,12 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - The boost followed the folding-node excursion, so it was as large at 125 kS/s as at 1 MS/s. The slow mode overshoots, fires the other side and rings through the hold.
      - serious
      - A diode clamp on each folding node takes the spare tail current (tail minus sink) and holds the node near 0.6 to 1.1 V while the stage slews. The boosts mirror the sense device, so the ceiling is a multiple of the spare current and scales 8:1 with the bias.
-     - settle_slow: one boost turn-on per step at every corner, 0.0035 mV at worst (ss_cold), overshoot 30 to 37 mV per side. settle_slow_mismatch: 0.0038 mV on the worst of 60 samples (tt and ss_cold). Step-size sweep: not built yet.
+     - settle_slow: one boost turn-on per step at every corner, 0.0035 mV at worst (ss_cold), overshoot 30 to 37 mV per side. settle_slow_mismatch: 0.0038 mV on the worst of 60 samples (tt and ss_cold). Step-size sweep (Sweeps, Settling against step size, ``make step-sweep`` on commit 5859935): the enhancer stays off after a 0.1 V step and turns on once per hold from 0.2 V (ss_cold) or 0.5 V (ff_hot), never twice, and the error grows with the step, so the full-scale rows cover the smaller steps.
    * - DR2
      - The boost peaked at the end of the slew and was still on during linear settling. Overshoot of 0.14 V per side at ss_cold fired the other side.
      - serious
      - The clamp of DR1 limits the folding node, so the sense device turns off once the node falls back to its rest level.
-     - settle_fast and settle_slow: one turn-on per step at every corner. Overshoot per side 71 to 81 mV at 1 MS/s and 30 to 37 mV at 125 kS/s, above the 20 mV line of the budget, while the error is 0.016 mV and 0.0035 mV at worst. The headroom benches show that no conducting device of the output branch leaves saturation meanwhile (DR29). Step-size sweep: not built yet.
+     - settle_fast and settle_slow: one turn-on per step at every corner. Overshoot per side 71 to 81 mV at 1 MS/s and 30 to 37 mV at 125 kS/s, above the 20 mV line of the budget, while the error is 0.016 mV and 0.0035 mV at worst. The headroom benches show that no conducting device of the output branch leaves saturation meanwhile (DR29). Step-size sweep (``make step-sweep`` on commit 5859935): the overshoot does not shrink with the step. It peaks at a 1.0 V step at 1 MS/s (103.9 mV at ff_hot) and at 0.5 V at 125 kS/s and ff_hot (63.8 mV), where the settling time grows from 480 ns to 898 ns, still far inside 3.5 µs.
    * - DR3
      - The enhancer's budget lines did not describe the enhancer (no ceiling, no scaling, 2.5 times spread over corners).
      - serious
@@ -73,7 +73,7 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - The OTA input CM moves with the input CM in hold, and the tail runs out of headroom at ss_cold with both inputs at 1.0 V.
      - minor
      - Input CM range stated as vcm ± 0.3 V.
-     - Tone at input CM vcm ± 0.3 V in the sweep: not built yet.
+     - Tone at input CM vcm ± 0.3 V at ss_cold (Sweeps, Tone against input common mode, ``make tone-cm-sweep`` on commit 5859935, extracted core): THD -122.0 dBc (1.8 V) and -123.1 dBc (1.2 V), gain error -0.0187 % at both, so the tail keeps its headroom over the range.
    * - DR13
      - Sampled noise is kT/(β·Cs), not kT/Cs, so the noise total was under-budgeted.
      - minor

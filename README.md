@@ -143,9 +143,11 @@ Runs outside CI, each recorded in the docs:
 
 ## Model
 
-model/laosha_sha.sv is a real-number SystemVerilog model of the SHA for system simulations of the SAR. At each falling clk edge it takes inp − inn and picks the 1 MS/s or 125 kS/s parameter set from the speed pin. The hold starts from SHARE times the last held value, because the SAR load keeps that charge, and steps towards the sampled value times A0·β/(1 + A0·β) plus one Gaussian noise draw from the seed. Each step follows a single pole of time constant TAU_NS and is limited to the plain slew rate, or to the boosted one once T_ON_NS has passed with the error above ERR_TH. In the sample phase and with en low the outputs sit at VCM. The defaults are plausible values and are not fitted to the transistor runs yet.
+model/laosha_sha.sv is a real-number SystemVerilog model of the SHA for system simulations of the SAR. At each falling clk edge it takes inp − inn and picks the 1 MS/s or 125 kS/s parameter set from the speed pin. The hold starts from SHARE times the last held value, because the SAR load keeps that charge, and moves towards the sampled value times A0·β/(1 + A0·β) plus one Gaussian noise draw from the seed. The core settles as a single pole of TAU_NS, limited to the plain slew rate. From T_ON_NS the enhancer adds the difference to the boosted rate in the direction of the step, until the error falls to ERR_TH and for T_OFF_NS after it, which gives the overshoot of the transistors. In the sample phase and with en low the outputs sit at VCM.
 
-`make model-test` runs the self-checking testbench model/tb_laosha_sha.sv in Icarus Verilog and fails on any missed check. model/drive_laosha_sha.sv drives the model with the full-scale steps of the settle benches, in a table that meas/wave.py reads, or with a coherent tone. It takes its parameters from an included laosha_params.svh, so that a fit can compile it with its own set. A 4096-sample tone at 1 MS/s with the default parameters takes 7 s of CPU (`vvp` of the drive bench with `+stimulus=tone +samples=4096 +cycles=1867`, one run alone).
+The model bench (`signoff sim signoff/laosha.toml model --corner C`) fits both parameter sets at the corner from three block runs on the extracted core: the loop bench in the hold configuration with a noise analysis (A0, β and the noise), and the core and bias in the SHA's hold network with ideal clock phases (benches/model/slew_fast.sp and slew_slow.sp: plain and boosted slew rates, turn-on, threshold, overshoot and recovery). The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the held output's noise from .noise of the hold configuration, with the sampled kT/C of both capacitors added. The bench then runs the model in Icarus with the stimulus of the settle benches and the whole SHA's settle_fast and settle_slow decks on transistors, compares the two, and runs the model on a 4096-sample tone for the SNDR. The design notes (Model) give the three attempts that led to this fit.
+
+`make model-test` runs the self-checking testbench model/tb_laosha_sha.sv in Icarus Verilog and fails on any missed check, an unknown p2 or a NaN output. model/drive_laosha_sha.sv is the stimulus bench that the model bench compiles with its fitted laosha_params.svh. A 4096-sample tone at 1 MS/s takes about 7 s of CPU.
 
 ## Layout of the project
 

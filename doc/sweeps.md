@@ -1,6 +1,6 @@
 # Sweeps
 
-The settling rows of Laosha are judged after a full-scale 2 V differential step, and the tone rows with the input centred on vcm (1.5 V). We ran two sweeps outside CI to see how the SHA behaves away from those two points. Both ran once, on commit 5859935 on 2026-12-25, on the extracted OTA core (capacitance only) with bias, clkgen and the switches as schematics, and without mismatch samples. Nothing in them is judged by `signoff run`.
+The settling rows of Laosha are judged after a full-scale 2 V differential step, and the tone rows with the input centred on vcm (1.5 V). We ran two sweeps of the transistors outside CI to see how the SHA behaves away from those two points, and one of the model against input amplitude. The two transistor sweeps ran once, on commit 5859935 on 2026-12-25, on the extracted OTA core (capacitance only) with bias, clkgen and the switches as schematics, and without mismatch samples. Nothing in these sweeps is judged by `signoff run`.
 
 ## Settling against step size
 
@@ -78,3 +78,24 @@ Finding: THD and gain error do not move with the input CM at ss_cold. The THD fi
 The parameters leave the step decks of CI as they were. With vstep at its default, settle_fast and enable_fall at tt print exactly the figures of commit f7d8824, and settle_fast writes the same waveform to the bit (`signoff sim signoff/laosha.toml BENCH --corner tt --samples 0`, before and after the parameter was added).
 
 The tone deck differs. numparam writes vicm = 1.5 as 1.500000000000000e+00, which ngspice 45 reads one ulp above 1.5, and that alone moved THD at tt from -122.3 dBc to -120.4 dBc on the extracted core, with the gain error the same within 0.000001 %. We keep the braced value in the source rather than a literal default behind a condition, so the tone figures of the results run come from the braced value. At THD below -110 dBc the figure is at the numerical floor of the simulation, which the 1.9 dB change shows.
+
+## Model SNDR against input amplitude
+
+The model bench at tt fits the model's parameters, and meas/sndr_sweep.py then runs the fitted model in Icarus on a coherent tone of 1861 cycles in 4096 samples at 1 MS/s, for each amplitude. We ran
+
+    make sndr-sweep
+
+on commit d3c58e9 on 2026-12-25. Its first step, `signoff sim signoff/laosha.toml model --corner tt --samples 0`, took 4 min of CPU and met every model row. The sweep script then stopped, because it passed the model a folder relative to the project while the model runs in that folder. That was mended in commit 185d6f0, and the script was rerun on the parameters of the same model run (`python3 meas/sndr_sweep.py build/sndr_sweep/spec/model/tt/laosha_params.svh build/sndr_sweep/amplitudes`, 65 s of CPU). The held noise of the fit is 133.6 µV rms at 1 MS/s, of which 97.5 µV come from .noise of the hold configuration and the rest is the sampled kT/C. The figures are from the model.
+
+| Amplitude (V, differential peak) | SNDR (dB) |
+|---|---|
+| 0.01 | 34.5 |
+| 0.03 | 44.1 |
+| 0.1 | 54.6 |
+| 0.3 | 64.1 |
+| 0.5 | 68.5 |
+| 0.7 | 71.5 |
+| 0.9 | 73.6 |
+| 1.0 | 74.6 |
+
+Finding: the SNDR rises by 20 dB per decade of amplitude over the whole range, so the model's record is limited by its noise and not by its finite gain, which only scales the held value. The stretch row asks 70 dB at full scale (1 V peak), which the model meets from about 0.6 V peak. The model has no distortion term, so the transistors' THD (below -110 dBc in the tone bench) is not part of this figure.
