@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from cm import held, measure  # noqa: E402
+from plotting import finish  # noqa: E402
 from wave import MeasureError, Transient, fail, holds  # noqa: E402
 
 
@@ -61,10 +62,7 @@ def main(argv=None):
 
     panels[0].set_ylabel("held CM - vcm (mV)")
     panels[0].text(1, 1.3e3 * args.limit, f"±{1e3 * args.limit:g} mV", fontsize=7)
-    if args.title:
-        figure.suptitle(args.title, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.image, dpi=100)
+    finish(figure, args.image, args.title)
 
 
 if __name__ == "__main__":

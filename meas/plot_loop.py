@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loop import differential_loop, margin  # noqa: E402
+from plotting import finish  # noqa: E402
 from wave import MeasureError, Sweep, corner_tables, fail  # noqa: E402
 
 
@@ -62,10 +63,7 @@ def main(argv=None):
     bottom.set_ylabel("loop phase (°)")
     bottom.grid(alpha=0.3, which="both", linewidth=0.4)
 
-    if args.title:
-        figure.suptitle(args.title, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.image, dpi=100)
+    finish(figure, args.image, args.title)
 
 
 if __name__ == "__main__":

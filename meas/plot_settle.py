@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plotting import finish  # noqa: E402
 from wave import MeasureError, Transient, corner_tables, fail, holds, settle_time  # noqa: E402
 
 
@@ -87,10 +88,7 @@ def main(argv=None):
     right.legend(loc="lower left", fontsize=7)
     right.grid(alpha=0.3, which="both", linewidth=0.4)
 
-    if args.title:
-        figure.suptitle(args.title, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.image, dpi=100)
+    finish(figure, args.image, args.title)
 
 
 if __name__ == "__main__":

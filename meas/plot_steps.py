@@ -7,6 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plotting import finish  # noqa: E402
 from wave import MeasureError, fail  # noqa: E402
 
 MODES = {"steps_fast": "1 MS/s", "steps_slow": "125 kS/s"}
@@ -124,10 +125,7 @@ def main(argv=None):
         for axis in (top, bottom):
             axis.tick_params(labelsize=7)
             axis.grid(alpha=0.3)
-    if args.title:
-        figure.suptitle(args.title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.image, dpi=80)
+    finish(figure, args.image, args.title, dpi=80, size=9)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ The sign-off corners are tt, ss_cold (ss, -40 °C, 3.0 V, wcs passives) and ff_h
 
     make crossings
 
-This runs `signoff sim sweeps/crossings.toml` with the benches block_ota, block_bias, block_bootsw, block_clkgen, settle_fast and loop_fast. The corners live in sweeps/crossings.toml, so `signoff run` never takes them. The figures below are from commit 957d8e6 on 2026-12-25. The whole-SHA benches (settle_fast, loop_fast) ran on the extracted core with the other blocks as schematics, and the block benches on the schematic. No mismatch samples were run.
+This runs `signoff sim sweeps/crossings.toml` with the benches block_ota, block_bias, block_bootsw, block_clkgen, settle_fast and loop_fast. For the figures below its command was run with `-j 3` and `--out build/crossings` added, in 4 min of wall time. The corners live in sweeps/crossings.toml, so `signoff run` never takes them. The figures below are from commit b739b6c on 2026-12-25, after the vbcm replica branch was doubled (design notes, Common-mode feedback). The whole-SHA benches (settle_fast, loop_fast) ran on the extracted core with the other blocks as schematics, and the block benches on the schematic. No mismatch samples were run.
 
 | Corner | Devices | Temperature | vdd | Passives |
 |---|---|---|---|---|
@@ -19,26 +19,26 @@ This runs `signoff sim sweeps/crossings.toml` with the benches block_ota, block_
 
 | Corner | Settling error (mV) | Settling time (ns) | Held CM (mV) | Supply (µA) | Gain (dB) | Phase margin (°) | CM phase margin (°) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_hv | 0.013 | 199 | 3.0 | 42.7 | 79.8 | 86.5 | 90.0 |
-| ss_hot_lv | 0.022 | 240 | 2.9 | 42.3 | 77.8 | 89.9 | 90.8 |
-| ff_hot_lv | 0.013 | 209 | 2.5 | 42.5 | 75.4 | 87.1 | 90.2 |
-| ff_cold_hv | 0.007 | 172 | 1.7 | 42.9 | 78.8 | 84.7 | 89.7 |
-| ss_cold_bcs | 0.013 | 189 | 1.3 | 41.3 | 78.4 | 87.5 | 90.4 |
-| ff_hot_wcs | 0.012 | 220 | **6.0** | 43.9 | 78.1 | 87.0 | 90.1 |
+| ss_cold_hv | 0.013 | 199 | 1.7 | 44.7 | 79.8 | 86.5 | 90.0 |
+| ss_hot_lv | 0.021 | 240 | 1.2 | 44.3 | 77.8 | 89.9 | 90.8 |
+| ff_hot_lv | 0.012 | 209 | 3.1 | 44.5 | 75.4 | 87.1 | 90.3 |
+| ff_cold_hv | 0.007 | 171 | 1.2 | 44.9 | 78.8 | 84.7 | 89.7 |
+| ss_cold_bcs | 0.013 | 189 | 1.4 | 43.3 | 78.4 | 87.5 | 90.4 |
+| ff_hot_wcs | 0.011 | 219 | 2.1 | 45.9 | 78.1 | 87.0 | 90.1 |
 
-Every specification row of these benches holds at every crossing. The held CM is judged against the project's own 5 mV line (cm_held_fast), which ff_hot_wcs misses by 1.0 mV. With ff devices and wcs resistors the folding node rests about 40 mV higher than at ff_hot (0.306 V against 0.264 V at 1 MS/s), and the static CM error depends on it (design notes, Common-mode feedback). The cause was not examined further. The miss stands in signoff/pending with its figure. The specification's CM rows allow 20 mV.
+Every specification row of these benches holds at every crossing, and so does the project's own 5 mV line for the held CM (cm_held_fast). The run before the vbcm replica change, on commit 957d8e6, read 6.0 mV at ff_hot_wcs. There the vbcm replica recovered too slowly from each refresh of Cr, so the CM was still settling from enable in the holds that settle_fast judges. The design notes (Common-mode feedback) give the cause and the three attempts.
 
 ## Blocks
 
 | Corner | Folding node at rest, 1 MS/s and 125 kS/s (V) | Rest leak, 1 MS/s and 125 kS/s (%) | Boost at 125 kS/s (µA) | Largest device voltage in bootsw (V) | Bootsw Ron (Ω) | Smallest clock gap (ns) |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | 0.293, 0.282 | 0.000, 0.000 | 3.43 | 3.608 | 146 | 3.34 |
+| ss_cold_hv | 0.293, 0.282 | 0.000, 0.000 | 3.43 | 3.6075 | 146 | 3.34 |
 | ss_hot_lv | 0.302, 0.285 | 0.018, 0.107 | 4.17 | 3.009 | 317 | 5.96 |
 | ff_hot_lv | 0.261, 0.242 | 0.050, 0.298 | 4.07 | 3.008 | 288 | 4.71 |
 | ff_cold_hv | 0.253, 0.239 | 0.000, 0.000 | 3.31 | 3.605 | 132 | 2.54 |
 | ss_cold_bcs | 0.249, 0.233 | 0.000, 0.000 | 3.06 | 3.007 | 175 | 3.86 |
 | ff_hot_wcs | 0.306, 0.292 | 0.112, 0.699 | 4.46 | 3.607 | 231 | 4.07 |
 
-The rest leak is the quiescent_boost figure (at most 1 %), and the boost is the figure of enhancer_on_slow (at least 1.3 µA). Both are met at every crossing. At 3.6 V the bootstrapped switch puts up to 3.608 V across a device, the same few millivolts over vdd as at ff_hot, which stands in signoff/pending (bootsw_stress). Bias settling after enable is 793 ns at most at 1 MS/s (ss_hot_lv) and 2926 ns at 125 kS/s (ss_cold_hv), against 1000 ns and 8000 ns.
+The rest leak is the quiescent_boost figure (at most 1 %), and the boost is the figure of enhancer_on_slow (at least 1.3 µA). Both are met at every crossing. At 3.6 V the bootstrapped switch puts up to 3.6075 V across a device, the same few millivolts over vdd as at ff_hot, which stands in signoff/pending (bootsw_stress). Bias settling after enable is 742 ns at most at 1 MS/s (ss_hot_lv) and 2488 ns at 125 kS/s (ss_cold_hv), against 1000 ns and 8000 ns.
 
 The first run of the crossings, on the schematic at commit a0ee1e3, found the rest leak at 1.56 % (125 kS/s) at ff_hot_wcs. The reference resistor of the bias was shortened to rest the folding node lower, as the design notes describe under the OTA.
