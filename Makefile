@@ -30,7 +30,7 @@ signoff: layout
 # MAIN JOB
 tone: build/requirements.done
 	signoff sim signoff/laosha.toml tone --corner $(CORNER)
-	$(PYTHON) meas/plot_tone.py $(SIM).tone/spec/tone/$(CORNER)/tone.txt doc/tone_$(CORNER).png --title "Held tone, extracted core, $(CORNER), make tone"
+	$(PYTHON) meas/plot_tone.py $(SIM).tone/spec/tone/$(CORNER)/tone.txt doc/tone_$(CORNER).png --title "Held tone, extracted core, $(CORNER), make tone on commit $(COMMIT)"
 
 # DATASHEET PLOTS
 PLOTS ?= build/plots

@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table lists every fault found in the Laosha plan and design, with its severity, its fix and the run that covers it. DR1 to DR19 come from three independent readings of the plan before any design work, each given only the specification and the plan. DR20 comes from a second reading, in which nothing was simulated. DR21 to DR25 come from a reading of the plan as amended after the first cut, and DR26 to DR33 from the review of the first cut, whose figures are from its CI run on commit 22af3e6.
+This table lists every fault found in the Laosha plan and design, with its severity, its fix and the run that covers it. DR1 to DR19 come from three independent readings of the plan before any design work, each given only the specification and the plan. DR20 comes from a second reading, in which nothing was simulated. DR21 to DR25 come from a reading of the plan as amended after the first cut, and DR26 to DR33 from the review of the first cut, whose figures are from its CI run on commit 22af3e6. DR34 to DR37 come from building the model, the sweeps and the crossings.
 
-Unless a row names another run, results are from ``signoff run signoff/laosha.toml`` on commit 957d8e6 on 2026-12-25, at tt, ss_cold and ff_hot. The whole-SHA benches simulate the extracted OTA core with the other blocks as schematics, and the block benches the schematic. A cover marked "not built yet" comes with a later step and stands in signoff/pending.
+Unless a row names another run, results are from ``signoff run signoff/laosha.toml`` on commit 957d8e6 on 2026-12-25, at tt, ss_cold and ff_hot. The whole-SHA benches simulate the extracted OTA core with the other blocks as schematics, and the block benches the schematic. DR34 to DR37 and the covers of DR13 and the enhancer fault come from the model, the sweeps and the results run of commit b624c0b, after the vbcm replica change of DR37.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - Sampled noise is kT/(β·Cs), not kT/Cs, so the noise total was under-budgeted.
      - minor
      - Budget of 185 µV, SNR ≥ 71.5 dB. Only the stretch SNDR row depends on it.
-     - Model bench with noise from .noise: not built yet.
+     - Model bench (results run of commit b624c0b): held differential noise 115 to 160 µV rms at 1 MS/s (82 to 120 µV from .noise of the hold configuration, the rest 2kT/(β·Cs)), within the 185 µV budget. Model SNDR over 4096 samples 73.0 dB at worst (ff_hot) against the 70 dB stretch row. ``make sndr-sweep``: noise-limited, 20 dB per decade of amplitude (Sweeps).
    * - DR14
      - A gain of 2000 over the swing allows HD3 near -74 dBc from the OTA alone.
      - minor
@@ -98,7 +98,7 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - A vbcm replica error leaves a static CM error of ΔV/0.8.
      - minor
      - vbcm from a replica of the top source and its cascode at the same drain voltages, the replica 2.5 % narrower to centre the error of the drawn core.
-     - cm_static_fast and cm_static_slow: -1.25 mV and +1.40 mV at worst (ff_hot), within ±5 mV. At the ff_hot_wcs crossing settle_fast holds its CM 6.0 mV from vcm, listed in signoff/pending.
+     - cm_static_fast and cm_static_slow: -1.25 mV and +1.40 mV at worst (ff_hot), within ±5 mV. After the vbcm replica change (DR37, results run of commit b624c0b): -1.34 mV and +1.60 mV.
    * - DR18
      - At ss_cold the folding node climbs slowly, so full boost arrives late.
      - minor
@@ -153,7 +153,7 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - The bootstrapped switch put 3.607 V across a device at ff_hot, above the 3.6 V supply.
      - minor
      - None kept. Three attempts are recorded in the design notes, the best at 3.604 V.
-     - bootsw block bench at ff_hot: largest Vgs 3.607 V, Vgd 3.607 V, Vds 3.607 V. At the ss_cold_hv crossing 3.608 V. Open, listed in signoff/pending.
+     - bootsw block bench at ff_hot: largest Vgs 3.607 V, Vgd 3.607 V, Vds 3.607 V. At the ss_cold_hv crossing 3.6075 V (crossings on commit b739b6c). Open, listed in signoff/pending.
    * - DR29
      - Overshoot of 60 and 97 mV per side (tt, ff_hot) against the 20 mV budget line, and the CM moved by up to 161 mV while the stage slewed.
      - minor
@@ -180,10 +180,31 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - One body per pair (benches/loop.inc and benches/settle.inc). The opening sentences below and in the README. ``make tone`` and ``make check`` install requirements.txt first.
      - Every bench of the signoff run. ``.ci/run`` on a fresh clone, README.
 
+   * - DR34
+     - The specification's agreement rows compare settling errors at 380 ns and 3.5 µs, where the transistors read below 0.1 mV, so a model that settles at once meets them.
+     - minor
+     - Rows of the project's own: the model's time to settle within 1 mV within 10 % of the whole SHA's, and its error 60 ns (1 MS/s) or 240 ns (125 kS/s) into the hold, inside the slew, within 10 %, both modes at every corner.
+     - model bench: -1.6 % to +1.0 % and -2.6 % to 0.0 % for the time to settle, -2.7 % to +2.1 % for the slew error. The design notes (Model) record the three attempts of the fit, the first of which read -15.9 %.
+   * - DR35
+     - Slewing currents taken from the OTA with its outputs held by sources describe the hold badly: in the flip-around hold the OTA inputs move with the output, the tail node climbs and takes part of the spare tail current, and the boost reaches 15 to 19 µA against 25 µA.
+     - minor
+     - The model's slewing is fitted from the core in the SHA's own hold network with ideal phases (benches/model/slew_fast.sp and slew_slow.sp), as slew rates of the differential output.
+     - model bench: boosted rate 18.5 to 22.7 V/µs (1 MS/s) and 2.26 to 3.29 V/µs (125 kS/s), held by model_boost_fast and model_boost_slow against the budget's 18 and 2.25 V/µs.
+   * - DR36
+     - The step-size sweep shows that the overshoot does not shrink with the step (104 mV after a 1 V step at ff_hot) and that the enhancer turns on from a 0.2 V step.
+     - minor
+     - None. The error stays below 0.02 mV at every step size, because the full-scale step is the worst case, and the turn-on happens once per hold.
+     - ``make step-sweep`` on commit 5859935 (Sweeps).
+   * - DR37
+     - At the ff_hot_wcs crossing the held CM stood 6.04 mV from vcm in the holds that settle_fast judges, over the project's own 5 mV. Each refresh of Cr pulls vbcm down by most of the CM error of the last sample phase, and the 2 µA replica diode recovers it with about 200 ns, so Cr stores part of the error.
+     - minor
+     - The vbcm replica branch at twice the current (4 µA at 1 MS/s). Three attempts in the design notes (Common-mode feedback).
+     - Crossings on commit b739b6c: 2.1 mV at ff_hot_wcs, 3.1 mV at worst (ff_hot_lv). Results run of commit b624c0b: cm_held_fast 1.00 mV at worst, supply current +2 µA (44.5 µA at tt).
+
 Planted faults
 --------------
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. The fault in the enhancer comes with the model, because it must move a figure of the model.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. The fault in the enhancer moves a figure of the model, the boosted slew rate that the model bench fits from the core.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +222,6 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
    * - input_pair_crossed
      - The cross-connection of the common-centroid input pair is swapped in the layout script.
      - LVS in ``signoff run signoff/ota_core.toml``
+   * - enhancer_diode_width
+     - Both PMOS diodes of the enhancer are drawn 8 µm wide, the width of the far-sink feed beside them, in the schematic and in the layout script, which halves every boost mirror ratio. The transistors still settle within their rows (217 ns to 1 mV at tt).
+     - model_boost_fast (model): the fitted boosted rate falls to 13.1 to 16.6 V/µs against 18 V/µs in ``signoff run signoff/laosha.toml`` on commit b624c0b

@@ -4,6 +4,8 @@ Laosha is a fully differential flip-around sample-and-hold amplifier for the 12-
 
 The OTA is a PMOS-input folded cascode with adaptive biasing of its output branch. A sense device on each folding node is off at rest and, while the stage slews, adds current to the top source of its own side and to the folding sink of the other side. A diode clamp on each folding node takes the spare tail current (tail 1.25 times the sink), so the boost has a ceiling set by the bias and scales with the speed pin. Each sense current first fills a dead zone taken from the bias, so the enhancer has no small-signal gain at rest.
 
+The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted netlist. The SHA settles a 2 V differential step to within 1 mV in about 205 ns of the 380 ns at 1 MS/s on 44.5 µA, and in about 1.2 µs of the 3.5 µs at 125 kS/s on 5.6 µA. A real-number SystemVerilog model, fitted from block runs at each corner, stands in for it in system simulations of the SAR. doc/datasheet.md is the datasheet.
+
 ```
               clk ──► clkgen ──► p1 p1e p2 (and complements), p2 to the SAR
   iref, speed, en ──► bias ────► vbp vbpc vbnc vbn vbcm
@@ -18,67 +20,80 @@ The OTA is a PMOS-input folded cascode with adaptive biasing of its output branc
 
 ## Results
 
-The table gives the worst figure over tt, ss_cold and ff_hot from `signoff run signoff/laosha.toml` on commit 957d8e6, on 2026-12-25. The whole-SHA benches (settle, loop, tone, offset, cm, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the switches as schematics. They are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. The model rows and the parts not yet built stand in signoff/pending.
+The table gives the worst figure over tt, ss_cold and ff_hot from `signoff run signoff/laosha.toml` on commit b624c0b, on 2026-12-25 (SIGNOFF PASS, and SIGNOFF PASS for signoff/ota_core.toml). signoff/pending holds one budget of the project's own that no check of signoff judges, bootsw_stress (see below). The whole-SHA benches (settle, loop, tone, offset, cm, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the switches as schematics. They are marked "extracted". The block benches run the schematic. The model rows compare the Icarus model, fitted from block runs on the extracted core, with the whole SHA on transistors. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the same figures as minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | From | Bench |
 |---|---|---|---|---|---|
 | settle_fast | ≤ 1 mV | 0.016 mV | ss_cold | extracted | settle_fast |
-| settle_slow | ≤ 1 mV | 0.0035 mV | ss_cold | extracted | settle_slow |
+| settle_slow | ≤ 1 mV | 0.0034 mV | ss_cold | extracted | settle_slow |
 | gain_fast | ≥ 66 dB | 75.7 dB | ff_hot | extracted | loop_fast |
 | pm_fast | ≥ 55° | 85.9° | ff_hot | extracted | loop_fast |
 | cm_pm_fast | ≥ 55° | 89.9° | ff_hot | extracted | loop_fast |
 | gain_slow | ≥ 66 dB | 80.9 dB | ff_hot | extracted | loop_slow |
 | pm_slow | ≥ 55° | 84.8° | ff_hot | extracted | loop_slow |
 | cm_pm_slow | ≥ 55° | 89.2° | ff_hot | extracted | loop_slow |
-| thd_tt, thd | ≤ -70 dBc, ≤ -64 dBc | -122.3 dBc (tt), -118.7 dBc | ff_hot | extracted | tone |
-| function_tt, function | ±0.2 %, ±0.5 % | -0.019 % (tt), -0.025 % | ff_hot | extracted | tone |
-| offset | σ ≤ 3 mV | 2.35 mV (30 samples) | tt | extracted | offset |
-| cm_enable_fast | ≤ 20 mV | 1.33 mV | ff_hot | extracted | cm_fast |
-| cm_to_slow | ≤ 20 mV | 1.46 mV | ff_hot | extracted | cm_fast |
-| cm_enable_slow | ≤ 20 mV | 1.46 mV | ff_hot | extracted | cm_slow |
-| cm_to_fast | ≤ 20 mV | 1.33 mV | ff_hot | extracted | cm_slow |
-| idd_fast | ≤ 60 µA | 42.5 µA | tt | extracted | settle_fast |
-| idd_slow | ≤ 10 µA | 5.3 µA | tt | extracted | settle_slow |
+| thd_tt | ≤ -70 dBc | -121.2 dBc | tt | extracted | tone |
+| thd | ≤ -64 dBc | -119.0 dBc | ff_hot | extracted | tone |
+| thd_tt_stretch (stretch) | ≤ -74 dBc | -121.2 dBc | tt | extracted | tone |
+| function_tt | ±0.2 % | -0.019 % | tt | extracted | tone |
+| function | ±0.5 % | -0.025 % | ff_hot | extracted | tone |
+| offset | σ ≤ 3 mV | 1.33 mV (30 samples) | tt | extracted | offset |
+| cm_enable_fast | ≤ 20 mV | 1.41 mV | ff_hot | extracted | cm_fast |
+| cm_to_slow | ≤ 20 mV | 1.66 mV | ff_hot | extracted | cm_fast |
+| cm_enable_slow | ≤ 20 mV | 1.66 mV | ff_hot | extracted | cm_slow |
+| cm_to_fast | ≤ 20 mV | 1.41 mV | ff_hot | extracted | cm_slow |
+| idd_fast | ≤ 60 µA | 44.5 µA | tt | extracted | settle_fast |
+| idd_slow | ≤ 10 µA | 5.57 µA | tt | extracted | settle_slow |
+| model_fast | ≤ 0.5 mV | 0.013 mV | ss_cold | model against extracted | model |
+| model_slow | ≤ 0.5 mV | 0.0000056 mV | ff_hot | model against extracted | model |
+| sndr_model (stretch) | ≥ 70 dB | 73.0 dB | ff_hot | model | model |
 | core_pm_fast (drawn core) | ≥ 55° | 85.9° | ff_hot | extracted | core |
-| cm_static_fast (own) | ±5 mV | -1.25 mV | ff_hot | extracted | cm_slow |
-| cm_static_slow (own) | ±5 mV | +1.40 mV | ff_hot | extracted | cm_fast |
-| cm_held_fast (own) | ≤ 5 mV | 2.99 mV | ff_hot | extracted | settle_fast |
-| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.081 mV | ss_cold | extracted | settle_fast |
-| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.0038 mV | ss_cold | extracted | settle_slow |
+| model_t_settle_fast (own) | ±10 % | -1.6 % | ff_hot | model against extracted | model |
+| model_t_settle_slow (own) | ±10 % | -2.6 % | ff_hot | model against extracted | model |
+| model_slew_fast (own) | ±10 % | -2.7 % | ss_cold | model against extracted | model |
+| model_slew_slow (own) | ±10 % | +2.1 % | ff_hot | model against extracted | model |
+| model_boost_fast (own) | ≥ 18 V/µs | 18.5 V/µs | ss_cold | model fit, extracted | model |
+| model_boost_slow (own) | ≥ 2.25 V/µs | 2.26 V/µs | ss_cold | model fit, extracted | model |
+| cm_static_fast (own) | ±5 mV | -1.34 mV | ff_hot | extracted | cm_slow |
+| cm_static_slow (own) | ±5 mV | +1.60 mV | ff_hot | extracted | cm_fast |
+| cm_held_fast (own) | ≤ 5 mV | 1.00 mV | ff_hot | extracted | settle_fast |
+| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.085 mV | ss_cold | extracted | settle_fast |
+| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.0037 mV | ss_cold | extracted | settle_slow |
 | enable_fall_idd (own) | ≤ 1 µA | 0.11 µA | ff_hot | extracted | enable_fall |
 | enable_fall_fold (own) | ≤ 50 mV | 4.0 mV | ff_hot | extracted | enable_fall |
-| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 17.1 µA | ss_cold | schematic | block_ota |
-| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 1.31 µA | ss_cold | schematic | block_ota |
-| quiescent_boost_fast (own) | ≤ 1 %, 30 samples | 0.057 % | ff_hot | schematic | block_ota |
-| quiescent_boost_slow (own) | ≤ 1 %, 30 samples | 0.34 % | ff_hot | schematic | block_ota |
+| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 19.3 µA | ss_cold | schematic | block_ota |
+| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 1.93 µA | ff_hot | schematic | block_ota |
+| quiescent_boost_fast (own) | ≤ 1 %, 30 samples | 0.059 % | ff_hot | schematic | block_ota |
+| quiescent_boost_slow (own) | ≤ 1 %, 30 samples | 0.35 % | ff_hot | schematic | block_ota |
 | clkgen gaps (own, four rows) | 2 to 10 ns | 3.73 ns at least | tt | schematic | block_clkgen |
 | bootsw_ron (own) | ≤ 400 Ω | 240 Ω | ff_hot | schematic | block_bootsw |
 | bootsw_ron_cs (own) | ≤ 60 ps | 24 ps | ff_hot | schematic | block_bootsw |
-| bias_settle_fast (own) | ≤ 1000 ns | 762 ns | ss_cold | schematic | block_bias |
-| bias_settle_slow (own) | ≤ 8000 ns | 2930 ns | ss_cold | schematic | block_bias |
-| model_fast, model_slow, sndr_model | | not built | | | |
+| bias_settle_fast (own) | ≤ 1000 ns | 707 ns | ss_cold | schematic | block_bias |
+| bias_settle_slow (own) | ≤ 8000 ns | 2496 ns | ss_cold | schematic | block_bias |
 
-The tone figures come from 64 held samples without noise. The first cut read -85.8 dBc at tt (schematic, CI run of commit 129fe82) while its output CM still stood 55 to 250 mV above vcm.
+The tone figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation (Sweeps, Defaults of the CI benches). The model's SNDR carries the noise, 115 to 166 µV rms of held differential noise at the three corners, of which 82 to 128 µV is from .noise of the hold configuration and the rest is the sampled kT/C. The offset sigma read 2.35 mV on commit 957d8e6. The vbcm replica change of commit 755f781 added devices to the bias, which also moves the fixed-seed mismatch draws onto other devices, and we have not separated the two effects.
 
-The settling rows read the error 380 ns (1 MS/s) and 3.5 µs (125 kS/s) into the hold. The settle benches also print the time after p2 rises from which the differential error stays within 1 mV, for both step directions. It is the designer's margin and has no row.
+The settling rows read the error 380 ns (1 MS/s) and 3.5 µs (125 kS/s) into the hold. The settle benches also print the time after p2 rises from which the differential error stays within 1 mV, for both step directions. It has no row of its own, but the model rows hold the model to it.
 
-Settling times below are from the same run, on the extracted core.
+Settling times below are from the model bench of the same run, the worse of both step directions, with each final value read 3 ns before p2 falls (the settle benches read it 1 ns before and print 201 ns, 205 ns and 204 ns at 1 MS/s).
 
-| Corner | 1 MS/s, rising and falling step | 125 kS/s, rising and falling step |
+| Corner | 1 MS/s, transistors and model | 125 kS/s, transistors and model |
 |---|---|---|
-| tt | 201 ns, 200 ns | 1105 ns, 1104 ns |
-| ss_cold | 205 ns, 205 ns | 1186 ns, 1186 ns |
-| ff_hot | 204 ns, 203 ns | 1104 ns, 1100 ns |
+| tt | 201 ns, 202 ns | 1104 ns, 1096 ns |
+| ss_cold | 205 ns, 207 ns | 1186 ns, 1186 ns |
+| ff_hot | 204 ns, 200 ns | 1103 ns, 1075 ns |
 
-The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from `make crossings` on commit 957d8e6. There settle_fast holds its CM 6.0 mV from vcm at ff_hot_wcs (extracted core), over the project's own 5 mV line, which stands in signoff/pending. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending too. In the same run, while the stage slews, the overshoot is 71 to 81 mV per side at 1 MS/s and the output CM moves by up to 150 mV (extracted core). `make headroom` on commit 957d8e6 shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
+The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from the command of `make crossings` on commit b739b6c. Every row of those benches holds there, the project's own 5 mV line for the held CM included. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending with three recorded attempts. While the stage slews, the overshoot is 70 to 80 mV per side at 1 MS/s (extracted core), and in the results run of commit 957d8e6 the output CM moved by up to 150 mV. `make headroom` on commit 957d8e6 shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
+
+The sweeps of doc/sweeps.md add settling against step size, the tone at input common modes of vcm ± 0.3 V and the model's SNDR against amplitude.
 
 ## Datasheet curves
 
-`make plots` on commit 9593a4b ran settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt, all on the extracted core, and drew the three plots below. Each plot names its run in its title.
+`make plots` on commit b624c0b ran settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt, all on the extracted core, and drew the three plots below. Each plot names its run in its title. doc/datasheet.md collects them with the tone, the step-size sweep and the layout.
 
 ![Settling at three corners](doc/settle.png)
 
-The settling plot shows the last rising full-scale hold of settle_fast from p2 rising. The error against the hold's own final value falls below 1 mV after 201 ns (tt), 205 ns (ss_cold) and 204 ns (ff_hot), and reads 0.013 mV, 0.016 mV and 0.011 mV at 380 ns.
+The settling plot shows the last rising full-scale hold of settle_fast from p2 rising. The error against the hold's own final value falls below 1 mV after 201 ns (tt), 205 ns (ss_cold) and 204 ns (ff_hot), and reads 0.012 mV, 0.016 mV and 0.011 mV at 380 ns.
 
 ![Loop gain at three corners](doc/loop.png)
 
@@ -86,11 +101,11 @@ The loop plot is the differential loop gain in the hold configuration, from the 
 
 ![Held output CM at tt](doc/cm.png)
 
-The CM plot gives the held output CM against vcm at the end of every hold of cm_fast, after en rises at 1 MS/s and after the change to 125 kS/s. The CM rows read from the 12th hold on (shaded). The first hold after enable stands 974 mV above vcm, and every hold from the 4th on is within 20 mV. After the change every hold from the 3rd on is within 20 mV. From the 12th hold on the worst is 0.84 mV after enable and 0.14 mV after the change.
+The CM plot gives the held output CM against vcm at the end of every hold of cm_fast, after en rises at 1 MS/s and after the change to 125 kS/s. The CM rows read from the 12th hold on (shaded). The first hold after enable stands 972 mV above vcm, and every hold from the 4th on is within 20 mV (4.2 mV). After the change every hold from the 3rd on is within 20 mV (6.0 mV). From the 12th hold on the worst is 0.91 mV after enable and 0.05 mV after the change.
 
 ## Drawn core
 
-The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.tcl, a Magic script that places the kit's device generators in rows: a common-centroid input pair with dummies, interdigitated sinks, cascodes and top sources, each enhancer mirror in one row with its reference, and the CMFB capacitors in pairs about the axis. `make layout` builds build/layout/ota_core.gds. `signoff run signoff/ota_core.toml` finds no DRC error and an LVS match, and the core bench reads a phase margin of 85.9° to 88.9° on the extracted core (SIGNOFF PASS, commit 957d8e6). The core measures 63.6 µm by 176.0 µm, 11,192 µm².
+The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.tcl, a Magic script that places the kit's device generators in rows: a common-centroid input pair with dummies, interdigitated sinks, cascodes and top sources, each enhancer mirror in one row with its reference, and the CMFB capacitors in pairs about the axis. `make layout` builds build/layout/ota_core.gds. `signoff run signoff/ota_core.toml` finds no DRC error and an LVS match, and the core bench reads a phase margin of 85.9° to 88.9° on the extracted core (SIGNOFF PASS, commit b624c0b). The core measures 63.6 µm by 176.0 µm, 11,192 µm².
 
 ![OTA core](doc/ota_core.png)
 
@@ -98,7 +113,7 @@ The plot is rendered from the built GDS by `make plot`. `make rules` runs layout
 
 ![Held tone at tt](doc/tone_tt.png)
 
-The tone plot is from the extracted core at tt, made by `make tone` on commit 957d8e6 on 2026-12-25 (THD -122.3 dBc, gain error -0.019 %).
+The tone plot is from the extracted core at tt, made by `make tone` on commit b624c0b on 2026-12-25 (THD -121.2 dBc, gain error -0.019 %).
 
 ## Symbol
 
@@ -138,6 +153,9 @@ Runs outside CI, each recorded in the docs:
 | `make crossings` | each block's shortest bench at six crossings of the specification's ranges (doc/crossings.md) |
 | `make headroom` | the saturation margin of the output branch while the stage slews, schematic, ss_cold |
 | `make plots` | settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt on the extracted core, plotted to doc/settle.png, doc/loop.png and doc/cm.png |
+| `make step-sweep` | settle_fast and settle_slow at ss_cold and ff_hot for steps from 0.1 V to 2 V, plotted to doc/step_sweep.png (doc/sweeps.md) |
+| `make tone-cm-sweep` | the tone at ss_cold with the input CM at vcm ± 0.3 V (doc/sweeps.md) |
+| `make sndr-sweep` | the model bench at tt, then the fitted model's SNDR against input amplitude (doc/sweeps.md) |
 | `make blocks` | the block benches at one corner (`CORNER=ss_cold`) |
 | `make plot` | the layout plot, doc/ota_core.png |
 
@@ -154,14 +172,14 @@ The model bench (`signoff sim signoff/laosha.toml model --corner C`) fits both p
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit per block: sha, ota_core, ota, cmfb, bias, bootsw, clkgen, and the xschem symbol of the sha |
-| benches/ | ngspice decks for the whole SHA, and benches/blocks/ for each block alone |
-| meas/ | measurement scripts run after each deck, and the plot scripts |
+| benches/ | ngspice decks for the whole SHA, benches/blocks/ for each block alone, and benches/model/ for the model's slew fit |
+| meas/ | measurement scripts run after each deck, the model bench (model.py) and the plot scripts |
 | model/ | the real-number model of the SHA, its testbench and the drive bench for parameter fits |
 | layout/ | the Magic script of the drawn core, its plot script and rules.py |
 | tests/ | pytest tests of meas/ on the synthetic waveforms in tests/cases/, tests of rules.py on GDS cases written by tests/make_gds_cases.py, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| sweeps/ | configurations for `signoff sim` runs outside CI (crossings, headroom) |
-| doc/ | review table, design notes, crossings and plots |
+| sweeps/ | configurations for `signoff sim` runs outside CI (crossings, headroom, step sizes) |
+| doc/ | datasheet, review table, design notes, crossings, sweeps and plots |
 
 ## Simulation time
 

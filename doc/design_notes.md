@@ -93,7 +93,7 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
 
 ## Model
 
-The model bench fits its parameters from three block runs at the corner it is given, on the extracted core: the loop bench in the hold configuration with a noise analysis added (A0, β, loop crossover, held-output noise), and benches/model/slew_fast.sp and slew_slow.sp, which run the core and bias in the SHA's own hold network and SAR load with the clock phases as ideal bench sources. The attempts below are `signoff sim signoff/laosha.toml model` runs on 2026-12-25, schematic for bias, bootsw and clkgen and extracted for the core.
+The model bench fits its parameters from three block runs at the corner it is given, on the extracted core: the loop bench in the hold configuration with a noise analysis added (A0, β, loop crossover, held-output noise), and benches/model/slew_fast.sp and slew_slow.sp, which run the core and bias in the SHA's own hold network and SAR load with the clock phases as ideal bench sources. The attempts below are `signoff sim signoff/laosha.toml model` runs on 2026-12-25, between commits f7d8824 and 7827b44 and so before the vbcm replica change, schematic for bias, bootsw and clkgen and extracted for the core.
 
 - **Slewing currents from the OTA alone do not describe the hold.** The OTA block bench, with the outputs held at 1.5 V by sources, reads about 25 µA of top boost at tt, where the whole SHA carries 15 to 19 µA while it slews (settle_fast deck rerun by hand with the device currents written out, schematic, tt). In the flip-around hold the OTA inputs move with the output, so the tail node climbs at about 9 V/µs and its capacitance takes 1.4 µA of the 4 µA of spare tail current, and the sense device gets less. Fix: the slewing is fitted from the core in its hold network (the slew benches), and expressed as slew rates of the differential output. With ideal bench switches in place of the SHA's hold network the core slewed 8 % faster and started each hold 0.08 V further from its target, so the slew benches use the real hold network and load.
 - **Settling time of the model against the transistors, three attempts.** The row holds the model's time to settle within 1 mV within 10 % of the whole SHA's, in both modes at every corner.

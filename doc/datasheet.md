@@ -1,0 +1,148 @@
+# Laosha sample-and-hold amplifier
+
+Laosha is a fully differential flip-around sample-and-hold amplifier (SHA) for the 12-bit SAR of a sensor-interface chip, built from the 3.3 V sg13_hv devices of IHP SG13G2. It holds a 2 V differential full-scale input to within 1 mV for the SAR, at 1 MS/s on about 45 µA or at 125 kS/s on about 6 µA. A speed pin selects the rate and scales every bias current 8:1.
+
+One 1 pF MIM capacitor per side samples the input on its bottom plate through a bootstrapped switch and then flips around the OTA as the feedback capacitor, so the held output equals the sampled input with no capacitor ratio in the gain. The OTA is a PMOS-input folded cascode whose output branch is biased adaptively. A sense device on each folding node is off at rest and, only while the stage slews, adds current to the top source of its own side and to the folding sink of the other side, up to a ceiling taken from the bias. A switched-capacitor CMFB sets the output common mode to vcm.
+
+## Block diagram
+
+```
+              clk ──► clkgen ──► p1 p1e p2 (and complements), p2 to the SAR
+  iref, speed, en ──► bias ────► vbp vbpc vbnc vbn vbcm
+
+                     p1 (bootstrapped)        p2
+  inp ──[bootsw]──┬── Cs 1 pF ──┬───────────[flip]──┬── outp ──[p2]── SAR
+                  │             │                   │
+                  │   p1e ─[sw]─┴─ vcm      ota_core = ota (folded cascode, slew enhancer)
+                  │                                  + cmfb (switched capacitor)
+  inn: the mirror image                       p1 shorts outp to outn
+```
+
+| Block | File | Contents |
+|---|---|---|
+| sha | blocks/sha.sp | Cs pair, top-plate, flip and short switches, power-down clamps, instances |
+| ota_core | blocks/ota_core.sp | OTA and CMFB, drawn in Magic by layout/ota_core.tcl |
+| ota | blocks/ota.sp | PMOS-input folded cascode with the slew enhancer |
+| cmfb | blocks/cmfb.sp | switched-capacitor CMFB driving the top-source gates |
+| bias | blocks/bias.sp | cascode bias from iref with two mirror ratios, power-down |
+| bootsw | blocks/bootsw.sp | bootstrapped bottom-plate sampling switch, one per side |
+| clkgen | blocks/clkgen.sp | nonoverlapping two-phase generator with enable |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| inp, inn | in | 1.0 to 2.0 V each | differential input, common mode vcm ± 0.3 V |
+| outp, outn | out | 1.0 to 2.0 V each | held differential output about vcm |
+| vcm | in | 1.5 V | output common-mode reference, also the top-plate reset level |
+| iref | in | 2 µA into the pin | bias reference current |
+| clk | in | 0 / vdd, 50 % duty | high samples, low holds; the falling edge is the sampling instant |
+| speed | in | 0 / vdd | high for 1 MS/s, low for 125 kS/s |
+| en | in | 0 / vdd | low powers down |
+| p2, p2b | out | 0 / vdd | hold phase and its complement, for the SAR's sampling switch |
+| vdd | supply | 3.0 to 3.6 V | |
+| vss | supply | 0 V | |
+
+blocks/sha.sym is the xschem symbol, with the ports in this order: inp inn outp outn vcm iref clk speed en p2 p2b vdd vss.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 125 | °C |
+| Clock, speed high | | 1 | | MHz |
+| Clock, speed low | | 125 | | kHz |
+| Clock edges (through 1 kΩ) | | 2 | | ns |
+| iref (through 20 MΩ, 2 pF) | | 2 | | µA |
+| vcm (500 Ω source) | | 1.5 | | V |
+| Input source resistance per side | | 250 | | Ω |
+| Load per side, behind the SAR's p2 switch | | 1.5 | | pF |
+
+## Electrical characteristics
+
+All figures are from `signoff run signoff/laosha.toml` on commit b624c0b on 2026-12-25 (run A), or from `signoff run signoff/ota_core.toml` on the same commit (run B), at the corners tt (typical, 3.3 V, 27 °C), ss_cold (ss, 3.0 V, -40 °C, wcs passives) and ff_hot (ff, 3.6 V, 125 °C, bcs passives), unless the row names another run. Min and max are over the three corners and typ is tt. The From column says what was simulated: "extracted" is the whole SHA with the OTA core extracted from its layout (capacitance only) and the other blocks as schematics, "schematic" a block bench on the schematic, and "model" the real-number model with parameters fitted at the same corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| Settling error, 380 ns into hold | 1 MS/s, 2 V differential step | 0.011 | 0.013 | 0.016 | mV | extracted |
+| Settling error, 3.5 µs into hold | 125 kS/s, 2 V differential step | 0.0029 | 0.0031 | 0.0034 | mV | extracted |
+| Settling error, 30 mismatch samples | tt and ss_cold, 1 MS/s / 125 kS/s | | | 0.085 / 0.0037 | mV | extracted |
+| Time to settle within 1 mV | 1 MS/s, 2 V step | 201 | 201 | 205 | ns | extracted |
+| Time to settle within 1 mV | 125 kS/s, 2 V step | 1104 | 1104 | 1186 | ns | extracted |
+| Overshoot per side while slewing | 1 MS/s / 125 kS/s, 2 V step | 70 / 30 | 75 / 33 | 80 / 37 | mV | extracted |
+| Open-loop DC gain, hold configuration | 1 MS/s bias | 75.7 | 78.9 | 79.8 | dB | extracted |
+| Open-loop DC gain, hold configuration | 125 kS/s bias | 80.9 | 83.8 | 83.8 | dB | extracted |
+| Loop crossover, differential | 1 MS/s / 125 kS/s | 10.0 / 1.64 | 11.4 / 2.00 | 12.2 / 2.30 | MHz | extracted |
+| Phase margin, differential loop | 1 MS/s / 125 kS/s | 85.9 / 84.8 | 86.9 / 85.3 | 88.9 / 85.9 | ° | extracted |
+| Phase margin, CM loop | 1 MS/s / 125 kS/s | 89.9 / 89.2 | 90.1 / 89.3 | 90.6 / 89.4 | ° | extracted |
+| Phase margin, drawn core alone | 1 MS/s bias, core bench | 85.9 | 86.9 | 88.9 | ° | extracted (run B) |
+| THD of the held output | 1 MS/s, 2 Vpp differential, 29/64 fs, 64 samples | -121.2 | -121.2 | -119.0 | dBc | extracted |
+| Gain error of the held tone | as THD | -0.025 | -0.019 | -0.019 | % | extracted |
+| Input-referred offset, sigma | tt, 30 fixed-seed mismatch samples, untrimmed | | 1.33 | | mV | extracted |
+| Held output CM from the 12th hold after enable or a speed change | both modes | | 0.91 | 1.66 | mV | extracted |
+| Static output CM error | 1 MS/s / 125 kS/s | -1.34 / -1.02 | -0.84 / -0.05 | -0.78 / +1.60 | mV | extracted |
+| Supply current, averaged over a period, iref excluded | 1 MS/s | 43.7 | 44.5 | 45.6 | µA | extracted |
+| Supply current, averaged over a period, iref excluded | 125 kS/s | 5.48 | 5.57 | 5.70 | µA | extracted |
+| Supply current, 3rd µs after en falls in a slew | clock running | 0.044 | 0.069 | 0.11 | µA | extracted |
+| Held differential noise, rms | 1 MS/s / 125 kS/s, .noise of the hold plus 2kT/(β·Cs) | 115 / 118 | 134 / 138 | 160 / 166 | µV | model fit (estimate) |
+| SNDR, 4096 samples, 1 V peak differential | 1 MS/s, 1861/4096 fs | 73.0 | 74.6 | 75.9 | dB | model |
+| Boosted slew rate, differential output | 1 MS/s / 125 kS/s | 18.5 / 2.26 | 20.7 / 2.72 | 22.7 / 3.29 | V/µs | model fit |
+| Plain slew rate, differential output | 1 MS/s / 125 kS/s | 6.7 / 0.81 | 7.4 / 0.91 | 8.0 / 1.08 | V/µs | model fit |
+| Model against transistors, settling error at 380 ns / 3.5 µs | difference | | 0.0092 / 0.000003 | 0.013 / 0.0000056 | mV | model |
+| Model against transistors, time to settle | 1 MS/s / 125 kS/s | -1.6 / -2.6 | +0.5 / -0.7 | +1.0 / 0.0 | % | model |
+| Boost at the ceiling, 30 mismatch samples | 1 MS/s / 125 kS/s | 19.3 / 1.93 | | | µA | schematic |
+| Enhancer current at rest against the sink, 30 samples | 1 MS/s / 125 kS/s | | | 0.059 / 0.35 | % | schematic |
+| Bootstrapped switch on-resistance | 1.0 to 2.0 V | 168 | 193 | 240 | Ω | schematic |
+| Ron·Cs variation over the input range | 1.0 to 2.0 V | 17.7 | 18.3 | 23.8 | ps | schematic |
+| Clock phase gaps | all four gaps | 3.73 | 3.73 | 4.87 | ns | schematic |
+| Bias within 1 % after enable | 1 MS/s / 125 kS/s | 690 / 2045 | 690 / 2289 | 707 / 2496 | ns | schematic |
+| OTA core area | drawn core | | 11 192 | | µm² | layout |
+
+The model rows are held by CI within 0.5 mV (settling error) and within 10 % (time to settle, error inside the slew). The noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench takes the held output's noise from .noise of the hold configuration and adds the sampled kT/C of both capacitors. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
+
+At the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C with 3.0 V and 3.6 V, and ss with bcs or ff with wcs passives), settle_fast, loop_fast and the block benches meet every row, with a settling error of 0.021 mV and a time to settle of 240 ns at worst (ss_hot_lv) and a phase margin of 84.7° at least (ff_cold_hv). These are from `signoff sim sweeps/crossings.toml` on commit b739b6c (doc/crossings.md), extracted core for the whole SHA.
+
+## Timing
+
+clk high is the sample phase p1. p1e opens the top plates at least 2 ns before p1 opens the bootstrapped switches, so the falling edge of p1e is the sampling instant. p2 rises at least 2 ns after p1 falls. In hold the flip switches and the SAR's switch close, and the held value is taken by the SAR at the end of the hold. Every gap between the phases is 2.5 ns or more and under 10 ns at the sign-off corners and at the crossings (block_clkgen). The SAR capacitor still holds the previous sample when p2 rises, so a full-scale change reaches the load as a 2 V differential step.
+
+With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. After en rises, or after speed changes together with the clock, the held output CM is within 20 mV of vcm by the fourth hold.
+
+## Curves
+
+Each plot names its run in its title.
+
+![Settling at three corners](settle.png)
+
+The last rising full-scale hold of settle_fast at tt, ss_cold and ff_hot, from p2 rising, with the error against the hold's own final value on a log scale (`make plots` on commit b624c0b, extracted core). The error falls below 1 mV after 201 ns, 205 ns and 204 ns.
+
+![Held tone at tt](tone_tt.png)
+
+The 64 held samples of the 29/64 fs tone at tt and their spectrum (`make tone` on commit b624c0b, extracted core): THD -121.2 dBc, gain error -0.019 %.
+
+![Loop gain at three corners](loop.png)
+
+The differential loop gain in the hold configuration, with the load, at the operating point of the end of the sample phase (`make plots` on commit b624c0b, extracted core).
+
+![Held output CM at tt](cm.png)
+
+The held output CM at the end of every hold after en rises at 1 MS/s and after the change to 125 kS/s, at tt (`make plots` on commit b624c0b, extracted core). Every hold from the 4th after enable and from the 3rd after the change is within 20 mV of vcm.
+
+![Settling against step size](step_sweep.png)
+
+Settling error, time to settle and overshoot against the differential step, at ss_cold and ff_hot in both modes (`make step-sweep` on commit 5859935, extracted core, before the vbcm replica change, which moves the held CM and not the settling). The full-scale step is the worst case. The enhancer stays off for a 0.1 V step and turns on once per hold from 0.2 V (ss_cold) or 0.5 V (ff_hot). doc/sweeps.md gives the tables.
+
+![OTA core](ota_core.png)
+
+The drawn OTA core, 63.6 µm by 176.0 µm (`make plot` from the GDS that `make layout` builds). The input pair is common-centroid with dummies, and each enhancer mirror lies in one row with its reference.
+
+## Model
+
+model/laosha_sha.sv is a real-number SystemVerilog model of the SHA with the same ports as the sha less vcm, iref and p2b. It covers finite gain, two-slope slewing with the enhancer's turn-on and turn-off, single-pole settling and the sampled noise. Its parameters come from block runs at the corner by the model bench, and its settling agrees with the transistors as given in the table above. The noise is an estimate from .noise of the hold configuration plus the sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The model has no distortion term.
+
+## Known limits
+
+- The bootstrapped switch puts up to 3.607 V across a device at 3.6 V (ff_hot), 7 mV over vdd for about a nanosecond while the input edges couple the switch gate below vss (block bench, schematic). The design notes give three attempts, the best at 3.604 V.
+- While the stage slews the outputs overshoot by 70 to 80 mV per side after a full-scale step at 1 MS/s, and by up to 104 mV after a 1 V step (step sweep, ff_hot), above the 20 mV overshoot line of the settling budget. No output-branch device that carries current leaves saturation meanwhile (`make headroom`, schematic, ss_cold), and the held value settles far inside its limit.
+- The load is 1.5 pF of kit capacitors per side behind a switch. It is not drawn; the drawn core is the OTA with its enhancer and CMFB.
