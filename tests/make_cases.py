@@ -207,6 +207,16 @@ def model_case(name, taus, share=0.7):
           [time, p2, 1.5 + diff / 2, 1.5 - diff / 2, np.full_like(time, 1.5)])
 
 
+def beta_case(name, beta):
+    """An .ac table whose top plates carry beta times the output, with a pole at 1 MHz."""
+    frequency = np.logspace(3, 7, 41)
+    output = 1 / (1 + 1j * frequency / 1e6)
+    columns = [frequency]
+    for value in (np.ones_like(output) / 2, -np.ones_like(output) / 2, beta * output / 2, -beta * output / 2, output / 2, -output / 2):
+        columns += [value.real, value.imag]
+    write(name, ["frequency"] + [n for n in ("v(xgp)", "v(xgn)", "v(xp)", "v(xn)", "v(outp)", "v(outn)") for _ in (0, 1)], columns)
+
+
 def noise_case(name, contributions):
     """A print of the integrated noise: onoise_total and one line for each part."""
     with open(os.path.join(HERE, name), "w") as handle:
@@ -283,6 +293,8 @@ def main():
     model_case("model_rise_slower.txt", taus=[18e-9, 18e-9, 24e-9, 18e-9, 30e-9])
     model_case("model_fall_slower.txt", taus=[18e-9, 30e-9, 18e-9, 24e-9, 18e-9])
     noise_case("model_noise.txt", [60e-6, 80e-6])
+    beta_case("model_beta.txt", 0.9)
+    beta_case("model_beta_high.txt", 1.5)
     noise_case("model_noise_negative.txt", [60e-6, -80e-6])
     damaged_cases()
 

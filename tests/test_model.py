@@ -12,7 +12,7 @@ MEAS = os.path.join(HERE, "..", "meas")
 sys.path.insert(0, MEAS)
 
 import model  # noqa: E402
-from wave import MeasureError, Transient  # noqa: E402
+from wave import MeasureError, Sweep, Transient  # noqa: E402
 
 
 def holds(name):
@@ -79,6 +79,24 @@ def test_holds_refuse_bad_tables(name):
 def test_holds_need_both_directions():
     with pytest.raises(MeasureError):
         model.full_scale_holds(Transient(os.path.join(CASES, "model_slew.txt")), 1.9e-6, 3.3)
+
+
+# ---- LOOP FIT
+
+def test_loop_fit_reads_beta(monkeypatch):
+    monkeypatch.setattr(model, "loop_measure", lambda *sweeps: {"gain_db": 80.0, "ugf_mhz": 10.0, "pm_deg": 85.0})
+    sweep = Sweep(os.path.join(CASES, "model_beta.txt"))
+    fit = model.loop_fit(sweep, sweep, sweep, sweep)
+    assert fit["beta"] == pytest.approx(0.9, rel=1e-6)
+    assert fit["a0"] == pytest.approx(10000.0, rel=1e-6)
+    assert fit["tau_loop_ns"] == pytest.approx(15.915, rel=1e-3)
+
+
+def test_loop_fit_refuses_a_feedback_factor_above_one(monkeypatch):
+    monkeypatch.setattr(model, "loop_measure", lambda *sweeps: {"gain_db": 80.0, "ugf_mhz": 10.0, "pm_deg": 85.0})
+    sweep = Sweep(os.path.join(CASES, "model_beta_high.txt"))
+    with pytest.raises(MeasureError):
+        model.loop_fit(sweep, sweep, sweep, sweep)
 
 
 # ---- NOISE
