@@ -183,4 +183,4 @@ The model bench (`signoff sim signoff/laosha.toml model --corner C`) fits both p
 
 ## Simulation time
 
-One settle_fast run (6.1 µs of the whole SHA) takes 17 s of CPU at tt on the extracted core (`signoff sim signoff/laosha.toml settle_fast` under `/usr/bin/time`, one run alone, 2026-12-25). The whole CI job, `.ci/run` on a fresh clone of commit 0d63893 with an empty HOME and 8 cores, took 12 min 26 s of wall time and 93 min of CPU on 2026-12-25 (`/usr/bin/time -v`). Its slowest benches were the tone runs, 196 to 209 s each at the three corners, read from the file times of their run folders.
+One settle_fast run (6.1 µs of the whole SHA) takes 17 s of CPU at tt on the extracted core (`signoff sim signoff/laosha.toml settle_fast` under `/usr/bin/time`, one run alone, 2026-12-25). One model bench run takes about 4 min of CPU at tt, most of it the whole SHA's settle_slow deck (`make sndr-sweep` under `/usr/bin/time`, 244 s). The whole CI job, `.ci/run` on a fresh clone of commit 97c1554 with an empty HOME and 8 cores, took 24 min 40 s of wall time and 134 min of CPU on 2026-12-25 (`/usr/bin/time -v`), against the 30 minutes and 180 CPU-minutes it aims at. Its fault runs took 516 s, the longest of them the enhancer fault, which reruns the model bench at every corner.
