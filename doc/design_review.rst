@@ -158,7 +158,7 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - Overshoot of 60 and 97 mV per side (tt, ff_hot) against the 20 mV budget line, and the CM moved by up to 161 mV while the stage slewed.
      - minor
      - Shown, not mended: no device of the output branch that carries current leaves saturation at the CM peak.
-     - ``make headroom`` at ss_cold, schematic: the sinks, cascodes and top sources keep at least 15.5 mV of saturation margin at 1 MS/s and 120 mV at 125 kS/s while the CM swings from -148 mV to +69 mV. The NMOS cascode whose folding node sits at the clamp is cut off (below 0.1 µA) and drops below its saturation voltage for about 19 ns, which the bench leaves out (its deck rerun by hand with the device currents written out, commit a0ee1e3).
+     - ``make headroom`` at ss_cold, schematic: the sinks, cascodes and top sources keep at least 15.5 mV of saturation margin at 1 MS/s and 120 mV at 125 kS/s while the CM swings from -148 mV to +69 mV. The NMOS cascode whose folding node sits at the clamp is cut off (below 0.1 µA) and drops below its saturation voltage for about 19 ns, which the bench leaves out (its deck rerun by hand with the device currents written out, commit a0ee1e3). After the vbcm replica change (``make headroom`` on commit 0456b8f): at least 19.0 mV and 124 mV, with the CM from -148 mV to +67 mV (1 MS/s).
    * - DR30
      - en falling in the middle of a hold had no bench (DR10).
      - minor

@@ -83,7 +83,7 @@ Settling times below are from the model bench of the same run, the worse of both
 | ss_cold | 205 ns, 207 ns | 1186 ns, 1186 ns |
 | ff_hot | 204 ns, 200 ns | 1103 ns, 1075 ns |
 
-The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from the command of `make crossings` on commit b739b6c. Every row of those benches holds there, the project's own 5 mV line for the held CM included. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending with three recorded attempts. While the stage slews, the overshoot is 70 to 80 mV per side at 1 MS/s (extracted core), and in the results run of commit 957d8e6 the output CM moved by up to 150 mV. `make headroom` on commit 957d8e6 shows on the schematic at ss_cold that every output-branch device that carries current keeps at least 15.5 mV of saturation margin meanwhile.
+The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from the command of `make crossings` on commit b739b6c. Every row of those benches holds there, the project's own 5 mV line for the held CM included. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending with three recorded attempts. While the stage slews, the overshoot is 70 to 80 mV per side at 1 MS/s (extracted core). `make headroom` on commit 0456b8f shows on the schematic at ss_cold that the output CM moves from -148 mV to +67 mV at 1 MS/s (-153 mV to +88 mV at 125 kS/s) and that every output-branch device that carries current keeps at least 19.0 mV (1 MS/s) and 124 mV (125 kS/s) of saturation margin meanwhile.
 
 The sweeps of doc/sweeps.md add settling against step size, the tone at input common modes of vcm ± 0.3 V and the model's SNDR against amplitude.
 

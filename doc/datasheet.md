@@ -144,5 +144,5 @@ model/laosha_sha.sv is a real-number SystemVerilog model of the SHA with the sam
 ## Known limits
 
 - The bootstrapped switch puts up to 3.607 V across a device at 3.6 V (ff_hot), 7 mV over vdd for about a nanosecond while the input edges couple the switch gate below vss (block bench, schematic). The design notes give three attempts, the best at 3.604 V.
-- While the stage slews the outputs overshoot by 70 to 80 mV per side after a full-scale step at 1 MS/s, and by up to 104 mV after a 1 V step (step sweep, ff_hot), above the 20 mV overshoot line of the settling budget. No output-branch device that carries current leaves saturation meanwhile (`make headroom`, schematic, ss_cold), and the held value settles far inside its limit.
+- While the stage slews the outputs overshoot by 70 to 80 mV per side after a full-scale step at 1 MS/s, and by up to 104 mV after a 1 V step (step sweep, ff_hot), above the 20 mV overshoot line of the settling budget. The output CM moves by up to 153 mV meanwhile. No output-branch device that carries current leaves saturation (at least 19.0 mV of margin, `make headroom` on commit 0456b8f, schematic, ss_cold), and the held value settles far inside its limit.
 - The load is 1.5 pF of kit capacitors per side behind a switch. It is not drawn; the drawn core is the OTA with its enhancer and CMFB.
