@@ -16,9 +16,10 @@ from wave import MeasureError, Sweep, Transient, fail, holds, report, settle_tim
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAP = 1e-12
 MODES = {
-    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6, "periods": 6},
-    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "periods": 6},
+    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6},
+    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6},
 }
+PERIODS = 6
 SPICE_ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
                           r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
                           r"is not a valid .* line")
@@ -254,6 +255,17 @@ def icarus(folder, name, arguments):
         raise MeasureError(f"model run {name} failed; see {folder}/{name}.log")
 
 
+def tone_sndr(folder, samples, cycles, amplitude=1.0):
+    """SNDR of the model's held samples of a coherent tone at 1 MS/s, differential peak amplitude in volts."""
+    table = os.path.join(os.path.abspath(folder), f"tone_{amplitude:g}.txt")
+    icarus(folder, f"tone_{amplitude:g}", [f"+out={table}", "+stimulus=tone", "+speed=1", f"+samples={samples}",
+                                           f"+cycles={cycles}", "+period_ns=1000", f"+amplitude={amplitude:g}"])
+    held = np.loadtxt(table, skiprows=1, ndmin=2)
+    if held.shape[0] != samples:
+        raise MeasureError(f"{table}: {held.shape[0]} held samples, {samples} expected")
+    return sndr(held[:, 1], cycles)
+
+
 NOISE_CONTROL = """
 .control
 * Noise of the held output at the SAR load. The 1 GOhm ties are bench parts and
@@ -301,7 +313,7 @@ def model_figures(folder, fits, transistors, seed, samples, cycles):
     for mode, timing in MODES.items():
         table = os.path.join(folder, f"model_{mode}.txt")
         icarus(folder, f"model_{mode}", [f"+out={table}", "+stimulus=steps", f"+speed={int(mode == 'fast')}",
-                                         f"+periods={timing['periods']}", f"+period_ns={timing['period'] * 1e9:g}"])
+                                         f"+periods={PERIODS}", f"+period_ns={timing['period'] * 1e9:g}"])
         model = full_scale_holds(Transient(table), timing["start"], 3.3)
         ours = settling(model, timing["window"], timing["instant"])
         theirs = settling(transistors[mode], timing["window"], timing["instant"])
@@ -319,13 +331,7 @@ def model_figures(folder, fits, transistors, seed, samples, cycles):
             f"transistor_slew_{mode}_v": min(theirs["slew_rise_v"], theirs["slew_fall_v"]),
         })
 
-    table = os.path.join(folder, "model_tone.txt")
-    icarus(folder, "model_tone", [f"+out={table}", "+stimulus=tone", "+speed=1", f"+samples={samples}",
-                                  f"+cycles={cycles}", "+period_ns=1000"])
-    held = np.loadtxt(table, skiprows=1, ndmin=2)
-    if held.shape[0] != samples:
-        raise MeasureError(f"{table}: {held.shape[0]} held samples, {samples} expected")
-    figures["sndr_db"] = sndr(held[:, 1], cycles)
+    figures["sndr_db"] = tone_sndr(folder, samples, cycles)
     return figures
 
 

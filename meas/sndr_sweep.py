@@ -5,10 +5,8 @@ import os
 import shutil
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model import icarus, sndr  # noqa: E402
+from model import tone_sndr  # noqa: E402
 from wave import MeasureError, fail  # noqa: E402
 
 AMPLITUDES = (0.01, 0.03, 0.1, 0.3, 0.5, 0.7, 0.9, 1.0)
@@ -18,19 +16,9 @@ def sweep(parameters, folder, amplitudes, samples, cycles):
     """SNDR in dB for each differential peak amplitude in volts."""
     if not os.path.isfile(parameters):
         raise MeasureError(f"{parameters}: no such file")
-    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     shutil.copy(parameters, os.path.join(folder, "laosha_params.svh"))
-    results = []
-    for amplitude in amplitudes:
-        table = os.path.join(folder, f"tone_{amplitude:g}.txt")
-        icarus(folder, f"tone_{amplitude:g}", [f"+out={table}", "+stimulus=tone", "+speed=1", f"+samples={samples}",
-                                               f"+cycles={cycles}", "+period_ns=1000", f"+amplitude={amplitude:g}"])
-        held = np.loadtxt(table, skiprows=1, ndmin=2)
-        if held.shape[0] != samples:
-            raise MeasureError(f"{table}: {held.shape[0]} held samples, {samples} expected")
-        results.append((amplitude, sndr(held[:, 1], cycles)))
-    return results
+    return [(amplitude, tone_sndr(folder, samples, cycles, amplitude)) for amplitude in amplitudes]
 
 
 def main(argv=None):

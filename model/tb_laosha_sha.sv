@@ -129,19 +129,13 @@ module tb_laosha_sha;
     check("p2 is low in the sample phase after en rises", p2 === 1'b0, $sformatf("p2 %b", p2));
 
     // Held value against the input, both speeds
-    for (index = 0; index < 4; index = index + 1) begin
-      speed = 1'b1;
-      hold(held_inputs[index], FAST_NS, value);
-      check($sformatf("1 MS/s hold of %g V ends at vid*A0*BETA/(1+A0*BETA) within 1 uV", held_inputs[index]),
-            near(value, closed_loop(held_inputs[index], 1'b1), 1e-6),
-            $sformatf("held %.9f V, expected %.9f V", value, closed_loop(held_inputs[index], 1'b1)));
-    end
-    for (index = 0; index < 4; index = index + 1) begin
-      speed = 1'b0;
-      hold(held_inputs[index], SLOW_NS, value);
-      check($sformatf("125 kS/s hold of %g V ends at vid*A0*BETA/(1+A0*BETA) within 1 uV", held_inputs[index]),
-            near(value, closed_loop(held_inputs[index], 1'b0), 1e-6),
-            $sformatf("held %.9f V, expected %.9f V", value, closed_loop(held_inputs[index], 1'b0)));
+    for (index = 0; index < 8; index = index + 1) begin
+      speed = index < 4;
+      hold(held_inputs[index % 4], speed ? FAST_NS : SLOW_NS, value);
+      check($sformatf("%s hold of %g V ends at vid*A0*BETA/(1+A0*BETA) within 1 uV", speed ? "1 MS/s" : "125 kS/s",
+                      held_inputs[index % 4]),
+            near(value, closed_loop(held_inputs[index % 4], speed), 1e-6),
+            $sformatf("held %.9f V, expected %.9f V", value, closed_loop(held_inputs[index % 4], speed)));
     end
 
     // Sample phase
