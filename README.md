@@ -4,7 +4,7 @@ Laosha is a fully differential flip-around sample-and-hold amplifier for the 12-
 
 The OTA is a PMOS-input folded cascode with adaptive biasing of its output branch. A sense device on each folding node is off at rest and, while the stage slews, adds current to the top source of its own side and to the folding sink of the other side. A diode clamp on each folding node takes the spare tail current (tail 1.25 times the sink), so the boost has a ceiling set by the bias and scales with the speed pin. Each sense current first fills a dead zone taken from the bias, so the enhancer has no small-signal gain at rest.
 
-The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted netlist. The SHA settles a 2 V differential step to within 1 mV in about 205 ns of the 380 ns at 1 MS/s on 44.5 µA, and in about 1.2 µs of the 3.5 µs at 125 kS/s on 5.6 µA. A real-number SystemVerilog model, fitted from block runs at each corner, stands in for it in system simulations of the SAR. doc/datasheet.md is the datasheet.
+The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted netlist. The SHA settles a 2 V differential step to within 1 mV in about 205 ns of the 380 ns at 1 MS/s on 44.5 µA, and in about 1.2 µs of the 3.5 µs at 125 kS/s on 5.6 µA (results run of commit b624c0b, extracted core, worst corner and tt supply current). A real-number SystemVerilog model, fitted from block runs at each corner, stands in for it in system simulations of the SAR. doc/datasheet.md is the datasheet.
 
 ```
               clk ──► clkgen ──► p1 p1e p2 (and complements), p2 to the SAR
@@ -165,7 +165,7 @@ model/laosha_sha.sv is a real-number SystemVerilog model of the SHA for system s
 
 The model bench (`signoff sim signoff/laosha.toml model --corner C`) fits both parameter sets at the corner from three block runs on the extracted core: the loop bench in the hold configuration with a noise analysis (A0, β and the noise), and the core and bias in the SHA's hold network with ideal clock phases (benches/model/slew_fast.sp and slew_slow.sp: plain and boosted slew rates, turn-on, threshold, overshoot and recovery). The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the held output's noise from .noise of the hold configuration, with the sampled kT/C of both capacitors added. The bench then runs the model in Icarus with the stimulus of the settle benches and the whole SHA's settle_fast and settle_slow decks on transistors, compares the two, and runs the model on a 4096-sample tone for the SNDR. The design notes (Model) give the three attempts that led to this fit.
 
-`make model-test` runs the self-checking testbench model/tb_laosha_sha.sv in Icarus Verilog and fails on any missed check, an unknown p2 or a NaN output. model/drive_laosha_sha.sv is the stimulus bench that the model bench compiles with its fitted laosha_params.svh. A 4096-sample tone at 1 MS/s takes about 7 s of CPU.
+`make model-test` runs the self-checking testbench model/tb_laosha_sha.sv in Icarus Verilog and fails on any missed check, an unknown p2 or a NaN output. model/drive_laosha_sha.sv is the stimulus bench that the model bench compiles with its fitted laosha_params.svh. A 4096-sample tone at 1 MS/s takes about 7 s of CPU (`vvp` of the drive bench with its default parameters, one run alone, 2026-12-25).
 
 ## Layout of the project
 

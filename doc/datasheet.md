@@ -1,6 +1,6 @@
 # Laosha sample-and-hold amplifier
 
-Laosha is a fully differential flip-around sample-and-hold amplifier (SHA) for the 12-bit SAR of a sensor-interface chip, built from the 3.3 V sg13_hv devices of IHP SG13G2. It holds a 2 V differential full-scale input to within 1 mV for the SAR, at 1 MS/s on about 45 µA or at 125 kS/s on about 6 µA. A speed pin selects the rate and scales every bias current 8:1.
+Laosha is a fully differential flip-around sample-and-hold amplifier (SHA) for the 12-bit SAR of a sensor-interface chip, built from the 3.3 V sg13_hv devices of IHP SG13G2. It holds a 2 V differential full-scale input to within 1 mV for the SAR, at 1 MS/s on about 45 µA or at 125 kS/s on about 6 µA (run A below, extracted core, tt). A speed pin selects the rate and scales every bias current 8:1.
 
 One 1 pF MIM capacitor per side samples the input on its bottom plate through a bootstrapped switch and then flips around the OTA as the feedback capacitor, so the held output equals the sampled input with no capacitor ratio in the gain. The OTA is a PMOS-input folded cascode whose output branch is biased adaptively. A sense device on each folding node is off at rest and, only while the stage slews, adds current to the top source of its own side and to the folding sink of the other side, up to a ceiling taken from the bias. A switched-capacitor CMFB sets the output common mode to vcm.
 
@@ -105,9 +105,9 @@ At the crossings of the specification's ranges (ss or ff devices at -40 °C and 
 
 ## Timing
 
-clk high is the sample phase p1. p1e opens the top plates at least 2 ns before p1 opens the bootstrapped switches, so the falling edge of p1e is the sampling instant. p2 rises at least 2 ns after p1 falls. In hold the flip switches and the SAR's switch close, and the held value is taken by the SAR at the end of the hold. Every gap between the phases is 2.5 ns or more and under 10 ns at the sign-off corners and at the crossings (block_clkgen). The SAR capacitor still holds the previous sample when p2 rises, so a full-scale change reaches the load as a 2 V differential step.
+clk high is the sample phase p1. p1e opens the top plates at least 2 ns before p1 opens the bootstrapped switches, so the falling edge of p1e is the sampling instant. p2 rises at least 2 ns after p1 falls. In hold the flip switches and the SAR's switch close, and the held value is taken by the SAR at the end of the hold. Every gap between the phases is 2.5 ns or more and under 10 ns at the sign-off corners (run A) and at the crossings (commit b739b6c), from block_clkgen on the schematic. The SAR capacitor still holds the previous sample when p2 rises, so a full-scale change reaches the load as a 2 V differential step.
 
-With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. After en rises, or after speed changes together with the clock, the held output CM is within 20 mV of vcm by the fourth hold.
+With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. After en rises, or after speed changes together with the clock, the held output CM is within 20 mV of vcm by the fourth hold (cm_fast at tt, `make plots` on commit b624c0b, extracted core).
 
 ## Curves
 

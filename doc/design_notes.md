@@ -104,7 +104,14 @@ The model bench fits its parameters from three block runs at the corner it is gi
   The third is kept, with two mends for 125 kS/s at ff_hot, where the boost surges to twice its plateau within 60 ns and no plain stretch is longer than 15 ns. There the boosted line is a straight line through the whole boosted stretch and meets the plain one before the hold starts, so the boost counts as on from the start, and the slope is taken every 0.5 ns and smoothed over 2 ns in both modes (it had been smoothed over 16 ns at 125 kS/s). The loop crossover is still fitted and printed (tau_loop_ns). The slew error is read at 60 ns (1 MS/s) and 240 ns (125 kS/s), inside the shortest slew of each mode. 480 ns had fallen within 75 mV of the end of the slew at ff_hot, where a 10 % row reads the last few millivolts.
 - **Final value read during the load switch's own edge.** The slew bench read its held values 1 ns before p2 crosses its middle, as settle.py does. With the 2 ns bench edges the load switch is already opening there, and at ff_hot the held values read 1.1 % high. Fix: the model bench reads every final value, on the slew bench, the whole SHA and the model alike, 3 ns before p2 falls.
 - **Plain rate hidden by the surge.** With the first smoothing window of 16 ns at 125 kS/s, the plain stretch at ss_cold started inside the charge sharing of the first nanoseconds and read a negative rate. Fix: the fit starts 5 ns into the hold plus the 2 ns smoothing window in both modes.
+- **Noise analysis ran without data.** The first noise run, appended to the loop deck, stopped with "no data saved for Noise analysis", because the loop deck saves only the vectors its .ac runs need. Fix: `save all` before the noise analysis, which prints the integrated figures of the current plot.
+- **Turn-off lag out of reach.** The lag that reproduces the overshoot is solved from the push of the boost against the pole. At 125 kS/s and ff_hot (before the finer slope grid of the third attempt) and with the enhancer fault at ss_cold, the boost fades out well above the target and no lag could reach the overshoot, so the bench stopped. Fix: there the lag is the time from the threshold to the overshoot peak.
+- **Relative folder in the SNDR sweep.** The first `make sndr-sweep` stopped in its sweep script, which gave the model a folder relative to the project while the model runs in that folder. Fix: the model runs take absolute folders (commit 185d6f0).
 - **Noise of the held output.** The 1 GΩ ties of the loop bench would add their kT/C across the top plates, so the noise analysis makes them silent. The sampled kT/C of both Cs, 2kT/(β·Cs), is added to the .noise figure. The fully-on load and flip switches read 22 µV and 10 µV of channel noise each at tt, where the switch alone would give kT/C of the load, because the closed-loop output resistance of the OTA (about 10 kΩ by estimate) shares that noise and is counted in the OTA's part. Every part of the print is checked for a negative or missing value.
+
+## Planted faults
+
+- **Enhancer fault that no row caught.** The slip must move a figure of the model. A gate of a top boost on the other side's sense node cannot be drawn by the layout script without its gate track running over the other one, which shorts the two sense nodes, so it would not be the same slip in schematic and layout. Top boosts drawn with one finger instead of two moved the fitted boosted rate only from 21.1 to 18.3 V/µs at tt, still above the 18 V/µs of model_boost_fast, and shortened the transistors' settling (190 ns against 201 ns), because the smaller boost overshoots less (`signoff sim signoff/laosha.toml model --corner tt` on a patched copy, extracted core). Kept: both enhancer diodes at 8 µm, which halves every boost ratio and gives 13.1 to 16.6 V/µs.
 
 ## Bias
 
