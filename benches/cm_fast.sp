@@ -22,8 +22,8 @@ Vinns innm 0 pulse(0 1.0 {change+0.75*slow} 2n 2n {slow-2n} {2*slow})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(outp) v(outn) v(vcm)
+save v(xdut.p2) v(p2e) v(outp) v(outn) v(vcm)
 tran 0.1n 128u 0 5n
-wrdata cm.txt v(p2) v(outp) v(outn) v(vcm)
+wrdata cm.txt v(xdut.p2) v(p2e) v(outp) v(outn) v(vcm)
 .endc
 .end

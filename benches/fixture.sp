@@ -17,12 +17,14 @@ Rinn inns inn 250
 Rclk clks clk 1k
 
 * SAR LOAD
-* The SAR's sampling switch on p2 and its 1.5 pF per side.
-.subckt sar_load outp outn p2 p2b vdd vss
-XNlp outp p2 loadp vss sg13_hv_nmos w=4u l=0.5u          ; a plausible SAR sampling switch, half the flip switch
-XPlp outp p2b loadp vdd sg13_hv_pmos w=8u l=0.5u         ; twice the NMOS
-XNln outn p2 loadn vss sg13_hv_nmos w=4u l=0.5u          ; as XNlp
-XPln outn p2b loadn vdd sg13_hv_pmos w=8u l=0.5u         ; as XPlp
+* A plain transmission gate on p2e and 1.5 pF per side, as a SAR's sampling input
+* would have. Its channel charge follows the signal, which is the SAR's own error,
+* so sar_view places the same load on an ideal held source to tell it apart.
+.subckt sar_load outp outn sample sampleb vdd vss
+XNlp outp sample loadp vss sg13_hv_nmos w=4u l=0.5u      ; a plausible SAR sampling switch, half the flip switch
+XPlp outp sampleb loadp vdd sg13_hv_pmos w=8u l=0.5u     ; twice the NMOS
+XNln outn sample loadn vss sg13_hv_nmos w=4u l=0.5u      ; as XNlp
+XPln outn sampleb loadn vdd sg13_hv_pmos w=8u l=0.5u     ; as XPlp
 XClp loadp vss cap_cmim w=31.57u l=31.57u                ; 1.5 pF, the load of the specification
 XCln loadn vss cap_cmim w=31.57u l=31.57u                ; as XClp
 .ends sar_load

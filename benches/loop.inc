@@ -13,16 +13,16 @@ Vspeed speed 0 {speed_level}
 Vclk clks 0 dc 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
 Vinp inps 0 1.5
 Vinn inns 0 1.5
-Xclk clk en p1 p1b p1e p1eb p2 p2b vdd 0 clkgen
+Xclk clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd 0 clkgen
 Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd 0 bias
 Xwires vbp vbpc vbnc vbn vbcm 0 bias_wires
 
 * HOLD NETWORK AND CORE AS IN THE SHA
-Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd 0 sha_hold
+Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b rdy rdyb vdd 0 sha_hold
 Xcore xgn xgp outp outn vctl vtop vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
 
 * SAR LOAD
-Xload outp outn p2 p2b vdd 0 sar_load
+Xload outp outn p2e p2eb vdd 0 sar_load
 
 * LOOP BREAKS
 Vinjp xgp xp dc 0 ac 0

@@ -13,8 +13,8 @@ Vinn inns 0 1.5
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(outp) v(outn) v(vcm)
+save v(xdut.p2) v(p2e) v(outp) v(outn) v(vcm)
 tran 0.1n 8u 0 5n
-wrdata offset.txt v(p2) v(outp) v(outn) v(vcm)
+wrdata offset.txt v(xdut.p2) v(p2e) v(outp) v(outn) v(vcm)
 .endc
 .end

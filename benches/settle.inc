@@ -7,7 +7,7 @@ Ven en 0 pwl(0 0 0.2u 0 0.202u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(outp) v(outn) v(vcm) i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn)
+save v(xdut.p2) v(p2e) v(outp) v(outn) v(vcm) i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn)
 tran 0.1n $&stop 0 5n
-wrdata settle.txt v(p2) v(outp) v(outn) i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn) v(vcm)
+wrdata settle.txt v(xdut.p2) v(p2e) v(outp) v(outn) i(vdd) v(xdut.xcore.foldp) v(xdut.xcore.foldn) v(vcm)
 .endc

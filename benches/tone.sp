@@ -17,8 +17,8 @@ Vinn inns 0 sin({vicm} -0.5 {ftone})
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns) v(vcm)
+save v(xdut.p2) v(p2e) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns) v(vcm)
 tran 0.1n 69u 0 5n
-wrdata tone.txt v(p2) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns) v(vcm)
+wrdata tone.txt v(xdut.p2) v(p2e) v(xdut.p1e) v(outp) v(outn) v(inps) v(inns) v(vcm)
 .endc
 .end

@@ -14,14 +14,52 @@ xp pull a vdd vdd sg13_hv_pmos w={wp} l=0.45u ng=1
 xlong y vss pull vdd sg13_hv_pmos w={wp} l={lenp} ng=1
 .ends clkgen_slow
 
-.subckt clkgen clk en p1 p1b p1e p1eb p2 p2b vdd vss
+* FLIP-FLOP
+* Rising-edge D flip-flop, cleared while en is low. The master clears to a stored 0
+* rather than forcing its output, so an en that rises in the middle of clk high
+* cannot pass a 1 to the slave before the next rising edge.
+.subckt clkgen_flop d q ck ckb en enb vdd vss
+xm_pass_n a ckb d vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ master transparent while clk is low
+xm_pass_p a ck d vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
+xm_nand_n1 b a stack vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
+xm_nand_n2 stack en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_nand_p1 b a vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
+xm_nand_p2 b en vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
+xm_back b back vdd vss clkgen_inv wn=0.5u wp=0.6u
+xm_hold_n a ck back vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ master holds while clk is high
+xm_hold_p a ckb back vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
+xs_pass_n c ck b vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave transparent while clk is high
+xs_pass_p c ckb b vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
+xs_nor_n1 q c vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xs_nor_n2 q enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xs_nor_p1 q c mid vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ series pair, twice the inverter width
+xs_nor_p2 mid enb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1
+xs_back q back_q vdd vss clkgen_inv wn=0.5u wp=0.6u
+xs_hold_n c ckb back_q vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave holds while clk is low
+xs_hold_p c ck back_q vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
+.ends clkgen_flop
 
-* CLOCK INPUT AND ENABLE
+.subckt clkgen clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss
+
+* CLOCK INPUT
 xclk_inv clk clk_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, mid-rail trip keeps the duty cycle
+xclk_buf clk_b clk_a vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, true clock for the flip-flops
+
+* READY AFTER ENABLE
+* rdy rises on the second rising clk edge after en, one to two periods later, when
+* the bias has settled. Until then clkgen rests in p1 and the SHA holds its outputs
+* at vcm and the CMFB output at vbcm, so the first hold starts near its steady CM.
+xen_inv en en_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives four small gates
+xfirst vdd armed clk_a clk_b en en_b vdd vss clkgen_flop
+xsecond armed ready_q clk_a clk_b en en_b vdd vss clkgen_flop
+xready_inv ready_q rdyb vdd vss clkgen_inv wn=1u wp=2.5u $ drives the output clamps and the CMFB preset
+xready rdyb rdy vdd vss clkgen_inv wn=1u wp=2.5u $ as rdyb
+
+* SAMPLE REQUEST
 xreq_n1 sample_req clk_b stack0 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
-xreq_n2 stack0 en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
+xreq_n2 stack0 rdy vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
 xreq_p1 sample_req clk_b vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
-xreq_p2 sample_req en vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
+xreq_p2 sample_req rdy vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xhold_req sample_req hold_req vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum
 
 * BREAK-BEFORE-MAKE FEEDBACK
@@ -59,9 +97,26 @@ xdrive_p1 late_n p1 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 2
 * HOLD PHASE
 xhold_slow hold_set_n hold_slow vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=5u $ 5u pull-up sets the p1 to p2 gap
 xhold_sharp hold_slow hold_sharp vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, restores the edge
-xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
-xhold_n hold hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
-xdrive_p2b hold p2b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives two small gates
+
+* LATE END OF HOLD
+* The flip switches open only after the SAR's switch (p2e) has opened, so the SHA
+* still drives the SAR load through a closed loop while the SAR samples.
+xrelease hold release vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=10u $ 10u pull-up sets the p2e to p2 gap
+xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
+xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
+xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+
+* SAR PHASE
+* p2e rises only once p2 is high and falls as soon as the hold ends.
+xsar_n1 sar_n hold stack3 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
+xsar_n2 stack3 p2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
+xsar_p1 sar_n hold vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
+xsar_p2 sar_n p2 vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
+xsar sar_n sar vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
+xsar_b sar sar_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
+xdrive_p2eb sar p2eb vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xdrive_p2e sar_b p2e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 
 .ends clkgen

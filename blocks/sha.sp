@@ -5,7 +5,7 @@
 * Everything of the sha level between the clock phases and the core: sampling
 * switches, Cs, top-plate, flip and short switches, power-down clamps and wire loads.
 * The loop benches use it too, with their loop breaks between xp, xn and the core.
-.subckt sha_hold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd vss
+.subckt sha_hold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b rdy rdyb vdd vss
 
 * SAMPLING
 Xswp inp bp p1 p1b vdd vss bootsw
@@ -30,11 +30,13 @@ XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u            ; as XPfp
 XNsh outp p1 outn vss sg13_hv_nmos w=4u l=0.5u             ; half the flip switch, the outputs only need to meet within p1
 XPsh outp p1b outn vdd sg13_hv_pmos w=8u l=0.5u            ; twice the NMOS, as in the flip switch
 
-* POWER-DOWN CLAMPS
-XNzp outp enb vcm vss sg13_hv_nmos w=1u l=0.5u             ; minimum, pulls 1.5 pF to vcm in power-down and leaks little in hold
-XPzp outp en vcm vdd sg13_hv_pmos w=1u l=0.5u              ; minimum, as XNzp
-XNzn outn enb vcm vss sg13_hv_nmos w=1u l=0.5u             ; as XNzp
-XPzn outn en vcm vdd sg13_hv_pmos w=1u l=0.5u              ; as XPzp
+* OUTPUT CLAMPS
+* They hold the outputs at vcm in power-down and until rdy, the first period after
+* enable, so that the first hold starts from the steady CM.
+XNzp outp rdyb vcm vss sg13_hv_nmos w=1u l=0.5u            ; minimum, pulls 1.5 pF to vcm within a period and leaks little in hold
+XPzp outp rdy vcm vdd sg13_hv_pmos w=1u l=0.5u             ; minimum, as XNzp
+XNzn outn rdyb vcm vss sg13_hv_nmos w=1u l=0.5u            ; as XNzp
+XPzn outn rdy vcm vdd sg13_hv_pmos w=1u l=0.5u             ; as XPzp
 
 * ESTIMATED WIRE LOADS
 * Until the top level is drawn, each net carries the capacitance of a plausible route.
@@ -64,10 +66,10 @@ Cwire_vbn vbn vss 30f                                        ; as vbp
 Cwire_vbcm vbcm vss 30f                                      ; as vbp, to the CMFB refresh switches
 .ends bias_wires
 
-.subckt sha inp inn outp outn vcm iref clk speed en p2 p2b vdd vss
+.subckt sha inp inn outp outn vcm iref clk speed en p2e p2eb vdd vss
 
 * CONTROL
-Xclk clk en p1 p1b p1e p1eb p2 p2b vdd vss clkgen
+Xclk clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss clkgen
 XNe enb en vss vss sg13_hv_nmos w=1u l=0.5u                ; small, en is static and enb drives only a few gates
 XPe enb en vdd vdd sg13_hv_pmos w=2u l=0.5u                ; twice the NMOS for a balanced trip point
 
@@ -76,7 +78,7 @@ Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd vss bias
 Xwires vbp vbpc vbnc vbn vbcm vss bias_wires
 
 * HOLD NETWORK
-Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd vss sha_hold
+Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b rdy rdyb vdd vss sha_hold
 
 * CORE
 * Cs top plate xp feeds the OTA input that pulls outp down, which closes the loop through Cs.

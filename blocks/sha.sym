@@ -34,8 +34,8 @@ B 5 -152.5 -2.5 -147.5 2.5 {name=iref dir=in}
 B 5 -152.5 37.5 -147.5 42.5 {name=clk dir=in}
 B 5 -152.5 57.5 -147.5 62.5 {name=speed dir=in}
 B 5 -152.5 77.5 -147.5 82.5 {name=en dir=in}
-B 5 147.5 37.5 152.5 42.5 {name=p2 dir=out}
-B 5 147.5 57.5 152.5 62.5 {name=p2b dir=out}
+B 5 147.5 37.5 152.5 42.5 {name=p2e dir=out}
+B 5 147.5 57.5 152.5 62.5 {name=p2eb dir=out}
 B 5 -2.5 -132.5 2.5 -127.5 {name=vdd dir=inout}
 B 5 -2.5 127.5 2.5 132.5 {name=vss dir=inout}
 T {inp} -125 -80 0 0 0.2 0.2 {vcenter=true}
@@ -47,8 +47,8 @@ T {iref} -125 0 0 0 0.2 0.2 {vcenter=true}
 T {clk} -125 40 0 0 0.2 0.2 {vcenter=true}
 T {speed} -125 60 0 0 0.2 0.2 {vcenter=true}
 T {en} -125 80 0 0 0.2 0.2 {vcenter=true}
-T {p2} 125 40 0 1 0.2 0.2 {vcenter=true}
-T {p2b} 125 60 0 1 0.2 0.2 {vcenter=true}
+T {p2e} 125 40 0 1 0.2 0.2 {vcenter=true}
+T {p2eb} 125 60 0 1 0.2 0.2 {vcenter=true}
 T {vdd} 0 -105 0 0 0.2 0.2 {hcenter=true}
 T {vss} 0 95 0 0 0.2 0.2 {hcenter=true}
 T {@symname} 0 -20 0 0 0.3 0.3 {hcenter=true vcenter=true}

@@ -5,11 +5,11 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, fail, holds, report, settled_common  # noqa: E402
+from wave import MeasureError, Transient, fail, report, sar_holds, settled_common  # noqa: E402
 
 
 def measure(wave, start, vdd, guard=1e-9, cm_limit=20e-3):
-    intervals = [(rise, fall) for rise, fall in holds(wave, "v(p2)", vdd / 2) if rise >= start]
+    intervals = [(rise, fall) for rise, fall in sar_holds(wave, vdd / 2) if rise >= start]
     if not intervals:
         raise MeasureError(f"{wave.path}: no complete hold after {start:.4g} s")
     end = intervals[-1][1] - guard
@@ -26,7 +26,7 @@ def main(argv=None):
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     try:
         wave = Transient(path)
-        vdd = float(os.environ.get("SIGNOFF_VDD", wave["v(p2)"].max()))
+        vdd = float(os.environ.get("SIGNOFF_VDD", wave["v(xdut.p2)"].max()))
         report(measure(wave, args.start, vdd))
     except MeasureError as error:
         fail(error)

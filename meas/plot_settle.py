@@ -8,12 +8,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from plotting import finish  # noqa: E402
-from wave import MeasureError, Transient, corner_tables, fail, holds, settle_time  # noqa: E402
+from wave import MeasureError, Transient, corner_tables, fail, sar_holds, settle_time  # noqa: E402
 
 
 def last_rising_hold(wave, start, vdd, guard=1e-9, least_step=1.5):
     """Time from p2 rising, differential output and its final value of the last rising full-scale hold."""
-    every = holds(wave, "v(p2)", vdd / 2)
+    every = sar_holds(wave, vdd / 2)
     if not every:
         raise MeasureError(f"{wave.path}: no complete hold")
 
@@ -51,7 +51,7 @@ def main(argv=None):
     try:
         for corner, path in corner_tables(args.tables):
             wave = Transient(path)
-            vdd = float(wave["v(p2)"].max())
+            vdd = float(wave["v(xdut.p2)"].max())
             time, difference, final = last_rising_hold(wave, args.start, vdd)
             error = difference - final
             settled = settle_time(time, error, args.tolerance)

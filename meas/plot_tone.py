@@ -23,7 +23,7 @@ def main(argv=None):
 
     try:
         wave = Transient(args.table)
-        vdd = float(wave["v(p2)"].max())
+        vdd = float(wave["v(xdut.p2)"].max())
         held, sampled, _ = records(wave, args.start, args.samples, vdd)
         figures = spectrum_figures(held, sampled, args.cycles)
     except MeasureError as error:

@@ -7,12 +7,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, crossings, fail, held_common, holds, report, settle_time  # noqa: E402
+from wave import MeasureError, Transient, crossings, fail, held_common, report, sar_holds, settle_time  # noqa: E402
 
 
 def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5, tolerance=1e-3, cm_limit=20e-3):
     threshold = vdd / 2
-    every = holds(wave, "v(p2)", threshold)
+    every = sar_holds(wave, threshold)
     intervals = [(rise, fall) for rise, fall in every if rise >= start]
     prior = [(rise, fall) for rise, fall in every if rise < start]
     if len(intervals) < 2 or not prior:
@@ -46,9 +46,10 @@ def measure(wave, window, start, vdd, folds=(), guard=1e-9, least_step=1.5, tole
         common_worst = max(common_worst, common)
 
         direction = "rise" if step > 0 else "fall"
-        errors[direction].append(held(rise + window) - final)
         inside = wave.window(rise, fall - guard)
         difference = wave["v(outp)"][inside] - wave["v(outn)"][inside]
+        late = wave.time[inside] >= rise + window
+        errors[direction].append(float(np.abs(difference[late] - final).max()))
         times[direction].append(settle_time(wave.time[inside], difference - final, tolerance) - rise)
 
         sign = np.sign(step)
@@ -108,7 +109,7 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
         wave = Transient(path)
         if vdd is None:
-            vdd = float(wave["v(p2)"].max())
+            vdd = float(wave["v(xdut.p2)"].max())
         report(measure(wave, args.window, args.start, vdd, folds=args.fold, least_step=args.least_step))
     except MeasureError as error:
         fail(error)

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wave import MeasureError, Transient, crossings, fail, holds, report, settled_common  # noqa: E402
+from wave import MeasureError, Transient, crossings, fail, report, sar_holds, settled_common  # noqa: E402
 
 
 def spectrum_figures(held, sampled, cycles, harmonics=9):
@@ -37,7 +37,7 @@ def spectrum_figures(held, sampled, cycles, harmonics=9):
 
 def records(wave, start, count, vdd, guard=1e-9, cm_limit=20e-3):
     threshold = vdd / 2
-    intervals = [(rise, fall) for rise, fall in holds(wave, "v(p2)", threshold) if rise >= start]
+    intervals = [(rise, fall) for rise, fall in sar_holds(wave, threshold) if rise >= start]
     if len(intervals) < count:
         raise MeasureError(f"{wave.path}: {len(intervals)} holds after {start:.4g} s, {count} needed")
     intervals = intervals[:count]
@@ -70,7 +70,7 @@ def main(argv=None):
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     try:
         wave = Transient(path)
-        vdd = float(os.environ.get("SIGNOFF_VDD", wave["v(p2)"].max()))
+        vdd = float(os.environ.get("SIGNOFF_VDD", wave["v(xdut.p2)"].max()))
         report(measure(wave, args.start, args.samples, args.cycles, vdd))
     except MeasureError as error:
         fail(error)

@@ -125,6 +125,23 @@ def holds(wave, phase, threshold):
     return pairs
 
 
+def sar_holds(wave, threshold, phase="v(xdut.p2)", sample="v(p2e)"):
+    """(start, instant) of every hold: p2 rising, and p2e falling where the SAR samples."""
+    starts = crossings(wave.time, wave[phase], threshold, rising=True)
+    ends = crossings(wave.time, wave[phase], threshold, rising=False)
+    samples = crossings(wave.time, wave[sample], threshold, rising=False)
+    pairs = []
+    for start in starts:
+        later = samples[samples > start]
+        if not len(later):
+            continue
+        closing = ends[ends > start]
+        if len(closing) and closing[0] < later[0]:
+            raise MeasureError(f"{wave.path}: the hold at {start:.4g} s ends before its sampling edge")
+        pairs.append((float(start), float(later[0])))
+    return pairs
+
+
 def held_common(wave, instant):
     """Output common mode against the vcm pin."""
     common = (wave.at("v(outp)", instant) + wave.at("v(outn)", instant)) / 2

@@ -30,13 +30,15 @@ def phase(time, period, start, stop):
 # value 380 ns into hold is the error asked for. The rising fold node carries
 # one boost pulse per step unless boost is off, and the extra pulse (if any)
 # fires the other side once more. The held CM stands cm_offset above vcm in the
-# holds that start before cm_until.
+# holds that start before cm_until. A 10 MHz ringing, if given, rides on the
+# return and passes through zero 380 ns into hold.
 
 def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, idd, extra_pulse,
-                cm_offset=0.0, cm_until=0.0, step=2.0, boost=True):
+                cm_offset=0.0, cm_until=0.0, step=2.0, boost=True, ringing=0.0):
     period, ramp, window = 2e-6, 100e-9, 380e-9
     time = np.arange(0, 10e-6, 4e-9)
     p2 = phase(time, period, 1.0e-6, 1.98e-6)
+    p2e = phase(time, period, 1.001e-6, 1.977e-6)
     diff = np.zeros_like(time)
     fold_p = np.full_like(time, 0.3)
     fold_n = np.full_like(time, 0.3)
@@ -52,6 +54,7 @@ def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, id
         elapsed = time[inside] - start
         slew = previous + (final + sign * peak - previous) * elapsed / ramp
         decay = final + sign * peak * np.exp(-(elapsed - ramp) / tau)
+        decay += ringing * np.sin(2 * np.pi * 10e6 * (elapsed - window))
         diff[inside] = np.where(elapsed < ramp, slew, decay)
         rising, other = (fold_p, fold_n) if final > 0 else (fold_n, fold_p)
         if boost:
@@ -64,8 +67,8 @@ def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, id
     current = -(idd + 10e-6 * ((local > 1.1e-6) & (local < 1.2e-6)))
     common = 1.5 + cm_offset * (time < cm_until + 1.0e-6)
     vcm = np.full_like(time, 1.5)
-    write(name, ["time", "v(p2)", "v(outp)", "v(outn)", "i(vdd)", "v(foldp)", "v(foldn)", "v(vcm)"],
-          [time, p2, common + diff / 2, common - diff / 2, current, fold_p, fold_n, vcm])
+    write(name, ["time", "v(xdut.p2)", "v(p2e)", "v(outp)", "v(outn)", "i(vdd)", "v(foldp)", "v(foldn)", "v(vcm)"],
+          [time, p2, p2e, common + diff / 2, common - diff / 2, current, fold_p, fold_n, vcm])
 
 
 # ---- Tone ------------------------------------------------------------------
@@ -79,6 +82,7 @@ def tone_case(name, gain, third):
     time = np.arange(0, 70e-6, 10e-9)
     p1e = phase(time, period, 0.0, 0.45e-6)
     p2 = phase(time, period, 0.5e-6, 0.99e-6)
+    p2e = phase(time, period, 0.501e-6, 0.987e-6)
     frequency = cycles / (samples * period)
     source = np.sin(2 * np.pi * frequency * time)
     index = np.floor((time - 0.45e-6) / period)
@@ -88,8 +92,8 @@ def tone_case(name, gain, third):
     in_hold = np.mod(time, period) >= 0.5e-6
     held = np.where(in_hold, held, 0.0)
     vcm = np.full_like(time, 1.5)
-    write(name, ["time", "v(p2)", "v(xdut.p1e)", "v(outp)", "v(outn)", "v(inps)", "v(inns)", "v(vcm)"],
-          [time, p2, p1e, 1.5 + held / 2, 1.5 - held / 2, 1.5 + source / 2, 1.5 - source / 2, vcm])
+    write(name, ["time", "v(xdut.p2)", "v(p2e)", "v(xdut.p1e)", "v(outp)", "v(outn)", "v(inps)", "v(inns)", "v(vcm)"],
+          [time, p2, p2e, p1e, 1.5 + held / 2, 1.5 - held / 2, 1.5 + source / 2, 1.5 - source / 2, vcm])
 
 
 # ---- Common mode -----------------------------------------------------------
@@ -102,6 +106,7 @@ def cm_case(name, enable_start, change_start, static=0.0, bump=(0, 0.0)):
     period = 1e-6
     time = np.arange(0, 40e-6, 10e-9)
     p2 = phase(time, period, 0.5e-6, 0.99e-6)
+    p2e = phase(time, period, 0.501e-6, 0.987e-6)
     common = np.full_like(time, 1.5 + static)
     for event, start in ((2e-6, enable_start), (20e-6, change_start)):
         for number in range(1, 19):
@@ -113,8 +118,8 @@ def cm_case(name, enable_start, change_start, static=0.0, bump=(0, 0.0)):
             dip = inside & (time < hold + 40e-9)
             common[dip] -= 0.03
     vcm = np.full_like(time, 1.5)
-    write(name, ["time", "v(p2)", "v(outp)", "v(outn)", "v(vcm)"],
-          [time, p2, common + 0.2, common - 0.2, vcm])
+    write(name, ["time", "v(xdut.p2)", "v(p2e)", "v(outp)", "v(outn)", "v(vcm)"],
+          [time, p2, p2e, common + 0.2, common - 0.2, vcm])
 
 
 # ---- Loop ------------------------------------------------------------------
@@ -253,7 +258,7 @@ def damaged_cases():
     lines = read_lines("settle_rise_worse.txt")
     write_lines("settle_truncated.txt", truncated(lines))
     write_lines("settle_garbled.txt", garbled(lines, len(lines) // 3))
-    write_lines("settle_no_current.txt", [" ".join(line.split()[:4] + line.split()[5:]) + "\n" for line in lines])
+    write_lines("settle_no_current.txt", [" ".join(line.split()[:5] + line.split()[6:]) + "\n" for line in lines])
 
     lines = read_lines("cm_static.txt")
     write_lines("cm_truncated.txt", truncated(lines))
@@ -283,6 +288,8 @@ def main():
     settle_case("settle_small_step.txt", rise_error=0.4e-3, fall_error=0.2e-3,
                 rise_overshoot=3e-3, fall_overshoot=1.5e-3, idd=40e-6, extra_pulse=False,
                 step=0.2, boost=False)
+    settle_case("settle_ringing.txt", rise_error=0.8e-3, fall_error=0.3e-3,
+                rise_overshoot=10e-3, fall_overshoot=4e-3, idd=40e-6, extra_pulse=False, ringing=5e-3)
     tone_case("tone.txt", gain=0.999, third=0.999e-3)
     cm_case("cm_enable_worse.txt", enable_start=0.08, change_start=0.02)
     cm_case("cm_change_worse.txt", enable_start=-0.02, change_start=-0.06)

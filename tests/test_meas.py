@@ -99,6 +99,16 @@ def test_settle_window_moves_error():
     assert early["err_rise_mv"] == pytest.approx(0.8 * np.exp(80 / 87.0), rel=0.03)
 
 
+def test_settle_ringing_is_read_over_the_window():
+    plain = settle_figures("settle_rise_worse.txt")
+    ringing = settle_figures("settle_ringing.txt")
+    # zero at 380 ns, so one instant would read the plain 0.8 mV
+    assert ringing["err_rise_mv"] > 5.0
+    assert ringing["err_fall_mv"] > 5.0
+    assert ringing["t_settle_ns"] > 900
+    assert plain["t_settle_ns"] < 400
+
+
 def test_settle_script_prints_figures():
     result = run("settle.py", "--file", "settle_rise_worse.txt", "--window", "380e-9", "--start", "6e-6")
     assert result.returncode == 0, result.stderr

@@ -15,13 +15,16 @@ Xwires vbp vbpc vbnc vbn vbcm 0 bias_wires
 
 * PHASES
 * Sample while p1 is high. p1e opens the top plates 4 ns before p1 opens the
-* bottom plates, and p2 rises 4 ns after p1 falls.
+* bottom plates, and p2 rises 4 ns after p1 falls. p2e closes the SAR's switch 1 ns
+* after p2 rises and opens it 3 ns before p2 falls. The outputs are released with en.
 Vp1e p1e 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-4n} {period})
 Vp1eb p1eb 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-4n} {period})
 Vp1 p1 0 pulse({vdd} 0 {period/2+4n} 2n 2n {period/2-8n} {period})
 Vp1b p1b 0 pulse(0 {vdd} {period/2+4n} 2n 2n {period/2-8n} {period})
 Vp2 p2 0 pulse(0 {vdd} {period/2+10n} 2n 2n {period/2-18n} {period})
 Vp2b p2b 0 pulse({vdd} 0 {period/2+10n} 2n 2n {period/2-18n} {period})
+Vp2e p2e 0 pulse(0 {vdd} {period/2+11n} 2n 2n {period/2-22n} {period})
+Vp2eb p2eb 0 pulse({vdd} 0 {period/2+11n} 2n 2n {period/2-22n} {period})
 
 * INPUT STEPS
 Vinp inps 0 pulse(2.0 1.0 {0.75*period} 2n 2n {period-2n} {2*period})
@@ -32,12 +35,12 @@ Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd 0 sha_
 Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
 
 * SAR LOAD
-Xload outp outn p2 p2b vdd 0 sar_load
+Xload outp outn p2e p2eb vdd 0 sar_load
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(outp) v(outn) v(vcm)
+save v(p2) v(p2e) v(outp) v(outn) v(vcm)
 tran 0.1n $&stop 0 1n
-wrdata slew.txt v(p2) v(outp) v(outn) v(vcm)
+wrdata slew.txt v(p2) v(p2e) v(outp) v(outn) v(vcm)
 .endc
