@@ -1,10 +1,12 @@
 * SUPPLIES
-* iref comes from its own supply so that the supply current excludes it.
+* iref comes from its own supply so that the supply current excludes it. The
+* source resistance is a parameter, so that a run can set it from 2 MOhm to 200 MOhm.
+.param rref=20meg
 Vdd vdds 0 {vdd}
 Rdd vdds vdd 1
 Vref vrefs 0 {vdd}
 Iref vrefs iref 2u
-Rref vrefs iref 20meg
+Rref vrefs iref {rref}
 Cref vrefs iref 2p
 
 * REFERENCE

@@ -15,8 +15,10 @@ XCsn xn bn cap_cmim w=25.78u l=25.78u                    ; as XCsp
 
 * TOP-PLATE SWITCHES
 * Opening them first (p1e) makes the top-plate charge, not the input switch, set the sample.
+* The PMOS opens one inverter before the NMOS (p1eb leads p1e), so its channel charge
+* drains to vcm through the NMOS and does not cancel the NMOS's, which lands as common mode.
 XNtp xp p1e vcm vss sg13_hv_nmos w=2u l=0.5u              ; small, charge injection lands as common mode
-XPtp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u             ; same size as the NMOS, its injection cancels part of the NMOS's
+XPtp xp p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u             ; same size as the NMOS, lowers the on-resistance at vcm
 XNtn xn p1e vcm vss sg13_hv_nmos w=2u l=0.5u              ; as XNtp
 XPtn xn p1eb vcm vdd sg13_hv_pmos w=2u l=0.5u             ; as XPtp
 
@@ -25,6 +27,14 @@ XNfp bp p2 outp vss sg13_hv_nmos w=8u l=0.5u              ; about 1 kOhm over 1.
 XPfp bp p2b outp vdd sg13_hv_pmos w=16u l=0.5u            ; twice the NMOS for the PMOS's lower mobility, it carries the upper half of 1.0 to 2.0 V
 XNfn bn p2 outn vss sg13_hv_nmos w=8u l=0.5u              ; as XNfp
 XPfn bn p2b outn vdd sg13_hv_pmos w=16u l=0.5u            ; as XPfp
+
+* OUTPUT CAPACITORS
+* The SAR's switch kicks its channel charge back onto the outputs as it opens, and
+* part of that kick reaches the SAR's capacitor before the switch is off. 0.5 pF on
+* each output halves the kick. A 250 fF capacitor across the outputs, which loads
+* only the differential kick, left 0.21 mV of residual at ff_hot against 0.14 mV.
+XCop outp vss cap_cmim w=18.23u l=18.23u                    ; 0.5 pF
+XCon outn vss cap_cmim w=18.23u l=18.23u                    ; as XCop
 
 * OUTPUT SHORT
 XNsh outp p1 outn vss sg13_hv_nmos w=4u l=0.5u             ; half the flip switch, the outputs only need to meet within p1

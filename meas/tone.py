@@ -1,6 +1,7 @@
 """THD and gain of the held samples of a coherent tone."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -16,6 +17,8 @@ def spectrum_figures(held, sampled, cycles, harmonics=9):
         raise MeasureError("held and input records differ in length")
     if not 0 < cycles < count / 2:
         raise MeasureError(f"{cycles} cycles do not fit {count} samples")
+    if math.gcd(cycles, count) != 1:
+        raise MeasureError(f"{cycles} cycles share a factor with {count} samples, so the record repeats")
     output = np.fft.rfft(held - np.mean(held))
     source = np.fft.rfft(sampled - np.mean(sampled))
     fundamental = abs(output[cycles]) ** 2

@@ -75,9 +75,9 @@ def settle_case(name, rise_error, fall_error, rise_overshoot, fall_overshoot, id
 # 70 periods: the held differential output of the hold that follows each
 # sampling edge (p1e falling at 0.45 us) carries a fundamental of 0.999 of the
 # input and a third harmonic of 1e-3 of it, so THD is -60 dBc and the gain
-# error -0.1 %.
+# error -0.1 %. A CM error, if given, stands in the holds only.
 
-def tone_case(name, gain, third):
+def tone_case(name, gain, third, cm_hold=0.0):
     period, samples, cycles = 1e-6, 64, 29
     time = np.arange(0, 70e-6, 10e-9)
     p1e = phase(time, period, 0.0, 0.45e-6)
@@ -91,9 +91,10 @@ def tone_case(name, gain, third):
     held = gain * np.sin(angle) + third * np.sin(3 * angle)
     in_hold = np.mod(time, period) >= 0.5e-6
     held = np.where(in_hold, held, 0.0)
+    common = 1.5 + np.where(in_hold, cm_hold, 0.0)
     vcm = np.full_like(time, 1.5)
     write(name, ["time", "v(xdut.p2)", "v(p2e)", "v(xdut.p1e)", "v(outp)", "v(outn)", "v(inps)", "v(inns)", "v(vcm)"],
-          [time, p2, p2e, p1e, 1.5 + held / 2, 1.5 - held / 2, 1.5 + source / 2, 1.5 - source / 2, vcm])
+          [time, p2, p2e, p1e, common + held / 2, common - held / 2, 1.5 + source / 2, 1.5 - source / 2, vcm])
 
 
 # ---- Common mode -----------------------------------------------------------
@@ -120,6 +121,49 @@ def cm_case(name, enable_start, change_start, static=0.0, bump=(0, 0.0)):
     vcm = np.full_like(time, 1.5)
     write(name, ["time", "v(xdut.p2)", "v(p2e)", "v(outp)", "v(outn)", "v(vcm)"],
           [time, p2, p2e, common + 0.2, common - 0.2, vcm])
+
+
+# ---- SAR view --------------------------------------------------------------
+# 19.1 us of 1 us periods: p1e high to 0.45 us, p2 from 0.5 us to 0.99 us and p2e
+# from 0.501 us to 0.987 us. The sample of period k (k = 1 to 18) is a level of
+# -1 + 2i/17 V in the bench's order, set at 0.75 us of the period before. Each
+# load holds its value from 0.995 us on, and is halfway from the last value
+# while its switch is closed. The held values are a line plus a pattern that is even in
+# the level and sums to zero, so the pattern's size is the residual after a
+# straight line.
+
+SAR_ORDER = [16, 7, 12, 10, 8, 2, 5, 17, 11, 0, 6, 13, 14, 4, 15, 1, 9, 3]
+
+
+def sar_pattern(level):
+    magnitude = abs(level - 8.5) - 0.5
+    return 1.0 if magnitude < 4 else 0.0 if magnitude == 4 else -1.0
+
+
+def sar_view_case(name, loads):
+    period = 1e-6
+    time = np.arange(0, 19.1e-6, 10e-9)
+    local = np.mod(time, period)
+    number = np.floor(time / period).astype(int)
+    p1e = phase(time, period, 0.0, 0.45e-6)
+    p2 = phase(time, period, 0.5e-6, 0.99e-6)
+    p2e = phase(time, period, 0.501e-6, 0.987e-6)
+
+    levels = np.array([0.0] + [-1 + 2 * level / 17 for level in SAR_ORDER])
+    patterns = np.array([0.0] + [sar_pattern(level) for level in SAR_ORDER])
+    sample = np.minimum(number + (local >= 0.75e-6), 18)
+    source = levels[sample]
+
+    columns = []
+    for slope, offset, residual in loads:
+        held = slope * levels + offset + residual * patterns
+        held = np.concatenate([held[:1], held, held[-1:]])
+        value = np.where(local >= 0.995e-6, held[number + 1], held[number])
+        value = np.where((local >= 0.5e-6) & (local < 0.995e-6), (held[number] + held[number + 1]) / 2, value)
+        columns += [1.5 + value / 2, 1.5 - value / 2]
+    write(name, ["time", "v(xdut.p2)", "v(p2e)", "v(xdut.p1e)", "v(inps)", "v(inns)", "v(xload.loadp)",
+                 "v(xload.loadn)", "v(xref.loadp)", "v(xref.loadn)"],
+          [time, p2, p2e, p1e, 1.5 + source / 2, 1.5 - source / 2] + columns)
 
 
 # ---- Loop ------------------------------------------------------------------
@@ -265,6 +309,11 @@ def damaged_cases():
     write_lines("cm_short.txt", lines[: len(lines) // 2])
     write_lines("cm_garbled.txt", garbled(lines, len(lines) // 4))
 
+    lines = read_lines("sar_view.txt")
+    write_lines("sar_view_truncated.txt", truncated(lines))
+    write_lines("sar_view_short.txt", lines[: len(lines) // 2])
+    write_lines("sar_view_garbled.txt", garbled(lines, len(lines) // 3))
+
     lines = read_lines("tone.txt")
     write_lines("tone_short.txt", lines[: len(lines) // 2])
 
@@ -290,7 +339,10 @@ def main():
                 step=0.2, boost=False)
     settle_case("settle_ringing.txt", rise_error=0.8e-3, fall_error=0.3e-3,
                 rise_overshoot=10e-3, fall_overshoot=4e-3, idd=40e-6, extra_pulse=False, ringing=5e-3)
+    sar_view_case("sar_view.txt", [(1.0115, 2e-3, 1.24e-3), (1.0075, -1e-3, 0.31e-3)])
+    sar_view_case("sar_view_ideal_worse.txt", [(0.9985, 0.0, 0.12e-3), (1.0075, -1e-3, -0.31e-3)])
     tone_case("tone.txt", gain=0.999, third=0.999e-3)
+    tone_case("tone_cm_in_hold.txt", gain=0.999, third=0.999e-3, cm_hold=0.025)
     cm_case("cm_enable_worse.txt", enable_start=0.08, change_start=0.02)
     cm_case("cm_change_worse.txt", enable_start=-0.02, change_start=-0.06)
     cm_case("cm_static.txt", enable_start=-0.3, change_start=0.05, static=-3e-3, bump=(16, 0.06))

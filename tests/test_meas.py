@@ -13,6 +13,7 @@ sys.path.insert(0, MEAS)
 import cm  # noqa: E402
 import loop  # noqa: E402
 import offset  # noqa: E402
+import sar_view  # noqa: E402
 import settle  # noqa: E402
 import tone  # noqa: E402
 from wave import MeasureError, Sweep, Transient  # noqa: E402
@@ -173,6 +174,22 @@ def test_tone_refuses_common_mode_off():
     assert figures["cm_held_mv"] == pytest.approx(0.0, abs=1e-4)
     with pytest.raises(MeasureError):
         tone.records(Transient(case("tone.txt")), 1e-6, 64, 3.3, cm_limit=-1e-3)
+
+
+def test_tone_refuses_common_mode_off_in_hold():
+    # 25 mV in every hold, at vcm while sampling
+    with pytest.raises(MeasureError):
+        tone.measure(Transient(case("tone_cm_in_hold.txt")), 1e-6, 64, 29, 3.3)
+    figures = tone.records(Transient(case("tone_cm_in_hold.txt")), 1e-6, 64, 3.3, cm_limit=30e-3)
+    assert figures[2] == pytest.approx(25e-3, rel=1e-3)
+
+
+def test_tone_refuses_cycles_sharing_a_factor():
+    angle = 2 * np.pi * 28 * np.arange(64) / 64
+    with pytest.raises(MeasureError):
+        tone.spectrum_figures(np.sin(angle), np.sin(angle), 28)
+    angle = 2 * np.pi * 27 * np.arange(64) / 64
+    assert tone.spectrum_figures(np.sin(angle), np.sin(angle), 27)["gain_err_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_tone_spectrum_orders():
@@ -374,3 +391,54 @@ def test_plot_steps_rejects_missing_or_garbled_sweep(tmp_path, post):
     assert result.returncode != 0
     assert "error:" in result.stderr
     assert not image.exists()
+
+
+# ---- SAR view ----------------------------------------------------------------
+
+def sar_view_figures(name, delay=20e-9):
+    return sar_view.measure(Transient(case(name)), 0.9e-6, 18, delay, 3.3)
+
+
+def test_sar_view_known_lines():
+    figures = sar_view_figures("sar_view.txt")
+    assert figures["sha_gain_err_pct"] == pytest.approx(1.15, abs=1e-3)
+    assert figures["sha_residual_mv"] == pytest.approx(1.24, abs=1e-3)
+    assert figures["ideal_gain_err_pct"] == pytest.approx(0.75, abs=1e-3)
+    assert figures["ideal_residual_mv"] == pytest.approx(0.31, abs=1e-3)
+    assert figures["share_gain_err_pct"] == pytest.approx(0.40, abs=1e-3)
+    assert figures["share_residual_mv"] == pytest.approx(0.93, abs=1e-3)
+
+
+def test_sar_view_share_keeps_its_sign():
+    figures = sar_view_figures("sar_view_ideal_worse.txt")
+    assert figures["sha_gain_err_pct"] == pytest.approx(-0.15, abs=1e-3)
+    assert figures["ideal_gain_err_pct"] == pytest.approx(0.75, abs=1e-3)
+    assert figures["share_gain_err_pct"] == pytest.approx(-0.90, abs=1e-3)
+    # patterns of opposite sign add in the difference
+    assert figures["share_residual_mv"] == pytest.approx(0.43, abs=1e-3)
+
+
+def test_sar_view_reads_after_the_switch_opens():
+    # at p2e falling the loads are still halfway from the last value
+    early = sar_view_figures("sar_view.txt", delay=0.0)
+    assert abs(early["sha_gain_err_pct"]) > 10
+
+
+def test_sar_view_needs_every_sample():
+    with pytest.raises(MeasureError):
+        sar_view.measure(Transient(case("sar_view.txt")), 0.9e-6, 19, 20e-9, 3.3)
+
+
+def test_sar_view_script_prints_figures():
+    result = run("sar_view.py", "--file", "sar_view.txt", "--start", "0.9e-6", "--samples", "18", "--delay", "20e-9")
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["share_residual_mv"] == pytest.approx(0.93, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["sar_view_truncated.txt", "sar_view_short.txt", "sar_view_garbled.txt",
+                                  "missing.txt"])
+def test_sar_view_rejects_bad_file(name):
+    result = run("sar_view.py", "--file", name, "--start", "0.9e-6", "--samples", "18", "--delay", "20e-9")
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    assert result.stdout == ""

@@ -7,11 +7,11 @@ The OTA is a PMOS-input folded cascode with adaptive biasing of its output branc
 The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted netlist. The SHA settles a 2 V differential step to within 1 mV in about 205 ns of the 380 ns at 1 MS/s on 44.5 µA, and in about 1.2 µs of the 3.5 µs at 125 kS/s on 5.6 µA (results run of commit b624c0b, extracted core, worst corner and tt supply current). A real-number SystemVerilog model, fitted from block runs at each corner, stands in for it in system simulations of the SAR. doc/datasheet.md is the datasheet.
 
 ```
-              clk ──► clkgen ──► p1 p1e p2 (and complements), p2 to the SAR
+              clk ──► clkgen ──► p1 p1e p2 p2e (and complements), p2e to the SAR
   iref, speed, en ──► bias ────► vbp vbpc vbnc vbn vbcm
 
                      p1 (bootstrapped)        p2
-  inp ──[bootsw]──┬── Cs 1 pF ──┬───────────[flip]──┬── outp ──[p2]── 1.5 pF
+  inp ──[bootsw]──┬── Cs 1 pF ──┬───────────[flip]──┬── outp ──[p2e]── 1.5 pF
                   │             │                   │
                   │   p1e ─[sw]─┴─ vcm      ota_core = ota (folded cascode, slew enhancer)
                   │                                  + cmfb (switched capacitor)
@@ -117,7 +117,7 @@ The tone plot is from the extracted core at tt, made by `make tone` on commit b6
 
 ## Symbol
 
-blocks/sha.sym is the xschem symbol of the sha, with the inputs on the left, the outputs on the right and the supplies at top and bottom. An instance netlists as `X1 inp inn outp outn vcm iref clk speed en p2 p2b vdd vss sha`, in the order of the `.subckt sha` line of blocks/sha.sp, and the symbol adds `.include` of the blocks/sha.sp found beside it. blocks/ must be in XSCHEM_LIBRARY_PATH. The netlist that uses it must also provide ota_core (the extracted netlist, or blocks/ota_core.sp with ota.sp and cmfb.sp), bias, bootsw, clkgen and the PDK models.
+blocks/sha.sym is the xschem symbol of the sha, with the inputs on the left, the outputs on the right and the supplies at top and bottom. An instance netlists as `X1 inp inn outp outn vcm iref clk speed en p2e p2eb vdd vss sha`, in the order of the `.subckt sha` line of blocks/sha.sp, and the symbol adds `.include` of the blocks/sha.sp found beside it. blocks/ must be in XSCHEM_LIBRARY_PATH. The netlist that uses it must also provide ota_core (the extracted netlist, or blocks/ota_core.sp with ota.sp and cmfb.sp), bias, bootsw, clkgen and the PDK models.
 
 | Port | Direction | Side | Function |
 |---|---|---|---|
@@ -128,7 +128,7 @@ blocks/sha.sym is the xschem symbol of the sha, with the inputs on the left, the
 | speed | in | left | high for 1 MS/s, low for 125 kS/s |
 | en | in | left | high to enable, low for power-down |
 | outp, outn | out | right | held differential output |
-| p2, p2b | out | right | hold phase and its complement, for the SAR's sampling switch |
+| p2e, p2eb | out | right | the SAR's sampling phase and its complement, high within the hold |
 | vdd | inout | top | 3.3 V supply |
 | vss | inout | bottom | ground |
 

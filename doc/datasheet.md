@@ -7,11 +7,11 @@ One 1 pF MIM capacitor per side samples the input on its bottom plate through a 
 ## Block diagram
 
 ```
-              clk ──► clkgen ──► p1 p1e p2 (and complements), p2 to the SAR
+              clk ──► clkgen ──► p1 p1e p2 p2e (and complements), p2e to the SAR
   iref, speed, en ──► bias ────► vbp vbpc vbnc vbn vbcm
 
                      p1 (bootstrapped)        p2
-  inp ──[bootsw]──┬── Cs 1 pF ──┬───────────[flip]──┬── outp ──[p2]── SAR
+  inp ──[bootsw]──┬── Cs 1 pF ──┬───────────[flip]──┬── outp ──[p2e]── SAR
                   │             │                   │
                   │   p1e ─[sw]─┴─ vcm      ota_core = ota (folded cascode, slew enhancer)
                   │                                  + cmfb (switched capacitor)
@@ -20,13 +20,13 @@ One 1 pF MIM capacitor per side samples the input on its bottom plate through a 
 
 | Block | File | Contents |
 |---|---|---|
-| sha | blocks/sha.sp | Cs pair, top-plate, flip and short switches, power-down clamps, instances |
+| sha | blocks/sha.sp | Cs pair, top-plate, flip and short switches, output capacitor and clamps, instances |
 | ota_core | blocks/ota_core.sp | OTA and CMFB, drawn in Magic by layout/ota_core.tcl |
 | ota | blocks/ota.sp | PMOS-input folded cascode with the slew enhancer |
 | cmfb | blocks/cmfb.sp | switched-capacitor CMFB driving the top-source gates |
 | bias | blocks/bias.sp | cascode bias from iref with two mirror ratios, power-down |
 | bootsw | blocks/bootsw.sp | bootstrapped bottom-plate sampling switch, one per side |
-| clkgen | blocks/clkgen.sp | nonoverlapping two-phase generator with enable |
+| clkgen | blocks/clkgen.sp | nonoverlapping two-phase generator with enable, ready delay and the SAR's phase |
 
 ## Pins
 
@@ -39,11 +39,11 @@ One 1 pF MIM capacitor per side samples the input on its bottom plate through a 
 | clk | in | 0 / vdd, 50 % duty | high samples, low holds; the falling edge is the sampling instant |
 | speed | in | 0 / vdd | high for 1 MS/s, low for 125 kS/s |
 | en | in | 0 / vdd | low powers down |
-| p2, p2b | out | 0 / vdd | hold phase and its complement, for the SAR's sampling switch |
+| p2e, p2eb | out | 0 / vdd | the SAR's sampling phase and its complement, high within the hold; the SAR samples on the falling edge of p2e |
 | vdd | supply | 3.0 to 3.6 V | |
 | vss | supply | 0 V | |
 
-blocks/sha.sym is the xschem symbol, with the ports in this order: inp inn outp outn vcm iref clk speed en p2 p2b vdd vss.
+blocks/sha.sym is the xschem symbol, with the ports in this order: inp inn outp outn vcm iref clk speed en p2e p2eb vdd vss.
 
 ## Operating conditions
 
@@ -57,7 +57,7 @@ blocks/sha.sym is the xschem symbol, with the ports in this order: inp inn outp 
 | iref (through 20 MΩ, 2 pF) | | 2 | | µA |
 | vcm (500 Ω source) | | 1.5 | | V |
 | Input source resistance per side | | 250 | | Ω |
-| Load per side, behind the SAR's p2 switch | | 1.5 | | pF |
+| Load per side, behind the SAR's p2e switch | | 1.5 | | pF |
 
 ## Electrical characteristics
 
