@@ -1,5 +1,5 @@
 enable_fall: en falls 20 ns into a hold while the stage slews, at 1 MS/s
-.param period=1u speed_level={vdd} fall=3.52u
+.param period=1u speed_level={vdd} lead=0 fall=3.52u
 .include benches/steps.inc
 
 Ven en 0 pwl(0 0 0.2u 0 0.202u {vdd} {fall} {vdd} {fall+2n} 0)

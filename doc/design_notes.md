@@ -26,6 +26,19 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 
 - **Slow inverters drove their outputs above vdd.** The gap-setting inverters had their long pull-up PMOS (4.5 to 13 µm) switched at the gate. Its gate-drain capacitance, several times the load on the output, kicked the output 0.6 to 0.9 V above vdd on each rising input and 0.3 to 0.6 V below vss on each falling one, so the drain junction conducted into the well. In the whole SHA this stopped about one mismatch sample in four with "timestep too small" at the rising edge of p1. Cause: the input edge coupled straight into a small node through a large device. Fix: a minimum-size switch at the input with the long PMOS in series below it, its gate on vss. The gaps moved by less than 0.6 ns (`signoff sim signoff/laosha.toml block_clkgen --corner tt`, schematic: 4.3, 3.7, 4.0 and 3.7 ns).
 
+- **The SAR sampled on the edge that released the output.** The SAR's switch was on p2, so the flip switches opened on the edge at which the SAR took its sample. Against the same SAR load on an ideal held source, the SHA added up to 0.91 % of gain error and 1.70 mV of residual after a straight line (design review, DR38). Fix: clkgen makes p2e for the SAR. It rises about 1 ns after p2, through a NAND of the hold request and p2, and p2 falls only after a 10 µm pull-up delay behind it. block_clkgen gives 3.24 ns from p2e falling to p2 falling at tt and ss_cold and 3.65 ns at ff_hot (`signoff sim signoff/laosha.toml block_clkgen`, schematic, commit f3d04f1).
+- **A preset in power-down is the wrong state after enable.** The bias and vbcm are off in power-down, so no preset there holds the steady charge of the CMFB capacitors. Fix: two flip-flops cleared by en raise rdy on the second rising clk edge after en rises, one to two periods later. Until rdy clkgen rests in p1 and the output clamps hold outp and outn at vcm, and the CMFB preset uses the same signal. The master latch clears to a stored 0 rather than forcing its output, so an en that rises in the middle of clk high does not pass a 1 to the slave early. block_clkgen gives rdy 1750.8 ns after en at tt (`signoff sim signoff/laosha.toml block_clkgen`, schematic, commit f3d04f1).
+
+## SAR load
+
+- **p2e alone left the SHA's share over half an LSB at ff_hot.** With p2e in place, sar_view read the SHA's share as 0.224 mV of residual at tt, 0.291 mV at ff_hot and 0.077 mV at ss_cold, against 0.25 mV (`signoff sim signoff/laosha.toml sar_view`, schematic, commit f3d04f1). The residual is odd in the level and peaks near ±0.4 V. The SAR's switch kicks its channel charge back onto the outputs as it opens, by up to 21 mV differential at a 0.77 V level at tt, and part of the kick reaches the SAR's capacitor before the switch is off. The ideal held source takes the same charge without a kick. Attempts, each a sar_view run at ff_hot on the schematic:
+  1. Flip switches opening later, with the p2e to p2 gap at 7.0 ns. 0.291 mV, no change, because the SAR's switch is off long before.
+  2. p2e and p2eb drivers four times wider, for sharper edges. 0.412 mV, worse.
+  3. 0.5 pF from each output to vss. 0.136 mV, kept.
+  4. 250 fF across the outputs, which loads only the differential kick. 0.209 mV.
+
+  With the 0.5 pF capacitors the share reads 0.091 mV and -0.00002 % at tt, 0.027 mV and -0.020 % at ss_cold and 0.136 mV and +0.028 % at ff_hot (commit 4d96d8d, schematic).
+
 ## Common-mode feedback
 
 The figures of this section are from the cm_fast, cm_slow and loop benches on the schematic, by `signoff sim signoff/laosha.toml BENCH --corner C` on 2026-12-25, unless another run is named.
