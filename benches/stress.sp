@@ -24,6 +24,8 @@ Vinns innm 0 pulse(0 1.0 {change+0.75*slow} 2n 2n {slow-2n} {2*slow})
 * SAVED NODES
 * Every terminal node of every MOS in the SHA, under both the schematic's and the
 * extracted core's names. ngspice drops a .save of a node that does not exist.
+* Rewrite the list with the command on its first line whenever a block changes its
+* devices or nets, because meas/stress.py refuses a device on a node not saved.
 .include benches/stress.inc
 
 .control
