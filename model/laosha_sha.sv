@@ -3,33 +3,40 @@
 
 module laosha_sha #(
   // 1 MS/s
-  parameter real A0_FAST       = 8760.0,
-  parameter real BETA_FAST     = 0.99,
-  parameter real TAU_NS_FAST   = 19.3,
-  parameter real SR_PLAIN_FAST = 7.3,     // V/us
-  parameter real SR_BOOST_FAST = 21.0,    // V/us
-  parameter real ERR_TH_FAST   = -0.02,   // V, differential
-  parameter real T_ON_NS_FAST  = 37.0,
-  parameter real T_OFF_NS_FAST = 5.5,
-  parameter real SHARE_FAST    = 0.70,
-  parameter real NOISE_UV_FAST = 150.0,   // rms, differential
-  parameter real STEP_NS_FAST  = 0.1,
+  parameter real A0_FAST         = 8760.0,
+  parameter real BETA_FAST       = 0.99,
+  parameter real TAU_NS_FAST     = 12.7,    // linear settling
+  parameter real TAU_REC_NS_FAST = 19.3,    // recovery once the boost has run
+  parameter real SR_PLAIN_FAST   = 7.3,     // V/us
+  parameter real SR_BOOST_FAST   = 21.0,    // V/us
+  parameter real ERR_ON_FAST     = 0.43,    // V, differential
+  parameter real ERR_TH_FAST     = -0.02,   // V, differential
+  parameter real T_START_NS_FAST = 2.5,     // output still until then
+  parameter real T_ON_NS_FAST    = 37.0,
+  parameter real T_OFF_NS_FAST   = 5.5,
+  parameter real SHARE_FAST      = 0.70,
+  parameter real NOISE_UV_FAST   = 150.0,   // rms, differential
+  parameter real STEP_NS_FAST    = 0.1,
 
   // 125 kS/s
-  parameter real A0_SLOW       = 15500.0,
-  parameter real BETA_SLOW     = 0.99,
-  parameter real TAU_NS_SLOW   = 101.5,
-  parameter real SR_PLAIN_SLOW = 0.90,
-  parameter real SR_BOOST_SLOW = 2.74,
-  parameter real ERR_TH_SLOW   = 0.023,
-  parameter real T_ON_NS_SLOW  = 46.0,
-  parameter real T_OFF_NS_SLOW = 46.0,
-  parameter real SHARE_SLOW    = 0.72,
-  parameter real NOISE_UV_SLOW = 150.0,
-  parameter real STEP_NS_SLOW  = 0.8,
+  parameter real A0_SLOW         = 15500.0,
+  parameter real BETA_SLOW       = 0.99,
+  parameter real TAU_NS_SLOW     = 65.8,
+  parameter real TAU_REC_NS_SLOW = 101.5,
+  parameter real SR_PLAIN_SLOW   = 0.90,
+  parameter real SR_BOOST_SLOW   = 2.74,
+  parameter real ERR_ON_SLOW     = 0.26,
+  parameter real ERR_TH_SLOW     = 0.023,
+  parameter real T_START_NS_SLOW = 7.5,
+  parameter real T_ON_NS_SLOW    = 46.0,
+  parameter real T_OFF_NS_SLOW   = 46.0,
+  parameter real SHARE_SLOW      = 0.72,
+  parameter real NOISE_UV_SLOW   = 150.0,
+  parameter real STEP_NS_SLOW    = 0.8,
 
-  parameter real    VCM  = 1.5,
-  parameter integer SEED = 1
+  parameter real    P2E_LEAD_NS = 3.0,    // p2e falls this long before the flip switches open
+  parameter real    VCM         = 1.5,
+  parameter integer SEED        = 1
 ) (
   input  real  inp,
   input  real  inn,
@@ -38,7 +45,7 @@ module laosha_sha #(
   input  logic en,
   output real  outp,
   output real  outn,
-  output logic p2
+  output logic p2e
 );
 
   // Stepping stops once the error is below 1 nV, so that long tone runs stay short.
@@ -48,83 +55,121 @@ module laosha_sha #(
   real    vod = 0.0;         // differential output
   real    held = 0.0;        // differential output at the end of the last hold
   real    target;
-  real    hold_start;
   integer hold_count = 0;
-  logic   holding = 1'b0;
+  logic   holding = 1'b0;    // flip switches closed
+  logic   sampling = 1'b0;   // p2e
+  logic   armed = 1'b0;
+  logic   ready = 1'b0;      // rdy of clkgen
   integer seed = SEED;
 
-  real tau_ns, sr_plain, sr_boost, err_th, t_on_ns, t_off_ns, step_ns, decay;
+  real tau_ns, tau_rec_ns, sr_plain, sr_boost, err_on, err_th, t_start_ns, t_on_ns, t_off_ns, step_ns;
 
-  assign p2   = en && !clk;
+  assign p2e  = sampling;
   assign outp = VCM + vod / 2.0;
   assign outn = VCM - vod / 2.0;
 
+  // READY AFTER ENABLE
+  // Holds start after the second rising clk edge after en rises. Until then the
+  // outputs sit at VCM, as the SHA's clamps hold them.
+  always @(posedge clk)
+    if (en === 1'b1 && clk === 1'b1) begin
+      ready <= armed;
+      armed <= 1'b1;
+    end
+
   // SAMPLING INSTANT
   always @(negedge clk)
-    if (en === 1'b1 && clk === 1'b0) begin : sample
+    if (en === 1'b1 && ready === 1'b1 && clk === 1'b0) begin : sample
       real vid, a0, beta, share, noise_uv, loop_gain;
 
+      if (holding)
+        held = vod;
       vid = inp - inn;
       if (speed) begin
-        a0 = A0_FAST;        beta = BETA_FAST;          tau_ns = TAU_NS_FAST;
-        sr_plain = SR_PLAIN_FAST;  sr_boost = SR_BOOST_FAST;  err_th = ERR_TH_FAST;
+        a0 = A0_FAST;              beta = BETA_FAST;          tau_ns = TAU_NS_FAST;
+        tau_rec_ns = TAU_REC_NS_FAST;  sr_plain = SR_PLAIN_FAST;  sr_boost = SR_BOOST_FAST;
+        err_on = ERR_ON_FAST;      err_th = ERR_TH_FAST;      t_start_ns = T_START_NS_FAST;
         t_on_ns = T_ON_NS_FAST;    t_off_ns = T_OFF_NS_FAST;  share = SHARE_FAST;
-        noise_uv = NOISE_UV_FAST;
-        step_ns = STEP_NS_FAST;
+        noise_uv = NOISE_UV_FAST;  step_ns = STEP_NS_FAST;
       end else begin
-        a0 = A0_SLOW;        beta = BETA_SLOW;          tau_ns = TAU_NS_SLOW;
-        sr_plain = SR_PLAIN_SLOW;  sr_boost = SR_BOOST_SLOW;  err_th = ERR_TH_SLOW;
+        a0 = A0_SLOW;              beta = BETA_SLOW;          tau_ns = TAU_NS_SLOW;
+        tau_rec_ns = TAU_REC_NS_SLOW;  sr_plain = SR_PLAIN_SLOW;  sr_boost = SR_BOOST_SLOW;
+        err_on = ERR_ON_SLOW;      err_th = ERR_TH_SLOW;      t_start_ns = T_START_NS_SLOW;
         t_on_ns = T_ON_NS_SLOW;    t_off_ns = T_OFF_NS_SLOW;  share = SHARE_SLOW;
-        noise_uv = NOISE_UV_SLOW;
-        step_ns = STEP_NS_SLOW;
+        noise_uv = NOISE_UV_SLOW;  step_ns = STEP_NS_SLOW;
       end
 
       loop_gain = a0 * beta;
       target = vid * loop_gain / (1.0 + loop_gain) + 1e-9 * $dist_normal(seed, 0, $rtoi(noise_uv * 1e3 + 0.5));
-      decay = 1.0 - $exp(-step_ns / tau_ns);
 
       vod = share * held;
-      hold_start = $realtime;
       hold_count = hold_count + 1;
       holding = 1'b1;
+      sampling = 1'b1;
     end
 
-  // HOLD END AND POWER-DOWN
-  // An unknown clk or en ends the hold as well, so that the outputs rest at VCM.
+  // HOLD END
+  // p2e falls with clk, and the flip switches open P2E_LEAD_NS later, so the output
+  // is still driven while the SAR samples it.
+  always @(posedge clk)
+    if (en === 1'b1 && clk === 1'b1 && sampling) begin : release_hold
+      integer number;
+
+      sampling = 1'b0;
+      number = hold_count;
+      #(P2E_LEAD_NS);
+      if (holding && number == hold_count) begin
+        held = vod;
+        holding = 1'b0;
+        vod = 0.0;
+      end
+    end
+
+  // POWER-DOWN AND UNKNOWN CONTROLS
+  // An unknown clk or en ends the hold at once, so that the outputs rest at VCM.
   always @(clk or en)
-    if (!(en === 1'b1 && clk === 1'b0)) begin
+    if (en !== 1'b1 || (clk !== 1'b0 && clk !== 1'b1)) begin
       if (holding)
         held = vod;
       holding = 1'b0;
+      sampling = 1'b0;
       vod = 0.0;
-      if (en !== 1'b1)
+      if (en !== 1'b1) begin
         held = 0.0;
+        armed <= 1'b0;
+        ready <= 1'b0;
+      end
     end
 
   // HOLD STEPPING
-  // The core settles as a single pole whose rate is limited to the plain slew
-  // rate. From t_on the enhancer adds the difference to the boosted rate in the
-  // direction of the step, until the error falls to the threshold and for t_off
-  // after it. Once the boost is off and a step is within the plain slew limit,
-  // the response is an exact exponential at any step size, so the tail is taken
-  // TAIL_STRIDE steps at a time to keep long runs short.
+  // The output waits t_start while the SAR load shares its charge, and then
+  // settles as a single pole whose rate is limited to the plain slew rate. The
+  // enhancer fires only in a hold whose error at the start is at least err_on.
+  // From t_on, counted from the start of the hold, it adds the difference to the boosted rate in the
+  // direction of the step, until the error falls to err_th and for t_off after
+  // it, and the pole is tau_rec from its turn-on. Once the boost is off and a
+  // step is within the plain slew limit, the response is an exact exponential,
+  // so the tail is taken TAIL_STRIDE steps at a time to keep long runs short.
   always begin : stepping
     integer number, steps;
-    real    error, size, linear, limit, push, direction, off_since, tail_decay;
-    logic   boost_done, tail;
+    real    error, size, linear, limit, push, direction, off_since, decay, tail_decay;
+    logic   boost_done, boosted, tail;
 
     wait (holding);
     number = hold_count;
     steps = 0;
-    boost_done = 1'b0;
     off_since = -1.0;
     tail = 1'b0;
     limit = sr_plain * step_ns * 1e-3;
     push = (sr_boost - sr_plain) * step_ns * 1e-3;
+    decay = 1.0 - $exp(-step_ns / tau_ns);
     tail_decay = 1.0 - $exp(-TAIL_STRIDE * step_ns / tau_ns);
     error = target - vod;
     direction = error < 0.0 ? -1.0 : 1.0;
     size = error < 0.0 ? -error : error;
+    boost_done = size < err_on;
+    boosted = 1'b0;
+    #(t_start_ns);
 
     while (holding && number == hold_count && (size >= SETTLED || !boost_done)) begin
       if (tail) begin
@@ -142,7 +187,12 @@ module laosha_sha #(
           vod = vod + linear;
 
           // ENHANCER
-          if (!boost_done && steps * step_ns >= t_on_ns) begin
+          if (!boost_done && t_start_ns + steps * step_ns >= t_on_ns) begin
+            if (!boosted) begin
+              boosted = 1'b1;
+              decay = 1.0 - $exp(-step_ns / tau_rec_ns);
+              tail_decay = 1.0 - $exp(-TAIL_STRIDE * step_ns / tau_rec_ns);
+            end
             if (off_since < 0.0 && direction * error <= err_th)
               off_since = steps * step_ns;
             if (off_since >= 0.0 && steps * step_ns - off_since >= t_off_ns)

@@ -10,21 +10,21 @@ module tb_laosha_sha;
   real  inp = 1.5, inn = 1.5;
   logic clk, speed, en;
   real  outp, outn;
-  logic p2;
+  logic p2e;
 
   laosha_sha #(.NOISE_UV_FAST(0.0), .NOISE_UV_SLOW(0.0)) dut (
     .inp(inp), .inn(inn), .clk(clk), .speed(speed), .en(en),
-    .outp(outp), .outn(outn), .p2(p2)
+    .outp(outp), .outn(outn), .p2e(p2e)
   );
 
   // Noise is checked on its own instance with the default 150 uV.
   logic noise_clk = 1'b1, noise_en = 1'b0;
   real  noise_outp, noise_outn;
-  logic noise_p2;
+  logic noise_p2e;
 
   laosha_sha #(.SEED(5)) noisy (
     .inp(ZERO), .inn(ZERO), .clk(noise_clk), .speed(1'b1), .en(noise_en),
-    .outp(noise_outp), .outn(noise_outn), .p2(noise_p2)
+    .outp(noise_outp), .outn(noise_outn), .p2e(noise_p2e)
   );
 
   real    held_inputs [4] = '{1.0, -0.5, 0.25, -1.0};   // held-value cases
@@ -90,18 +90,66 @@ module tb_laosha_sha;
     read_held(period_ns, value);
   endtask
 
+  function automatic logic at_vcm();
+    return near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12);
+  endfunction
+
+  // A step from last_vid to vid, with the error at its start just below or just
+  // above err_on. The hold is read every 1 ns over its first reach_ns for the largest
+  // excursion past the final value, and the error ratio over span_ns from 5 span_ns.
+  task automatic threshold_step(input real last_vid, input real vid, input real period_ns, input integer span_ns,
+                                input integer reach_ns, output real start_error, output real largest, output real ratio);
+    real    value, first, early, late, final_value;
+    integer tick;
+    logic   fast;
+    fast = period_ns == FAST_NS;
+    hold(last_vid, period_ns, value);
+    sample(vid, period_ns);
+    final_value = closed_loop(vid, fast);
+    start_error = magnitude(final_value - (fast ? dut.SHARE_FAST : dut.SHARE_SLOW) * value);
+    read_at(READ_NS, first);
+    largest = 0.0;
+    for (tick = 1; tick <= reach_ns; tick = tick + 1) begin
+      read_at(tick + READ_NS, value);
+      if ((value - final_value) * (first - final_value) < 0.0 && magnitude(value - final_value) > largest)
+        largest = magnitude(value - final_value);
+      if (tick == 5 * span_ns)
+        early = value;
+      if (tick == 6 * span_ns)
+        late = value;
+    end
+    ratio = (late - final_value) / (early - final_value);
+    read_held(period_ns, value);
+  endtask
+
+  // The two clock periods after en rises, with clk high as en rises. No hold may
+  // start before the second rising clk edge.
+  task automatic wait_ready(input real vid, input real period_ns);
+    integer count;
+    real    value;
+    for (count = 1; count <= 2; count = count + 1) begin
+      sample(vid, period_ns);
+      #READ_NS;
+      check($sformatf("no hold in clock period %0d after en rises", count), at_vcm() && p2e === 1'b0,
+            $sformatf("outp %g outn %g p2e %b", outp, outn, p2e));
+      read_held(period_ns, value);
+      check($sformatf("outputs stay at VCM through clock period %0d after en rises", count), at_vcm(),
+            $sformatf("outp %g outn %g", outp, outn));
+    end
+  endtask
+
   // RESET MONITOR
-  // Once en has been low, p2 must be known whenever clk is, and the outputs must
+  // Once en has been low, p2e must be known whenever clk is, and the outputs must
   // never be NaN. The check runs after the continuous assignments have settled.
   logic  watching = 1'b0;
   string nan_seen = "", unknown_seen = "";
 
-  always @(p2 or clk or en or outp or outn) begin
+  always @(p2e or clk or en or outp or outn) begin
     #0;
     if ((!finite(outp) || !finite(outn)) && nan_seen == "")
       nan_seen = $sformatf("outp %g outn %g at %0t ps", outp, outn, $time);
-    if (watching && (clk === 1'b0 || clk === 1'b1) && p2 !== 1'b0 && p2 !== 1'b1 && unknown_seen == "")
-      unknown_seen = $sformatf("p2 %b with clk %b en %b at %0t ps", p2, clk, en, $time);
+    if (watching && (clk === 1'b0 || clk === 1'b1) && p2e !== 1'b0 && p2e !== 1'b1 && unknown_seen == "")
+      unknown_seen = $sformatf("p2e %b with clk %b en %b at %0t ps", p2e, clk, en, $time);
   end
 
   // TESTS
@@ -121,12 +169,13 @@ module tb_laosha_sha;
     en = 1'b0;
     watching = 1'b1;
     #1;
-    check("p2 is low once en is low, with clk high-impedance", p2 === 1'b0, $sformatf("p2 %b", p2));
+    check("p2e is low once en is low, with clk high-impedance", p2e === 1'b0, $sformatf("p2e %b", p2e));
     clk = 1'b1;
     speed = 1'b1;
     #10 en = 1'b1;
     #1;
-    check("p2 is low in the sample phase after en rises", p2 === 1'b0, $sformatf("p2 %b", p2));
+    check("p2e is low in the sample phase after en rises", p2e === 1'b0, $sformatf("p2e %b", p2e));
+    wait_ready(0.5, FAST_NS);
 
     // Held value against the input, both speeds
     for (index = 0; index < 8; index = index + 1) begin
@@ -138,12 +187,17 @@ module tb_laosha_sha;
             $sformatf("held %.9f V, expected %.9f V", value, closed_loop(held_inputs[index % 4], speed)));
     end
 
-    // Sample phase
+    // End of hold
     clk = 1'b1;
     #READ_NS;
-    check("outputs are at VCM and p2 low in the sample phase",
-          near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12) && p2 === 1'b0,
-          $sformatf("outp %g outn %g p2 %b", outp, outn, p2));
+    check("p2e falls with clk and the output is still held",
+          p2e === 1'b0 && near(difference(), value, 1e-9), $sformatf("p2e %b, %.9f V against %.9f V", p2e, difference(), value));
+    #(dut.P2E_LEAD_NS - 2.0 * READ_NS);
+    check("the output is still held just before P2E_LEAD_NS", near(difference(), value, 1e-9),
+          $sformatf("%.9f V against %.9f V", difference(), value));
+    #(2.0 * READ_NS);
+    check("outputs are at VCM and p2e low P2E_LEAD_NS into the sample phase", at_vcm() && p2e === 1'b0,
+          $sformatf("outp %g outn %g p2e %b", outp, outn, p2e));
 
     // Full-scale step at 1 MS/s, from +1 V to -1 V
     speed = 1'b1;
@@ -151,9 +205,15 @@ module tb_laosha_sha;
     sample(-1.0, FAST_NS);
     final_value = closed_loop(-1.0, 1'b1);
     read_at(READ_NS, start);
-    check("p2 is high in the hold", p2 === 1'b1, $sformatf("p2 %b", p2));
+    check("p2e is high in the hold", p2e === 1'b1, $sformatf("p2e %b", p2e));
     check("1 MS/s hold starts at SHARE times the last held value", near(start, dut.SHARE_FAST * previous, 1e-12),
           $sformatf("start %.9f V, last held %.9f V", start, previous));
+    read_at(dut.T_START_NS_FAST - 0.5, early);
+    check("1 MS/s output stays at its start until T_START", near(early, start, 1e-12),
+          $sformatf("%.9f V at T_START - 0.5 ns against %.9f V", early, start));
+    read_at(dut.T_START_NS_FAST + 1.0, late);
+    check("1 MS/s output moves from T_START", magnitude(late - start) > 0.5 * 1e-3 * dut.SR_PLAIN_FAST,
+          $sformatf("%.9f V at T_START + 1 ns against %.9f V", late, start));
     read_at(8.0 + READ_NS, at_8);
     read_at(20.0 + READ_NS, at_20);
     read_at(24.0 + READ_NS, at_24);
@@ -176,7 +236,8 @@ module tb_laosha_sha;
           (at_120 - final_value) * (at_20 - final_value) < 0.0,
           $sformatf("error %.4f V at 20 ns, %.4f V at 120 ns", at_20 - final_value, at_120 - final_value));
     ratio = (at_150 - final_value) / (at_120 - final_value);
-    check("1 MS/s linear tail decays with TAU", near(ratio, $exp(-30.0 / dut.TAU_NS_FAST), 0.01 * $exp(-30.0 / dut.TAU_NS_FAST)),
+    check("1 MS/s tail after the boost decays with TAU_REC",
+          near(ratio, $exp(-30.0 / dut.TAU_REC_NS_FAST), 0.01 * $exp(-30.0 / dut.TAU_REC_NS_FAST)),
           $sformatf("error ratio %.5f from 120 ns to 150 ns", ratio));
     check("1 MS/s error 250 ns into the hold is under a thousandth of that at 20 ns",
           magnitude(at_250 - final_value) < magnitude(at_20 - final_value) / 1000.0,
@@ -209,6 +270,34 @@ module tb_laosha_sha;
     check("125 kS/s error 2 us into the hold is under a thousandth of that at 160 ns",
           magnitude(at_2000 - final_value) < magnitude(at_160 - final_value) / 1000.0,
           $sformatf("%.3g V at 2 us, %.3g V at 160 ns", at_2000 - final_value, at_160 - final_value));
+
+    // Enhancer threshold, below and above ERR_ON in both modes
+    for (index = 0; index < 4; index = index + 1) begin : threshold
+      real  start_error, largest, ratio, tau, err_on, period, vid;
+      logic fast, above;
+      fast = index < 2;
+      above = index % 2;
+      speed = fast;
+      period = fast ? FAST_NS : SLOW_NS;
+      tau = fast ? dut.TAU_NS_FAST : dut.TAU_NS_SLOW;
+      err_on = fast ? dut.ERR_ON_FAST : dut.ERR_ON_SLOW;
+      // From +0.1 V held, a step to -vid starts vid + SHARE * 0.1 away.
+      vid = (above ? 1.2 : 0.8) * err_on - (fast ? dut.SHARE_FAST : dut.SHARE_SLOW) * 0.1;
+      threshold_step(0.1, -vid, period, $rtoi(tau), fast ? 300 : 2400, start_error, largest, ratio);
+      if (above) begin
+        check($sformatf("%s step starting %.3f V from its final value, above ERR_ON, fires the boost and overshoots",
+                        fast ? "1 MS/s" : "125 kS/s", start_error),
+              start_error >= err_on && largest > 1e-3, $sformatf("overshoot %.4g V", largest));
+      end else begin
+        check($sformatf("%s step starting %.3f V from its final value, below ERR_ON, does not overshoot",
+                        fast ? "1 MS/s" : "125 kS/s", start_error),
+              start_error < err_on && largest == 0.0, $sformatf("overshoot %.4g V", largest));
+        // The tail is taken ten steps at a time, which the reads between them see at 125 kS/s.
+        check($sformatf("%s step below ERR_ON settles with TAU", fast ? "1 MS/s" : "125 kS/s"),
+              near(ratio, $exp(-$rtoi(tau) / tau), (fast ? 0.01 : 0.15) * $exp(-$rtoi(tau) / tau)),
+              $sformatf("error ratio %.5f over %0d ns", ratio, $rtoi(tau)));
+      end
+    end
 
     // Speed change at 1 MS/s clocking
     speed = 1'b1;
@@ -248,19 +337,20 @@ module tb_laosha_sha;
     sample(-1.0, FAST_NS);
     #30 en = 1'b0;
     #READ_NS;
-    check("en falling within a hold puts the outputs at VCM and p2 low",
-          near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12) && p2 === 1'b0,
-          $sformatf("outp %g outn %g p2 %b", outp, outn, p2));
+    check("en falling within a hold puts the outputs at VCM and p2e low", at_vcm() && p2e === 1'b0,
+          $sformatf("outp %g outn %g p2e %b", outp, outn, p2e));
     sample(0.5, FAST_NS);
     read_at(100.0, value);
     check("with en low a clock period starts no hold",
-          near(outp, dut.VCM, 1e-12) && near(outn, dut.VCM, 1e-12) && p2 === 1'b0,
-          $sformatf("outp %g outn %g p2 %b", outp, outn, p2));
+          at_vcm() && p2e === 1'b0, $sformatf("outp %g outn %g p2e %b", outp, outn, p2e));
     read_held(FAST_NS, value);
     clk = 1'b1;
     #10 en = 1'b1;
+    wait_ready(-0.5, FAST_NS);
     sample(0.5, FAST_NS);
     #READ_NS;
+    check("p2e rises with the first hold after the second rising clk edge after en", p2e === 1'b1,
+          $sformatf("p2e %b", p2e));
     check("the first hold after en rises starts from zero", near(difference(), 0.0, 1e-12),
           $sformatf("start %.9f V", difference()));
     read_held(FAST_NS, value);
@@ -287,6 +377,10 @@ module tb_laosha_sha;
       power = 0.0;
       worst = 0.0;
       noise_en = 1'b1;
+      repeat (2) begin
+        #(FAST_NS / 2.0) noise_clk = 1'b0;
+        #(FAST_NS / 2.0) noise_clk = 1'b1;
+      end
       for (count = 0; count < 256; count = count + 1) begin
         #(FAST_NS / 2.0) noise_clk = 1'b0;
         #(FAST_NS / 2.0 - 0.001) held = noise_outp - noise_outn;
@@ -304,7 +398,7 @@ module tb_laosha_sha;
 
     // Reset monitor
     check("outputs are never NaN", nan_seen == "", nan_seen);
-    check("p2 is known once en has been low and clk is known", unknown_seen == "", unknown_seen);
+    check("p2e is known once en has been low and clk is known", unknown_seen == "", unknown_seen);
 
     // SUMMARY
     if (failures == 0)
