@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -11,15 +12,19 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loop import measure as loop_measure  # noqa: E402
-from wave import MeasureError, Sweep, Transient, fail, holds, report, settle_time  # noqa: E402
+from wave import MeasureError, Sweep, Transient, fail, report, sar_holds, settle_time  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAP = 1e-12
 MODES = {
-    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6},
-    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6},
+    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6, "ladder": 6e-6},
+    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "ladder": 48e-6},
 }
 PERIODS = 6
+UNSEEN_START = 3          # periods; the first hold after rdy comes at 2.5
+SMALL_STEP = (0.15, 0.25)  # V, the 0.2 V steps of the unseen runs
+SLEWING_STEP = 0.5         # V, random holds still slewing at the instant
+TOLERANCE = 1e-3
 SPICE_ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted|"
                           r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
                           r"is not a valid .* line")
@@ -28,13 +33,15 @@ SPICE_ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too smal
 # ---- HOLDS
 
 class Hold:
-    """One full-scale hold, with its error against its own final value."""
+    """One hold from its phase rising to 1 ns before p2e falls, with its error against its own final value."""
 
-    def __init__(self, time, differential, previous):
-        self.time = time - time[0]
+    def __init__(self, start, time, differential, previous):
+        self.start = start
+        self.time = time - start
         self.final = float(differential[-1])
         self.previous = previous
-        self.direction = 1.0 if self.final > previous else -1.0
+        self.step = self.final - previous
+        self.direction = 1.0 if self.step > 0 else -1.0
         self.error = self.direction * (self.final - differential)
 
     def at(self, instant):
@@ -42,47 +49,53 @@ class Hold:
             raise MeasureError(f"{instant:.4g} s lies beyond the hold")
         return float(np.interp(instant, self.time, self.error))
 
-    def settle(self, tolerance):
+    def settle(self, tolerance=TOLERANCE):
         return settle_time(self.time, self.error, tolerance)
 
 
-def full_scale_holds(wave, start, vdd, least_step=1.5, guard=3e-9):
-    # The final value is read 3 ns before p2 falls, because the load switch starts
-    # to open, and inject charge, before p2 crosses its middle.
-    every = holds(wave, "v(p2)", vdd / 2)
-    prior = [fall for rise, fall in every if rise < start]
-    intervals = [(rise, fall) for rise, fall in every if rise >= start]
-    if not prior or len(intervals) < 2:
-        raise MeasureError(f"{wave.path}: needs a hold before {start:.4g} s and two after it")
+def read_holds(wave, phase, vdd, guard=1e-9):
+    """Every hold after the first, in time order. The SAR samples on p2e falling, and the
+    benches read the held output 1 ns before it."""
 
     def held(instant):
         return wave.at("v(outp)", instant) - wave.at("v(outn)", instant)
 
-    previous = held(prior[-1] - guard)
-    found = []
-    for rise, fall in intervals:
-        inside = wave.window(rise, fall - guard)
-        time = np.append(wave.time[inside], fall - guard)
-        differential = np.append(wave["v(outp)"][inside] - wave["v(outn)"][inside], held(fall - guard))
-        hold = Hold(time, differential, previous)
-        previous = hold.final
-        if abs(hold.final - hold.previous) >= least_step:
-            found.append(hold)
-    directions = {hold.direction for hold in found}
-    if directions != {1.0, -1.0}:
+    found, previous = [], None
+    for start, sample in sar_holds(wave, vdd / 2, phase=phase):
+        end = sample - guard
+        inside = wave.window(start, end)
+        time = np.append(wave.time[inside], end)
+        differential = np.append(wave["v(outp)"][inside] - wave["v(outn)"][inside], held(end))
+        if previous is not None:
+            found.append(Hold(start, time, differential, previous))
+        previous = float(differential[-1])
+    return found
+
+
+def full_scale_holds(wave, start, vdd, phase="v(p2)", least_step=1.5):
+    found = [hold for hold in read_holds(wave, phase, vdd) if hold.start >= start and abs(hold.step) >= least_step]
+    if {hold.direction for hold in found} != {1.0, -1.0}:
         raise MeasureError(f"{wave.path}: needs a rising and a falling full-scale step after {start:.4g} s")
     return found
 
 
-def settling(found, window, instant, tolerance=1e-3):
-    """Worst figures of each step direction: error at the window, time to settle, error inside the slew."""
+def settling(found, window, instant, tolerance=TOLERANCE):
+    """Figures of each step direction: the signed error at the window of the hold that is worst
+    there, the longest time to settle, and the least error inside the slew."""
     figures = {}
     for name, direction in (("rise", 1.0), ("fall", -1.0)):
         chosen = [hold for hold in found if hold.direction == direction]
-        figures[f"err_{name}_mv"] = 1e3 * max(abs(hold.at(window)) for hold in chosen)
+        if not chosen:
+            raise MeasureError(f"no {name} among the holds")
+        figures[f"err_{name}_mv"] = 1e3 * max((hold.at(window) for hold in chosen), key=abs)
         figures[f"t_settle_{name}_ns"] = 1e9 * max(hold.settle(tolerance) for hold in chosen)
-        figures[f"slew_{name}_v"] = max(hold.at(instant) for hold in chosen)
+        figures[f"slew_{name}_v"] = min(hold.at(instant) for hold in chosen)
     return figures
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    return max(values, key=abs)
 
 
 # ---- BLOCK FITS
@@ -105,20 +118,21 @@ def loop_fit(dm_voltage, dm_current, cm_voltage, cm_current, beta_frequency=1e5)
     }
 
 
-def slew_fit(found, period, tolerance=1e-3, skip=5e-9):
+def slew_fit(found, period, dead=0.0, tolerance=TOLERANCE, skip=5e-9):
     """Plain and boosted slew rates, the boost's turn-on and turn-off, recovery and the start of each hold.
 
     The slope is taken every 0.25 ns (1 MS/s) or 0.5 ns (125 kS/s), smoothed over 2 ns, from 5 ns
-    into the hold. The boosted
-    stretch runs from where the slope first passes 1.5 times its starting value to the last time it
-    does so before the overshoot peak. A straight line there gives the boosted rate, and the plain
-    rate a straight line over the first half of the stretch before it. The turn-on time is where
-    the plain and boosted lines meet, and the threshold is the error at which the slope last falls
-    through the middle of the two rates, after which the boosted line is fitted again up to it.
-    Where the boost surges as it turns on and its line meets the plain one before the hold starts
-    (125 kS/s at ff_hot), the boost counts as on from the start, and the hold starts on its line. The recovery time constant is the one that takes
-    the overshoot peak to the tolerance in the time seen here, and the boost runs on past the
-    threshold for the lag that leaves that overshoot against this single pole.
+    into the hold. The boosted stretch runs from where the slope first passes 1.5 times its starting
+    value to the last time it does so before the overshoot peak. A straight line there gives the
+    boosted rate, and the plain rate a straight line over the first half of the stretch before it.
+    The turn-on time is where the plain and boosted lines meet, and the turn-off threshold is the
+    error at which the slope last falls through the middle of the two rates, after which the boosted
+    line is fitted again up to it. Where the boost surges as it turns on and its line meets the
+    plain one before the hold starts (125 kS/s at ff_hot), the boost counts as on from the start,
+    and the hold starts on its line. The recovery time constant is the one that takes the overshoot
+    peak to the tolerance in the time seen here, and the boost runs on past the threshold for the
+    lag that leaves that overshoot against this single pole. The model's output waits for the dead
+    time before it moves, so each hold's start is read off these lines at that time.
     """
     step = min(period / 4000, 0.5e-9)
     smooth = max(1, int(round(2e-9 / step)))
@@ -155,6 +169,7 @@ def slew_fit(found, period, tolerance=1e-3, skip=5e-9):
         if overshoot <= tolerance:
             raise MeasureError(f"an overshoot of {1e3 * overshoot:.2f} mV gives no recovery to fit")
         recovery = (hold.settle(tolerance) - grid[peak]) / math.log(overshoot / tolerance)
+        start_error -= plain * min(dead, turn_on) + boosted * max(0.0, dead - turn_on)
         start = hold.final - hold.direction * start_error
         rows.append((plain, boosted, turn_on, threshold, start / hold.previous, overshoot, recovery, grid[peak] - grid[last]))
     plain, boosted, turn_on, threshold, share, overshoot, recovery, to_peak = np.mean(rows, axis=0)
@@ -167,7 +182,7 @@ def slew_fit(found, period, tolerance=1e-3, skip=5e-9):
     reach = (threshold + overshoot) / push
     turn_off = -recovery * math.log(1 - reach) if 0 <= reach < 1 else to_peak
     return {
-        "tau_ns": 1e9 * recovery,
+        "tau_rec_ns": 1e9 * recovery,
         "sr_plain_v_us": plain / 1e6,
         "sr_boost_v_us": boosted / 1e6,
         "t_on_ns": 1e9 * turn_on,
@@ -175,6 +190,65 @@ def slew_fit(found, period, tolerance=1e-3, skip=5e-9):
         "err_th_v": threshold,
         "share": share,
         "overshoot_mv": 1e3 * overshoot,
+    }
+
+
+def overshoot(hold, skip=20e-9):
+    """Largest excursion past the final value, from 20 ns into the hold. The first nanoseconds
+    hold the output short of p1 and the charge sharing with the SAR load on p2e, not the loop."""
+    late = hold.time >= skip
+    return max(0.0, -float(hold.error[late].min()))
+
+
+def ladder_fit(found, share, plain, tolerance=TOLERANCE, skip=20e-9, low=0.5, high=1.5e-3, near=0.3):
+    """The enhancer's threshold and the linear pole from a ladder of small steps.
+
+    Each hold of the model starts share times the last held value, so a hold's start error is
+    |final - share * previous| here too. A hold counts as boosted when its output passes the final
+    value by more than the tolerance, the overshoot that the model's boost always leaves. The
+    threshold lies halfway between the largest start error without it and the least with it,
+    and every hold must sit on its side. The pole is the mean over the holds without a boost of
+    an exponential fitted to the error from low times its value 20 ns into the hold down to high,
+    and the dead time is the mean delay of that exponential against the model's own start: a
+    slew at the plain rate down to plain * tau and the exponential from there. The delay is taken
+    only after held values within 0.3 V of zero, whose start errors depend little on the share.
+    """
+    rungs = [(abs(hold.final - share * hold.previous), overshoot(hold, skip) > tolerance, hold) for hold in found]
+    quiet = [start for start, boosted, _ in rungs if not boosted]
+    loud = [start for start, boosted, _ in rungs if boosted]
+    if not quiet or not loud:
+        raise MeasureError(f"the enhancer fires on {len(loud)} of {len(rungs)} ladder steps, "
+                           "so the ladder does not bracket its threshold")
+    if max(quiet) >= min(loud):
+        raise MeasureError(f"the enhancer fires from {min(loud):.3f} V but stays off at {max(quiet):.3f} V")
+
+    taus, delays = [], []
+    for start, boosted, hold in rungs:
+        if boosted:
+            continue
+        late = hold.time >= skip
+        first = float(np.interp(skip, hold.time, hold.error))
+        band = late & (hold.error < low * first) & (hold.error > high)
+        points = np.flatnonzero(band)
+        if len(points) < 10 or np.any(np.diff(points) != 1):
+            raise MeasureError(f"the hold at {hold.start:.4g} s does not decay steadily from "
+                               f"{low * first * 1e3:.0f} mV to {high * 1e3:g} mV")
+        slope, intercept = np.polyfit(hold.time[band], np.log(hold.error[band]), 1)
+        if slope >= 0:
+            raise MeasureError(f"the hold at {hold.start:.4g} s does not decay")
+        tau = -1 / slope
+        knee = min(start, plain * tau)
+        taus.append(tau)
+        if abs(hold.previous) <= near:
+            delays.append(tau * (intercept - math.log(knee)) - (start - knee) / plain)
+    if not delays:
+        raise MeasureError(f"no hold without a boost follows a held value within {near:g} V of zero")
+    return {
+        "err_on_v": (max(quiet) + min(loud)) / 2,
+        "err_quiet_v": max(quiet),
+        "err_fired_v": min(loud),
+        "tau_ns": 1e9 * float(np.mean(taus)),
+        "t_start_ns": 1e9 * max(0.0, float(np.mean(delays))),
     }
 
 
@@ -213,6 +287,63 @@ def sndr(held, cycles):
     return 10 * np.log10(signal / rest)
 
 
+# ---- COMPARISONS ON UNSEEN STIMULI
+
+def input_levels(wave, period):
+    """The differential input of each period at its sampling instant, from the bench's sources."""
+    count = int(math.floor(wave.time[-1] / period))
+    instants = (np.arange(count) + 0.5) * period
+    return [wave.at("v(inps)", instant) - wave.at("v(inns)", instant) for instant in instants]
+
+
+def small_step_figures(model, transistors, start, band=SMALL_STEP):
+    """Signed deviation of the model's time to settle after the 0.2 V steps, the worse direction
+    of each compared direction by direction."""
+    def chosen(found):
+        picked = [hold for hold in found if hold.start >= start and band[0] <= abs(hold.step) <= band[1]]
+        if {hold.direction for hold in picked} != {1.0, -1.0}:
+            raise MeasureError(f"needs a rising and a falling step of {band[0]:g} to {band[1]:g} V after {start:.4g} s")
+        return picked
+
+    ours, theirs = chosen(model), chosen(transistors)
+    figures, deviations = {}, []
+    for name, direction in (("rise", 1.0), ("fall", -1.0)):
+        model_time = max(hold.settle() for hold in ours if hold.direction == direction)
+        transistor_time = max(hold.settle() for hold in theirs if hold.direction == direction)
+        deviations.append(100 * (model_time / transistor_time - 1))
+        figures[f"model_t_{name}_ns"] = 1e9 * model_time
+        figures[f"transistor_t_{name}_ns"] = 1e9 * transistor_time
+    figures["t_dev_pct"] = worst(deviations)
+    return figures
+
+
+def random_figures(model, transistors, start, instant, least=SLEWING_STEP):
+    """Signed differences of the model's held values and of its error inside the slew, against the
+    transistors, over the holds of a pseudo-random sequence. Both runs must hold the same samples."""
+    ours = [hold for hold in model if hold.start >= start]
+    theirs = [hold for hold in transistors if hold.start >= start]
+    if len(ours) != len(theirs) or len(theirs) < 4:
+        raise MeasureError(f"{len(ours)} model holds and {len(theirs)} transistor holds after {start:.4g} s")
+    held = []
+    slewing = []
+    for mine, reference in zip(ours, theirs):
+        if abs(mine.start - reference.start) > 20e-9:
+            raise MeasureError(f"holds at {mine.start:.4g} s and {reference.start:.4g} s do not pair up")
+        held.append(mine.final - reference.final)
+        if abs(reference.step) >= least:
+            # Both errors are signed against the transistors' step.
+            mine_error = reference.direction * mine.direction * mine.at(instant)
+            slewing.append(100 * (mine_error - reference.at(instant)) / abs(reference.step))
+    if len(slewing) < 2:
+        raise MeasureError(f"fewer than two steps of {least:g} V or more among the random holds")
+    return {
+        "held_dev_mv": 1e3 * worst(held),
+        "slew_dev_pct": worst(slewing),
+        "slewing_holds": len(slewing),
+        "random_holds": len(held),
+    }
+
+
 # ---- RUNS
 
 def spice_deck(deck, header, netlist):
@@ -223,12 +354,20 @@ def spice_deck(deck, header, netlist):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end", ""])
 
 
-def simulate(folder, name, text):
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, name, text, cpu=None):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
+    before = child_cpu()
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    if cpu is not None:
+        cpu[name] = child_cpu() - before
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -239,15 +378,32 @@ def simulate(folder, name, text):
     return log
 
 
+def compile_model(folder):
+    """Icarus binary of the model and its drive bench, with the laosha_params.svh of the folder.
+
+    It is built again every time, because the parameters are compiled in and a binary left in
+    a reused folder would run the old ones.
+    """
+    folder = os.path.abspath(folder)
+    if not os.path.isfile(os.path.join(folder, "laosha_params.svh")):
+        raise MeasureError(f"{folder}/laosha_params.svh: no such file")
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model")
+    binary = os.path.join(folder, "laosha_sha.vvp")
+    if os.path.exists(binary):
+        os.remove(binary)
+    done = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
+                           os.path.join(root, "laosha_sha.sv"), os.path.join(root, "drive_laosha_sha.sv")],
+                          capture_output=True, text=True)
+    if done.returncode or not os.path.isfile(binary):
+        raise MeasureError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:300]}")
+    return binary
+
+
 def icarus(folder, name, arguments):
     folder = os.path.abspath(folder)
     binary = os.path.join(folder, "laosha_sha.vvp")
     if not os.path.isfile(binary):
-        compile_ = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary,
-                                   "model/laosha_sha.sv", "model/drive_laosha_sha.sv"],
-                                  capture_output=True, text=True)
-        if compile_.returncode:
-            raise MeasureError(f"iverilog failed: {(compile_.stdout + compile_.stderr).strip()[:300]}")
+        raise MeasureError(f"{binary}: no such file; the model is compiled after its parameters are written")
     done = subprocess.run(["vvp", "-n", binary, *arguments], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
@@ -266,6 +422,19 @@ def tone_sndr(folder, samples, cycles, amplitude=1.0):
     return sndr(held[:, 1], cycles)
 
 
+def model_wave(folder, name, speed, period, periods, stimulus="steps", levels=None):
+    """Table of a model run with the steps of the settle benches or with given input levels."""
+    table = os.path.join(os.path.abspath(folder), f"{name}.txt")
+    arguments = [f"+out={table}", f"+stimulus={stimulus}", f"+speed={speed}", f"+periods={periods}",
+                 f"+period_ns={period * 1e9:g}"]
+    if levels is not None:
+        path = os.path.join(os.path.abspath(folder), f"{name}_levels.txt")
+        np.savetxt(path, levels, fmt="%.9f")
+        arguments.append(f"+levels={path}")
+    icarus(folder, name, arguments)
+    return Transient(table)
+
+
 NOISE_CONTROL = """
 .control
 * Noise of the held output at the SAR load. The 1 GOhm ties are bench parts and
@@ -279,58 +448,115 @@ print all > noise.txt
 .endc
 """
 
+# The .ac and noise runs solve their operating point afresh, with clk low and en high,
+# where the two rdy flip-flops of clkgen may settle either way and leave the SHA in p1.
+# These sources tie both slaves to the ready state in every operating point (time 0)
+# and carry no current once the transient runs, where en is low at time 0 anyway.
+READY_TIES = """
+Bready_first xclk.xfirst.c 0 i = time > 0 ? 0 : v(xclk.xfirst.c)
+Bready_second xclk.xsecond.c 0 i = time > 0 ? 0 : v(xclk.xsecond.c)
+"""
 
-def parameter_file(path, fits, seed):
-    names = {"a0": "A0", "beta": "BETA", "tau_ns": "TAU_NS", "sr_plain_v_us": "SR_PLAIN",
-             "sr_boost_v_us": "SR_BOOST", "err_th_v": "ERR_TH", "t_on_ns": "T_ON_NS", "t_off_ns": "T_OFF_NS",
-             "share": "SHARE", "noise_uv": "NOISE_UV"}
-    items = [f".{key}_{mode.upper()}({fits[mode][name]:.6g})" for mode in MODES for name, key in names.items()]
+
+def loop_deck(mode, header, netlist):
+    text = spice_deck(f"benches/loop_{mode}.sp", header, netlist)
+    if not text.endswith("\n.end\n"):
+        raise MeasureError(f"benches/loop_{mode}.sp: does not end in .end")
+    return text[: -len(".end\n")] + READY_TIES + NOISE_CONTROL + ".end\n"
+
+
+def parameter_file(path, fits, seed, noise=True):
+    names = {"a0": "A0", "beta": "BETA", "tau_ns": "TAU_NS", "tau_rec_ns": "TAU_REC_NS", "sr_plain_v_us": "SR_PLAIN",
+             "sr_boost_v_us": "SR_BOOST", "err_on_v": "ERR_ON", "err_th_v": "ERR_TH", "t_start_ns": "T_START_NS", "t_on_ns": "T_ON_NS",
+             "t_off_ns": "T_OFF_NS", "share": "SHARE", "noise_uv": "NOISE_UV"}
+    items = []
+    for mode in MODES:
+        for name, key in names.items():
+            value = fits[mode][name] if noise or name != "noise_uv" else 0.0
+            items.append(f".{key}_{mode.upper()}({value:.6g})")
     with open(path, "w") as handle:
         handle.write("`define LAOSHA_PARAMS " + ", ".join(items) + f", .SEED({seed})\n")
 
 
+def build_model(folder, fits, seed, noise=True):
+    """Parameters written to the folder and the model compiled with them."""
+    os.makedirs(folder, exist_ok=True)
+    parameter_file(os.path.join(folder, "laosha_params.svh"), fits, seed, noise)
+    return compile_model(folder)
+
+
 def run_blocks(place, mode, header, netlist):
-    loop_text = spice_deck(f"benches/loop_{mode}.sp", header, netlist).replace("\n.end\n", NOISE_CONTROL + ".end\n")
-    simulate(place, "loop", loop_text)
-    simulate(place, "slew", spice_deck(f"benches/model/slew_{mode}.sp", header, netlist))
-    simulate(place, "settle", spice_deck(f"benches/settle_{mode}.sp", header, netlist))
+    """The block and whole-SHA runs of one mode, with the CPU seconds of each."""
+    cpu = {}
+    simulate(place, "loop", loop_deck(mode, header, netlist), cpu)
+    simulate(place, "slew", spice_deck(f"benches/model/slew_{mode}.sp", header, netlist), cpu)
+    simulate(place, "settle", spice_deck(f"benches/settle_{mode}.sp", header, netlist), cpu)
+    simulate(place, "unseen", spice_deck(f"benches/model/unseen_{mode}.sp", header, netlist), cpu)
+    return cpu
 
 
 def block_fits(place, timing, vdd, temperature):
     sweeps = [Sweep(os.path.join(place, f"loop_{name}.txt")) for name in ("dm_v", "dm_i", "cm_v", "cm_i")]
     fit = loop_fit(*sweeps)
-    block = full_scale_holds(Transient(os.path.join(place, "slew.txt")), timing["start"], vdd)
-    fit.update(slew_fit(block, timing["period"]))
+    wave = Transient(os.path.join(place, "slew.txt"))
+    every = read_holds(wave, "v(p2)", vdd)
+    full_scale = [hold for hold in every if timing["start"] <= hold.start < timing["ladder"]]
+    if {hold.direction for hold in full_scale} != {1.0, -1.0} or any(abs(hold.step) < 1.5 for hold in full_scale):
+        raise MeasureError(f"{wave.path}: needs full-scale steps both ways from {timing['start']:.4g} s")
+    ladder = [hold for hold in every if hold.start >= timing["ladder"]]
+
+    # The dead time moves the start that the slew fit reads, and the start moves the ladder's
+    # start errors, so the two fits are repeated until they agree.
+    fit.update(slew_fit(full_scale, timing["period"]))
+    for _ in range(6):
+        fit.update(ladder_fit(ladder, fit["share"], 1e6 * fit["sr_plain_v_us"]))
+        fit.update(slew_fit(full_scale, timing["period"], dead=1e-9 * fit["t_start_ns"]))
     held_noise = noise_total(os.path.join(place, "noise.txt"))
     fit["noise_hold_uv"] = 1e6 * held_noise
     fit["noise_uv"] = 1e6 * math.hypot(held_noise, sampled_noise(temperature, fit["beta"]))
     return fit
 
 
-def model_figures(folder, fits, transistors, seed, samples, cycles):
+def model_figures(folder, fits, runs, seed, samples, cycles):
     figures = {}
-    parameter_file(os.path.join(folder, "laosha_params.svh"), fits, seed)
+    quiet = os.path.join(folder, "quiet")
+    build_model(quiet, fits, seed, noise=False)
     for mode, timing in MODES.items():
-        table = os.path.join(folder, f"model_{mode}.txt")
-        icarus(folder, f"model_{mode}", [f"+out={table}", "+stimulus=steps", f"+speed={int(mode == 'fast')}",
-                                         f"+periods={PERIODS}", f"+period_ns={timing['period'] * 1e9:g}"])
-        model = full_scale_holds(Transient(table), timing["start"], 3.3)
-        ours = settling(model, timing["window"], timing["instant"])
-        theirs = settling(transistors[mode], timing["window"], timing["instant"])
+        period, speed = timing["period"], int(mode == "fast")
+
+        # Full-scale steps of the settle benches
+        wave = model_wave(quiet, f"steps_{mode}", speed, period, PERIODS)
+        ours = settling(full_scale_holds(wave, timing["start"], 3.3), timing["window"], timing["instant"])
+        theirs = settling(runs[mode]["settle"], timing["window"], timing["instant"])
         model_time = max(ours["t_settle_rise_ns"], ours["t_settle_fall_ns"])
         transistor_time = max(theirs["t_settle_rise_ns"], theirs["t_settle_fall_ns"])
         deviations = [100 * (ours[f"slew_{name}_v"] / theirs[f"slew_{name}_v"] - 1) for name in ("rise", "fall")]
         figures.update({
             f"agree_{mode}_mv": max(abs(ours[f"err_{name}_mv"] - theirs[f"err_{name}_mv"]) for name in ("rise", "fall")),
             f"t_settle_dev_{mode}_pct": 100 * (model_time / transistor_time - 1),
-            f"slew_dev_{mode}_pct": max(deviations, key=abs),
-            f"model_err_{mode}_mv": max(ours["err_rise_mv"], ours["err_fall_mv"]),
+            f"slew_dev_{mode}_pct": worst(deviations),
+            f"model_err_{mode}_mv": worst([ours["err_rise_mv"], ours["err_fall_mv"]]),
+            f"transistor_err_{mode}_mv": worst([theirs["err_rise_mv"], theirs["err_fall_mv"]]),
             f"model_t_settle_{mode}_ns": model_time,
             f"transistor_t_settle_{mode}_ns": transistor_time,
             f"model_slew_{mode}_v": min(ours["slew_rise_v"], ours["slew_fall_v"]),
             f"transistor_slew_{mode}_v": min(theirs["slew_rise_v"], theirs["slew_fall_v"]),
         })
 
+        # Unseen stimuli: 0.2 V steps, and at 1 MS/s a pseudo-random sequence after them
+        unseen = runs[mode]["unseen"]
+        levels = runs[mode]["levels"]
+        wave = model_wave(quiet, f"unseen_{mode}", speed, period, len(levels), "levels", levels)
+        model_holds = read_holds(wave, "v(p2)", 3.3)
+        start = UNSEEN_START * period
+        small = small_step_figures(model_holds, unseen, start)
+        figures.update({f"small_{name}_{mode}": value for name, value in small.items()})
+        if mode == "fast":
+            random_start = start + 2.5 * period
+            figures.update({f"random_{name}": value for name, value in
+                            random_figures(model_holds, unseen, random_start, timing["instant"]).items()})
+
+    build_model(folder, fits, seed)
     figures["sndr_db"] = tone_sndr(folder, samples, cycles)
     return figures
 
@@ -350,15 +576,22 @@ def main(argv=None):
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     try:
-        fits, transistors = {}, {}
+        fits, runs, cpu = {}, {}, {}
         for mode, timing in MODES.items():
             place = os.path.join(folder, mode)
-            run_blocks(place, mode, header, netlist)
+            cpu[mode] = run_blocks(place, mode, header, netlist)
             fits[mode] = block_fits(place, timing, vdd, temperature)
-            transistors[mode] = full_scale_holds(Transient(os.path.join(place, "settle.txt")), timing["start"], vdd)
-        figures = model_figures(folder, fits, transistors, seed, args.samples, args.cycles)
+            settle = Transient(os.path.join(place, "settle.txt"))
+            unseen = Transient(os.path.join(place, "unseen.txt"))
+            runs[mode] = {
+                "settle": full_scale_holds(settle, timing["start"], vdd, "v(xdut.p2)"),
+                "unseen": read_holds(unseen, "v(xdut.p2)", vdd),
+                "levels": input_levels(unseen, timing["period"]),
+            }
+        figures = model_figures(folder, fits, runs, seed, args.samples, args.cycles)
         for mode, fit in fits.items():
             figures.update({f"{name}_{mode}": value for name, value in fit.items()})
+            figures.update({f"cpu_{name}_{mode}_s": value for name, value in cpu[mode].items()})
         report(figures)
     except MeasureError as error:
         fail(error)

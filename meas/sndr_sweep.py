@@ -6,7 +6,7 @@ import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model import tone_sndr  # noqa: E402
+from model import compile_model, tone_sndr  # noqa: E402
 from wave import MeasureError, fail  # noqa: E402
 
 AMPLITUDES = (0.01, 0.03, 0.1, 0.3, 0.5, 0.7, 0.9, 1.0)
@@ -18,6 +18,7 @@ def sweep(parameters, folder, amplitudes, samples, cycles):
         raise MeasureError(f"{parameters}: no such file")
     os.makedirs(folder, exist_ok=True)
     shutil.copy(parameters, os.path.join(folder, "laosha_params.svh"))
+    compile_model(folder)
     return [(amplitude, tone_sndr(folder, samples, cycles, amplitude)) for amplitude in amplitudes]
 
 

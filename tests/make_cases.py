@@ -156,12 +156,12 @@ def loop_case(prefix, gain, p1, p2, cm_gain, cm_p1, cm_p2):
 
 
 # ---- Model fit -------------------------------------------------------------
-# 1 us periods with the hold (p2) from 0.51 us to 0.995 us. Each hold starts at
-# 0.7 times the last held value, reached in 2 ns, and then follows the model's
-# own equations: plain slewing at 7 V/us, the boost adding 13 V/us from 30 ns
-# until the error falls to zero and for 6 ns after it, and a single pole of
-# tau. The held value alternates between +1 V and -1 V, and the first hold
-# comes before the measured ones.
+# 1 us periods with the hold (p2) from 0.51 us to 0.995 us and the SAR's phase
+# (p2e) from 0.511 us to 0.992 us. Each hold starts at 0.7 times the last held
+# value, reached in 2 ns, and then follows the model's own equations: plain
+# slewing at 7 V/us, the boost adding 13 V/us from 30 ns until the error falls to
+# zero and for 6 ns after it, and a single pole of tau. The held value alternates
+# between +1 V and -1 V, and the first hold comes before the measured ones.
 
 def slew_trajectory(start, target, tau, plain=7e6, boosted=20e6, turn_on=30e-9, turn_off=6e-9,
                     step=0.01e-9, length=480e-9):
@@ -185,7 +185,7 @@ def slew_trajectory(start, target, tau, plain=7e6, boosted=20e6, turn_on=30e-9, 
 
 
 def model_case(name, taus, share=0.7):
-    period, rise, fall = 1e-6, 0.51e-6, 0.995e-6
+    period, rise, fall, sample_rise, sample_fall = 1e-6, 0.51e-6, 0.995e-6, 0.511e-6, 0.992e-6
     times, levels, highs = [], [], []
     held, begin = -1.0, 0.0
     for number, tau in enumerate(taus):
@@ -201,15 +201,16 @@ def model_case(name, taus, share=0.7):
         times.append(number * period + rise + local[keep])
         levels.append(value[keep])
         highs.append(np.full(np.count_nonzero(keep), VDD))
-        held = value[-1]
+        held = float(np.interp(sample_fall - rise - 1e-9, local, value))
         begin = number * period + fall + 0.02e-9
     low = np.arange(begin, begin + 20e-9, 5e-9)
     times.append(low)
     levels.append(np.zeros_like(low))
     highs.append(np.zeros_like(low))
     time, diff, p2 = (np.concatenate(part) for part in (times, levels, highs))
-    write(name, ["time", "v(p2)", "v(outp)", "v(outn)", "v(vcm)"],
-          [time, p2, 1.5 + diff / 2, 1.5 - diff / 2, np.full_like(time, 1.5)])
+    p2e = phase(time, period, sample_rise, sample_fall)
+    write(name, ["time", "v(p2)", "v(p2e)", "v(outp)", "v(outn)", "v(vcm)"],
+          [time, p2, p2e, 1.5 + diff / 2, 1.5 - diff / 2, np.full_like(time, 1.5)])
 
 
 def beta_case(name, beta):

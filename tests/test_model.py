@@ -27,7 +27,7 @@ def test_slew_fit_recovers_the_model():
     assert fit["sr_plain_v_us"] == pytest.approx(7.0, rel=0.01)
     assert fit["sr_boost_v_us"] == pytest.approx(20.0, rel=0.01)
     assert fit["t_on_ns"] == pytest.approx(30.0, abs=1.0)
-    assert fit["tau_ns"] == pytest.approx(18.0, rel=0.02)
+    assert fit["tau_rec_ns"] == pytest.approx(18.0, rel=0.02)
     assert fit["share"] == pytest.approx(0.7, abs=0.005)
     assert fit["err_th_v"] == pytest.approx(0.0, abs=0.02)
     assert fit["t_off_ns"] == pytest.approx(6.0, rel=0.2)
@@ -46,14 +46,14 @@ def test_settling_worst_rise_comes_last():
     # rising holds with poles of 24 ns and then 30 ns, falling ones of 18 ns
     figures = model.settling(holds("model_rise_slower.txt"), 380e-9, 60e-9)
     assert figures["t_settle_rise_ns"] > figures["t_settle_fall_ns"] + 40
-    assert figures["err_rise_mv"] > 100 * figures["err_fall_mv"]
+    assert abs(figures["err_rise_mv"]) > 100 * abs(figures["err_fall_mv"])
 
 
 def test_settling_worst_fall_comes_first():
     # falling holds with poles of 30 ns and then 24 ns, rising ones of 18 ns
     figures = model.settling(holds("model_fall_slower.txt"), 380e-9, 60e-9)
     assert figures["t_settle_fall_ns"] > figures["t_settle_rise_ns"] + 40
-    assert figures["err_fall_mv"] > 100 * figures["err_rise_mv"]
+    assert abs(figures["err_fall_mv"]) > 100 * abs(figures["err_rise_mv"])
 
 
 def test_settling_orders_agree():
@@ -61,6 +61,14 @@ def test_settling_orders_agree():
     fall = model.settling(holds("model_fall_slower.txt"), 380e-9, 60e-9)
     assert rise["t_settle_rise_ns"] == pytest.approx(fall["t_settle_fall_ns"], rel=1e-3)
     assert rise["err_rise_mv"] == pytest.approx(fall["err_fall_mv"], rel=1e-3)
+
+
+def test_settling_error_keeps_its_sign():
+    # After the boost's overshoot the output returns from beyond its target, so the
+    # error 380 ns into the hold is negative, and the slower rising holds keep more of it.
+    figures = model.settling(holds("model_rise_slower.txt"), 380e-9, 60e-9)
+    assert figures["err_rise_mv"] < 0 and figures["err_fall_mv"] < 0
+    assert figures["err_rise_mv"] < 100 * figures["err_fall_mv"]
 
 
 def test_settling_slew_error_is_known():
@@ -79,6 +87,74 @@ def test_holds_refuse_bad_tables(name):
 def test_holds_need_both_directions():
     with pytest.raises(MeasureError):
         model.full_scale_holds(Transient(os.path.join(CASES, "model_slew.txt")), 1.9e-6, 3.3)
+
+
+def test_holds_end_where_the_sar_samples():
+    # p2e falls at 0.992 us, 3 ns before p2, and the hold is read 1 ns before that
+    found = holds("model_slew.txt")
+    assert [hold.start for hold in found] == pytest.approx([1.51e-6, 2.51e-6], abs=1e-9)
+    assert [hold.time[-1] for hold in found] == pytest.approx([0.481e-6, 0.481e-6], abs=0.6e-9)
+    assert found[0].previous == pytest.approx(-found[0].final, rel=1e-3)
+
+
+# ---- LADDER FIT
+
+def ladder_hold(start, previous, target, tau=13e-9, dead=3e-9, share=0.7, plain=7e6, kick=0.0):
+    """A hold of the model's own shape, with an overshoot of kick volts from 150 ns if given."""
+    time = np.arange(0, 480e-9, 0.1e-9)
+    level, value = share * previous, []
+    for instant in time:
+        if instant >= dead:
+            level += np.clip((target - level) * 0.1e-9 / tau, -plain * 0.1e-9, plain * 0.1e-9)
+        value.append(level)
+    value = np.array(value)
+    value += np.sign(target - share * previous) * kick * np.exp(-np.clip(time - 150e-9, 0, None) / 30e-9) * (time >= 150e-9)
+    return model.Hold(start, start + time, value, previous)
+
+
+def ladder(kicks):
+    # start errors of 0.12, 0.17, 0.24 and 0.34 V, alternating in direction
+    found, previous, start = [], 0.0, 0.0
+    for error, kick in zip((0.12, 0.17, 0.24, 0.34), kicks):
+        target = 0.7 * previous + (error if previous <= 0 else -error)
+        found.append(ladder_hold(start, previous, target, kick=kick))
+        previous, start = found[-1].final, start + 1e-6
+    return found
+
+
+def test_ladder_threshold_between_the_rungs():
+    fit = model.ladder_fit(ladder([0, 0, 0.01, 0.02]), 0.7, 7e6)
+    assert fit["err_quiet_v"] == pytest.approx(0.17, abs=0.002)
+    assert fit["err_fired_v"] == pytest.approx(0.24, abs=0.002)
+    assert fit["err_on_v"] == pytest.approx(0.205, abs=0.003)
+
+
+def test_ladder_threshold_moves_with_the_first_boost():
+    fit = model.ladder_fit(ladder([0, 0, 0, 0.02]), 0.7, 7e6)
+    assert fit["err_on_v"] == pytest.approx(0.29, abs=0.003)
+
+
+def test_ladder_pole_and_dead_time():
+    fit = model.ladder_fit(ladder([0, 0, 0, 0.02]), 0.7, 7e6)
+    assert fit["tau_ns"] == pytest.approx(13.0, rel=0.03)
+    assert fit["t_start_ns"] == pytest.approx(3.0, abs=0.5)
+
+
+def test_ladder_pole_sees_a_slower_pole():
+    found = [ladder_hold(0.0, 0.0, 0.15, tau=26e-9), ladder_hold(1e-6, 0.15, -0.1, tau=26e-9, kick=0.02)]
+    assert model.ladder_fit(found, 0.7, 7e6)["tau_ns"] == pytest.approx(26.0, rel=0.03)
+
+
+@pytest.mark.parametrize("kicks", [[0, 0, 0, 0], [0.02] * 4, [0, 0.02, 0, 0.02]])
+def test_ladder_refuses_a_threshold_it_cannot_bracket(kicks):
+    with pytest.raises(MeasureError):
+        model.ladder_fit(ladder(kicks), 0.7, 7e6)
+
+
+def test_overshoot_skips_the_start():
+    hold = ladder_hold(0.0, 0.0, 0.2, kick=0.005)
+    hold.error[:100] = -0.5
+    assert model.overshoot(hold) == pytest.approx(0.005, rel=0.02)
 
 
 # ---- LOOP FIT
@@ -153,14 +229,146 @@ def test_command_fails_outside_signoff():
     assert "error" in done.stderr
 
 
+FIT = {"a0": 8000.0, "beta": 0.99, "tau_ns": 13.0, "tau_rec_ns": 19.0, "sr_plain_v_us": 7.0, "sr_boost_v_us": 21.0,
+       "err_on_v": 0.4, "err_th_v": 0.0, "t_start_ns": 2.5, "t_on_ns": 37.0, "t_off_ns": 7.0, "share": 0.7,
+       "noise_uv": 130.0}
+
+
 def test_parameter_file(tmp_path):
-    fit = {"a0": 8000.0, "beta": 0.99, "tau_ns": 19.0, "sr_plain_v_us": 7.0, "sr_boost_v_us": 21.0,
-           "err_th_v": 0.0, "t_on_ns": 37.0, "t_off_ns": 7.0, "share": 0.7, "noise_uv": 130.0}
     path = tmp_path / "laosha_params.svh"
-    model.parameter_file(path, {"fast": fit, "slow": dict(fit, tau_ns=100.0)}, 3)
+    model.parameter_file(path, {"fast": FIT, "slow": dict(FIT, tau_ns=100.0)}, 3)
     text = path.read_text()
-    assert ".TAU_NS_FAST(19)" in text and ".TAU_NS_SLOW(100)" in text and ".SEED(3)" in text
-    assert text.count("(") == 2 * len(fit) + 1
+    assert ".TAU_NS_FAST(13)" in text and ".TAU_NS_SLOW(100)" in text and ".SEED(3)" in text
+    assert ".ERR_ON_FAST(0.4)" in text and ".T_START_NS_SLOW(2.5)" in text and ".NOISE_UV_FAST(130)" in text
+    assert text.count("(") == 2 * len(FIT) + 1
+
+
+def test_quiet_parameter_file(tmp_path):
+    path = tmp_path / "laosha_params.svh"
+    model.parameter_file(path, {"fast": FIT, "slow": FIT}, 3, noise=False)
+    assert ".NOISE_UV_FAST(0)" in path.read_text() and ".NOISE_UV_SLOW(0)" in path.read_text()
+
+
+def test_model_is_built_again_in_a_reused_folder(tmp_path):
+    # 150 uV and then 1500 uV rms of noise against a 1 V peak: the SNDR falls by 20 dB
+    low = model.build_model(tmp_path, {"fast": dict(FIT, noise_uv=150.0), "slow": FIT}, 1)
+    first = model.tone_sndr(tmp_path, 512, 59)
+    high = model.build_model(tmp_path, {"fast": dict(FIT, noise_uv=1500.0), "slow": FIT}, 1)
+    second = model.tone_sndr(tmp_path, 512, 59)
+    assert low == high
+    assert first == pytest.approx(20 * math.log10(0.7071 / 150e-6), abs=1.5)
+    assert first - second == pytest.approx(20.0, abs=1.5)
+
+
+def test_model_runs_only_once_compiled(tmp_path):
+    with pytest.raises(MeasureError):
+        model.tone_sndr(tmp_path, 512, 59)
+    with pytest.raises(MeasureError):
+        model.compile_model(tmp_path)
+
+
+# ---- MODEL RUNS
+
+def test_model_follows_given_levels(tmp_path):
+    model.build_model(tmp_path, {"fast": FIT, "slow": FIT}, 1, noise=False)
+    levels = [0.1, 0.1, 0.1, -0.1, 0.1, 0.8, -0.6]
+    wave = model.model_wave(tmp_path, "levels", 1, 1e-6, len(levels), "levels", levels)
+    found = model.read_holds(wave, "v(p2)", 3.3)
+    gain = 8000 * 0.99 / (1 + 8000 * 0.99)
+    # the first hold, at 2.5 us after rdy, is read only as the previous value of the next
+    assert [hold.start for hold in found] == pytest.approx([3.5e-6, 4.5e-6, 5.5e-6, 6.5e-6], abs=1e-9)
+    assert [hold.final for hold in found] == pytest.approx([gain * level for level in levels[3:]], abs=1e-8)
+    # 0.17 V of start error stays below ERR_ON, 0.87 V fires the boost
+    assert model.overshoot(found[1]) == 0.0
+    assert model.overshoot(found[3]) > 1e-3
+
+
+def test_model_table_refuses_a_missing_levels_file(tmp_path):
+    model.build_model(tmp_path, {"fast": FIT, "slow": FIT}, 1, noise=False)
+    with pytest.raises(MeasureError):
+        model.icarus(tmp_path, "missing", [f"+out={tmp_path}/missing.txt", "+stimulus=levels",
+                                           f"+levels={tmp_path}/none.txt"])
+
+
+# ---- COMPARISONS
+
+def pair(errors, steps=(1.0, -1.2, 0.8, -0.9)):
+    """Holds of a model and of transistors with the same steps; the model's held value is off by errors (V)."""
+    theirs, ours, previous, start = [], [], 0.0, 0.0
+    for error, step in zip(errors, steps):
+        target = previous + step
+        theirs.append(ladder_hold(start, previous, target, share=0.7))
+        ours.append(ladder_hold(start, previous, target + error, share=0.7, plain=6e6))
+        previous, start = target, start + 1e-6
+    return ours, theirs
+
+
+def test_random_held_keeps_the_worst_sign():
+    ours, theirs = pair([0.1e-3, -0.3e-3, 0.2e-3, 0.0])
+    assert model.random_figures(ours, theirs, 0.0, 60e-9)["held_dev_mv"] == pytest.approx(-0.3, abs=1e-6)
+    ours, theirs = pair([-0.1e-3, 0.3e-3, -0.2e-3, 0.0])
+    assert model.random_figures(ours, theirs, 0.0, 60e-9)["held_dev_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_random_slew_signed_against_the_step():
+    # The model's slower plain slew leaves it further from its target 60 ns in, a positive figure.
+    ours, theirs = pair([0.0] * 4)
+    figures = model.random_figures(ours, theirs, 0.0, 60e-9)
+    assert figures["slewing_holds"] == 4 and figures["random_holds"] == 4
+    assert figures["slew_dev_pct"] > 1.0
+    figures = model.random_figures(theirs, ours, 0.0, 60e-9)
+    assert figures["slew_dev_pct"] < -1.0
+
+
+def test_random_needs_paired_holds():
+    ours, theirs = pair([0.0] * 4)
+    with pytest.raises(MeasureError):
+        model.random_figures(ours[:3], theirs, 0.0, 60e-9)
+
+
+def small(tau_rise, tau_fall):
+    found, previous = [], 0.1
+    for index, target in enumerate((-0.1, 0.1)):
+        found.append(ladder_hold(index * 1e-6, previous, target, tau=tau_fall if target < 0 else tau_rise))
+        previous = target
+    return found
+
+
+def test_small_steps_keep_the_worse_sign():
+    reference = small(13e-9, 13e-9)
+    assert model.small_step_figures(small(13e-9, 16e-9), reference, 0.0)["t_dev_pct"] > 10
+    assert model.small_step_figures(small(13e-9, 10e-9), reference, 0.0)["t_dev_pct"] < -10
+    figures = model.small_step_figures(small(14e-9, 10e-9), reference, 0.0)
+    assert figures["t_dev_pct"] < 0 and figures["model_t_rise_ns"] > figures["transistor_t_rise_ns"]
+
+
+def test_small_steps_need_both_directions():
+    with pytest.raises(MeasureError):
+        model.small_step_figures(small(13e-9, 13e-9)[:1], small(13e-9, 13e-9), 0.0)
+
+
+def test_input_levels(tmp_path):
+    time = np.linspace(0, 3.1e-6, 311)
+    level = np.where(time < 0.75e-6, 0.1, np.where(time < 1.75e-6, -0.3, 0.5))
+    path = tmp_path / "unseen.txt"
+    np.savetxt(path, np.column_stack([time, 1.5 + level / 2, 1.5 - level / 2]), header="time v(inps) v(inns)",
+               comments="")
+    assert model.input_levels(Transient(str(path)), 1e-6) == pytest.approx([0.1, -0.3, 0.5], abs=1e-9)
+
+
+# ---- LOOP DECK
+
+def test_loop_deck_ties_rdy_in_the_operating_point():
+    text = model.loop_deck("fast", "header.spice", "cells.spice")
+    assert "Bready_first xclk.xfirst.c 0 i = time > 0 ? 0 : v(xclk.xfirst.c)" in text
+    assert text.index("Bready_second") < text.index("noise v(xload.loadp, xload.loadn)") < text.rindex(".end")
+    assert text.endswith(".endc\n.end\n")
+
+
+def test_loop_deck_refuses_a_bench_without_its_end(monkeypatch):
+    monkeypatch.setattr(model, "spice_deck", lambda *arguments: "title\n.control\ntran 1n 1u\n.endc\n")
+    with pytest.raises(MeasureError):
+        model.loop_deck("fast", "header.spice", "cells.spice")
 
 
 # ---- SNDR SWEEP
