@@ -22,6 +22,7 @@ MODES = {
 }
 PERIODS = 6
 UNSEEN_START = 3          # periods; the first hold after rdy comes at 2.5
+RANDOM_START = 5          # periods; the random levels are held from 5.5
 SMALL_STEP = (0.15, 0.25)  # V, the 0.2 V steps of the unseen runs
 SLEWING_STEP = 0.5         # V, random holds still slewing at the instant
 TOLERANCE = 1e-3
@@ -118,7 +119,7 @@ def loop_fit(dm_voltage, dm_current, cm_voltage, cm_current, beta_frequency=1e5)
     }
 
 
-def slew_fit(found, period, dead=0.0, tolerance=TOLERANCE, skip=5e-9):
+def slew_fit(found, period, tolerance=TOLERANCE, skip=5e-9):
     """Plain and boosted slew rates, the boost's turn-on and turn-off, recovery and the start of each hold.
 
     The slope is taken every 0.25 ns (1 MS/s) or 0.5 ns (125 kS/s), smoothed over 2 ns, from 5 ns
@@ -131,8 +132,7 @@ def slew_fit(found, period, dead=0.0, tolerance=TOLERANCE, skip=5e-9):
     plain one before the hold starts (125 kS/s at ff_hot), the boost counts as on from the start,
     and the hold starts on its line. The recovery time constant is the one that takes the overshoot
     peak to the tolerance in the time seen here, and the boost runs on past the threshold for the
-    lag that leaves that overshoot against this single pole. The model's output waits for the dead
-    time before it moves, so each hold's start is read off these lines at that time.
+    lag that leaves that overshoot against this single pole.
     """
     step = min(period / 4000, 0.5e-9)
     smooth = max(1, int(round(2e-9 / step)))
@@ -169,7 +169,6 @@ def slew_fit(found, period, dead=0.0, tolerance=TOLERANCE, skip=5e-9):
         if overshoot <= tolerance:
             raise MeasureError(f"an overshoot of {1e3 * overshoot:.2f} mV gives no recovery to fit")
         recovery = (hold.settle(tolerance) - grid[peak]) / math.log(overshoot / tolerance)
-        start_error -= plain * min(dead, turn_on) + boosted * max(0.0, dead - turn_on)
         start = hold.final - hold.direction * start_error
         rows.append((plain, boosted, turn_on, threshold, start / hold.previous, overshoot, recovery, grid[peak] - grid[last]))
     plain, boosted, turn_on, threshold, share, overshoot, recovery, to_peak = np.mean(rows, axis=0)
@@ -200,54 +199,69 @@ def overshoot(hold, skip=20e-9):
     return max(0.0, -float(hold.error[late].min()))
 
 
-def ladder_fit(found, share, plain, tolerance=TOLERANCE, skip=20e-9, low=0.5, high=1.5e-3, near=0.3):
-    """The enhancer's threshold and the linear pole from a ladder of small steps.
+def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5e-9, 15e-9), upper=20e-3,
+               lower=1.5e-3, least_previous=0.2):
+    """The enhancer's threshold, the linear pole, the start and the dead time from a ladder of small steps.
 
-    Each hold of the model starts share times the last held value, so a hold's start error is
-    |final - share * previous| here too. A hold counts as boosted when its output passes the final
-    value by more than the tolerance, the overshoot that the model's boost always leaves. The
-    threshold lies halfway between the largest start error without it and the least with it,
-    and every hold must sit on its side. The pole is the mean over the holds without a boost of
-    an exponential fitted to the error from low times its value 20 ns into the hold down to high,
-    and the dead time is the mean delay of that exponential against the model's own start: a
-    slew at the plain rate down to plain * tau and the exponential from there. The delay is taken
-    only after held values within 0.3 V of zero, whose start errors depend little on the share.
+    A hold counts as boosted when its output passes the final value by more than the tolerance,
+    the overshoot that the model's boost always leaves. The pole is the mean over the other holds
+    of an exponential fitted to the error from upper down to lower, the part that sets the time to
+    settle. Their start comes from the plain slew of their first nanoseconds (line, times scale),
+    extrapolated to the start of the hold, as a share of the last held value after held values of
+    least_previous or more. With that share the start error of every hold is |final - share *
+    previous|, and the threshold lies halfway between the largest start error without a boost and
+    the least with one, every hold on its side. The dead time is the mean delay of each fitted
+    exponential against the model's own start: a slew at the plain rate down to plain * tau and
+    the exponential from there.
     """
-    rungs = [(abs(hold.final - share * hold.previous), overshoot(hold, skip) > tolerance, hold) for hold in found]
-    quiet = [start for start, boosted, _ in rungs if not boosted]
-    loud = [start for start, boosted, _ in rungs if boosted]
-    if not quiet or not loud:
-        raise MeasureError(f"the enhancer fires on {len(loud)} of {len(rungs)} ladder steps, "
+    boosted = [hold for hold in found if overshoot(hold, skip) > tolerance]
+    quiet = [hold for hold in found if overshoot(hold, skip) <= tolerance]
+    if not quiet or not boosted:
+        raise MeasureError(f"the enhancer fires on {len(boosted)} of {len(found)} ladder steps, "
                            "so the ladder does not bracket its threshold")
-    if max(quiet) >= min(loud):
-        raise MeasureError(f"the enhancer fires from {min(loud):.3f} V but stays off at {max(quiet):.3f} V")
 
-    taus, delays = [], []
-    for start, boosted, hold in rungs:
-        if boosted:
-            continue
-        late = hold.time >= skip
-        first = float(np.interp(skip, hold.time, hold.error))
-        band = late & (hold.error < low * first) & (hold.error > high)
+    exponentials = []
+    for hold in quiet:
+        band = (hold.time >= skip * scale) & (hold.error < upper) & (hold.error > lower)
         points = np.flatnonzero(band)
         if len(points) < 10 or np.any(np.diff(points) != 1):
             raise MeasureError(f"the hold at {hold.start:.4g} s does not decay steadily from "
-                               f"{low * first * 1e3:.0f} mV to {high * 1e3:g} mV")
+                               f"{upper * 1e3:g} mV to {lower * 1e3:g} mV")
         slope, intercept = np.polyfit(hold.time[band], np.log(hold.error[band]), 1)
         if slope >= 0:
             raise MeasureError(f"the hold at {hold.start:.4g} s does not decay")
-        tau = -1 / slope
-        knee = min(start, plain * tau)
-        taus.append(tau)
-        if abs(hold.previous) <= near:
-            delays.append(tau * (intercept - math.log(knee)) - (start - knee) / plain)
-    if not delays:
-        raise MeasureError(f"no hold without a boost follows a held value within {near:g} V of zero")
+        exponentials.append((-1 / slope, intercept))
+    tau = float(np.mean([pole for pole, _ in exponentials]))
+
+    shares = []
+    for hold in quiet:
+        window = (hold.time >= line[0] * scale) & (hold.time <= line[1] * scale)
+        if abs(hold.previous) < least_previous or not window.any() or hold.at(line[1] * scale) <= plain * tau:
+            continue
+        start = hold.final - hold.direction * float(np.mean(hold.error[window] + plain * hold.time[window]))
+        shares.append(start / hold.previous)
+    if not shares:
+        raise MeasureError(f"no ladder step without a boost still slews {line[1] * scale * 1e9:g} ns into its hold "
+                           f"after a held value of {least_previous:g} V or more")
+    share = float(np.mean(shares))
+
+    def start_error(hold):
+        return abs(hold.final - share * hold.previous)
+
+    if max(map(start_error, quiet)) >= min(map(start_error, boosted)):
+        raise MeasureError(f"the enhancer fires from {min(map(start_error, boosted)):.3f} V "
+                           f"but stays off at {max(map(start_error, quiet)):.3f} V")
+
+    delays = []
+    for hold, (pole, intercept) in zip(quiet, exponentials):
+        knee = min(start_error(hold), plain * pole)
+        delays.append(pole * (intercept - math.log(knee)) - (start_error(hold) - knee) / plain)
     return {
-        "err_on_v": (max(quiet) + min(loud)) / 2,
-        "err_quiet_v": max(quiet),
-        "err_fired_v": min(loud),
-        "tau_ns": 1e9 * float(np.mean(taus)),
+        "err_on_v": (max(map(start_error, quiet)) + min(map(start_error, boosted))) / 2,
+        "err_quiet_v": max(map(start_error, quiet)),
+        "err_fired_v": min(map(start_error, boosted)),
+        "tau_ns": 1e9 * tau,
+        "share_lin": share,
         "t_start_ns": 1e9 * max(0.0, float(np.mean(delays))),
     }
 
@@ -296,13 +310,14 @@ def input_levels(wave, period):
     return [wave.at("v(inps)", instant) - wave.at("v(inns)", instant) for instant in instants]
 
 
-def small_step_figures(model, transistors, start, band=SMALL_STEP):
+def small_step_figures(model, transistors, start, stop=math.inf, band=SMALL_STEP):
     """Signed deviation of the model's time to settle after the 0.2 V steps, the worse direction
     of each compared direction by direction."""
     def chosen(found):
-        picked = [hold for hold in found if hold.start >= start and band[0] <= abs(hold.step) <= band[1]]
+        picked = [hold for hold in found if start <= hold.start < stop and band[0] <= abs(hold.step) <= band[1]]
         if {hold.direction for hold in picked} != {1.0, -1.0}:
-            raise MeasureError(f"needs a rising and a falling step of {band[0]:g} to {band[1]:g} V after {start:.4g} s")
+            raise MeasureError(f"needs a rising and a falling step of {band[0]:g} to {band[1]:g} V "
+                               f"from {start:.4g} s to {stop:.4g} s")
         return picked
 
     ours, theirs = chosen(model), chosen(transistors)
@@ -468,7 +483,7 @@ def loop_deck(mode, header, netlist):
 def parameter_file(path, fits, seed, noise=True):
     names = {"a0": "A0", "beta": "BETA", "tau_ns": "TAU_NS", "tau_rec_ns": "TAU_REC_NS", "sr_plain_v_us": "SR_PLAIN",
              "sr_boost_v_us": "SR_BOOST", "err_on_v": "ERR_ON", "err_th_v": "ERR_TH", "t_start_ns": "T_START_NS", "t_on_ns": "T_ON_NS",
-             "t_off_ns": "T_OFF_NS", "share": "SHARE", "noise_uv": "NOISE_UV"}
+             "t_off_ns": "T_OFF_NS", "share": "SHARE", "share_lin": "SHARE_LIN", "noise_uv": "NOISE_UV"}
     items = []
     for mode in MODES:
         for name, key in names.items():
@@ -503,14 +518,9 @@ def block_fits(place, timing, vdd, temperature):
     full_scale = [hold for hold in every if timing["start"] <= hold.start < timing["ladder"]]
     if {hold.direction for hold in full_scale} != {1.0, -1.0} or any(abs(hold.step) < 1.5 for hold in full_scale):
         raise MeasureError(f"{wave.path}: needs full-scale steps both ways from {timing['start']:.4g} s")
-    ladder = [hold for hold in every if hold.start >= timing["ladder"]]
-
-    # The dead time moves the start that the slew fit reads, and the start moves the ladder's
-    # start errors, so the two fits are repeated until they agree.
     fit.update(slew_fit(full_scale, timing["period"]))
-    for _ in range(6):
-        fit.update(ladder_fit(ladder, fit["share"], 1e6 * fit["sr_plain_v_us"]))
-        fit.update(slew_fit(full_scale, timing["period"], dead=1e-9 * fit["t_start_ns"]))
+    ladder = [hold for hold in every if hold.start >= timing["ladder"]]
+    fit.update(ladder_fit(ladder, 1e6 * fit["sr_plain_v_us"], timing["period"] / 1e-6))
     held_noise = noise_total(os.path.join(place, "noise.txt"))
     fit["noise_hold_uv"] = 1e6 * held_noise
     fit["noise_uv"] = 1e6 * math.hypot(held_noise, sampled_noise(temperature, fit["beta"]))
@@ -548,11 +558,10 @@ def model_figures(folder, fits, runs, seed, samples, cycles):
         levels = runs[mode]["levels"]
         wave = model_wave(quiet, f"unseen_{mode}", speed, period, len(levels), "levels", levels)
         model_holds = read_holds(wave, "v(p2)", 3.3)
-        start = UNSEEN_START * period
-        small = small_step_figures(model_holds, unseen, start)
+        start, random_start = UNSEEN_START * period, RANDOM_START * period
+        small = small_step_figures(model_holds, unseen, start, random_start)
         figures.update({f"small_{name}_{mode}": value for name, value in small.items()})
         if mode == "fast":
-            random_start = start + 2.5 * period
             figures.update({f"random_{name}": value for name, value in
                             random_figures(model_holds, unseen, random_start, timing["instant"]).items()})
 

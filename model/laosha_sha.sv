@@ -11,10 +11,11 @@ module laosha_sha #(
   parameter real SR_BOOST_FAST   = 21.0,    // V/us
   parameter real ERR_ON_FAST     = 0.43,    // V, differential
   parameter real ERR_TH_FAST     = -0.02,   // V, differential
-  parameter real T_START_NS_FAST = 2.5,     // output still until then
+  parameter real T_START_NS_FAST = 0.0,     // output still until then, without a boost
   parameter real T_ON_NS_FAST    = 37.0,
   parameter real T_OFF_NS_FAST   = 5.5,
-  parameter real SHARE_FAST      = 0.70,
+  parameter real SHARE_FAST      = 0.70,    // of the last held value, at the start of a boosted hold
+  parameter real SHARE_LIN_FAST  = 0.82,    // and of any other hold
   parameter real NOISE_UV_FAST   = 150.0,   // rms, differential
   parameter real STEP_NS_FAST    = 0.1,
 
@@ -27,10 +28,11 @@ module laosha_sha #(
   parameter real SR_BOOST_SLOW   = 2.74,
   parameter real ERR_ON_SLOW     = 0.26,
   parameter real ERR_TH_SLOW     = 0.023,
-  parameter real T_START_NS_SLOW = 7.5,
+  parameter real T_START_NS_SLOW = 0.0,
   parameter real T_ON_NS_SLOW    = 46.0,
   parameter real T_OFF_NS_SLOW   = 46.0,
   parameter real SHARE_SLOW      = 0.72,
+  parameter real SHARE_LIN_SLOW  = 0.82,
   parameter real NOISE_UV_SLOW   = 150.0,
   parameter real STEP_NS_SLOW    = 0.8,
 
@@ -60,6 +62,7 @@ module laosha_sha #(
   logic   sampling = 1'b0;   // p2e
   logic   armed = 1'b0;
   logic   ready = 1'b0;      // rdy of clkgen
+  logic   boost = 1'b0;      // the enhancer fires in this hold
   integer seed = SEED;
 
   real tau_ns, tau_rec_ns, sr_plain, sr_boost, err_on, err_th, t_start_ns, t_on_ns, t_off_ns, step_ns;
@@ -80,7 +83,7 @@ module laosha_sha #(
   // SAMPLING INSTANT
   always @(negedge clk)
     if (en === 1'b1 && ready === 1'b1 && clk === 1'b0) begin : sample
-      real vid, a0, beta, share, noise_uv, loop_gain;
+      real vid, a0, beta, share, share_lin, noise_uv, loop_gain, start_error;
 
       if (holding)
         held = vod;
@@ -90,19 +93,23 @@ module laosha_sha #(
         tau_rec_ns = TAU_REC_NS_FAST;  sr_plain = SR_PLAIN_FAST;  sr_boost = SR_BOOST_FAST;
         err_on = ERR_ON_FAST;      err_th = ERR_TH_FAST;      t_start_ns = T_START_NS_FAST;
         t_on_ns = T_ON_NS_FAST;    t_off_ns = T_OFF_NS_FAST;  share = SHARE_FAST;
-        noise_uv = NOISE_UV_FAST;  step_ns = STEP_NS_FAST;
+        share_lin = SHARE_LIN_FAST;  noise_uv = NOISE_UV_FAST;  step_ns = STEP_NS_FAST;
       end else begin
         a0 = A0_SLOW;              beta = BETA_SLOW;          tau_ns = TAU_NS_SLOW;
         tau_rec_ns = TAU_REC_NS_SLOW;  sr_plain = SR_PLAIN_SLOW;  sr_boost = SR_BOOST_SLOW;
         err_on = ERR_ON_SLOW;      err_th = ERR_TH_SLOW;      t_start_ns = T_START_NS_SLOW;
         t_on_ns = T_ON_NS_SLOW;    t_off_ns = T_OFF_NS_SLOW;  share = SHARE_SLOW;
-        noise_uv = NOISE_UV_SLOW;  step_ns = STEP_NS_SLOW;
+        share_lin = SHARE_LIN_SLOW;  noise_uv = NOISE_UV_SLOW;  step_ns = STEP_NS_SLOW;
       end
 
       loop_gain = a0 * beta;
       target = vid * loop_gain / (1.0 + loop_gain) + 1e-9 * $dist_normal(seed, 0, $rtoi(noise_uv * 1e3 + 0.5));
 
-      vod = share * held;
+      // A boosted hold starts where the full-scale slew fit places it, which takes in
+      // the surge of its first nanoseconds. Any other starts from the charge sharing alone.
+      start_error = target - share_lin * held;
+      boost = (start_error < 0.0 ? -start_error : start_error) >= err_on;
+      vod = (boost ? share : share_lin) * held;
       hold_count = hold_count + 1;
       holding = 1'b1;
       sampling = 1'b1;
@@ -142,14 +149,13 @@ module laosha_sha #(
     end
 
   // HOLD STEPPING
-  // The output waits t_start while the SAR load shares its charge, and then
-  // settles as a single pole whose rate is limited to the plain slew rate. The
-  // enhancer fires only in a hold whose error at the start is at least err_on.
-  // From t_on, counted from the start of the hold, it adds the difference to the boosted rate in the
-  // direction of the step, until the error falls to err_th and for t_off after
-  // it, and the pole is tau_rec from its turn-on. Once the boost is off and a
-  // step is within the plain slew limit, the response is an exact exponential,
-  // so the tail is taken TAIL_STRIDE steps at a time to keep long runs short.
+  // The core settles as a single pole whose rate is limited to the plain slew
+  // rate. A hold without a boost waits t_start before it moves. In a boosted hold
+  // the enhancer adds the difference to the boosted rate in the direction of the
+  // step from t_on, until the error falls to err_th and for t_off after it, and
+  // the pole is tau_rec from its turn-on. Once the boost is off and a step is
+  // within the plain slew limit, the response is an exact exponential, so the
+  // tail is taken TAIL_STRIDE steps at a time to keep long runs short.
   always begin : stepping
     integer number, steps;
     real    error, size, linear, limit, push, direction, off_since, decay, tail_decay;
@@ -167,9 +173,10 @@ module laosha_sha #(
     error = target - vod;
     direction = error < 0.0 ? -1.0 : 1.0;
     size = error < 0.0 ? -error : error;
-    boost_done = size < err_on;
+    boost_done = !boost;
     boosted = 1'b0;
-    #(t_start_ns);
+    if (!boost)
+      #(t_start_ns);
 
     while (holding && number == hold_count && (size >= SETTLED || !boost_done)) begin
       if (tail) begin
@@ -187,7 +194,7 @@ module laosha_sha #(
           vod = vod + linear;
 
           // ENHANCER
-          if (!boost_done && t_start_ns + steps * step_ns >= t_on_ns) begin
+          if (!boost_done && steps * step_ns >= t_on_ns) begin
             if (!boosted) begin
               boosted = 1'b1;
               decay = 1.0 - $exp(-step_ns / tau_rec_ns);

@@ -12,7 +12,7 @@ module tb_laosha_sha;
   real  outp, outn;
   logic p2e;
 
-  laosha_sha #(.NOISE_UV_FAST(0.0), .NOISE_UV_SLOW(0.0)) dut (
+  laosha_sha #(.NOISE_UV_FAST(0.0), .NOISE_UV_SLOW(0.0), .T_START_NS_FAST(4.0), .T_START_NS_SLOW(20.0)) dut (
     .inp(inp), .inn(inn), .clk(clk), .speed(speed), .en(en),
     .outp(outp), .outn(outn), .p2e(p2e)
   );
@@ -98,21 +98,27 @@ module tb_laosha_sha;
   // above err_on. The hold is read every 1 ns over its first reach_ns for the largest
   // excursion past the final value, and the error ratio over span_ns from 5 span_ns.
   task automatic threshold_step(input real last_vid, input real vid, input real period_ns, input integer span_ns,
-                                input integer reach_ns, output real start_error, output real largest, output real ratio);
-    real    value, first, early, late, final_value;
+                                input integer reach_ns, input integer dead_ns, output real start_error,
+                                output real largest, output real ratio, output real start_share, output real moved);
+    real    value, first, early, late, final_value, last_held, earlier;
     integer tick;
     logic   fast;
     fast = period_ns == FAST_NS;
-    hold(last_vid, period_ns, value);
+    hold(last_vid, period_ns, last_held);
     sample(vid, period_ns);
     final_value = closed_loop(vid, fast);
-    start_error = magnitude(final_value - (fast ? dut.SHARE_FAST : dut.SHARE_SLOW) * value);
+    start_error = magnitude(final_value - (fast ? dut.SHARE_LIN_FAST : dut.SHARE_LIN_SLOW) * last_held);
     read_at(READ_NS, first);
+    start_share = first / last_held;
     largest = 0.0;
     for (tick = 1; tick <= reach_ns; tick = tick + 1) begin
       read_at(tick + READ_NS, value);
       if ((value - final_value) * (first - final_value) < 0.0 && magnitude(value - final_value) > largest)
         largest = magnitude(value - final_value);
+      if (tick == dead_ns - 1)
+        earlier = value;
+      if (tick == dead_ns + 1)
+        moved = magnitude(value - earlier);
       if (tick == 5 * span_ns)
         early = value;
       if (tick == 6 * span_ns)
@@ -208,12 +214,6 @@ module tb_laosha_sha;
     check("p2e is high in the hold", p2e === 1'b1, $sformatf("p2e %b", p2e));
     check("1 MS/s hold starts at SHARE times the last held value", near(start, dut.SHARE_FAST * previous, 1e-12),
           $sformatf("start %.9f V, last held %.9f V", start, previous));
-    read_at(dut.T_START_NS_FAST - 0.5, early);
-    check("1 MS/s output stays at its start until T_START", near(early, start, 1e-12),
-          $sformatf("%.9f V at T_START - 0.5 ns against %.9f V", early, start));
-    read_at(dut.T_START_NS_FAST + 1.0, late);
-    check("1 MS/s output moves from T_START", magnitude(late - start) > 0.5 * 1e-3 * dut.SR_PLAIN_FAST,
-          $sformatf("%.9f V at T_START + 1 ns against %.9f V", late, start));
     read_at(8.0 + READ_NS, at_8);
     read_at(20.0 + READ_NS, at_20);
     read_at(24.0 + READ_NS, at_24);
@@ -273,25 +273,37 @@ module tb_laosha_sha;
 
     // Enhancer threshold, below and above ERR_ON in both modes
     for (index = 0; index < 4; index = index + 1) begin : threshold
-      real  start_error, largest, ratio, tau, err_on, period, vid;
+      real  start_error, largest, ratio, tau, err_on, period, vid, start_share, moved;
+      real  dead;
       logic fast, above;
       fast = index < 2;
       above = index % 2;
       speed = fast;
       period = fast ? FAST_NS : SLOW_NS;
       tau = fast ? dut.TAU_NS_FAST : dut.TAU_NS_SLOW;
+      dead = fast ? dut.T_START_NS_FAST : dut.T_START_NS_SLOW;
       err_on = fast ? dut.ERR_ON_FAST : dut.ERR_ON_SLOW;
       // From +0.1 V held, a step to -vid starts vid + SHARE * 0.1 away.
       vid = (above ? 1.2 : 0.8) * err_on - (fast ? dut.SHARE_FAST : dut.SHARE_SLOW) * 0.1;
-      threshold_step(0.1, -vid, period, $rtoi(tau), fast ? 300 : 2400, start_error, largest, ratio);
+      threshold_step(0.1, -vid, period, $rtoi(tau), fast ? 300 : 2400, $rtoi(dead), start_error, largest, ratio,
+                     start_share, moved);
       if (above) begin
         check($sformatf("%s step starting %.3f V from its final value, above ERR_ON, fires the boost and overshoots",
                         fast ? "1 MS/s" : "125 kS/s", start_error),
               start_error >= err_on && largest > 1e-3, $sformatf("overshoot %.4g V", largest));
+        check($sformatf("%s boosted hold starts at SHARE times the last held value", fast ? "1 MS/s" : "125 kS/s"),
+              near(start_share, fast ? dut.SHARE_FAST : dut.SHARE_SLOW, 1e-9), $sformatf("%.6f", start_share));
+        check($sformatf("%s boosted hold moves before T_START", fast ? "1 MS/s" : "125 kS/s"), moved > 1e-3,
+              $sformatf("%.4g V over 2 ns", moved));
       end else begin
         check($sformatf("%s step starting %.3f V from its final value, below ERR_ON, does not overshoot",
                         fast ? "1 MS/s" : "125 kS/s", start_error),
               start_error < err_on && largest == 0.0, $sformatf("overshoot %.4g V", largest));
+        check($sformatf("%s hold without a boost starts at SHARE_LIN times the last held value", fast ? "1 MS/s" : "125 kS/s"),
+              near(start_share, fast ? dut.SHARE_LIN_FAST : dut.SHARE_LIN_SLOW, 1e-9), $sformatf("%.6f", start_share));
+        check($sformatf("%s hold without a boost stays still until T_START", fast ? "1 MS/s" : "125 kS/s"),
+              moved < 1e-3 * (fast ? dut.SR_PLAIN_FAST : dut.SR_PLAIN_SLOW) * 1.01,
+              $sformatf("%.4g V over 2 ns about T_START", moved));
         // The tail is taken ten steps at a time, which the reads between them see at 125 kS/s.
         check($sformatf("%s step below ERR_ON settles with TAU", fast ? "1 MS/s" : "125 kS/s"),
               near(ratio, $exp(-$rtoi(tau) / tau), (fast ? 0.01 : 0.15) * $exp(-$rtoi(tau) / tau)),

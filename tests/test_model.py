@@ -99,8 +99,8 @@ def test_holds_end_where_the_sar_samples():
 
 # ---- LADDER FIT
 
-def ladder_hold(start, previous, target, tau=13e-9, dead=3e-9, share=0.7, plain=7e6, kick=0.0):
-    """A hold of the model's own shape, with an overshoot of kick volts from 150 ns if given."""
+def ladder_hold(start, previous, target, tau=13e-9, dead=0.0, share=0.8, plain=7e6, kick=0.0):
+    """A hold of the model's own shape without a boost, with an overshoot of kick volts from 150 ns if given."""
     time = np.arange(0, 480e-9, 0.1e-9)
     level, value = share * previous, []
     for instant in time:
@@ -112,43 +112,56 @@ def ladder_hold(start, previous, target, tau=13e-9, dead=3e-9, share=0.7, plain=
     return model.Hold(start, start + time, value, previous)
 
 
-def ladder(kicks):
-    # start errors of 0.12, 0.17, 0.24 and 0.34 V, alternating in direction
-    found, previous, start = [], 0.0, 0.0
-    for error, kick in zip((0.12, 0.17, 0.24, 0.34), kicks):
-        target = 0.7 * previous + (error if previous <= 0 else -error)
-        found.append(ladder_hold(start, previous, target, kick=kick))
+def ladder(kicks, dead=0.0):
+    # start errors of 0.25, 0.30, 0.36 and 0.43 V after held values of 0.4 V or more, alternating
+    found, previous, start = [], -0.4, 0.0
+    for error, kick in zip((0.25, 0.30, 0.36, 0.43), kicks):
+        target = 0.8 * previous + (error if previous <= 0 else -error)
+        found.append(ladder_hold(start, previous, target, dead=dead, kick=kick))
         previous, start = found[-1].final, start + 1e-6
     return found
 
 
 def test_ladder_threshold_between_the_rungs():
-    fit = model.ladder_fit(ladder([0, 0, 0.01, 0.02]), 0.7, 7e6)
-    assert fit["err_quiet_v"] == pytest.approx(0.17, abs=0.002)
-    assert fit["err_fired_v"] == pytest.approx(0.24, abs=0.002)
-    assert fit["err_on_v"] == pytest.approx(0.205, abs=0.003)
+    fit = model.ladder_fit(ladder([0, 0, 0.01, 0.02]), 7e6)
+    assert fit["share_lin"] == pytest.approx(0.8, abs=0.005)
+    assert fit["err_quiet_v"] == pytest.approx(0.30, abs=0.003)
+    assert fit["err_fired_v"] == pytest.approx(0.36, abs=0.003)
+    assert fit["err_on_v"] == pytest.approx(0.33, abs=0.004)
 
 
 def test_ladder_threshold_moves_with_the_first_boost():
-    fit = model.ladder_fit(ladder([0, 0, 0, 0.02]), 0.7, 7e6)
-    assert fit["err_on_v"] == pytest.approx(0.29, abs=0.003)
+    fit = model.ladder_fit(ladder([0, 0, 0, 0.02]), 7e6)
+    assert fit["err_on_v"] == pytest.approx(0.395, abs=0.004)
 
 
 def test_ladder_pole_and_dead_time():
-    fit = model.ladder_fit(ladder([0, 0, 0, 0.02]), 0.7, 7e6)
+    # One hold slews and sets the share. Two start below plain * tau and wait 6 ns.
+    found = [ladder_hold(0.0, -0.5, -0.15), ladder_hold(1e-6, -0.15, -0.06, dead=6e-9),
+             ladder_hold(2e-6, -0.06, -0.108, dead=6e-9), ladder_hold(3e-6, -0.108, 0.5, kick=0.05)]
+    fit = model.ladder_fit(found, 7e6)
+    assert fit["share_lin"] == pytest.approx(0.8, abs=0.005)
     assert fit["tau_ns"] == pytest.approx(13.0, rel=0.03)
-    assert fit["t_start_ns"] == pytest.approx(3.0, abs=0.5)
+    assert fit["t_start_ns"] == pytest.approx(4.0, abs=0.5)
 
 
 def test_ladder_pole_sees_a_slower_pole():
-    found = [ladder_hold(0.0, 0.0, 0.15, tau=26e-9), ladder_hold(1e-6, 0.15, -0.1, tau=26e-9, kick=0.02)]
-    assert model.ladder_fit(found, 0.7, 7e6)["tau_ns"] == pytest.approx(26.0, rel=0.03)
+    found = [ladder_hold(0.0, -0.5, 0.05, tau=26e-9), ladder_hold(1e-6, 0.05, -0.5, tau=26e-9, kick=0.05)]
+    fit = model.ladder_fit(found, 7e6)
+    assert fit["tau_ns"] == pytest.approx(26.0, rel=0.03)
+    assert fit["t_start_ns"] == pytest.approx(0.0, abs=0.5)
 
 
 @pytest.mark.parametrize("kicks", [[0, 0, 0, 0], [0.02] * 4, [0, 0.02, 0, 0.02]])
 def test_ladder_refuses_a_threshold_it_cannot_bracket(kicks):
     with pytest.raises(MeasureError):
-        model.ladder_fit(ladder(kicks), 0.7, 7e6)
+        model.ladder_fit(ladder(kicks), 7e6)
+
+
+def test_ladder_needs_a_start_after_a_large_held_value():
+    found = [ladder_hold(0.0, 0.1, -0.2), ladder_hold(1e-6, -0.2, 0.1, kick=0.02)]
+    with pytest.raises(MeasureError):
+        model.ladder_fit(found, 7e6)
 
 
 def test_overshoot_skips_the_start():
@@ -231,7 +244,7 @@ def test_command_fails_outside_signoff():
 
 FIT = {"a0": 8000.0, "beta": 0.99, "tau_ns": 13.0, "tau_rec_ns": 19.0, "sr_plain_v_us": 7.0, "sr_boost_v_us": 21.0,
        "err_on_v": 0.4, "err_th_v": 0.0, "t_start_ns": 2.5, "t_on_ns": 37.0, "t_off_ns": 7.0, "share": 0.7,
-       "noise_uv": 130.0}
+       "share_lin": 0.8, "noise_uv": 130.0}
 
 
 def test_parameter_file(tmp_path):
@@ -278,7 +291,7 @@ def test_model_follows_given_levels(tmp_path):
     # the first hold, at 2.5 us after rdy, is read only as the previous value of the next
     assert [hold.start for hold in found] == pytest.approx([3.5e-6, 4.5e-6, 5.5e-6, 6.5e-6], abs=1e-9)
     assert [hold.final for hold in found] == pytest.approx([gain * level for level in levels[3:]], abs=1e-8)
-    # 0.17 V of start error stays below ERR_ON, 0.87 V fires the boost
+    # 0.18 V of start error stays below ERR_ON, 0.88 V fires the boost
     assert model.overshoot(found[1]) == 0.0
     assert model.overshoot(found[3]) > 1e-3
 
@@ -297,8 +310,8 @@ def pair(errors, steps=(1.0, -1.2, 0.8, -0.9)):
     theirs, ours, previous, start = [], [], 0.0, 0.0
     for error, step in zip(errors, steps):
         target = previous + step
-        theirs.append(ladder_hold(start, previous, target, share=0.7))
-        ours.append(ladder_hold(start, previous, target + error, share=0.7, plain=6e6))
+        theirs.append(ladder_hold(start, previous, target))
+        ours.append(ladder_hold(start, previous, target + error, plain=6e6))
         previous, start = target, start + 1e-6
     return ours, theirs
 
