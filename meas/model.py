@@ -266,6 +266,49 @@ def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5
     }
 
 
+def onset(hold, period, plain, skip=5e-9):
+    """Time at which the slope, smoothed over 2 ns as in the slew fit, first passes 1.5 times the
+    plain rate, or None."""
+    step = min(period / 4000, 0.5e-9)
+    smooth = max(1, int(round(2e-9 / step)))
+    grid = np.arange(0.0, hold.time[-1], step)
+    slope = -np.gradient(np.interp(grid, hold.time, hold.error), step)
+    slope = np.convolve(slope, np.ones(smooth) / smooth, mode="same")
+    begin = int(math.ceil(skip / step)) + smooth
+    passed = np.flatnonzero(slope[begin:] > 1.5 * plain)
+    return float(grid[begin + passed[0]]) if len(passed) else None
+
+
+def turn_on_fit(full_scale, ladder, share, err_on, plain, period, turn_on):
+    """The boost's turn-on against the start error of the hold.
+
+    The enhancer fires later the smaller the step. The onset of the boosted slope is taken on the
+    full-scale holds and on the ladder steps above the threshold, and a straight line through it
+    against the start error |final - share * previous| gives the slope. The model's turn-on is the
+    full-scale one (turn_on, where its plain and boosted lines meet) moved along that slope.
+    """
+    def start_error(hold):
+        return abs(hold.final - share * hold.previous)
+
+    points = []
+    for hold in full_scale + [hold for hold in ladder if start_error(hold) >= err_on]:
+        time = onset(hold, period, plain)
+        if time is not None:
+            points.append((start_error(hold), time))
+    errors = np.array([error for error, _ in points])
+    full = float(np.mean([start_error(hold) for hold in full_scale]))
+    if not np.any(errors < full - 0.2) or not np.any(errors >= full - 0.2):
+        raise MeasureError(f"the boost's onset is seen at start errors of {np.round(errors, 2).tolist()} V only, "
+                           "too few to fit it against the step")
+    slope = max(0.0, -float(np.polyfit(errors, [time for _, time in points], 1)[0]))
+    return {
+        "t_on_ns": 1e9 * (turn_on + slope * full),
+        "t_on_slope_ns_v": 1e9 * slope,
+        "t_on_full_ns": 1e9 * turn_on,
+        "t_on_points": len(points),
+    }
+
+
 def noise_total(path):
     """Integrated output noise printed by the noise analysis, in volts rms."""
     if not os.path.isfile(path):
@@ -483,6 +526,7 @@ def loop_deck(mode, header, netlist):
 def parameter_file(path, fits, seed, noise=True):
     names = {"a0": "A0", "beta": "BETA", "tau_ns": "TAU_NS", "tau_rec_ns": "TAU_REC_NS", "sr_plain_v_us": "SR_PLAIN",
              "sr_boost_v_us": "SR_BOOST", "err_on_v": "ERR_ON", "err_th_v": "ERR_TH", "t_start_ns": "T_START_NS", "t_on_ns": "T_ON_NS",
+             "t_on_slope_ns_v": "T_ON_SLOPE",
              "t_off_ns": "T_OFF_NS", "share": "SHARE", "share_lin": "SHARE_LIN", "noise_uv": "NOISE_UV"}
     items = []
     for mode in MODES:
@@ -521,6 +565,8 @@ def block_fits(place, timing, vdd, temperature):
     fit.update(slew_fit(full_scale, timing["period"]))
     ladder = [hold for hold in every if hold.start >= timing["ladder"]]
     fit.update(ladder_fit(ladder, 1e6 * fit["sr_plain_v_us"], timing["period"] / 1e-6))
+    fit.update(turn_on_fit(full_scale, ladder, fit["share_lin"], fit["err_on_v"], 1e6 * fit["sr_plain_v_us"],
+                           timing["period"], 1e-9 * fit["t_on_ns"]))
     held_noise = noise_total(os.path.join(place, "noise.txt"))
     fit["noise_hold_uv"] = 1e6 * held_noise
     fit["noise_uv"] = 1e6 * math.hypot(held_noise, sampled_noise(temperature, fit["beta"]))

@@ -12,7 +12,8 @@ module laosha_sha #(
   parameter real ERR_ON_FAST     = 0.43,    // V, differential
   parameter real ERR_TH_FAST     = -0.02,   // V, differential
   parameter real T_START_NS_FAST = 0.0,     // output still until then, without a boost
-  parameter real T_ON_NS_FAST    = 37.0,
+  parameter real T_ON_NS_FAST    = 37.0,    // less T_ON_SLOPE times the start error
+  parameter real T_ON_SLOPE_FAST = 0.0,     // ns/V
   parameter real T_OFF_NS_FAST   = 5.5,
   parameter real SHARE_FAST      = 0.70,    // of the last held value, at the start of a boosted hold
   parameter real SHARE_LIN_FAST  = 0.82,    // and of any other hold
@@ -30,6 +31,7 @@ module laosha_sha #(
   parameter real ERR_TH_SLOW     = 0.023,
   parameter real T_START_NS_SLOW = 0.0,
   parameter real T_ON_NS_SLOW    = 46.0,
+  parameter real T_ON_SLOPE_SLOW = 0.0,
   parameter real T_OFF_NS_SLOW   = 46.0,
   parameter real SHARE_SLOW      = 0.72,
   parameter real SHARE_LIN_SLOW  = 0.82,
@@ -83,7 +85,7 @@ module laosha_sha #(
   // SAMPLING INSTANT
   always @(negedge clk)
     if (en === 1'b1 && ready === 1'b1 && clk === 1'b0) begin : sample
-      real vid, a0, beta, share, share_lin, noise_uv, loop_gain, start_error;
+      real vid, a0, beta, share, share_lin, noise_uv, loop_gain, start_error, t_on_slope;
 
       if (holding)
         held = vod;
@@ -94,12 +96,14 @@ module laosha_sha #(
         err_on = ERR_ON_FAST;      err_th = ERR_TH_FAST;      t_start_ns = T_START_NS_FAST;
         t_on_ns = T_ON_NS_FAST;    t_off_ns = T_OFF_NS_FAST;  share = SHARE_FAST;
         share_lin = SHARE_LIN_FAST;  noise_uv = NOISE_UV_FAST;  step_ns = STEP_NS_FAST;
+        t_on_slope = T_ON_SLOPE_FAST;
       end else begin
         a0 = A0_SLOW;              beta = BETA_SLOW;          tau_ns = TAU_NS_SLOW;
         tau_rec_ns = TAU_REC_NS_SLOW;  sr_plain = SR_PLAIN_SLOW;  sr_boost = SR_BOOST_SLOW;
         err_on = ERR_ON_SLOW;      err_th = ERR_TH_SLOW;      t_start_ns = T_START_NS_SLOW;
         t_on_ns = T_ON_NS_SLOW;    t_off_ns = T_OFF_NS_SLOW;  share = SHARE_SLOW;
         share_lin = SHARE_LIN_SLOW;  noise_uv = NOISE_UV_SLOW;  step_ns = STEP_NS_SLOW;
+        t_on_slope = T_ON_SLOPE_SLOW;
       end
 
       loop_gain = a0 * beta;
@@ -108,7 +112,11 @@ module laosha_sha #(
       // A boosted hold starts where the full-scale slew fit places it, which takes in
       // the surge of its first nanoseconds. Any other starts from the charge sharing alone.
       start_error = target - share_lin * held;
-      boost = (start_error < 0.0 ? -start_error : start_error) >= err_on;
+      start_error = start_error < 0.0 ? -start_error : start_error;
+      boost = start_error >= err_on;
+      t_on_ns = t_on_ns - t_on_slope * start_error;
+      if (t_on_ns < 0.0)
+        t_on_ns = 0.0;
       vod = (boost ? share : share_lin) * held;
       hold_count = hold_count + 1;
       holding = 1'b1;
@@ -152,7 +160,7 @@ module laosha_sha #(
   // The core settles as a single pole whose rate is limited to the plain slew
   // rate. A hold without a boost waits t_start before it moves. In a boosted hold
   // the enhancer adds the difference to the boosted rate in the direction of the
-  // step from t_on, until the error falls to err_th and for t_off after it, and
+  // step from t_on, which comes later the smaller the step, until the error falls to err_th and for t_off after it, and
   // the pole is tau_rec from its turn-on. Once the boost is off and a step is
   // within the plain slew limit, the response is an exact exponential, so the
   // tail is taken TAIL_STRIDE steps at a time to keep long runs short.

@@ -12,7 +12,9 @@ module tb_laosha_sha;
   real  outp, outn;
   logic p2e;
 
-  laosha_sha #(.NOISE_UV_FAST(0.0), .NOISE_UV_SLOW(0.0), .T_START_NS_FAST(4.0), .T_START_NS_SLOW(20.0)) dut (
+  // The turn-on at the full-scale start error of about 1.82 V stays near 37 ns.
+  laosha_sha #(.NOISE_UV_FAST(0.0), .NOISE_UV_SLOW(0.0), .T_START_NS_FAST(4.0), .T_START_NS_SLOW(20.0),
+               .T_ON_NS_FAST(55.0), .T_ON_SLOPE_FAST(10.0)) dut (
     .inp(inp), .inn(inn), .clk(clk), .speed(speed), .en(en),
     .outp(outp), .outn(outn), .p2e(p2e)
   );
@@ -309,6 +311,27 @@ module tb_laosha_sha;
               near(ratio, $exp(-$rtoi(tau) / tau), (fast ? 0.01 : 0.15) * $exp(-$rtoi(tau) / tau)),
               $sformatf("error ratio %.5f over %0d ns", ratio, $rtoi(tau)));
       end
+    end
+
+    // Later turn-on for a smaller step, 1 MS/s
+    begin : later_turn_on
+      real start_error, turn_on, at_plain, at_boost, before_plain, before_boost;
+      speed = 1'b1;
+      hold(0.1, FAST_NS, previous);
+      sample(-0.8, FAST_NS);
+      start_error = magnitude(closed_loop(-0.8, 1'b1) - dut.SHARE_LIN_FAST * previous);
+      turn_on = dut.T_ON_NS_FAST - dut.T_ON_SLOPE_FAST * start_error;
+      read_at(turn_on - 14.0, before_plain);
+      read_at(turn_on - 2.0, at_plain);
+      read_at(turn_on + 2.0, before_boost);
+      read_at(turn_on + 12.0, at_boost);
+      read_held(FAST_NS, value);
+      check("1 MS/s step of 0.88 V slews at SR_PLAIN until T_ON less T_ON_SLOPE times its start error",
+            near((at_plain - before_plain) / 12e-3, -dut.SR_PLAIN_FAST, 0.01 * dut.SR_PLAIN_FAST),
+            $sformatf("%.4f V/us before %.1f ns", (at_plain - before_plain) / 12e-3, turn_on));
+      check("1 MS/s step of 0.88 V slews at SR_BOOST from there",
+            near((at_boost - before_boost) / 10e-3, -dut.SR_BOOST_FAST, 0.01 * dut.SR_BOOST_FAST),
+            $sformatf("%.4f V/us after %.1f ns", (at_boost - before_boost) / 10e-3, turn_on));
     end
 
     // Speed change at 1 MS/s clocking

@@ -164,6 +164,38 @@ def test_ladder_needs_a_start_after_a_large_held_value():
         model.ladder_fit(found, 7e6)
 
 
+def boosted_hold(start, previous, final, turn_on, share=0.8, plain=7e6, boosted=21e6):
+    """Plain slewing from share * previous, and the boosted rate from turn_on until the target."""
+    time = np.arange(0, 480e-9, 0.1e-9)
+    begin = abs(final - share * previous)
+    error = np.where(time < turn_on, begin - plain * time, begin - plain * turn_on - boosted * (time - turn_on))
+    direction = 1.0 if final > previous else -1.0
+    return model.Hold(start, start + time, final - direction * np.clip(error, 0, None), previous)
+
+
+def test_onset_of_the_boost():
+    assert model.onset(boosted_hold(0.0, 1.0, -1.0, 30e-9), 1e-6, 7e6) == pytest.approx(30e-9, abs=1.5e-9)
+    assert model.onset(boosted_hold(0.0, 1.0, -1.0, 45e-9), 1e-6, 7e6) == pytest.approx(45e-9, abs=1.5e-9)
+    assert model.onset(boosted_hold(0.0, 1.0, -1.0, 45e-9, boosted=9e6), 1e-6, 7e6) is None
+
+
+def test_turn_on_moves_with_the_start_error():
+    # onsets on the line 56 ns - 20 ns/V times the start error: 20 ns at 1.8 V, 40 ns at 0.8 V, 44 ns at 0.6 V
+    full = [boosted_hold(0.0, 1.0, -1.0, 20e-9), boosted_hold(1e-6, -1.0, 1.0, 20e-9)]
+    ladder = [boosted_hold(2e-6, 0.0, 0.8, 40e-9), boosted_hold(3e-6, 0.0, -0.6, 44e-9),
+              boosted_hold(4e-6, 0.0, 0.2, 100e-9)]
+    fit = model.turn_on_fit(full, ladder, 0.8, 0.5, 7e6, 1e-6, 23e-9)
+    assert fit["t_on_slope_ns_v"] == pytest.approx(20.0, abs=1.5)
+    assert fit["t_on_ns"] == pytest.approx(23.0 + 1.8 * fit["t_on_slope_ns_v"], abs=1e-6)
+    assert fit["t_on_points"] == 4
+
+
+def test_turn_on_refuses_full_scale_onsets_alone():
+    full = [boosted_hold(0.0, 1.0, -1.0, 20e-9), boosted_hold(1e-6, -1.0, 1.0, 20e-9)]
+    with pytest.raises(MeasureError):
+        model.turn_on_fit(full, [boosted_hold(2e-6, 0.0, 0.8, 40e-9, boosted=9e6)], 0.8, 0.5, 7e6, 1e-6, 23e-9)
+
+
 def test_overshoot_skips_the_start():
     hold = ladder_hold(0.0, 0.0, 0.2, kick=0.005)
     hold.error[:100] = -0.5
@@ -244,7 +276,7 @@ def test_command_fails_outside_signoff():
 
 FIT = {"a0": 8000.0, "beta": 0.99, "tau_ns": 13.0, "tau_rec_ns": 19.0, "sr_plain_v_us": 7.0, "sr_boost_v_us": 21.0,
        "err_on_v": 0.4, "err_th_v": 0.0, "t_start_ns": 2.5, "t_on_ns": 37.0, "t_off_ns": 7.0, "share": 0.7,
-       "share_lin": 0.8, "noise_uv": 130.0}
+       "share_lin": 0.8, "t_on_slope_ns_v": 0.0, "noise_uv": 130.0}
 
 
 def test_parameter_file(tmp_path):
