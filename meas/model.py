@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loop import measure as loop_measure  # noqa: E402
-from wave import MeasureError, Sweep, Transient, fail, report, sar_holds, settle_time  # noqa: E402
+from wave import MeasureError, Sweep, Transient, fail, held_common, report, sar_holds, settle_time  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAP = 1e-12
@@ -21,8 +21,9 @@ MODES = {
     "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "ladder": 48e-6},
 }
 PERIODS = 6
-UNSEEN_START = 3          # periods; the first hold after rdy comes at 2.5
-RANDOM_START = 5          # periods; the random levels are held from 5.5
+UNSEEN_START = 5          # periods; the first hold after rdy comes at 2.5
+RANDOM_START = 7          # periods; the random levels are held from 7.5
+CM_LIMIT = 20e-3          # V, held CM of a transistor hold that is compared
 SMALL_STEP = (0.15, 0.25)  # V, the 0.2 V steps of the unseen runs
 SLEWING_STEP = 0.5         # V, random holds still slewing at the instant
 TOLERANCE = 1e-3
@@ -36,8 +37,9 @@ SPICE_ERRORS = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|timestep too smal
 class Hold:
     """One hold from its phase rising to 1 ns before p2e falls, with its error against its own final value."""
 
-    def __init__(self, start, time, differential, previous):
+    def __init__(self, start, time, differential, previous, common=0.0):
         self.start = start
+        self.common = common
         self.time = time - start
         self.final = float(differential[-1])
         self.previous = previous
@@ -68,7 +70,7 @@ def read_holds(wave, phase, vdd, guard=1e-9):
         time = np.append(wave.time[inside], end)
         differential = np.append(wave["v(outp)"][inside] - wave["v(outn)"][inside], held(end))
         if previous is not None:
-            found.append(Hold(start, time, differential, previous))
+            found.append(Hold(start, time, differential, previous, held_common(wave, end)))
         previous = float(differential[-1])
     return found
 
@@ -353,11 +355,21 @@ def input_levels(wave, period):
     return [wave.at("v(inps)", instant) - wave.at("v(inns)", instant) for instant in instants]
 
 
+def settled_common(found, limit=CM_LIMIT):
+    """The holds, refused if one of them has a held CM further than limit from vcm, which belongs to
+    start-up and not to settling."""
+    for hold in found:
+        if abs(hold.common) > limit:
+            raise MeasureError(f"the hold at {hold.start:.4g} s has its CM {1e3 * hold.common:.1f} mV from vcm")
+    return found
+
+
 def small_step_figures(model, transistors, start, stop=math.inf, band=SMALL_STEP):
     """Signed deviation of the model's time to settle after the 0.2 V steps, the worse direction
     of each compared direction by direction."""
     def chosen(found):
         picked = [hold for hold in found if start <= hold.start < stop and band[0] <= abs(hold.step) <= band[1]]
+        settled_common(picked)
         if {hold.direction for hold in picked} != {1.0, -1.0}:
             raise MeasureError(f"needs a rising and a falling step of {band[0]:g} to {band[1]:g} V "
                                f"from {start:.4g} s to {stop:.4g} s")
@@ -379,7 +391,7 @@ def random_figures(model, transistors, start, instant, least=SLEWING_STEP):
     """Signed differences of the model's held values and of its error inside the slew, against the
     transistors, over the holds of a pseudo-random sequence. Both runs must hold the same samples."""
     ours = [hold for hold in model if hold.start >= start]
-    theirs = [hold for hold in transistors if hold.start >= start]
+    theirs = settled_common([hold for hold in transistors if hold.start >= start])
     if len(ours) != len(theirs) or len(theirs) < 4:
         raise MeasureError(f"{len(ours)} model holds and {len(theirs)} transistor holds after {start:.4g} s")
     held = []

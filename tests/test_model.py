@@ -387,6 +387,22 @@ def test_small_steps_keep_the_worse_sign():
     assert figures["t_dev_pct"] < 0 and figures["model_t_rise_ns"] > figures["transistor_t_rise_ns"]
 
 
+def test_small_steps_refuse_a_hold_in_start_up():
+    reference = small(13e-9, 13e-9)
+    reference[1].common = 0.03
+    with pytest.raises(MeasureError):
+        model.small_step_figures(small(13e-9, 13e-9), reference, 0.0)
+    reference[1].common = -0.015
+    assert model.small_step_figures(small(13e-9, 13e-9), reference, 0.0)["t_dev_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_random_refuses_a_hold_in_start_up():
+    ours, theirs = pair([0.0] * 4)
+    theirs[2].common = -0.025
+    with pytest.raises(MeasureError):
+        model.random_figures(ours, theirs, 0.0, 60e-9)
+
+
 def test_small_steps_need_both_directions():
     with pytest.raises(MeasureError):
         model.small_step_figures(small(13e-9, 13e-9)[:1], small(13e-9, 13e-9), 0.0)
