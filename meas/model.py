@@ -17,10 +17,10 @@ from wave import MeasureError, Sweep, Transient, fail, held_common, report, sar_
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAP = 1e-12
 MODES = {
-    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6, "ladder": 6e-6},
-    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "ladder": 48e-6},
+    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6, "ladder": 6e-6, "settled": 5e-6},
+    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "ladder": 48e-6, "settled": 40e-6},
 }
-PERIODS = 6
+PERIODS = 7
 UNSEEN_START = 5          # periods; the first hold after rdy comes at 2.5
 RANDOM_START = 7          # periods; the random levels are held from 7.5
 CM_LIMIT = 20e-3          # V, held CM of a transistor hold that is compared
@@ -75,10 +75,14 @@ def read_holds(wave, phase, vdd, guard=1e-9):
     return found
 
 
-def full_scale_holds(wave, start, vdd, phase="v(p2)", least_step=1.5):
-    found = [hold for hold in read_holds(wave, phase, vdd) if hold.start >= start and abs(hold.step) >= least_step]
+def full_scale_holds(wave, start, vdd, phase="v(p2)", least_step=1.5, cm_limit=math.inf):
+    """Full-scale holds from start on. Holds whose CM is still further than cm_limit from vcm belong
+    to start-up and are left out, as the settle benches leave them out."""
+    found = [hold for hold in read_holds(wave, phase, vdd)
+             if hold.start >= start and abs(hold.step) >= least_step and abs(hold.common) <= cm_limit]
     if {hold.direction for hold in found} != {1.0, -1.0}:
-        raise MeasureError(f"{wave.path}: needs a rising and a falling full-scale step after {start:.4g} s")
+        raise MeasureError(f"{wave.path}: needs a rising and a falling full-scale step after {start:.4g} s"
+                           + (f" with the held CM within {1e3 * cm_limit:g} mV of vcm" if cm_limit < math.inf else ""))
     return found
 
 
@@ -535,6 +539,16 @@ def loop_deck(mode, header, netlist):
     return text[: -len(".end\n")] + READY_TIES + NOISE_CONTROL + ".end\n"
 
 
+def settle_deck(mode, header, netlist):
+    """The settle bench, run one period longer. The first hold comes after rdy, and in the holds that
+    the bench measures at 1 MS/s (tt) and 125 kS/s (ff_hot) the CM is still 29 mV and 81 mV from vcm."""
+    period = MODES[mode]["period"]
+    text = spice_deck(f"benches/settle_{mode}.sp", header, netlist)
+    if not text.endswith("\n.end\n"):
+        raise MeasureError(f"benches/settle_{mode}.sp: does not end in .end")
+    return text[: -len(".end\n")] + f".param stop={(PERIODS + 0.1) * period:.4g}\n.end\n"
+
+
 def parameter_file(path, fits, seed, noise=True):
     names = {"a0": "A0", "beta": "BETA", "tau_ns": "TAU_NS", "tau_rec_ns": "TAU_REC_NS", "sr_plain_v_us": "SR_PLAIN",
              "sr_boost_v_us": "SR_BOOST", "err_on_v": "ERR_ON", "err_th_v": "ERR_TH", "t_start_ns": "T_START_NS", "t_on_ns": "T_ON_NS",
@@ -561,7 +575,7 @@ def run_blocks(place, mode, header, netlist):
     cpu = {}
     simulate(place, "loop", loop_deck(mode, header, netlist), cpu)
     simulate(place, "slew", spice_deck(f"benches/model/slew_{mode}.sp", header, netlist), cpu)
-    simulate(place, "settle", spice_deck(f"benches/settle_{mode}.sp", header, netlist), cpu)
+    simulate(place, "settle", settle_deck(mode, header, netlist), cpu)
     simulate(place, "unseen", spice_deck(f"benches/model/unseen_{mode}.sp", header, netlist), cpu)
     return cpu
 
@@ -594,7 +608,7 @@ def model_figures(folder, fits, runs, seed, samples, cycles):
 
         # Full-scale steps of the settle benches
         wave = model_wave(quiet, f"steps_{mode}", speed, period, PERIODS)
-        ours = settling(full_scale_holds(wave, timing["start"], 3.3), timing["window"], timing["instant"])
+        ours = settling(full_scale_holds(wave, timing["settled"], 3.3), timing["window"], timing["instant"])
         theirs = settling(runs[mode]["settle"], timing["window"], timing["instant"])
         model_time = max(ours["t_settle_rise_ns"], ours["t_settle_fall_ns"])
         transistor_time = max(theirs["t_settle_rise_ns"], theirs["t_settle_fall_ns"])
@@ -651,7 +665,7 @@ def main(argv=None):
             settle = Transient(os.path.join(place, "settle.txt"))
             unseen = Transient(os.path.join(place, "unseen.txt"))
             runs[mode] = {
-                "settle": full_scale_holds(settle, timing["start"], vdd, "v(xdut.p2)"),
+                "settle": full_scale_holds(settle, timing["settled"], vdd, "v(xdut.p2)", cm_limit=CM_LIMIT),
                 "unseen": read_holds(unseen, "v(xdut.p2)", vdd),
                 "levels": input_levels(unseen, timing["period"]),
             }

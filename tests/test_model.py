@@ -97,6 +97,21 @@ def test_holds_end_where_the_sar_samples():
     assert found[0].previous == pytest.approx(-found[0].final, rel=1e-3)
 
 
+def test_full_scale_holds_leave_out_start_up():
+    found = holds("model_slew.txt")
+    found[0].common = 0.03
+    wave = Transient(os.path.join(CASES, "model_slew.txt"))
+    with pytest.raises(MeasureError):
+        model.full_scale_holds(wave, 1e-6, 3.3, cm_limit=-1.0)
+    assert len(model.full_scale_holds(wave, 1e-6, 3.3, cm_limit=0.02)) == 2
+
+
+def test_settle_deck_runs_one_period_longer():
+    text = model.settle_deck("slow", "header.spice", "cells.spice")
+    assert text.endswith(".param stop=5.68e-05\n.end\n")
+    assert text.index(".include benches/settle.inc") < text.index(".param stop=5.68e-05")
+
+
 # ---- LADDER FIT
 
 def ladder_hold(start, previous, target, tau=13e-9, dead=0.0, share=0.8, plain=7e6, kick=0.0):
