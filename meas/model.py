@@ -580,6 +580,24 @@ def run_blocks(place, mode, header, netlist):
     return cpu
 
 
+def slew_rates(folder, header, netlist, vdd):
+    """Plain and boosted slew rates of both modes from the core's slew runs alone."""
+    figures = {}
+    for mode, timing in MODES.items():
+        place = os.path.join(folder, mode)
+        cpu = {}
+        simulate(place, "slew", spice_deck(f"benches/model/slew_{mode}.sp", header, netlist), cpu)
+        wave = Transient(os.path.join(place, "slew.txt"))
+        full_scale = [hold for hold in read_holds(wave, "v(p2)", vdd) if timing["start"] <= hold.start < timing["ladder"]]
+        if {hold.direction for hold in full_scale} != {1.0, -1.0} or any(abs(hold.step) < 1.5 for hold in full_scale):
+            raise MeasureError(f"{wave.path}: needs full-scale steps both ways from {timing['start']:.4g} s")
+        fit = slew_fit(full_scale, timing["period"])
+        figures[f"sr_plain_v_us_{mode}"] = fit["sr_plain_v_us"]
+        figures[f"sr_boost_v_us_{mode}"] = fit["sr_boost_v_us"]
+        figures[f"cpu_slew_{mode}_s"] = cpu["slew"]
+    return figures
+
+
 def block_fits(place, timing, vdd, temperature):
     sweeps = [Sweep(os.path.join(place, f"loop_{name}.txt")) for name in ("dm_v", "dm_i", "cm_v", "cm_i")]
     fit = loop_fit(*sweeps)
@@ -646,6 +664,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=4096)
     parser.add_argument("--cycles", type=int, default=1861)
+    parser.add_argument("--slew-only", action="store_true",
+                        help="only the core's slew runs and the slew rates fitted from their full-scale holds")
     args = parser.parse_args(argv)
 
     try:
@@ -655,6 +675,13 @@ def main(argv=None):
     except KeyError as missing:
         fail(f"{missing} is not set; the model bench runs under signoff")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    if args.slew_only:
+        try:
+            report(slew_rates(folder, header, netlist, vdd))
+        except MeasureError as error:
+            fail(error)
+        return
 
     try:
         fits, runs, cpu = {}, {}, {}
