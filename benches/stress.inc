@@ -28,32 +28,32 @@
 .save v(xdut.xclk.hold_req)
 .save v(xdut.xclk.p1_low)
 .save v(xdut.p1)
-.save v(xdut.xclk.xp1_low.pull)
+.save v(xdut.xclk.xp1_low.top)
 .save v(xdut.xclk.p2_low)
 .save v(xdut.p2)
-.save v(xdut.xclk.xp2_low.pull)
+.save v(xdut.xclk.xp2_low.top)
 .save v(xdut.xclk.sample_set_n)
 .save v(xdut.xclk.stack1)
 .save v(xdut.xclk.hold_set_n)
 .save v(xdut.xclk.stack2)
 .save v(xdut.xclk.sample_slow)
-.save v(xdut.xclk.xsample_slow.pull)
+.save v(xdut.xclk.xsample_slow.top)
 .save v(xdut.xclk.sample_sharp)
 .save v(xdut.xclk.early)
 .save v(xdut.xclk.early_n)
 .save v(xdut.p1eb)
 .save v(xdut.p1e)
 .save v(xdut.xclk.delay)
-.save v(xdut.xclk.xdelay.pull)
+.save v(xdut.xclk.xdelay.top)
 .save v(xdut.xclk.late)
 .save v(xdut.xclk.late_n)
 .save v(xdut.p1b)
 .save v(xdut.xclk.hold_slow)
-.save v(xdut.xclk.xhold_slow.pull)
+.save v(xdut.xclk.xhold_slow.top)
 .save v(xdut.xclk.hold_sharp)
 .save v(xdut.xclk.hold)
 .save v(xdut.xclk.release)
-.save v(xdut.xclk.xrelease.pull)
+.save v(xdut.xclk.xrelease.top)
 .save v(xdut.xclk.hold_late)
 .save v(xdut.xclk.hold_n)
 .save v(xdut.p2b)

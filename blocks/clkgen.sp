@@ -5,14 +5,17 @@ xp y a vdd vdd sg13_hv_pmos w={wp} l={lenp} ng=1
 .ends clkgen_inv
 
 * SLOW-RISING INVERTER
-* The long pull-up has its gate on vss, so the input edge does not reach the output
-* through its large gate-drain capacitance. With the long device switched at its gate,
-* a rising input kicked the output 0.8 V above vdd into the drain junction.
-.subckt clkgen_slow a y vdd vss wn=0.5u wp=0.5u lenp=4.5u
+* The pull-up charges the output through a poly resistor on the supply side of the
+* PMOS, and the output carries a MIM capacitor. Every node then stays between the
+* rails: the resistor node only ever falls below vdd, and the input edge couples into
+* the large output node through minimum devices. A long PMOS in the pull-up drew its
+* channel charge from the output as it turned on and drove it 1 V below vss.
+.subckt clkgen_delay a y vdd vss wn=1u wp=1u len=80u side=8u
 xn y a vss vss sg13_hv_nmos w={wn} l=0.45u ng=1
-xp pull a vdd vdd sg13_hv_pmos w={wp} l=0.45u ng=1
-xlong y vss pull vdd sg13_hv_pmos w={wp} l={lenp} ng=1
-.ends clkgen_slow
+xp y a top vdd sg13_hv_pmos w={wp} l=0.45u ng=1
+xr vdd top vss rppd w=0.5u l={len}
+xc y vss cap_cmim w={side} l={side}
+.ends clkgen_delay
 
 * FLIP-FLOP
 * Rising-edge D flip-flop, cleared while en is low. The master clears to a stored 0
@@ -65,21 +68,24 @@ xhold_req sample_req hold_req vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum
 * BREAK-BEFORE-MAKE FEEDBACK
 * The weak pull-up puts the trip point near 0.8 V, so the other phase is released only
 * once this output is well below mid-rail.
-xp1_low p1 p1_low vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=4.5u $ longer would load p1 and slow its edges
-xp2_low p2 p2_low vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=4.5u $ longer would load p2 and slow its edges
+xp1_low p1 p1_low vdd vss clkgen_delay wn=0.5u len=20u side=3u $ weak pull-up, trip point near 1 V
+xp2_low p2 p2_low vdd vss clkgen_delay wn=0.5u len=20u side=3u $ as xp1_low
 
 * CROSS-COUPLED NAND PAIR
-xsample_n1 sample_set_n sample_req stack1 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p2_low
-xsample_n2 stack1 p2_low vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p2_low
+* In each NAND the input that switches last sits at the top of the stack. The stack node
+* is then charged high, not floating at vss, when that input falls, so its edge cannot
+* pull the node below vss.
+xsample_n1 sample_set_n p2_low stack1 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p2_low
+xsample_n2 stack1 sample_req vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p2_low
 xsample_p1 sample_set_n sample_req vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p2_low
 xsample_p2 sample_set_n p2_low vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p2_low
-xhold_n1 hold_set_n hold_req stack2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
-xhold_n2 stack2 p1_low vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
+xhold_n1 hold_set_n p1_low stack2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
+xhold_n2 stack2 hold_req vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
 xhold_p1 hold_set_n hold_req vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
 xhold_p2 hold_set_n p1_low vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
 
 * EARLY SAMPLE PHASE
-xsample_slow sample_set_n sample_slow vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=5u $ 5u pull-up sets the p2 to p1e gap
+xsample_slow sample_set_n sample_slow vdd vss clkgen_delay len=60u side=6u $ sets the p2 to p1e gap
 xsample_sharp sample_slow sample_sharp vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, restores the edge
 xearly sample_sharp early vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and two small gates
 xearly_n early early_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
@@ -88,21 +94,21 @@ xdrive_p1e early_n p1e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges int
 
 * SAMPLE PHASE
 * Only the falling edge of p1 is held back here. Its rising edge follows p1e within a few gate delays.
-xdelay early delay vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=13u $ 13u pull-up sets the p1e to p1 gap
+xdelay early delay vdd vss clkgen_delay len=80u side=6u $ sets the p1e to p1 gap
 xlate delay late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xlate_n late late_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p1b late p1b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 xdrive_p1 late_n p1 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 
 * HOLD PHASE
-xhold_slow hold_set_n hold_slow vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=5u $ 5u pull-up sets the p1 to p2 gap
+xhold_slow hold_set_n hold_slow vdd vss clkgen_delay len=60u side=6u $ sets the p1 to p2 gap
 xhold_sharp hold_slow hold_sharp vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, restores the edge
 xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives two small gates
 
 * LATE END OF HOLD
 * The flip switches open only after the SAR's switch (p2e) has opened, so the SHA
 * still drives the SAR load through a closed loop while the SAR samples.
-xrelease hold release vdd vss clkgen_slow wn=0.5u wp=0.5u lenp=10u $ 10u pull-up sets the p2e to p2 gap
+xrelease hold release vdd vss clkgen_delay len=80u side=6u $ sets the p2e to p2 gap
 xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
@@ -110,8 +116,8 @@ xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 2
 
 * SAR PHASE
 * p2e rises only once p2 is high and falls as soon as the hold ends.
-xsar_n1 sar_n hold stack3 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
-xsar_n2 stack3 p2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
+xsar_n1 sar_n p2 stack3 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
+xsar_n2 stack3 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
 xsar_p1 sar_n hold vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xsar_p2 sar_n p2 vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xsar sar_n sar vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
