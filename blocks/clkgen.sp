@@ -15,6 +15,7 @@ xn y a vss vss sg13_hv_nmos w={wn} l=0.45u ng=1
 xp y a top vdd sg13_hv_pmos w={wp} l=0.45u ng=1
 xr vdd top vss rppd w=0.5u l={len}
 xc y vss cap_cmim w={side} l={side}
+xtop top vss cap_cmim w=4u l=4u
 .ends clkgen_delay
 
 * FLIP-FLOP
@@ -45,8 +46,8 @@ xs_hold_p c ck back_q vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 .subckt clkgen clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss
 
 * CLOCK INPUT
-xclk_inv clk clk_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, mid-rail trip keeps the duty cycle
-xclk_buf clk_b clk_a vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, true clock for the flip-flops
+xclk_inv clk clk_b vdd vss clkgen_inv wn=1u wp=2.4u $ minimum, mid-rail trip keeps the duty cycle
+xclk_buf clk_b clk_a vdd vss clkgen_inv wn=1u wp=2.4u $ minimum, true clock for the flip-flops
 
 * READY AFTER ENABLE
 * rdy rises on the second rising clk edge after en, one to two periods later, when
@@ -68,8 +69,8 @@ xhold_req sample_req hold_req vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum
 * BREAK-BEFORE-MAKE FEEDBACK
 * The weak pull-up puts the trip point near 0.8 V, so the other phase is released only
 * once this output is well below mid-rail.
-xp1_low p1 p1_low vdd vss clkgen_delay wn=0.5u len=20u side=3u $ weak pull-up, trip point near 1 V
-xp2_low p2 p2_low vdd vss clkgen_delay wn=0.5u len=20u side=3u $ as xp1_low
+xp1_low p1 p1_low vdd vss clkgen_delay wn=0.5u len=20u side=5u $ weak pull-up, trip point near 1 V
+xp2_low p2 p2_low vdd vss clkgen_delay wn=0.5u len=20u side=5u $ as xp1_low
 
 * CROSS-COUPLED NAND PAIR
 * In each NAND the input that switches last sits at the top of the stack. The stack node
@@ -111,7 +112,7 @@ xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives two s
 xrelease hold release vdd vss clkgen_delay len=80u side=6u $ sets the p2e to p2 gap
 xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
-xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=2.5u wp=2.5u $ about 1.7 ns edges into 200 fF
 xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 
 * SAR PHASE
