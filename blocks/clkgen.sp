@@ -41,6 +41,8 @@ xs_nor_p2 mid enb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1
 xs_back q back_q vdd vss clkgen_inv wn=0.5u wp=0.6u
 xs_hold_n c ckb back_q vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave holds while clk is low
 xs_hold_p c ck back_q vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
+xm_store a vss cap_cmim w=5u l=5u $ master node, kept steady against the NAND's gate-drain kick
+xs_store c vss cap_cmim w=5u l=5u $ slave node, as the master
 .ends clkgen_flop
 
 .subckt clkgen clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss
