@@ -97,7 +97,7 @@ xdrive_p1e early_n p1e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges int
 
 * SAMPLE PHASE
 * Only the falling edge of p1 is held back here. Its rising edge follows p1e within a few gate delays.
-xdelay early delay vdd vss clkgen_delay len=80u side=6u $ sets the p1e to p1 gap
+xdelay early delay vdd vss clkgen_delay len=120u side=6u $ sets the p1e to p1 gap
 xlate delay late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xlate_n late late_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p1b late p1b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
@@ -111,7 +111,7 @@ xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives two s
 * LATE END OF HOLD
 * The flip switches open only after the SAR's switch (p2e) has opened, so the SHA
 * still drives the SAR load through a closed loop while the SAR samples.
-xrelease hold release vdd vss clkgen_delay len=80u side=6u $ sets the p2e to p2 gap
+xrelease hold release vdd vss clkgen_delay len=120u side=6u $ sets the p2e to p2 gap
 xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=2.5u wp=2.5u $ about 1.7 ns edges into 200 fF
