@@ -5,17 +5,15 @@ xp y a vdd vdd sg13_hv_pmos w={wp} l={lenp} ng=1
 .ends clkgen_inv
 
 * SLOW-RISING INVERTER
-* The pull-up charges the output through a poly resistor on the supply side of the
-* PMOS, and the output carries a MIM capacitor. Every node then stays between the
-* rails: the resistor node only ever falls below vdd, and the input edge couples into
-* the large output node through minimum devices. A long PMOS in the pull-up drew its
-* channel charge from the output as it turned on and drove it 1 V below vss.
+* The output charges through a poly resistor above the PMOS and carries a MIM capacitor,
+* so it rises slowly and falls fast. A long pull-up PMOS gave the same delay but drew
+* its channel charge from the output as it turned on, 1 V below vss.
 .subckt clkgen_delay a y vdd vss wn=1u wp=1u len=80u side=8u
 xn y a vss vss sg13_hv_nmos w={wn} l=0.45u ng=1
-xp y a top vdd sg13_hv_pmos w={wp} l=0.45u ng=1
+xp y a top vdd sg13_hv_pmos w={wp} l=0.45u ng=1 $ wide enough that the resistor sets the delay
 xr vdd top vss rppd w=0.5u l={len}
 xc y vss cap_cmim w={side} l={side}
-xtop top vss cap_cmim w=4u l=4u
+xtop top vss cap_cmim w=4u l=4u $ takes the PMOS channel charge at turn-off, which lifted top 0.13 V over vdd
 .ends clkgen_delay
 
 * FLIP-FLOP
@@ -48,8 +46,8 @@ xs_store c vss cap_cmim w=5u l=5u $ slave node, as the master
 .subckt clkgen clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss
 
 * CLOCK INPUT
-xclk_inv clk clk_b vdd vss clkgen_inv wn=1u wp=2.4u $ minimum, mid-rail trip keeps the duty cycle
-xclk_buf clk_b clk_a vdd vss clkgen_inv wn=1u wp=2.4u $ minimum, true clock for the flip-flops
+xclk_inv clk clk_b vdd vss clkgen_inv wn=1u wp=2.4u $ mid-rail trip keeps the duty cycle, twice minimum to hold clk_b when en falls
+xclk_buf clk_b clk_a vdd vss clkgen_inv wn=1u wp=2.4u $ as xclk_inv, true clock for the flip-flops
 
 * READY AFTER ENABLE
 * rdy rises on the second rising clk edge after en, one to two periods later, when
@@ -58,8 +56,8 @@ xclk_buf clk_b clk_a vdd vss clkgen_inv wn=1u wp=2.4u $ minimum, true clock for 
 xen_inv en en_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives four small gates
 xfirst vdd armed clk_a clk_b en en_b vdd vss clkgen_flop
 xsecond armed ready_q clk_a clk_b en en_b vdd vss clkgen_flop
-xready_inv ready_q rdyb vdd vss clkgen_inv wn=1u wp=2.5u $ drives the output clamps and the CMFB preset
-xready rdyb rdy vdd vss clkgen_inv wn=1u wp=2.5u $ as rdyb
+xready_inv ready_q rdyb vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, a slow rdyb edge keeps rdy within the rails
+xready rdyb rdy vdd vss clkgen_inv wn=1u wp=2.5u $ drives the output clamps and the CMFB preset
 
 * SAMPLE REQUEST
 xreq_n1 sample_req clk_b stack0 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
@@ -67,11 +65,13 @@ xreq_n2 stack0 rdy vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice t
 xreq_p1 sample_req clk_b vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xreq_p2 sample_req rdy vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xhold_req sample_req hold_req vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum
+xsample_req_cap sample_req vss cap_cmim w=3u l=3u $ 13.5 fF against the turn-off charge of the gates it feeds
+xhold_req_cap hold_req vss cap_cmim w=3u l=3u $ as sample_req
 
 * BREAK-BEFORE-MAKE FEEDBACK
-* The weak pull-up puts the trip point near 0.8 V, so the other phase is released only
-* once this output is well below mid-rail.
-xp1_low p1 p1_low vdd vss clkgen_delay wn=0.5u len=20u side=5u $ weak pull-up, trip point near 1 V
+* The resistor in the pull-up puts the trip point near 1.3 V, so the other phase is
+* released only once this output is well below mid-rail.
+xp1_low p1 p1_low vdd vss clkgen_delay wn=0.5u len=20u side=5u $ 37.5 fF holds p1_low against the NAND above it
 xp2_low p2 p2_low vdd vss clkgen_delay wn=0.5u len=20u side=5u $ as xp1_low
 
 * CROSS-COUPLED NAND PAIR
@@ -86,6 +86,8 @@ xhold_n1 hold_set_n p1_low stack2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small g
 xhold_n2 stack2 hold_req vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
 xhold_p1 hold_set_n hold_req vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
 xhold_p2 hold_set_n p1_low vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
+xsample_set_cap sample_set_n vss cap_cmim w=3u l=3u $ as sample_req
+xhold_set_cap hold_set_n vss cap_cmim w=3u l=3u $ as sample_req
 
 * EARLY SAMPLE PHASE
 xsample_slow sample_set_n sample_slow vdd vss clkgen_delay len=60u side=6u $ sets the p2 to p1e gap
@@ -114,7 +116,7 @@ xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives two s
 xrelease hold release vdd vss clkgen_delay len=120u side=6u $ sets the p2e to p2 gap
 xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
-xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=2.5u wp=2.5u $ about 1.7 ns edges into 200 fF
+xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=4u wp=2.5u $ wide pull-down holds p2b at vss while the flip switches swing
 xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 
 * SAR PHASE
@@ -123,6 +125,7 @@ xsar_n1 sar_n p2 stack3 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice 
 xsar_n2 stack3 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
 xsar_p1 sar_n hold vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xsar_p2 sar_n p2 vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
+xsar_cap sar_n vss cap_cmim w=3u l=3u $ as sample_req
 xsar sar_n sar vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xsar_b sar sar_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p2eb sar p2eb vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
