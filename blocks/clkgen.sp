@@ -13,7 +13,7 @@ xn y a vss vss sg13_hv_nmos w={wn} l=0.45u ng=1
 xp y a top vdd sg13_hv_pmos w={wp} l=0.45u ng=1 $ wide enough that the resistor sets the delay
 xr vdd top vss rppd w=0.5u l={len}
 xc y vss cap_cmim w={side} l={side}
-xtop top vss cap_cmim w=4u l=4u $ takes the PMOS channel charge at turn-off, which lifted top 0.13 V over vdd
+xtop top vss cap_cmim w=6u l=6u $ takes the PMOS channel charge at turn-off, which lifted top 0.13 V over vdd
 .ends clkgen_delay
 
 * FLIP-FLOP
@@ -41,6 +41,9 @@ xs_hold_n c ckb back_q vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave holds while 
 xs_hold_p c ck back_q vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 xm_store a vss cap_cmim w=5u l=5u $ master node, kept steady against the NAND's gate-drain kick
 xs_store c vss cap_cmim w=5u l=5u $ slave node, as the master
+xm_slow b vss cap_cmim w=3u l=3u $ slows b when en falls, which lifted a through the NAND's top channel
+xs_slow q vss cap_cmim w=3u l=3u $ slows q when en falls, which pulled c below vss
+xs_back_cap back_q vss cap_cmim w=3u l=3u $ takes the hold gate's charge at the clk edge
 .ends clkgen_flop
 
 .subckt clkgen clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss
@@ -65,14 +68,14 @@ xreq_n2 stack0 rdy vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice t
 xreq_p1 sample_req clk_b vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xreq_p2 sample_req rdy vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xhold_req sample_req hold_req vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum
-xsample_req_cap sample_req vss cap_cmim w=3u l=3u $ 13.5 fF against the turn-off charge of the gates it feeds
-xhold_req_cap hold_req vss cap_cmim w=3u l=3u $ as sample_req
+xsample_req_cap sample_req vss cap_cmim w=4u l=4u $ 24 fF against the turn-off charge of the gates it feeds
+xhold_req_cap hold_req vss cap_cmim w=4u l=4u $ as sample_req
 
 * BREAK-BEFORE-MAKE FEEDBACK
 * The resistor in the pull-up puts the trip point near 1.3 V, so the other phase is
 * released only once this output is well below mid-rail.
-xp1_low p1 p1_low vdd vss clkgen_delay wn=0.5u len=20u side=5u $ 37.5 fF holds p1_low against the NAND above it
-xp2_low p2 p2_low vdd vss clkgen_delay wn=0.5u len=20u side=5u $ as xp1_low
+xp1_low p1 p1_low vdd vss clkgen_delay wn=0.5u len=20u side=6u $ 54 fF holds p1_low against the NAND above it
+xp2_low p2 p2_low vdd vss clkgen_delay wn=0.5u len=20u side=6u $ as xp1_low
 
 * CROSS-COUPLED NAND PAIR
 * In each NAND the input that switches last sits at the top of the stack. The stack node
@@ -86,8 +89,8 @@ xhold_n1 hold_set_n p1_low stack2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small g
 xhold_n2 stack2 hold_req vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
 xhold_p1 hold_set_n hold_req vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
 xhold_p2 hold_set_n p1_low vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 $ small gates, light load on p1_low
-xsample_set_cap sample_set_n vss cap_cmim w=3u l=3u $ as sample_req
-xhold_set_cap hold_set_n vss cap_cmim w=3u l=3u $ as sample_req
+xsample_set_cap sample_set_n vss cap_cmim w=4u l=4u $ as sample_req
+xhold_set_cap hold_set_n vss cap_cmim w=4u l=4u $ as sample_req
 
 * EARLY SAMPLE PHASE
 xsample_slow sample_set_n sample_slow vdd vss clkgen_delay len=60u side=6u $ sets the p2 to p1e gap
@@ -96,6 +99,8 @@ xearly sample_sharp early vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives o
 xearly_n early early_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p1eb early p1eb vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 xdrive_p1e early_n p1e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xearly_cap early vss cap_cmim w=3u l=3u $ slow driver input edges keep the clock lines within the rails
+xearly_n_cap early_n vss cap_cmim w=3u l=3u $ as early
 
 * SAMPLE PHASE
 * Only the falling edge of p1 is held back here. Its rising edge follows p1e within a few gate delays.
@@ -104,6 +109,8 @@ xlate delay late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xlate_n late late_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p1b late p1b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 xdrive_p1 late_n p1 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xlate_cap late vss cap_cmim w=3u l=3u $ as early
+xlate_n_cap late_n vss cap_cmim w=3u l=3u $ as early
 
 * HOLD PHASE
 xhold_slow hold_set_n hold_slow vdd vss clkgen_delay len=60u side=6u $ sets the p1 to p2 gap
@@ -118,6 +125,8 @@ xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drive
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=4u wp=2.5u $ wide pull-down holds p2b at vss while the flip switches swing
 xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xhold_late_cap hold_late vss cap_cmim w=3u l=3u $ as early
+xhold_n_cap hold_n vss cap_cmim w=3u l=3u $ as early
 
 * SAR PHASE
 * p2e rises only once p2 is high and falls as soon as the hold ends.
@@ -125,10 +134,12 @@ xsar_n1 sar_n p2 stack3 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice 
 xsar_n2 stack3 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
 xsar_p1 sar_n hold vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xsar_p2 sar_n p2 vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
-xsar_cap sar_n vss cap_cmim w=3u l=3u $ as sample_req
+xsar_cap sar_n vss cap_cmim w=4u l=4u $ as sample_req
 xsar sar_n sar vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xsar_b sar sar_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p2eb sar p2eb vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 xdrive_p2e sar_b p2e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xsar_out_cap sar vss cap_cmim w=3u l=3u $ as early
+xsar_b_cap sar_b vss cap_cmim w=3u l=3u $ as early
 
 .ends clkgen
