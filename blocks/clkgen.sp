@@ -23,8 +23,8 @@ xtop top vss cap_cmim w=6u l=6u $ takes the PMOS channel charge at turn-off, whi
 .subckt clkgen_flop d q ck ckb en enb vdd vss
 xm_pass_n a ckb d vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ master transparent while clk is low
 xm_pass_p a ck d vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
-xm_nand_n1 b a stack vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
-xm_nand_n2 stack en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xm_nand_n1 b a stack vss sg13_hv_nmos w=0.7u l=0.45u ng=1 $ small, its channel follows b and kicks a
+xm_nand_n2 stack en vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1
 xm_nand_p1 b a vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 xm_nand_p2 b en vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 xm_back b back vdd vss clkgen_inv wn=0.5u wp=0.6u
@@ -34,15 +34,15 @@ xs_pass_n c ck b vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave transparent while 
 xs_pass_p c ckb b vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 xs_nor_n1 q c vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xs_nor_n2 q enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xs_nor_p1 q c mid vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ series pair, twice the inverter width
-xs_nor_p2 mid enb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1
+xs_nor_p1 q c mid vdd sg13_hv_pmos w=0.8u l=0.45u ng=1 $ small, its channel follows q and kicks c
+xs_nor_p2 mid enb vdd vdd sg13_hv_pmos w=0.8u l=0.45u ng=1
 xs_back q back_q vdd vss clkgen_inv wn=0.5u wp=0.6u
 xs_hold_n c ckb back_q vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave holds while clk is low
 xs_hold_p c ck back_q vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 xm_store a vss cap_cmim w=5u l=5u $ master node, kept steady against the NAND's gate-drain kick
 xs_store c vss cap_cmim w=5u l=5u $ slave node, as the master
-xm_slow b vss cap_cmim w=3u l=3u $ slows b when en falls, which lifted a through the NAND's top channel
-xs_slow q vss cap_cmim w=3u l=3u $ slows q when en falls, which pulled c below vss
+xm_slow b vss cap_cmim w=4u l=4u $ slows b when en falls, which lifted a through the NAND's top channel
+xs_slow q vss cap_cmim w=4u l=4u $ slows q when en falls, which pulled c below vss
 xs_back_cap back_q vss cap_cmim w=3u l=3u $ takes the hold gate's charge at the clk edge
 .ends clkgen_flop
 
@@ -61,6 +61,8 @@ xfirst vdd armed clk_a clk_b en en_b vdd vss clkgen_flop
 xsecond armed ready_q clk_a clk_b en en_b vdd vss clkgen_flop
 xready_inv ready_q rdyb vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, a slow rdyb edge keeps rdy within the rails
 xready rdyb rdy vdd vss clkgen_inv wn=1u wp=2.5u $ drives the output clamps and the CMFB preset
+xrdyb_cap rdyb vss cap_cmim w=4u l=4u $ slow ready edges, which switch only with en
+xrdy_cap rdy vss cap_cmim w=4u l=4u $ as rdyb
 
 * SAMPLE REQUEST
 xreq_n1 sample_req clk_b stack0 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
@@ -116,6 +118,7 @@ xlate_n_cap late_n vss cap_cmim w=3u l=3u $ as early
 xhold_slow hold_set_n hold_slow vdd vss clkgen_delay len=60u side=6u $ sets the p1 to p2 gap
 xhold_sharp hold_slow hold_sharp vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, restores the edge
 xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives two small gates
+xhold_cap hold vss cap_cmim w=3u l=3u $ as early
 
 * LATE END OF HOLD
 * The flip switches open only after the SAR's switch (p2e) has opened, so the SHA
