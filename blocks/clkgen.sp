@@ -106,7 +106,7 @@ xearly_n_cap early_n vss cap_cmim w=3u l=3u $ as early
 
 * SAMPLE PHASE
 * Only the falling edge of p1 is held back here. Its rising edge follows p1e within a few gate delays.
-xdelay early delay vdd vss clkgen_delay len=120u side=6u $ sets the p1e to p1 gap
+xdelay early delay vdd vss clkgen_delay len=160u side=7u $ sets the p1e to p1 gap
 xlate delay late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xlate_n late late_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p1b late p1b vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
@@ -123,11 +123,11 @@ xhold_cap hold vss cap_cmim w=3u l=3u $ as early
 * LATE END OF HOLD
 * The flip switches open only after the SAR's switch (p2e) has opened, so the SHA
 * still drives the SAR load through a closed loop while the SAR samples.
-xrelease hold release vdd vss clkgen_delay len=120u side=6u $ sets the p2e to p2 gap
+xrelease hold release vdd vss clkgen_delay len=160u side=7u $ sets the p2e to p2 gap
 xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=4u wp=2.5u $ wide pull-down holds p2b at vss while the flip switches swing
-xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=4u $ wide pull-up holds p2 at vdd while the flip switches swing
 xhold_late_cap hold_late vss cap_cmim w=3u l=3u $ as early
 xhold_n_cap hold_n vss cap_cmim w=3u l=3u $ as early
 
@@ -140,9 +140,9 @@ xsar_p2 sar_n p2 vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the 
 xsar_cap sar_n vss cap_cmim w=4u l=4u $ as sample_req
 xsar sar_n sar vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xsar_b sar sar_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
-xdrive_p2eb sar p2eb vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xdrive_p2eb sar p2eb vdd vss clkgen_inv wn=2.5u wp=2.5u $ wide pull-down holds p2eb at vss while the SAR switch closes
 xdrive_p2e sar_b p2e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 xsar_out_cap sar vss cap_cmim w=3u l=3u $ as early
-xsar_b_cap sar_b vss cap_cmim w=3u l=3u $ as early
+xsar_b_cap sar_b vss cap_cmim w=4u l=4u $ as early, larger for the light load of p2e
 
 .ends clkgen
