@@ -36,14 +36,15 @@ xs_nor_n1 q c vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xs_nor_n2 q enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xs_nor_p1 q c mid vdd sg13_hv_pmos w=0.8u l=0.45u ng=1 $ small, its channel follows q and kicks c
 xs_nor_p2 mid enb vdd vdd sg13_hv_pmos w=0.8u l=0.45u ng=1
+xs_nor_tie mid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 $ minimum, holds mid at vdd in power-down, where it floated and enable pulled it below vss
 xs_back q back_q vdd vss clkgen_inv wn=0.5u wp=0.6u
 xs_hold_n c ckb back_q vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave holds while clk is low
 xs_hold_p c ck back_q vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 xm_store a vss cap_cmim w=5u l=5u $ master node, kept steady against the NAND's gate-drain kick
-xs_store c vss cap_cmim w=5u l=5u $ slave node, as the master
+xs_store c vss cap_cmim w=7u l=7u $ slave node, larger because it changes only with en
 xm_slow b vss cap_cmim w=4u l=4u $ slows b when en falls, which lifted a through the NAND's top channel
 xs_slow q vss cap_cmim w=4u l=4u $ slows q when en falls, which pulled c below vss
-xs_back_cap back_q vss cap_cmim w=3u l=3u $ takes the hold gate's charge at the clk edge
+xs_back_cap back_q vss cap_cmim w=4u l=4u $ takes the hold gate's charge at the clk edge
 .ends clkgen_flop
 
 .subckt clkgen clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss
