@@ -23,8 +23,8 @@ xtop top vss cap_cmim w=6u l=6u $ takes the PMOS channel charge at turn-off, whi
 .subckt clkgen_flop d q ck ckb en enb vdd vss
 xm_pass_n a ckb d vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ master transparent while clk is low
 xm_pass_p a ck d vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
-xm_nand_n1 b a stack vss sg13_hv_nmos w=0.7u l=0.45u ng=1 $ small, its channel follows b and kicks a
-xm_nand_n2 stack en vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1
+xm_nand_n1 b a stack vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ small, its channel follows b and kicks a
+xm_nand_n2 stack en vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xm_nand_p1 b a vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 xm_nand_p2 b en vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1
 xm_back b back vdd vss clkgen_inv wn=0.5u wp=0.6u
@@ -42,9 +42,10 @@ xs_hold_n c ckb back_q vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ slave holds while 
 xs_hold_p c ck back_q vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 xm_store a vss cap_cmim w=5u l=5u $ master node, kept steady against the NAND's gate-drain kick
 xs_store c vss cap_cmim w=7u l=7u $ slave node, larger because it changes only with en
-xm_slow b vss cap_cmim w=4u l=4u $ slows b when en falls, which lifted a through the NAND's top channel
+xm_slow b vss cap_cmim w=6u l=6u $ slows b when en falls, which lifted a through the NAND's top channel
 xs_slow q vss cap_cmim w=4u l=4u $ slows q when en falls, which pulled c below vss
 xs_back_cap back_q vss cap_cmim w=4u l=4u $ takes the hold gate's charge at the clk edge
+xm_back_cap back vss cap_cmim w=4u l=4u $ as back_q
 .ends clkgen_flop
 
 .subckt clkgen clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd vss
