@@ -44,7 +44,7 @@ xm_store a vss cap_cmim w=5u l=5u $ master node, kept steady against the NAND's 
 xs_store c vss cap_cmim w=7u l=7u $ slave node, larger because it changes only with en
 xm_slow b vss cap_cmim w=6u l=6u $ slows b when en falls, which lifted a through the NAND's top channel
 xs_slow q vss cap_cmim w=4u l=4u $ slows q when en falls, which pulled c below vss
-xs_back_cap back_q vss cap_cmim w=4u l=4u $ takes the hold gate's charge at the clk edge
+xs_back_cap back_q vss cap_cmim w=6u l=6u $ takes the hold gate's charge at the clk edge
 xm_back_cap back vss cap_cmim w=4u l=4u $ as back_q
 .ends clkgen_flop
 
@@ -128,13 +128,14 @@ xhold_cap hold vss cap_cmim w=3u l=3u $ as early
 xrelease hold release vdd vss clkgen_delay len=160u side=7u $ sets the p2e to p2 gap
 xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
-xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=4u wp=2.5u $ wide pull-down holds p2b at vss while the flip switches swing
-xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=4u $ wide pull-up holds p2 at vdd while the flip switches swing
+xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=6u wp=2.5u $ wide pull-down holds p2b at vss while the flip switches swing
+xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=5u $ wide pull-up holds p2 at vdd while the flip switches swing
 xhold_late_cap hold_late vss cap_cmim w=3u l=3u $ as early
 xhold_n_cap hold_n vss cap_cmim w=3u l=3u $ as early
 
 * SAR PHASE
-* p2e rises only once p2 is high and falls as soon as the hold ends.
+* p2e rises only once p2 is high and falls as soon as the hold ends. p2 switches last
+* and sits at the top of the stack, as in the NAND pair.
 xsar_n1 sar_n p2 stack3 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
 xsar_n2 stack3 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
 xsar_p1 sar_n hold vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
