@@ -97,7 +97,7 @@ xsample_set_cap sample_set_n vss cap_cmim w=4u l=4u $ as sample_req
 xhold_set_cap hold_set_n vss cap_cmim w=4u l=4u $ as sample_req
 
 * EARLY SAMPLE PHASE
-xsample_slow sample_set_n sample_slow vdd vss clkgen_delay len=60u side=6u $ sets the p2 to p1e gap
+xsample_slow sample_set_n sample_slow vdd vss clkgen_delay len=45u side=6u $ sets the p2 to p1e gap
 xsample_sharp sample_slow sample_sharp vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, restores the edge
 xearly sample_sharp early vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and two small gates
 xearly_n early early_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
@@ -117,7 +117,7 @@ xlate_cap late vss cap_cmim w=3u l=3u $ as early
 xlate_n_cap late_n vss cap_cmim w=3u l=3u $ as early
 
 * HOLD PHASE
-xhold_slow hold_set_n hold_slow vdd vss clkgen_delay len=60u side=6u $ sets the p1 to p2 gap
+xhold_slow hold_set_n hold_slow vdd vss clkgen_delay len=45u side=6u $ sets the p1 to p2 gap
 xhold_sharp hold_slow hold_sharp vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, restores the edge
 xhold hold_sharp hold vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives two small gates
 xhold_cap hold vss cap_cmim w=3u l=3u $ as early
