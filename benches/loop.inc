@@ -14,6 +14,12 @@ Vclk clks 0 dc 0 pulse({vdd} 0 {period/2} 2n 2n {period/2-2n} {period})
 Vinp inps 0 1.5
 Vinn inns 0 1.5
 Xclk clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd 0 clkgen
+* The .ac run takes an operating point of its own with en high, in which the two
+* flip-flops of clkgen can settle either way and leave the SHA in p1. Their slave
+* nodes are pulled low at time zero only, so rdy is high there and the transient
+* runs as it would.
+Bready_first xclk.xfirst.c 0 i = time > 0 ? 0 : v(xclk.xfirst.c)
+Bready_second xclk.xsecond.c 0 i = time > 0 ? 0 : v(xclk.xsecond.c)
 Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd 0 bias
 Xwires vbp vbpc vbnc vbn vbcm 0 bias_wires
 
