@@ -61,6 +61,7 @@
 .save v(xdut.xclk.stack3)
 .save v(xdut.xclk.sar)
 .save v(xdut.xclk.sar_b)
+.save v(xdut.xclk.sar_late)
 .save v(p2eb)
 .save v(p2e)
 .save v(xdut.enb)

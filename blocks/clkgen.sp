@@ -143,7 +143,14 @@ xsar_p2 sar_n p2 vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the 
 xsar_cap sar_n vss cap_cmim w=4u l=4u $ as sample_req
 xsar sar_n sar vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xsar_b sar sar_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
-xdrive_p2eb sar p2eb vdd vss clkgen_inv wn=2.5u wp=2.5u $ wide pull-down holds p2eb at vss while the SAR switch closes
+* The SAR's switch kicks least when its NMOS and PMOS open together. An always-on
+* transmission gate and 24 fF hold p2eb back by the inverter that p2e has more, so
+* both cross mid-rail within 0.03 ns at ff_hot. p2eb leading by 0.3 ns left 0.34 mV
+* of residual on the SAR's capacitor at ff_hot against 0.22 mV.
+xalign_n sar vdd sar_late vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ minimum
+xalign_p sar vss sar_late vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
+xalign_cap sar_late vss cap_cmim w=4u l=4u $ 24 fF, sets the alignment
+xdrive_p2eb sar_late p2eb vdd vss clkgen_inv wn=2.5u wp=2.5u $ wide pull-down holds p2eb at vss while the SAR switch closes
 xdrive_p2e sar_b p2e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
 xsar_out_cap sar vss cap_cmim w=3u l=3u $ as early
 xsar_b_cap sar_b vss cap_cmim w=4u l=4u $ as early, larger for the light load of p2e

@@ -72,16 +72,19 @@ let gap_p2_p1 = -1e-9
 let gap_p2_p1e = -1e-9
 let gap_p2_p2e = -1e-9
 let gap_p2e_p2 = -1e-9
+let skew_p2eb_p2e = -1e-9
 meas tran gap_p1e_p1 trig v(p1e) val=$&half td=4.5u fall=1 targ v(p1) val=$&half td=4.5u fall=1
 meas tran gap_p1_p2 trig v(p1) val=$&half td=4.5u fall=1 targ v(p2) val=$&half td=4.5u rise=1
 meas tran gap_p2_p2e trig v(p2) val=$&half td=4.5u rise=1 targ v(p2e) val=$&half td=4.5u rise=1
 meas tran gap_p2e_p2 trig v(p2e) val=$&half td=5.0u fall=1 targ v(p2) val=$&half td=5.0u fall=1
+meas tran skew_p2eb_p2e trig v(p2eb) val=$&half td=5.0u rise=1 targ v(p2e) val=$&half td=5.0u fall=1
 meas tran gap_p2_p1 trig v(p2) val=$&half td=5.0u fall=1 targ v(p1) val=$&half td=5.0u rise=1
 meas tran gap_p2_p1e trig v(p2) val=$&half td=5.0u fall=1 targ v(p1e) val=$&half td=5.0u rise=1
 let gap_p1e_p1_ns = gap_p1e_p1*1e9
 let gap_p1_p2_ns = gap_p1_p2*1e9
 let gap_p2_p2e_ns = gap_p2_p2e*1e9
 let gap_p2e_p2_ns = gap_p2e_p2*1e9
+let skew_p2eb_p2e_ns = skew_p2eb_p2e*1e9
 let gap_p2_p1_ns = gap_p2_p1*1e9
 let gap_p2_p1e_ns = gap_p2_p1e*1e9
 
@@ -149,6 +152,7 @@ echo "gap_p2_p1_ns = $&gap_p2_p1_ns"
 echo "gap_p2_p2e_ns = $&gap_p2_p2e_ns"
 echo "gap_p2e_p2_ns = $&gap_p2e_p2_ns"
 echo "gap_p2_p1e_ns = $&gap_p2_p1e_ns"
+echo "skew_p2eb_p2e_ns = $&skew_p2eb_p2e_ns"
 echo "edge_worst_ns = $&edge_worst_ns"
 echo "skew_ns = $&skew_ns"
 echo "idd_ua = $&idd_ua"
