@@ -14,9 +14,9 @@ Xisolate ref_top vss iref vdd sg13_hv_pmos w=1u l=2u ; long and narrow, pin near
 Xres_trim ref_top trim vss rppd w=0.5u l=30u ; 15 kOhm, lifts the slow fold node to the fast level
 Xtrim_short ref_top speed trim vss sg13_hv_nmos w=4u l=0.45u ; about 0.5 kOhm against 11 kOhm
 Xres_ref trim ref_gate vss rppd w=0.5u l=255u ; 131 kOhm, rppd for its 10 % spread, fold node at or below 0.31 V with ff devices and wcs resistors
-Xref ref_drain ref_gate vss vss sg13_hv_nmos w=4.15u l=2u ; OTA sink density at 2.08 uA, which includes the current in the source's 20 MOhm
+Xref ref_drain ref_gate vss vss sg13_hv_nmos w=6.225u l=3u ; OTA sink density at 2.08 uA, which includes the current in the source's 20 MOhm
 Xref_cascode ref_gate ref_top ref_drain vss sg13_hv_nmos w=4u l=1u ; OTA cascode density
-Xref_extra extra_drain ref_gate vss vss sg13_hv_nmos w=29.05u l=2u ng=7 ; seven more units for 125 kS/s
+Xref_extra extra_drain ref_gate vss vss sg13_hv_nmos w=43.575u l=3u ng=7 ; seven more units for 125 kS/s
 Xref_extra_cascode extra_top ref_top extra_drain vss sg13_hv_nmos w=28u l=1u ng=7 ; seven cascode units
 Xextra_switch ref_gate speed_b extra_top vss sg13_hv_nmos w=2u l=0.45u ; drop under 2 mV at 1.8 uA
 
@@ -28,21 +28,21 @@ Xpass_vbnc vbnc en ref_top vss sg13_hv_nmos w=1u l=0.45u ; carries no DC
 Xclamp_vbnc vbnc en_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum, holds a gate only
 
 * TAIL BRANCH
-Xtail_sink tail_drain ref_gate vss vss sg13_hv_nmos w=16u l=2u ng=4 ; 8 uA at 1 MS/s, four units so that the spare tail current spreads less
+Xtail_sink tail_drain ref_gate vss vss sg13_hv_nmos w=24u l=3u ng=4 ; 8 uA at 1 MS/s, four units so that the spare tail current spreads less
 Xtail_sink_cascode vbp vbnc tail_drain vss sg13_hv_nmos w=16u l=1u ng=4 ; holds the sink drain at the fold voltage
 Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=15.84u l=2u ng=4 ; 4/9 of the tail, 1 % narrower to match at the 0.9 V tail drain
 Xclamp_vbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 
 * TOP SOURCE BRANCH
-Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=8u l=2u ng=2 ; 4 uA at 1 MS/s, two units so that vbcm recovers from each refresh of Cr within the hold
+* The replica of the top source and its cascode, whose gate is vbcm, sits in ota_core
+* beside the top sources. This branch sinks its current from vbcm and drops vbpc below it.
+Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=12u l=3u ng=2 ; 4 uA at 1 MS/s into the core's vbcm replica, two units so that vbcm recovers from each refresh of Cr within the hold
 Xstack_sink_cascode vbpc vbnc stack_drain vss sg13_hv_nmos w=8u l=1u ng=2 ; as the tail branch
 Xres_stack vbcm split vss rppd w=0.5u l=277u ; 142 kOhm, with its twin in parallel the top source drain sits at vdd - 0.3 V
 Xres_stack_twin vbcm split vss rppd w=0.5u l=277u ; as Xres_stack
 Xres_stack_slow split vbpc vss rppd w=0.5u l=2553u ; total 10 times larger at 0.25 uA, where the cascode needs 80 mV more source-gate voltage than the top source
 Xres_stack_slow_twin split vbpc vss rppd w=0.5u l=2553u ; as Xres_stack_slow
 Xslow_short vbpc speed_b split vdd sg13_hv_pmos w=8u l=0.45u ; 1 to 2.5 kOhm, shorts the slow part at 1 MS/s
-Xtop_replica replica_drain vbcm vdd vdd sg13_hv_pmos w=7.8u l=2u ng=2 ; 4/5 of the top source less 2.5 %, centres the static CM error of the drawn core
-Xtop_cascode_replica vbcm vbpc replica_drain vdd sg13_hv_pmos w=12.8u l=1u ng=2 ; 4/5 of its cascode
 Xclamp_vbcm vbcm en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 Xclamp_vbpc vbpc en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 

@@ -8,16 +8,16 @@ XMinp foldp inp tail tail sg13_hv_pmos w=60u l=0.5u ng=6       ; 30 um2, weak in
 XMinn foldn inn tail tail sg13_hv_pmos w=60u l=0.5u ng=6       ; bulk on source keeps tail headroom at ss_cold
 
 * FOLDING SINKS
-XMsp foldp vbn vss vss sg13_hv_nmos w=28u l=2u ng=4             ; 14 uA, 56 um2 keeps the fold node at or below 0.3 V at ff_hot
-XMsn foldn vbn vss vss sg13_hv_nmos w=28u l=2u ng=4             ; as XMsp
+XMsp foldp vbn vss vss sg13_hv_nmos w=42u l=3u ng=4             ; 14 uA, 126 um2 because its error counts 2.8 times in the held CM, fold node at or below 0.3 V at ff_hot
+XMsn foldn vbn vss vss sg13_hv_nmos w=42u l=3u ng=4             ; as XMsp
 
 * NMOS CASCODES
 XMcp outn vbnc foldp vss sg13_hv_nmos w=20u l=1u ng=2           ; carries 5 uA at rest and 30 uA while the far side boosts
 XMcn outp vbnc foldn vss sg13_hv_nmos w=20u l=1u ng=2           ; as XMcp
 
 * TOP SOURCES
-XMtn topn vctl vdd vdd sg13_hv_pmos w=10u l=2u ng=2             ; sink minus half the tail, 5 uA, gate from the CMFB
-XMtp topp vctl vdd vdd sg13_hv_pmos w=10u l=2u ng=2             ; as XMtn
+XMtn topn vctl vdd vdd sg13_hv_pmos w=40u l=1u ng=8             ; sink minus half the tail, 5 uA, weak inversion so that current errors move vctl little
+XMtp topp vctl vdd vdd sg13_hv_pmos w=40u l=1u ng=8             ; as XMtn
 
 * PMOS CASCODES
 XMpn outn vbpc topn vdd sg13_hv_pmos w=16u l=1u ng=2            ; wide so the top node moves little at 25 uA
@@ -47,8 +47,8 @@ XMun topp sensen vdd vdd sg13_hv_pmos w=32u l=1u ng=2           ; as XMup
 * FAR-SINK BOOST
 XMop drivep sensep vdd vdd sg13_hv_pmos w=8u l=1u               ; 2 x diode, charges the NMOS mirror gate within the turn-on line
 XMon driven sensen vdd vdd sg13_hv_pmos w=8u l=1u               ; as XMop
-XMqp drivep vbn vss vss sg13_hv_nmos w=1u l=2u                  ; 0.5 uA from the sink bias, pulls the boost off once the sense stops
-XMqn driven vbn vss vss sg13_hv_nmos w=1u l=2u                  ; as XMqp
+XMqp drivep vbn vss vss sg13_hv_nmos w=1.5u l=3u                 ; 0.5 uA from the sink bias, pulls the boost off once the sense stops
+XMqn driven vbn vss vss sg13_hv_nmos w=1.5u l=3u                 ; as XMqp
 XMrp drivep drivep vss vss sg13_hv_nmos w=8u l=1u               ; NMOS diode, the reference of the 4 x far boost
 XMrn driven driven vss vss sg13_hv_nmos w=8u l=1u               ; as XMrp
 XMbp foldn drivep vss vss sg13_hv_nmos w=32u l=1u ng=2          ; 4 x diode, both outputs slew within 12 % of each other
