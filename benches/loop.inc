@@ -19,7 +19,7 @@ Xwires vbp vbpc vbnc vbn vbcm 0 bias_wires
 
 * HOLD NETWORK AND CORE AS IN THE SHA
 Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b rdy rdyb vdd 0 sha_hold
-Xcore xgn xgp outp outn vctl vtop vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
+Xcore xgn xgp outp outn vctl vtop vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b rdy rdyb enb vdd 0 ota_core
 
 * SAR LOAD
 Xload outp outn p2e p2eb vdd 0 sar_load

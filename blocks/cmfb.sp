@@ -1,7 +1,7 @@
 * Switched-capacitor common-mode feedback onto the top-source gates
 * Cr is refreshed from vcm and vbcm in p2 and shares its charge with Cc in p1e,
 * so nothing switches on the sensing capacitors during hold.
-.subckt cmfb outp outn vctl vcm vbcm p1e p1eb p2 p2b enb en vdd vss
+.subckt cmfb outp outn vctl vcm vbcm p1e p1eb p2 p2b rdy rdyb vdd vss
 
 * SENSING CAPACITORS
 XCcp outp vctl cap_cmim w=11.5u l=11.5u                         ; 200 fF, sets the CM divider with the top-source gates
@@ -51,9 +51,12 @@ XPdtn vtn p2 vtn vdd sg13_hv_pmos w=0.5u l=0.5u                 ; half of XPrn2
 XPdcp vctl p1e vctl vdd sg13_hv_pmos w=0.5u l=0.5u              ; half of XPsp2
 XPdcn vctl p1e vctl vdd sg13_hv_pmos w=0.5u l=0.5u              ; half of XPsn2
 
-* POWER-DOWN
-* vctl is held at vcm so that Cc starts from 0 V after enable.
-XNz vctl enb vcm vss sg13_hv_nmos w=1u l=0.5u
-XPz vctl en vcm vdd sg13_hv_pmos w=1u l=0.5u
+* PRESET UNTIL RDY
+* In power-down and for the first period after enable the outputs are held at vcm
+* and vctl at vbcm, so Cc and, through the p1 share, Cr hold their steady charge
+* when rdy releases them and the first hold starts near vcm. vbcm sits within about
+* 1.1 V of vdd, so the PMOS carries the switch.
+XPz vctl rdy vbcm vdd sg13_hv_pmos w=2u l=0.5u                  ; a few kOhm into about 2 pF, settles within the wait
+XNz vctl rdyb vbcm vss sg13_hv_nmos w=1u l=0.5u                 ; conducts only at the slow corners, where vbcm is lower
 
 .ends cmfb

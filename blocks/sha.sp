@@ -82,6 +82,6 @@ Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b rdy rdyb vdd vss 
 
 * CORE
 * Cs top plate xp feeds the OTA input that pulls outp down, which closes the loop through Cs.
-Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd vss ota_core
+Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b rdy rdyb enb vdd vss ota_core
 
 .ends sha

@@ -21,25 +21,30 @@ Espeed speed 0 vdd 0 {speed_bit}
 
 Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd_bias 0 bias
 
+* VBCM REPLICA OF OTA_CORE
+* It carries the bias branch that sets vbcm and vbpc, so it is fed from vdd_bias.
+Xtop_replica replica vbcm vdd_bias vdd_bias sg13_hv_pmos w=30.4u l=1u ng=8
+Xtop_cascode_replica vbcm vbpc replica vdd_bias sg13_hv_pmos w=12.8u l=1u ng=2
+
 * OTA TAIL
 Xtail tail vbp vdd vdd sg13_hv_pmos w=36u l=2u ng=4
 Vtail tail 0 2.4
 
 * OTA FOLDING SINKS
 * The input pair is an ideal source, so the sink and its cascode sit as in the OTA at rest.
-Xsink sink vbn 0 0 sg13_hv_nmos w=28u l=2u ng=4
+Xsink sink vbn 0 0 sg13_hv_nmos w=42u l=3u ng=4
 Vsink_meter fold sink 0
 Ipair vdd fold {9u*scale}
 Xcascode_n out_n vbnc fold 0 sg13_hv_nmos w=20u l=1u ng=2
-Xsink_2 fold_2 vbn 0 0 sg13_hv_nmos w=28u l=2u ng=4
+Xsink_2 fold_2 vbn 0 0 sg13_hv_nmos w=42u l=3u ng=4
 Ipair_2 vdd fold_2 {9u*scale}
 Xcascode_n_2 out_n vbnc fold_2 0 sg13_hv_nmos w=20u l=1u ng=2
 Vout_n out_n 0 1.5
 
 * OTA TOP SOURCES
-Xtop top vbcm vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+Xtop top vbcm vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 Xcascode_p out_p vbpc top vdd sg13_hv_pmos w=16u l=1u ng=2
-Xtop_2 top_2 vbcm vdd vdd sg13_hv_pmos w=10u l=2u ng=2
+Xtop_2 top_2 vbcm vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 Vtop_meter top_2 top_fixed 0
 Vtop_fixed vdd top_fixed 0.3
 Xcascode_p_2 out_p vbpc top_fixed vdd sg13_hv_pmos w=16u l=1u ng=2

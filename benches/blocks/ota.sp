@@ -11,6 +11,8 @@ Ven en 0 {vdd}
 Venb enb 0 0
 Vspeed speed 0 {vdd}
 Xbias iref speed en vbp vbpc vbnc vbn vbcm vdd 0 bias
+XMtr replica vbcm vdd vdd sg13_hv_pmos w=30.4u l=1u ng=8 ; vbcm replica of ota_core
+XMcr vbcm vbpc replica vdd sg13_hv_pmos w=12.8u l=1u ng=2
 
 * inputs at 1.5 V, then a 0.6 V differential step either way
 Vcm cm 0 1.5

@@ -32,7 +32,7 @@ Vinn inns 0 pulse(1.0 2.0 {0.75*period} 2n 2n {period-2n} {2*period})
 
 * HOLD NETWORK AND CORE AS IN THE SHA
 Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd 0 sha_hold
-Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
+Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb enb vdd 0 ota_core
 
 * SAR LOAD
 Xload outp outn p2e p2eb vdd 0 sar_load
