@@ -17,14 +17,14 @@ load ota_core -force
 # needs 0.8 more.
 set rows {
     N1 {gap 44.4 tie vss sd {drivep 0.5 driven 0.5 foldp 2.5 foldn 4.5} gate {vbn -0.9} devices {
-        {Mqp   nmos 1 2 1 -17.58 drivep vbn vss}
-        {Dn1a  nmos 7 2 1 -14.30 vss   vss  vss}
-        {Msp_a nmos 7 2 2 -11.02 foldp vbn  vss}
-        {Msn_a nmos 7 2 2  -5.36 foldn vbn  vss}
-        {Msn_b nmos 7 2 2   0.30 foldn vbn  vss}
-        {Msp_b nmos 7 2 2   5.96 foldp vbn  vss}
-        {Dn1b  nmos 7 2 1  11.62 vss   vss  vss}
-        {Mqn   nmos 1 2 1  14.90 vss   vbn  driven}}}
+        {Mqp   nmos 1.5 3 1 -23.58 drivep vbn vss}
+        {Dn1a  nmos 10.5 3 1 -19.30 vss   vss  vss}
+        {Msp_a nmos 10.5 3 2 -15.02 foldp vbn  vss}
+        {Msn_a nmos 10.5 3 2  -7.36 foldn vbn  vss}
+        {Msn_b nmos 10.5 3 2   0.30 foldn vbn  vss}
+        {Msp_b nmos 10.5 3 2   7.96 foldp vbn  vss}
+        {Dn1b  nmos 10.5 3 1  15.62 vss   vss  vss}
+        {Mqn   nmos 1.5 3 1  19.90 vss   vbn  driven}}}
     N2 {gap 3.0 tie vss sd {foldp 1.5 foldn 3.0 outn 6.0 outp 7.5} gate {vbnc -0.9} devices {
         {Dn2a  nmos 10 1 1 -6.54 vss  vss  vss}
         {Mcp_a nmos 10 1 1 -4.26 outn vbnc foldp}
@@ -44,28 +44,28 @@ set rows {
         {Mrn   nmos 8   1 1  14.86 vss    driven driven}
         {Mbn   nmos 16  1 2  17.14 foldp  driven vss}
         {Dn3b  nmos 16  1 1  20.80 vss    vss    vss}}}
-    N4 {gap 3.8 tie vss sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 foldp 6.35 foldn 6.35}
-        gate {enb -0.9 p1e -1.7 p2 -2.5 p2b -3.3} devices {
+    N4 {gap 4.6 tie vss sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 foldp 6.35 foldn 6.35}
+        gate {enb -0.9 p1e -1.7 p2 -2.5 p2b -3.3 rdyb -4.1} devices {
         {Ndtn nmos 0.5 0.5 1 -12.68 vtn  p2b vtn}
         {Mzp  nmos 1 0.5 1 -10.68 foldp enb vss}
         {Nrn2 nmos 1 0.5 1  -8.68 vtn   p2  vbcm}
         {Nrn1 nmos 1 0.5 1  -6.68 rn    p2  vcm}
         {Nsn1 nmos 1 0.5 1  -4.68 rn    p1e outn}
-        {Nz   nmos 1 0.5 1  -0.59 vctl  enb vcm}
+        {Nz   nmos 1 0.5 1  -0.59 vctl  rdyb vbcm}
         {Nsp1 nmos 1 0.5 1   3.50 outp  p1e rp}
         {Nrp1 nmos 1 0.5 1   5.50 vcm   p2  rp}
         {Nrp2 nmos 1 0.5 1   7.50 vbcm  p2  vtp}
         {Mzn  nmos 1 0.5 1   9.50 vss   enb foldn}
         {Ndtp nmos 0.5 0.5 1 11.50 vtp  p2b vtp}}}
     P1 {gap 10.4 tie vdd sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55}
-        gate {en -0.9 p1eb -1.7 p2b -2.5 p2 -3.3 p1e -4.1} devices {
+        gate {rdy -0.9 p1eb -1.7 p2b -2.5 p2 -3.3 p1e -4.1} devices {
         {Pdtn pmos 0.5 0.5 1 -12.68 vtn  p2   vtn}
         {Prn2 pmos 1 0.5 1 -10.68 vtn  p2b  vbcm}
         {Prn1 pmos 1 0.5 1  -8.68 rn   p2b  vcm}
         {Psn1 pmos 1 0.5 1  -6.68 rn   p1eb outn}
         {Psn2 pmos 1 0.5 1  -4.68 vtn  p1eb vctl}
         {Pdcn pmos 0.5 0.5 1 -2.68 vctl p1e  vctl}
-        {Pz   pmos 1 0.5 1  -0.59 vctl en   vcm}
+        {Pz   pmos 2 0.5 1  -0.59 vctl rdy  vbcm}
         {Pdcp pmos 0.5 0.5 1  1.50 vctl p1e  vctl}
         {Psp2 pmos 1 0.5 1   3.50 vctl p1eb vtp}
         {Psp1 pmos 1 0.5 1   5.50 outp p1eb rp}
@@ -83,20 +83,24 @@ set rows {
         {Mon  pmos 8  1 1   4.86 vdd    sensen driven}
         {Mun  pmos 16 1 2   7.14 topp   sensen vdd}
         {Dp2d pmos 16 1 1  10.80 vdd    vdd    vdd}}}
-    P3 {gap 3.0 tie vdd sd {topn 1.5 topp 3.0} gate {vtop -0.9} devices {
-        {Dp3a  pmos 5 2 1 -9.54 vdd  vdd  vdd}
-        {Mtn_a pmos 5 2 1 -6.26 topn vtop vdd}
-        {Mtp_a pmos 5 2 1 -2.98 topp vtop vdd}
-        {Mtp_b pmos 5 2 1  0.30 topp vtop vdd}
-        {Mtn_b pmos 5 2 1  3.58 topn vtop vdd}
-        {Dp3b  pmos 5 2 1  6.86 vdd  vdd  vdd}}}
-    P4 {gap 3.0 tie vdd sd {topn 1.0 topp 2.0 outn 5.0 outp 6.0} gate {vbpc -0.9} devices {
-        {Dp4a  pmos 8 1 1 -6.54 vdd  vdd  vdd}
-        {Mpn_a pmos 8 1 1 -4.26 outn vbpc topn}
-        {Mpp_a pmos 8 1 1 -1.98 outp vbpc topp}
-        {Mpp_b pmos 8 1 1  0.30 outp vbpc topp}
-        {Mpn_b pmos 8 1 1  2.58 outn vbpc topn}
-        {Dp4b  pmos 8 1 1  4.86 vdd  vdd  vdd}}}
+    P3 {gap 3.0 tie vdd sd {topn 1.5 topp 3.0 replica 4.5} gate {vtop -0.9 vbcm -1.7} devices {
+        {Dp3a  pmos 5   1 1 -21.24 vdd     vdd  vdd}
+        {Mtr_a pmos 3.8 1 4 -18.96 replica vbcm vdd}
+        {Mtn_a pmos 5   1 4 -12.54 topn    vtop vdd}
+        {Mtp_a pmos 5   1 4  -6.12 topp    vtop vdd}
+        {Mtp_b pmos 5   1 4   0.30 topp    vtop vdd}
+        {Mtn_b pmos 5   1 4   6.72 topn    vtop vdd}
+        {Mtr_b pmos 3.8 1 4  13.14 replica vbcm vdd}
+        {Dp3b  pmos 5   1 1  19.56 vdd     vdd  vdd}}}
+    P4 {gap 3.0 tie vdd sd {topn 1.0 topp 2.0 replica 3.0 vbcm 4.0 outn 5.0 outp 6.0} gate {vbpc -0.9} devices {
+        {Dp4a  pmos 8   1 1 -8.82 vdd  vdd  vdd}
+        {Mcr_a pmos 6.4 1 1 -6.54 vbcm vbpc replica}
+        {Mpn_a pmos 8   1 1 -4.26 outn vbpc topn}
+        {Mpp_a pmos 8   1 1 -1.98 outp vbpc topp}
+        {Mpp_b pmos 8   1 1  0.30 outp vbpc topp}
+        {Mpn_b pmos 8   1 1  2.58 outn vbpc topn}
+        {Mcr_b pmos 6.4 1 1  4.86 vbcm vbpc replica}
+        {Dp4b  pmos 8   1 1  7.14 vdd  vdd  vdd}}}
     P5 {gap 7.0 tie tail sd {foldp 3.0 foldn 6.0} gate {inp -0.9 inn -1.7} devices {
         {Dp5a  pmos 10 0.5 1 -8.56 tail  tail tail}
         {Minp_a pmos 10 0.5 3 -6.78 foldp inp tail}
@@ -142,7 +146,7 @@ set mirrors {foldp foldn outp outn topp topn sensep sensen drivep driven rp rn v
 set trunks {
     vctl 0.0 tail 1.0 vcm -2.2 vbcm 2.2 p1e -1.6 p2 -1.0 p2b 1.6 foldp -3.0 foldn 3.0
     topn -4.0 topp 4.0 sensep -5.0 sensen 5.0 drivep -6.0 driven 6.0
-    outn -27.0 outp 27.0 rn -30.0 rp 30.0 vtn -31.0 vtp 31.0
+    outn -27.0 outp 27.0 rn -30.0 rp 30.0 vtn -31.0 vtp 31.0 replica 7.0
 }
 
 # PORTS
@@ -150,7 +154,7 @@ set trunks {
 set ports {
     inp {P5 gate} inn {P5 gate} outp {N2 sd} outn {N2 sd} vctl {N4 sd} vtop {P3 gate}
     vcm {N4 sd} vbp {P6 gate} vbpc {P4 gate} vbnc {N2 gate} vbn {N1 gate} vbcm {N4 sd}
-    p1e {N4 gate} p1eb {P1 gate} p2 {N4 gate} p2b {P1 gate} en {P1 gate} enb {N4 gate}
+    p1e {N4 gate} p1eb {P1 gate} p2 {N4 gate} p2b {P1 gate} rdy {P1 gate} rdyb {N4 gate} enb {N4 gate}
     vdd tie vss tie
 }
 
