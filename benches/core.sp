@@ -9,4 +9,9 @@ core: loop margins of the drawn OTA core alone in the hold configuration at 1 MS
 .include ../blocks/clkgen.sp
 .param period=1u speed_level={vdd} stop=12.45u
 .include benches/loop.inc
+
+* The .ac operating point is solved from the sources' DC values, where the ready
+* latch of clkgen may settle either way. With rdy low the clamps hold the outputs
+* at vcm and the loop gain is lost, so the guess starts it in hold.
+.nodeset v(rdy)={vdd} v(rdyb)=0
 .end
