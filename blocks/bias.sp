@@ -38,7 +38,7 @@ Xclamp_vbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is alr
 * beside the top sources. This branch sinks its current from vbcm and drops vbpc below it.
 Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=12u l=3u ng=2 ; 4 uA at 1 MS/s into the core's vbcm replica, two units so that vbcm recovers from each refresh of Cr within the hold
 Xstack_sink_cascode vbpc vbnc stack_drain vss sg13_hv_nmos w=8u l=1u ng=2 ; as the tail branch
-Xres_stack vbcm split vss rppd w=0.5u l=400u ; 205 kOhm, with its twin in parallel the top source drain sits near vdd - 0.3 V, headroom for the top boost
+Xres_stack vbcm split vss rppd w=0.5u l=400u ; 205 kOhm, with its twin in parallel the top source drain sits 0.2 V (ff_hot) to 0.27 V (ss_cold) below vdd, headroom for the top boost
 Xres_stack_twin vbcm split vss rppd w=0.5u l=400u ; as Xres_stack
 Xres_stack_slow split vbpc vss rppd w=0.5u l=2553u ; total 10 times larger at 0.25 uA, where the cascode needs 80 mV more source-gate voltage than the top source
 Xres_stack_slow_twin split vbpc vss rppd w=0.5u l=2553u ; as Xres_stack_slow
