@@ -12,6 +12,6 @@ core: loop margins of the drawn OTA core alone in the hold configuration at 1 MS
 
 * The .ac operating point is solved from the sources' DC values, where the ready
 * latch of clkgen may settle either way. With rdy low the clamps hold the outputs
-* at vcm and the loop gain is lost, so the guess starts it in hold.
-.nodeset v(rdy)={vdd} v(rdyb)=0
+* at vcm and the loop gain is lost, so the guess starts the latch and rdy in hold.
+.nodeset v(rdy)={vdd} v(rdyb)=0 v(xclk.ready_q)={vdd} v(xclk.xsecond.c)=0
 .end
