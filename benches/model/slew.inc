@@ -68,7 +68,7 @@ Vinn inns 0 pwl(0 1
 
 * HOLD NETWORK AND CORE AS IN THE SHA
 Xhold inp inn xp xn bp bn outp outn vcm p1 p1b p1e p1eb p2 p2b en enb vdd 0 sha_hold
-Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb vdd 0 ota_core
+Xcore xn xp outp outn vctl vctl vcm vbp vbpc vbnc vbn vbcm p1e p1eb p2 p2b en enb enb vdd 0 ota_core
 
 * SAR LOAD
 Xload outp outn p2e p2eb vdd 0 sar_load
