@@ -29,6 +29,15 @@ Each failure met while designing Laosha, with its cause and fix. Figures name th
 - **The SAR sampled on the edge that released the output.** The SAR's switch was on p2, so the flip switches opened on the edge at which the SAR took its sample. Against the same SAR load on an ideal held source, the SHA added up to 0.91 % of gain error and 1.70 mV of residual after a straight line (design review, DR38). Fix: clkgen makes p2e for the SAR. It rises about 1 ns after p2, through a NAND of the hold request and p2, and p2 falls only after a 10 µm pull-up delay behind it. block_clkgen gives 3.24 ns from p2e falling to p2 falling at tt and ss_cold and 3.65 ns at ff_hot (`signoff sim signoff/laosha.toml block_clkgen`, schematic, commit f3d04f1).
 - **A preset in power-down is the wrong state after enable.** The bias and vbcm are off in power-down, so no preset there holds the steady charge of the CMFB capacitors. Fix: two flip-flops cleared by en raise rdy on the second rising clk edge after en rises, one to two periods later. Until rdy clkgen rests in p1 and the output clamps hold outp and outn at vcm, and the CMFB preset uses the same signal. The master latch clears to a stored 0 rather than forcing its output, so an en that rises in the middle of clk high does not pass a 1 to the slave early. block_clkgen gives rdy 1750.8 ns after en at tt (`signoff sim signoff/laosha.toml block_clkgen`, schematic, commit f3d04f1).
 
+- **Delay cells pulled their outputs 1 V below vss.** The stress bench on the whole SHA read -1019 mV of margin at tt (4.319 V gate-source on the slow inverter after the late hold phase), -998 mV at ss_cold and -992 mV at ff_hot (`signoff sim signoff/laosha.toml stress`, schematic and extracted, commit 70e64f5). Every gap-setting inverter took its output 0.54 to 1.02 V below vss when its input fell, because the long PMOS below the pull-up switch fills its channel from the floating output as it turns on. Fix: each delay is an inverter whose pull-up runs through an rppd resistor and a 1 µm PMOS into a MIM capacitor at the output, with a second capacitor on the node between resistor and PMOS. The gaps then follow R·C. Attempts, each a stress run at tt on the schematic with the worst clkgen device given:
+  1. RC cells and each NAND stack ordered with its last input on top (the stack nodes had gone to -0.29 V). 3.525 V, set by the flip-flops when en falls.
+  2. Capacitors on the feedback and resistor nodes, p2b pull-down 2.5 µm, clock inverters doubled. 3.526 V.
+  3. 37.5 fF on the flip-flop storage nodes. 3.423 V.
+  4. to 10. Slower rdyb, wider p2b, p2eb and p2 drivers against the switches they drive, small capacitors on the request, set, predriver and flip-flop nodes, smaller flip-flop devices, and a minimum PMOS that holds the flip-flop's NOR node at vdd in power-down (it floated and enable pulled it to -0.178 V at ss_cold). 3.337 V at tt, 3.040 V at ss_cold and 3.643 V at ff_hot (commit 6cac356).
+
+  What is left is gate-drain and channel charge on small logic nodes and the kick of the switches on their gate lines, 37 to 43 mV over vdd. Each further halving needs about twice the node capacitance, and clkgen already draws 39 % more current (9.42 µA at 1 MHz, tt, against 6.76 µA). Every gap holds from 2.78 ns (p2e to p2, ff_cold_hv) to 8.82 ns (p2 to p1, ss_hot_lv) at the sign-off corners and the six crossings (`block_clkgen`, schematic, commit 6cac356).
+- **p2eb led p2e.** p2eb came from one inverter fewer than p2e, so the SAR switch's PMOS opened 0.31 ns before its NMOS at ff_hot. The PMOS's charge then kicked the SHA's outputs while the NMOS still connected them to the SAR's capacitor, and the SHA's share read 0.34 mV against 0.25 mV (`signoff sim signoff/laosha.toml sar_view --corner ff_hot`, schematic). Fix: an always-on transmission gate and 24 fF hold p2eb back, so both edges cross mid-rail within 0.03 ns (block_clkgen at ff_hot) and the share reads 0.22 mV. With the SAR's switch aligned, the output capacitors are still needed (0.39 mV without them).
+
 ## SAR load
 
 - **p2e alone left the SHA's share over half an LSB at ff_hot.** With p2e in place, sar_view read the SHA's share as 0.224 mV of residual at tt, 0.291 mV at ff_hot and 0.077 mV at ss_cold, against 0.25 mV (`signoff sim signoff/laosha.toml sar_view`, schematic, commit f3d04f1). The residual is odd in the level and peaks near ±0.4 V. The SAR's switch kicks its channel charge back onto the outputs as it opens, by up to 21 mV differential at a 0.77 V level at tt, and part of the kick reaches the SAR's capacitor before the switch is off. The ideal held source takes the same charge without a kick. Attempts, each a sar_view run at ff_hot on the schematic:
@@ -121,6 +130,13 @@ The model bench fits its parameters from three block runs at the corner it is gi
 - **Turn-off lag out of reach.** The lag that reproduces the overshoot is solved from the push of the boost against the pole. At 125 kS/s and ff_hot (before the finer slope grid of the third attempt) and with the enhancer fault at ss_cold, the boost fades out well above the target and no lag could reach the overshoot, so the bench stopped. Fix: there the lag is the time from the threshold to the overshoot peak.
 - **Relative folder in the SNDR sweep.** The first `make sndr-sweep` stopped in its sweep script, which gave the model a folder relative to the project while the model runs in that folder. Fix: the model runs take absolute folders (commit 185d6f0).
 - **Noise of the held output.** The 1 GΩ ties of the loop bench would add their kT/C across the top plates, so the noise analysis makes them silent. The sampled kT/C of both Cs, 2kT/(β·Cs), is added to the .noise figure. The fully-on load and flip switches read 22 µV and 10 µV of channel noise each at tt, where the switch alone would give kT/C of the load, because the closed-loop output resistance of the OTA (about 10 kΩ by estimate) shares that noise and is counted in the OTA's part. Every part of the print is checked for a negative or missing value.
+
+- **The threshold was fitted from the runs it was judged on.** The pole came from the settling time of the same slew run the model was compared with, and a threshold of -0.02 let the boost fire on any step (design review, DR42). Fix: the slew benches add a ladder of nine small steps (start errors 0.12 to 0.76 V, about 25 % apart). The threshold lies halfway between the largest start error without a boost and the smallest with one, the linear pole is fitted on the holds without a boost, and the whole SHA is compared on 0.2 V steps and a pseudo-random sequence that no fit sees. The boost's turn-on is fitted against the start error, because smaller steps turn it on later (20 ns at full scale, 41 ns at a 0.84 V start).
+- **Threshold known to about 13 %.** At every corner the threshold fell between the same two rungs (0.40 to 0.51 V at 1 MS/s, 0.24 to 0.32 V at 125 kS/s).
+- **Folding-node test called every rung boosted.** The outputs sit at 0 V until p2e connects the SAR load, which kicks the folding nodes in every hold. Fix: a hold counts as boosted when its output passes its final value by more than 1 mV after 20 ns.
+- **The error inside the slew on random steps is 6 to 8 % low.** model_random_slew reads -7.50 % (tt), -6.23 % (ss_cold) and -8.09 % (ff_hot) against ±5 % (`signoff sim signoff/laosha.toml model`, schematic, commit eeed3c7). With a fixed turn-on it read -25 % at tt, and the fitted turn-on brought it to -7.5 %. On steps that do not alternate, the start of a boosted hold differs from the share of the last held value by up to 60 mV, and mid-size steps boost at 16 to 20 V/µs against 21 to 24 V/µs at full scale. A fix needs a start model and a boosted rate fitted on boosted ladder steps with a spread of previous values.
+- **Compiled model kept old parameters.** The model was compiled only when no binary existed, so a rerun in a kept folder used the old parameters (the SNDR sweep read 53.36 dB for 150 µV of noise where 1500 µV had run, DR43). Fix: every parameter write compiles the model again, and a test builds twice in one folder at 150 µV and 1500 µV and sees the 20 dB change.
+- **Operating point with rdy low.** The .ac analysis takes an operating point of its own with en high, and clkgen's two flip-flops settled with rdy low at tt, so the loop deck sat in p1 and read a loop gain below one. Fix: the slave nodes are pulled low at time zero only, in the model bench's loop deck and in benches/loop.inc.
 
 ## Planted faults
 
