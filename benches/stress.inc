@@ -59,6 +59,8 @@
 .save v(xdut.p2b)
 .save v(xdut.xclk.sar_n)
 .save v(xdut.xclk.stack3)
+.save v(xdut.xclk.stack4)
+.save v(xdut.xclk.upper)
 .save v(xdut.xclk.sar)
 .save v(xdut.xclk.sar_b)
 .save v(xdut.xclk.sar_late)
@@ -82,7 +84,6 @@
 .save v(xdut.xbias.stack_drain)
 .save v(xdut.vbpc)
 .save v(xdut.xbias.split)
-.save v(xdut.xbias.replica_drain)
 .save v(xdut.vbcm)
 .save v(inp)
 .save v(xdut.xhold.xswp.gate)
@@ -128,3 +129,4 @@
 .save v(xdut.xcore.xcmfb_rn)
 .save v(xdut.xcore.xcmfb.vtn)
 .save v(xdut.xcore.xcmfb_vtn)
+.save v(xdut.xcore.replica)
