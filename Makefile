@@ -5,7 +5,7 @@ CORNER ?= tt
 BLOCKS := ota bias bootsw clkgen
 SIM = build/signoff/laosha.sim
 
-.PHONY: check test model-test signoff tone plots blocks crossings headroom step-sweep tone-cm-sweep sndr-sweep cases layout rules plot clean
+.PHONY: check test model-test signoff tone plots blocks crossings iref-source headroom step-sweep tone-cm-sweep sndr-sweep cases layout rules plot clean
 
 # PYTHON PACKAGES
 build/requirements.done: requirements.txt
@@ -64,6 +64,12 @@ CROSSING_BENCHES := block_ota block_bias block_bootsw block_clkgen settle_fast l
 
 crossings: build/requirements.done layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+
+# IREF SOURCE
+# The bias and the whole SHA with a stiffer (2 MOhm) and a softer (200 MOhm) iref
+# source than the benches' 20 MOhm, at the sign-off corners. Recorded in doc/crossings.md.
+iref-source: build/requirements.done layout
+	signoff sim signoff/laosha.toml block_bias block_ota settle_fast --corner tt,ss_cold,ff_hot --samples 0 --at rref=2meg,200meg -j 2 --out build/iref_source
 
 # Output-branch saturation while the stage slews, on the schematic at ss_cold.
 headroom:

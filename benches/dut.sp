@@ -6,5 +6,6 @@ Xload outp outn p2e p2eb vdd 0 sar_load
 
 * START IN POWER-DOWN
 * Every bench starts with en low, the state the circuit presets itself, so the
-* operating point has clkgen at rest in p1 and the CMFB capacitors at 0 V.
-.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd} v(p2e)=0 v(p2eb)={vdd} v(xdut.rdy)=0 v(xdut.rdyb)={vdd}
+* operating point has clkgen at rest in p1, the outputs and the SAR's capacitors
+* clamped to vcm and vctl tied to vbcm.
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p1e)={vdd} v(xdut.p1eb)=0 v(xdut.p2)=0 v(xdut.p2b)={vdd} v(p2e)={vdd} v(p2eb)=0 v(xdut.rdy)=0 v(xdut.rdyb)={vdd}

@@ -59,9 +59,8 @@
 .save v(xdut.p2b)
 .save v(xdut.xclk.sar_n)
 .save v(xdut.xclk.stack3)
-.save v(xdut.xclk.stack4)
-.save v(xdut.xclk.upper)
 .save v(xdut.xclk.sar)
+.save v(xdut.xclk.stack4)
 .save v(xdut.xclk.sar_b)
 .save v(xdut.xclk.sar_late)
 .save v(p2eb)

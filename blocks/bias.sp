@@ -30,13 +30,13 @@ Xclamp_vbnc vbnc en_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum, holds a gate 
 * TAIL BRANCH
 Xtail_sink tail_drain ref_gate vss vss sg13_hv_nmos w=24u l=3u ng=4 ; 8 uA at 1 MS/s, four units so that the spare tail current spreads less
 Xtail_sink_cascode vbp vbnc tail_drain vss sg13_hv_nmos w=16u l=1u ng=4 ; holds the sink drain at the fold voltage
-Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=15.84u l=2u ng=4 ; 4/9 of the tail, 1 % narrower to match at the 0.9 V tail drain
+Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=15.3u l=2u ng=4 ; 4/9 of the tail less 4.5 %, 3.5 % more tail and about 15 % more spare current than at 15.84u, for the boost ceiling with the 0.5 pF output capacitors
 Xclamp_vbp vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum, the branch is already off
 
 * TOP SOURCE BRANCH
 * The replica of the top source and its cascode, whose gate is vbcm, sits in ota_core
 * beside the top sources. This branch sinks its current from vbcm and drops vbpc below it.
-Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=12u l=3u ng=2 ; 4 uA at 1 MS/s into the core's vbcm replica, two units so that vbcm recovers from each refresh of Cr within the hold
+Xstack_sink stack_drain ref_gate vss vss sg13_hv_nmos w=11.28u l=3u ng=2 ; 3.76 uA at 1 MS/s into the core's vbcm replica, 6 % below 4 uA as the top sources lost 6 % to the larger tail, two units so that vbcm recovers from each refresh of Cr within the hold
 Xstack_sink_cascode vbpc vbnc stack_drain vss sg13_hv_nmos w=8u l=1u ng=2 ; as the tail branch
 Xres_stack vbcm split vss rppd w=0.5u l=400u ; 205 kOhm, with its twin in parallel the top source drain sits 0.2 V (ff_hot) to 0.27 V (ss_cold) below vdd, headroom for the top boost
 Xres_stack_twin vbcm split vss rppd w=0.5u l=400u ; as Xres_stack

@@ -135,19 +135,18 @@ xhold_n_cap hold_n vss cap_cmim w=3u l=3u $ as early
 
 * SAR PHASE
 * p2e rises only once p2 is high and falls as soon as the hold ends. p2 switches last
-* and sits at the top of the stack, as in the NAND pair. From en to rdy p2e is high
-* as well, so the output clamps preset the SAR's capacitors to vcm with the outputs.
-* Its fall at rdy is a sample of vcm.
+* and sits at the top of the stack, as in the NAND pair. While rdy is low, in
+* power-down and for a period after en, p2e is high as well, so the output clamps
+* hold the SAR's capacitors at vcm with the outputs. Its fall at rdy is a sample of vcm.
 xsar_n1 sar_n p2 stack3 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
 xsar_n2 stack3 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
-xsar_n3 sar_n rdyb stack4 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
-xsar_n4 stack4 en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width
-xsar_p1 sar_n hold upper vdd sg13_hv_pmos w=2.4u l=0.45u ng=1 $ in series with the ready pair, twice the inverter's pull-up
-xsar_p2 sar_n p2 upper vdd sg13_hv_pmos w=2.4u l=0.45u ng=1 $ as xsar_p1
-xsar_p3 upper rdyb vdd vdd sg13_hv_pmos w=2.4u l=0.45u ng=1 $ as xsar_p1, on from rdy
-xsar_p4 upper en vdd vdd sg13_hv_pmos w=2.4u l=0.45u ng=1 $ as xsar_p1, on in power-down
+xsar_p1 sar_n hold vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
+xsar_p2 sar_n p2 vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter
 xsar_cap sar_n vss cap_cmim w=4u l=4u $ as sample_req
-xsar sar_n sar vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
+xsar_ready_n1 sar rdy stack4 vss sg13_hv_nmos w=1u l=0.45u ng=1 $ series pair, twice the inverter width, rdy on top so that stack4 never floats while sar_n switches
+xsar_ready_n2 stack4 sar_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ as xsar_ready_n1
+xsar_ready_p1 sar sar_n vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ same pull-up as the inverter it replaces
+xsar_ready_p2 sar rdy vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 $ as xsar_ready_p1, holds p2e high until rdy
 xsar_b sar sar_b vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 * The SAR's switch kicks least when its NMOS and PMOS open together. An always-on
 * transmission gate and 24 fF hold p2eb back by the inverter that p2e has more, so

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every fault found in the Laosha plan and design, with its severity, its fix and the run that covers it. DR1 to DR19 come from three independent readings of the plan before any design work, each given only the specification and the plan. DR20 comes from a second reading, in which nothing was simulated. DR21 to DR25 come from a reading of the plan as amended after the first cut, and DR26 to DR33 from the review of the first cut, whose figures are from its CI run on commit 22af3e6. DR34 to DR37 come from building the model, the sweeps and the crossings.
+This table lists every fault found in the Laosha plan and design, with its severity, its fix and the run that covers it. DR1 to DR19 come from three independent readings of the plan before any design work, each given only the specification and the plan. DR20 comes from a second reading, in which nothing was simulated. DR21 to DR25 come from a reading of the plan as amended after the first cut, and DR26 to DR33 from the review of the first cut, whose figures are from its CI run on commit 22af3e6. DR34 to DR37 come from building the model, the sweeps and the crossings, and DR38 to DR47 from the review of the signed-off design of commit 0d9e5de.
 
 Unless a row names another run, results are from ``signoff run signoff/laosha.toml`` on commit 957d8e6 on 2026-12-25, at tt, ss_cold and ff_hot. The whole-SHA benches simulate the extracted OTA core with the other blocks as schematics, and the block benches the schematic. DR34 to DR37 and the covers of DR13 and the enhancer fault come from the model, the sweeps and the results run of commit b624c0b, after the vbcm replica change of DR37.
 
@@ -200,6 +200,56 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - minor
      - The vbcm replica branch at twice the current (4 µA at 1 MS/s). Three attempts in the design notes (Common-mode feedback).
      - Crossings on commit b739b6c: 2.1 mV at ff_hot_wcs, 3.1 mV at worst (ff_hot_lv). Results run of commit b624c0b: cm_held_fast 1.00 mV at worst, supply current +2 µA (44.5 µA at tt).
+   * - DR38
+     - The SAR sampled on p2, the edge that also opened the flip switches. Against the same SAR load on an ideal held source, 18 pseudo-random samples at 1 MS/s gave the SHA a share of +0.91 % gain error and 1.70 mV of residual after a straight line at ff_hot.
+     - serious
+     - clkgen makes p2e for the SAR, high within the hold and falling at least 2 ns before p2, with p2eb crossing mid-rail together with it. 0.5 pF on each output takes the SAR switch's kick. From en to rdy p2e is high, so the clamps preset the SAR's capacitors as well. The settle, tone, offset and cm benches read the held output 1 ns before p2e falls.
+     - sar_view, rows sar_share_residual (at most 0.25 mV) and sar_share_gain (±0.1 %), and clkgen_gap_p2e_p2 (block_clkgen). Schematic, commit 442f7f6 (ff_hot on the same clkgen before its commit): share 0.12 mV and +0.03 % at tt, 0.06 mV and +0.003 % at ss_cold, 0.22 mV and +0.07 % at ff_hot. Design notes, SAR load and Clock generator, give the attempts.
+   * - DR39
+     - The held CM was never judged on mismatch. On 30 samples at tt it reached 10.9 mV against the 5 mV static budget. The current mirrors of the bias dominated (σ of 3.4 mV from the tail sink alone), amplified by the low gm/I of the top sources.
+     - serious
+     - Top sources in weak inversion (40/1 µm), the vbn mirrors at L = 3 µm, and the vbcm replica in ota_core in common centroid with the top sources. A DC run with one gate shifted at a time puts σ at 2.0 mV (tt) and 2.3 mV (ff_hot) against 5.6 mV before.
+     - cm_held_fast_mismatch and cm_held_slow_mismatch (at most 10 mV on every sample at every corner). settle_fast on 30 samples (extracted, commit a05c150): σ 1.84 mV (tt), 1.73 mV (ss_cold), 2.05 mV (ff_hot).
+   * - DR40
+     - Only the bootstrapped switch had a device-voltage check. In the first holds after enable at ff_hot, outp and a Cr plate rose 44 mV over vdd. The stress bench then found clkgen's delay cells 1 V beyond the rails.
+     - minor
+     - CMFB preset to vbcm until rdy, with the outputs and, through p2e, the SAR's capacitors clamped to vcm. Delay cells from resistors and MIM capacitors in place of long pull-up devices.
+     - stress bench, rows stress_margin and stress_margin_all. They stay in signoff/pending: ordinary logic edges still overshoot 37 to 43 mV (design notes, Clock generator).
+   * - DR41
+     - The settling rows read the error at one instant, so a 5 mV ringing that passes through zero at 380 ns read 0.8 mV.
+     - serious
+     - settle.py takes the largest error from the window to p2e falling. Rows on the settling time (380 ns and 3.5 µs) and on boost turn-ons (one per hold), and the settle mismatch rows at ff_hot too.
+     - settle_time_fast, settle_time_slow, boost_turnons_fast, boost_turnons_slow and the mismatch rows; the ringing case settle_ringing.txt in the tests.
+   * - DR42
+     - The model's pole came from the settling time of the run it was compared with, and its threshold let the boost fire on any step.
+     - serious
+     - The threshold and linear pole are fitted from a ladder of nine small steps in the slew benches. New rows compare model and transistors, signed, on 0.2 V steps in both modes and on a pseudo-random sequence. The t_settle rows are relabelled as a check of the slew run against the whole SHA.
+     - model bench, rows model_small_fast, model_small_slow, model_random_held and model_random_slew. model_random_slew misses at -6 % to -8 % against ±5 % and stays in signoff/pending (design notes, Model).
+   * - DR43
+     - The model was compiled only when no binary existed, so a rerun in a kept folder used old parameters.
+     - serious
+     - Every parameter write compiles the model again.
+     - tests/test_model.py builds twice in one folder at 150 µV and 1500 µV of noise and sees the change.
+   * - DR44
+     - The tone cases had no CM error, and tone.py accepted cycle counts that share a factor with the record.
+     - minor
+     - A case with 25 mV of CM error in hold only, refused at 20 mV. Cycle counts that share a factor with the record are refused.
+     - tests of tone.py.
+   * - DR45
+     - The top-plate PMOS was said to cancel the NMOS's charge, though it opens first, and model_slew_slow's description gave 480 ns where the code reads 240 ns.
+     - minor
+     - Both corrected in blocks/sha.sp and signoff/laosha.toml.
+     - read back against the circuit and meas/model.py.
+   * - DR46
+     - The datasheet gave the offset's σ only, and 1.33 mV where the review table gave 2.35 mV.
+     - minor
+     - The datasheet gives mean and σ over the 30 samples at tt, with what the nominal run shows about the mean.
+     - offset bench.
+   * - DR47
+     - The bias was tuned to the bench's 20 MΩ iref source.
+     - minor
+     - ``make iref-source`` runs the bias and the whole SHA at 2 MΩ and 200 MΩ.
+     - doc/crossings.md, iref source.
 
 Planted faults
 --------------

@@ -11,7 +11,8 @@ Vdd_bias vdd_bias 0 PWL(0 {vdd*(1-ramp)} 10u {vdd}) ; bias supply alone, for idd
 
 * REFERENCE CURRENT
 Iref vdd iref_source PWL(0 {2u*(1-ramp)} 10u 2u)
-Rref_source iref_source vdd 20meg
+.param rref=20meg
+Rref_source iref_source vdd {rref}
 Cref_source iref_source vdd 2p
 Vref_meter iref_source iref 0
 

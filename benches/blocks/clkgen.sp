@@ -12,7 +12,7 @@ xdut clk en p1 p1b p1e p1eb p2 p2b p2e p2eb rdy rdyb vdd 0 clkgen
 
 * The NAND loop has too much gain for a plain Newton start at ss_cold, so the outputs are
 * preset to the en low state (rest in p1).
-.nodeset v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0 v(p2)=0 v(p2b)={vdd} v(p2e)=0 v(p2eb)={vdd} v(rdy)=0 v(rdyb)={vdd}
+.nodeset v(p1)={vdd} v(p1b)=0 v(p1e)={vdd} v(p1eb)=0 v(p2)=0 v(p2b)={vdd} v(p2e)={vdd} v(p2eb)=0 v(rdy)=0 v(rdyb)={vdd}
 
 * SWITCH GATE LOADS
 * Each load returns through a 0 V source so that its charging current can be integrated.

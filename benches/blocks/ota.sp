@@ -5,7 +5,8 @@ ota: enhancer at rest and at its ceiling, dead zone and both boosts, outputs hel
 Vdd vdd 0 {vdd}
 Vref vrefs 0 {vdd}
 Iref vrefs iref 2u
-Rref vrefs iref 20meg
+.param rref=20meg
+Rref vrefs iref {rref}
 Cref vrefs iref 2p
 Ven en 0 {vdd}
 Venb enb 0 0
