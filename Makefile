@@ -101,6 +101,7 @@ sndr-sweep: build/requirements.done layout
 
 cases: build/requirements.done
 	$(PYTHON) tests/make_cases.py
+	$(PYTHON) tests/make_stress_cases.py
 
 # DRAWN CORE
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -17,8 +17,8 @@ from wave import MeasureError, Sweep, Transient, fail, held_common, report, sar_
 BOLTZMANN = 1.380649e-23
 SAMPLING_CAP = 1e-12
 MODES = {
-    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6, "ladder": 6e-6, "settled": 5e-6},
-    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "ladder": 48e-6, "settled": 40e-6},
+    "fast": {"period": 1e-6, "window": 380e-9, "instant": 60e-9, "start": 4e-6, "ladder": 6e-6, "settled": 3.2e-6},
+    "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "ladder": 48e-6, "settled": 24.2e-6},
 }
 PERIODS = 7
 UNSEEN_START = 5          # periods; the first hold after rdy comes at 2.5
@@ -522,21 +522,13 @@ print all > noise.txt
 .endc
 """
 
-# The .ac and noise runs solve their operating point afresh, with clk low and en high,
-# where the two rdy flip-flops of clkgen may settle either way and leave the SHA in p1.
-# These sources tie both slaves to the ready state in every operating point (time 0)
-# and carry no current once the transient runs, where en is low at time 0 anyway.
-READY_TIES = """
-Bready_first xclk.xfirst.c 0 i = time > 0 ? 0 : v(xclk.xfirst.c)
-Bready_second xclk.xsecond.c 0 i = time > 0 ? 0 : v(xclk.xsecond.c)
-"""
 
 
 def loop_deck(mode, header, netlist):
     text = spice_deck(f"benches/loop_{mode}.sp", header, netlist)
     if not text.endswith("\n.end\n"):
         raise MeasureError(f"benches/loop_{mode}.sp: does not end in .end")
-    return text[: -len(".end\n")] + READY_TIES + NOISE_CONTROL + ".end\n"
+    return text[: -len(".end\n")] + NOISE_CONTROL + ".end\n"
 
 
 def settle_deck(mode, header, netlist):

@@ -434,10 +434,14 @@ def test_input_levels(tmp_path):
 
 # ---- LOOP DECK
 
-def test_loop_deck_ties_rdy_in_the_operating_point():
+def test_loop_deck_ties_rdy_once():
+    # benches/loop.inc ties the flip-flops; a second tie would repeat the element names
     text = model.loop_deck("fast", "header.spice", "cells.spice")
-    assert "Bready_first xclk.xfirst.c 0 i = time > 0 ? 0 : v(xclk.xfirst.c)" in text
-    assert text.index("Bready_second") < text.index("noise v(xload.loadp, xload.loadn)") < text.rindex(".end")
+    with open(os.path.join(HERE, "..", "benches", "loop.inc")) as handle:
+        included = handle.read()
+    assert ".include benches/loop.inc" in text
+    assert included.count("Bready_first xclk.xfirst.c 0") == 1
+    assert "Bready" not in text
     assert text.endswith(".endc\n.end\n")
 
 

@@ -105,7 +105,7 @@ At the crossings of the specification's ranges (ss or ff devices at -40 °C and 
 
 ## Timing
 
-clk high is the sample phase p1. p1e opens the top plates at least 2 ns before p1 opens the bootstrapped switches, so the falling edge of p1e is the sampling instant. p2 rises at least 2 ns after p1 falls. In hold the flip switches and the SAR's switch close, and the held value is taken by the SAR at the end of the hold. Every gap between the phases is 2.5 ns or more and under 10 ns at the sign-off corners (run A) and at the crossings (commit b739b6c), from block_clkgen on the schematic. The SAR capacitor still holds the previous sample when p2 rises, so a full-scale change reaches the load as a 2 V differential step.
+clk high is the sample phase p1. p1e opens the top plates at least 2 ns before p1 opens the bootstrapped switches, so the falling edge of p1e is the sampling instant. p2 rises at least 2 ns after p1 falls, and p2e rises with p2 or about 1 ns after it. In hold the flip switches and the SAR's switch close. The SAR takes the held value on the falling edge of p2e, which comes at least 2 ns before p2 opens the flip switches, so the SHA's loop is still closed while the SAR's switch opens. p2eb crosses mid-rail together with p2e, so both devices of a transmission-gate switch open together. While rdy is low, in power-down and for one to two periods after en rises, clkgen rests in p1, the outputs are clamped to vcm and p2e is high, so the SAR's capacitors are held at vcm too. The fall of p2e when rdy rises is a sample of vcm that the SAR should discard. The SAR capacitor holds the previous sample when p2 rises, so a full-scale change reaches the load as a 2 V differential step.
 
 With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. After en rises, or after speed changes together with the clock, the held output CM is within 20 mV of vcm by the fourth hold (cm_fast at tt, `make plots` on commit b624c0b, extracted core).
 
@@ -139,7 +139,7 @@ The drawn OTA core, 63.6 µm by 176.0 µm (`make plot` from the GDS that `make l
 
 ## Model
 
-model/laosha_sha.sv is a real-number SystemVerilog model of the SHA with the same ports as the sha less vcm, iref and p2b. It covers finite gain, two-slope slewing with the enhancer's turn-on and turn-off, single-pole settling and the sampled noise. Its parameters come from block runs at the corner by the model bench, and its settling agrees with the transistors as given in the table above. The noise is an estimate from .noise of the hold configuration plus the sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The model has no distortion term.
+model/laosha_sha.sv is a real-number SystemVerilog model of the SHA with the same ports as the sha less vcm, iref and p2eb. It covers finite gain, two-slope slewing with the enhancer's turn-on and turn-off, single-pole settling and the sampled noise. Its parameters come from block runs at the corner by the model bench, and its settling agrees with the transistors as given in the table above. The noise is an estimate from .noise of the hold configuration plus the sampled kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The model has no distortion term.
 
 ## Known limits
 

@@ -68,6 +68,11 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 
   With the kept branch the bias settles after enable within 707 ns at 1 MS/s and 2496 ns at 125 kS/s at ss_cold, against 762 ns and 2930 ns in the results run of commit 957d8e6 (`signoff sim signoff/laosha.toml block_bias --corner ss_cold,ff_hot --samples 0`, schematic).
 
+- **Held CM σ of 5.6 mV under mismatch.** On 30 samples at tt the held CM reached 10.9 mV. A DC bench of the OTA and bias with an ideal CM loop and 1 mV in series with one gate at a time, scaled by the kit's Pelgrom coefficients, put σ at 5.64 mV (tt), 5.47 mV (ss_cold) and 5.66 mV (ff_hot) at 1 MS/s. The bias mirrors set it (tail sink 3.39 mV, stack sink 2.75 mV, the OTA sinks 2.02 mV each, tail replica 1.41 mV, top replica 1.14 mV at tt), amplified by the low gm/I of the top sources, so moving the replica alone could not reach 2 mV. Fix: top sources at 40/1 µm in weak inversion, which about doubles gm/I, the vbn mirrors at L = 3 µm and 1.5 times the width, and the replica of the top source and its cascode in ota_core in common centroid with the top sources. The same bench then gives 2.02 mV (tt) and 2.25 mV (ff_hot), and settle_fast on 30 samples gives σ of 1.84, 1.73 and 2.05 mV at tt, ss_cold and ff_hot (extracted, commit a05c150).
+- **Top boost starved by the wider top sources.** In weak inversion the top sources raised vbcm and vbpc and left their drains 0.17 to 0.2 V below vdd, so at ff_hot the top boost gave 10.5 µA and the stage slewed 13.7 µA up against 31 µA down with 160 mV of overshoot. Fix: stack resistors from 277 µm to 400 µm, for a 16.4 µA boost and 73.5 mV of overshoot (settle_fast, schematic, commit d01b654).
+- **CMFB preset to vbcm, but the SAR's capacitors dumped their charge.** With vctl tied to vbcm until rdy, vctl equals vbcm (3.078 V at ff_hot) when rdy releases. The SAR's capacitors were never preset and started at 3.37 V at ff_hot, so the first p2e kicked vctl to 4.075 V, and the first held CM stood +254 mV (1 MS/s) and +614 mV (125 kS/s) at ff_hot (cm_fast and cm_slow, schematic, commit 8e78853). Fix: p2e is high while rdy is low, so the output clamps hold the SAR's capacitors at vcm with the outputs. The first held CM then reads -4.6 mV at ff_hot (cm_fast, schematic, before commit 63ba694) and -3.7 mV at 125 kS/s (cm_slow).
+- **Boost rates below their rows with the output capacitors.** The 0.5 pF on each output slowed the boosted slew to 16.7 V/µs (1 MS/s) and 2.06 V/µs (125 kS/s) at ss_cold against 18 and 2.25 V/µs (`signoff sim signoff/laosha.toml model_slew --corner ss_cold`, schematic). Fix: the tail replica 4.5 % narrower, so the tail carries 3.5 % more and the spare current that sets the boost ceiling about 15 % more, which gives 19.5 and 2.41 V/µs. The top sources then carry 6 % less, which moved the held CM to 4.5 mV at ff_hot, so the replica's feed in bias is 6 % smaller as well (0.86 mV at ff_hot, settle_fast, schematic, commit 63ba694).
+
 ## Drawn core
 
 - **Magic waits at its prompt after a script error.** The layout target runs Magic with standard input from /dev/null, deletes the GDS first and tests it afterwards, so an error fails the build.
@@ -124,7 +129,7 @@ The model bench fits its parameters from three block runs at the corner it is gi
   3. The pole taken from the recovery of the slew bench, the time constant that takes its overshoot peak down to 1 mV in the time seen there: 19.3 ns against the loop's 14.0 ns at tt. After a full-scale slew the transistors settle more slowly than the loop crossover says. We have not traced this. The boost gates, which recover through the dead-zone current (DR19), are the likely cause. At tt: -0.6 % and +0.3 %.
 
   The third is kept, with two mends for 125 kS/s at ff_hot, where the boost surges to twice its plateau within 60 ns and no plain stretch is longer than 15 ns. There the boosted line is a straight line through the whole boosted stretch and meets the plain one before the hold starts, so the boost counts as on from the start, and the slope is taken every 0.5 ns and smoothed over 2 ns in both modes (it had been smoothed over 16 ns at 125 kS/s). The loop crossover is still fitted and printed (tau_loop_ns). The slew error is read at 60 ns (1 MS/s) and 240 ns (125 kS/s), inside the shortest slew of each mode. 480 ns had fallen within 75 mV of the end of the slew at ff_hot, where a 10 % row reads the last few millivolts.
-- **Final value read during the load switch's own edge.** The slew bench read its held values 1 ns before p2 crosses its middle, as settle.py does. With the 2 ns bench edges the load switch is already opening there, and at ff_hot the held values read 1.1 % high. Fix: the model bench reads every final value, on the slew bench, the whole SHA and the model alike, 3 ns before p2 falls.
+- **Final value read during the load switch's own edge.** The slew bench read its held values 1 ns before p2 crosses its middle, as settle.py does. With the 2 ns bench edges the load switch is already opening there, and at ff_hot the held values read 1.1 % high. Fix: the model bench reads every final value, on the slew bench, the whole SHA and the model alike, 3 ns before p2 falls. Since p2e was added, it reads them 1 ns before p2e falls, where the SAR samples.
 - **Plain rate hidden by the surge.** With the first smoothing window of 16 ns at 125 kS/s, the plain stretch at ss_cold started inside the charge sharing of the first nanoseconds and read a negative rate. Fix: the fit starts 5 ns into the hold plus the 2 ns smoothing window in both modes.
 - **Noise analysis ran without data.** The first noise run, appended to the loop deck, stopped with "no data saved for Noise analysis", because the loop deck saves only the vectors its .ac runs need. Fix: `save all` before the noise analysis, which prints the integrated figures of the current plot.
 - **Turn-off lag out of reach.** The lag that reproduces the overshoot is solved from the push of the boost against the pole. At 125 kS/s and ff_hot (before the finer slope grid of the third attempt) and with the enhancer fault at ss_cold, the boost fades out well above the target and no lag could reach the overshoot, so the bench stopped. Fix: there the lag is the time from the threshold to the overshoot peak.
