@@ -20,72 +20,72 @@ The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted
 
 ## Results
 
-The table gives the worst figure over tt, ss_cold and ff_hot from `signoff run signoff/laosha.toml` on commit b624c0b, on 2026-12-25 (SIGNOFF PASS, and SIGNOFF PASS for signoff/ota_core.toml). signoff/pending holds one budget of the project's own that no check of signoff judges, bootsw_stress (see below). The whole-SHA benches (settle, loop, tone, offset, cm, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the switches as schematics. They are marked "extracted". The block benches run the schematic. The model rows compare the Icarus model, fitted from block runs on the extracted core, with the whole SHA on transistors. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the same figures as minimum, typical and maximum.
+The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fixed-seed mismatch samples where a row has them, from `signoff run signoff/laosha.toml` in the CI run of commit 63ba694 on 2026-12-26 (run A), except the model rows, which come from the CI run of commit 3a536a2 (run B). Run A ended SIGNOFF FAIL, because the model bench stopped on a duplicated element in its loop deck (mended in 3a536a2) and because four rows are not met. Those four stand in signoff/pending with their reasons and best figures, so the check ends SIGNOFF OPEN. The whole-SHA benches (settle, sar_view, loop, tone, offset, cm, stress, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the hold network as schematics, and are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the figures as minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | From | Bench |
 |---|---|---|---|---|---|
-| settle_fast | ≤ 1 mV | 0.016 mV | ss_cold | extracted | settle_fast |
-| settle_slow | ≤ 1 mV | 0.0034 mV | ss_cold | extracted | settle_slow |
-| gain_fast | ≥ 66 dB | 75.7 dB | ff_hot | extracted | loop_fast |
-| pm_fast | ≥ 55° | 85.9° | ff_hot | extracted | loop_fast |
-| cm_pm_fast | ≥ 55° | 89.9° | ff_hot | extracted | loop_fast |
-| gain_slow | ≥ 66 dB | 80.9 dB | ff_hot | extracted | loop_slow |
-| pm_slow | ≥ 55° | 84.8° | ff_hot | extracted | loop_slow |
-| cm_pm_slow | ≥ 55° | 89.2° | ff_hot | extracted | loop_slow |
-| thd_tt | ≤ -70 dBc | -121.2 dBc | tt | extracted | tone |
-| thd | ≤ -64 dBc | -119.0 dBc | ff_hot | extracted | tone |
-| thd_tt_stretch (stretch) | ≤ -74 dBc | -121.2 dBc | tt | extracted | tone |
+| settle_fast | ≤ 1 mV | 0.144 mV | ss_cold | extracted | settle_fast |
+| settle_slow | ≤ 1 mV | 0.141 mV | ss_cold | extracted | settle_slow |
+| gain_fast | ≥ 66 dB | 77.1 dB | ff_hot | extracted | loop_fast |
+| pm_fast | ≥ 55° | 85.5° | ff_hot | extracted | loop_fast |
+| cm_pm_fast | ≥ 55° | 89.4° | ff_hot | extracted | loop_fast |
+| gain_slow | ≥ 66 dB | 82.5 dB | ff_hot | extracted | loop_slow |
+| pm_slow | ≥ 55° | 85.0° | ff_hot | extracted | loop_slow |
+| cm_pm_slow | ≥ 55° | 89.1° | tt | extracted | loop_slow |
+| thd_tt | ≤ -70 dBc | -117.7 dBc | tt | extracted | tone |
+| thd | ≤ -64 dBc | -88.5 dBc | ss_cold | extracted | tone |
+| thd_tt_stretch (stretch) | ≤ -74 dBc | -117.7 dBc | tt | extracted | tone |
 | function_tt | ±0.2 % | -0.019 % | tt | extracted | tone |
-| function | ±0.5 % | -0.025 % | ff_hot | extracted | tone |
-| offset | σ ≤ 3 mV | 1.33 mV (30 samples) | tt | extracted | offset |
-| cm_enable_fast | ≤ 20 mV | 1.41 mV | ff_hot | extracted | cm_fast |
-| cm_to_slow | ≤ 20 mV | 1.66 mV | ff_hot | extracted | cm_fast |
-| cm_enable_slow | ≤ 20 mV | 1.66 mV | ff_hot | extracted | cm_slow |
-| cm_to_fast | ≤ 20 mV | 1.41 mV | ff_hot | extracted | cm_slow |
-| idd_fast | ≤ 60 µA | 44.5 µA | tt | extracted | settle_fast |
-| idd_slow | ≤ 10 µA | 5.57 µA | tt | extracted | settle_slow |
-| model_fast | ≤ 0.5 mV | 0.013 mV | ss_cold | model against extracted | model |
-| model_slow | ≤ 0.5 mV | 0.0000056 mV | ff_hot | model against extracted | model |
-| sndr_model (stretch) | ≥ 70 dB | 73.0 dB | ff_hot | model | model |
-| core_pm_fast (drawn core) | ≥ 55° | 85.9° | ff_hot | extracted | core |
-| model_t_settle_fast (own) | ±10 % | -1.6 % | ff_hot | model against extracted | model |
-| model_t_settle_slow (own) | ±10 % | -2.6 % | ff_hot | model against extracted | model |
-| model_slew_fast (own) | ±10 % | -2.7 % | ss_cold | model against extracted | model |
-| model_slew_slow (own) | ±10 % | +2.1 % | ff_hot | model against extracted | model |
-| model_boost_fast (own) | ≥ 18 V/µs | 18.5 V/µs | ss_cold | model fit, extracted | model |
-| model_boost_slow (own) | ≥ 2.25 V/µs | 2.26 V/µs | ss_cold | model fit, extracted | model |
-| cm_static_fast (own) | ±5 mV | -1.34 mV | ff_hot | extracted | cm_slow |
-| cm_static_slow (own) | ±5 mV | +1.60 mV | ff_hot | extracted | cm_fast |
-| cm_held_fast (own) | ≤ 5 mV | 1.00 mV | ff_hot | extracted | settle_fast |
-| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.085 mV | ss_cold | extracted | settle_fast |
-| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.0037 mV | ss_cold | extracted | settle_slow |
-| enable_fall_idd (own) | ≤ 1 µA | 0.11 µA | ff_hot | extracted | enable_fall |
-| enable_fall_fold (own) | ≤ 50 mV | 4.0 mV | ff_hot | extracted | enable_fall |
-| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 19.3 µA | ss_cold | schematic | block_ota |
-| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 1.93 µA | ff_hot | schematic | block_ota |
-| quiescent_boost_fast (own) | ≤ 1 %, 30 samples | 0.059 % | ff_hot | schematic | block_ota |
-| quiescent_boost_slow (own) | ≤ 1 %, 30 samples | 0.35 % | ff_hot | schematic | block_ota |
-| clkgen gaps (own, four rows) | 2 to 10 ns | 3.73 ns at least | tt | schematic | block_clkgen |
+| function | ±0.5 % | -0.026 % | ss_cold | extracted | tone |
+| offset | σ ≤ 3 mV | 1.89 mV (30 samples, mean -0.29 mV) | tt | extracted | offset |
+| cm_enable_fast | ≤ 20 mV | 1.42 mV | ff_hot | extracted | cm_fast |
+| cm_to_slow | ≤ 20 mV | 0.74 mV | ss_cold | extracted | cm_fast |
+| cm_enable_slow | ≤ 20 mV | 0.74 mV | ss_cold | extracted | cm_slow |
+| cm_to_fast | ≤ 20 mV | 1.42 mV | ff_hot | extracted | cm_slow |
+| idd_fast | ≤ 60 µA | 48.5 µA | tt | extracted | settle_fast |
+| idd_slow | ≤ 10 µA | 6.04 µA | tt | extracted | settle_slow |
+MODEL_ROWS
+| cm_static_fast (own) | ±5 mV | -1.35 mV | ff_hot | extracted | cm_slow |
+| cm_static_slow (own) | ±5 mV | -0.74 mV | ss_cold | extracted | cm_fast |
+| cm_held_fast (own) | ≤ 5 mV | 3.10 mV | ss_cold | extracted | settle_fast |
+| cm_held_fast_mismatch (own) | ≤ 10 mV, 30 samples | 8.94 mV | ss_cold | extracted | settle_fast |
+| cm_held_slow_mismatch (own) | ≤ 10 mV, 30 samples | 7.46 mV | tt | extracted | settle_slow |
+| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.151 mV | ss_cold | extracted | settle_fast |
+| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.146 mV | ss_cold | extracted | settle_slow |
+| settle_time_fast (own) | ≤ 380 ns, 30 samples | 237 ns | ff_hot | extracted | settle_fast |
+| settle_time_slow (own) | ≤ 3500 ns, 30 samples | 1494 ns | ss_cold | extracted | settle_slow |
+| boost_turnons_fast, _slow (own) | ≤ 1, 30 samples | 1 on every run | all | extracted | settle_fast, settle_slow |
+| sar_share_residual (own) | ≤ 0.25 mV | 0.145 mV | ff_hot | extracted | sar_view |
+| sar_share_gain (own) | ±0.1 % | +0.066 % | ff_hot | extracted | sar_view |
+| stress_margin (own, pending) | ≥ 0 mV | -216 mV | ss_cold | extracted | stress |
+| stress_margin_all (own, pending) | ≥ 0 mV | -216 mV | ss_cold | extracted | stress |
+| enable_fall_idd (own) | ≤ 1 µA | 0.44 µA | ff_hot | extracted | enable_fall |
+| enable_fall_fold (own) | ≤ 50 mV | 3.9 mV | ff_hot | extracted | enable_fall |
+| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 14.5 µA | ff_hot | schematic | block_ota |
+| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 2.75 µA | ss_cold | schematic | block_ota |
+| quiescent_boost_fast (own) | ≤ 1 %, 30 samples | 0.052 % | ff_hot | schematic | block_ota |
+| quiescent_boost_slow (own) | ≤ 1 %, 30 samples | 0.30 % | ff_hot | schematic | block_ota |
+| clkgen gaps (own, five rows) | 2 to 10 ns | 3.41 ns at least (p2e to p2) | ff_hot | schematic | block_clkgen |
 | bootsw_ron (own) | ≤ 400 Ω | 240 Ω | ff_hot | schematic | block_bootsw |
 | bootsw_ron_cs (own) | ≤ 60 ps | 24 ps | ff_hot | schematic | block_bootsw |
-| bias_settle_fast (own) | ≤ 1000 ns | 707 ns | ss_cold | schematic | block_bias |
-| bias_settle_slow (own) | ≤ 8000 ns | 2496 ns | ss_cold | schematic | block_bias |
+| bias_settle_fast (own) | ≤ 1000 ns | 937 ns | ff_hot | schematic | block_bias |
+| bias_settle_slow (own) | ≤ 8000 ns | 2713 ns | ss_cold | schematic | block_bias |
 
-The tone figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation (Sweeps, Defaults of the CI benches). The model's SNDR carries the noise, 115 to 166 µV rms of held differential noise at the three corners, of which 82 to 128 µV is from .noise of the hold configuration and the rest is the sampled kT/C. The offset sigma read 2.35 mV on commit 957d8e6. The vbcm replica change of commit 755f781 added devices to the bias, which also moves the fixed-seed mismatch draws onto other devices, and we have not separated the two effects.
+## What the SAR receives
 
-The settling rows read the error 380 ns (1 MS/s) and 3.5 µs (125 kS/s) into the hold. The settle benches also print the time after p2 rises from which the differential error stays within 1 mV, for both step directions. It has no row of its own, but the model rows hold the model to it.
+sar_view runs 18 levels over ±1 V at 1 MS/s and reads two identical SAR loads (a plain switch on p2e and 1.5 pF per side) 20 ns after their switches open. One load sits on the SHA, the other on an ideal source that holds each sampled value through its hold. The second carries the SAR switch's own error, and the difference of the two is the SHA's share. Run A, extracted core:
 
-Settling times below are from the model bench of the same run, the worse of both step directions, with each final value read 3 ns before p2 falls (the settle benches read it 1 ns before and print 201 ns, 205 ns and 204 ns at 1 MS/s).
+| Corner | SHA load: gain error, residual | Ideal source: gain error, residual | SHA's share: gain error, residual |
+|---|---|---|---|
+| tt | +0.783 %, 0.408 mV | +0.753 %, 0.323 mV | +0.030 %, 0.086 mV |
+| ss_cold | +0.658 %, 0.403 mV | +0.654 %, 0.428 mV | +0.004 %, 0.026 mV |
+| ff_hot | +0.940 %, 0.484 mV | +0.874 %, 0.339 mV | +0.066 %, 0.145 mV |
 
-| Corner | 1 MS/s, transistors and model | 125 kS/s, transistors and model |
-|---|---|---|
-| tt | 201 ns, 202 ns | 1104 ns, 1096 ns |
-| ss_cold | 205 ns, 207 ns | 1186 ns, 1186 ns |
-| ff_hot | 204 ns, 200 ns | 1103 ns, 1075 ns |
+The held output itself is judged 1 ns before p2e falls, where the SAR samples. Its error from 380 ns (1 MS/s) or 3.5 µs (125 kS/s) into the hold to that instant is at most 0.151 mV and 0.146 mV over every corner and mismatch sample, and it stays within 1 mV from 237 ns and 1494 ns after p2 rises at worst. The held CM on the mismatch samples reaches 8.94 mV (1 MS/s, ss_cold) against 10 mV.
 
-The same benches at the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C, 3.0 V and 3.6 V, and passives against transistors) are recorded in doc/crossings.md, from the command of `make crossings` on commit b739b6c. Every row of those benches holds there, the project's own 5 mV line for the held CM included. In the results run the bootstrapped switch puts up to 3.607 V across a device at ff_hot (block bench, schematic), 7 mV over vdd, which stands in signoff/pending with three recorded attempts. While the stage slews, the overshoot is 70 to 80 mV per side at 1 MS/s (extracted core). `make headroom` on commit 0456b8f shows on the schematic at ss_cold that the output CM moves from -148 mV to +67 mV at 1 MS/s (-153 mV to +88 mV at 125 kS/s) and that every output-branch device that carries current keeps at least 19.0 mV (1 MS/s) and 124 mV (125 kS/s) of saturation margin meanwhile.
+## Device voltages
 
-The sweeps of doc/sweeps.md add settling against step size, the tone at input common modes of vcm ± 0.3 V and the model's SNDR against amplitude.
+The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the change to 125 kS/s, holds there and en falling, and prints the largest gate-source, gate-drain and drain-source voltage of every MOS. In run A the largest is 3.480 V at tt, 3.216 V at ss_cold and 3.726 V at ff_hot, each across the drain and source of the bias's tail-sink cascode just after en rises, 180 to 216 mV over vdd. The bootstrapped switches read at most 3.647 V (ff_hot). Every clkgen device stays within 99 mV of vdd (the PMOS of the p2e NAND at ff_hot), after its delay cells were redesigned as RC cells, which had put 1 V over vdd before (design notes, Clock generator). Junctions to the substrate stay 1.4 V or more below 2·vdd. Both stress rows stand in signoff/pending.
 
 ## Datasheet curves
 
@@ -105,7 +105,7 @@ The CM plot gives the held output CM against vcm at the end of every hold of cm_
 
 ## Drawn core
 
-The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.tcl, a Magic script that places the kit's device generators in rows: a common-centroid input pair with dummies, interdigitated sinks, cascodes and top sources, each enhancer mirror in one row with its reference, and the CMFB capacitors in pairs about the axis. `make layout` builds build/layout/ota_core.gds. `signoff run signoff/ota_core.toml` finds no DRC error and an LVS match, and the core bench reads a phase margin of 85.9° to 88.9° on the extracted core (SIGNOFF PASS, commit b624c0b). The core measures 63.6 µm by 176.0 µm, 11,192 µm².
+The OTA core (ota with its slew enhancer, and cmfb) is drawn by layout/ota_core.tcl, a Magic script that places the kit's device generators in rows: a common-centroid input pair with dummies, interdigitated sinks, cascodes and top sources, each enhancer mirror in one row with its reference, and the CMFB capacitors in pairs about the axis. `make layout` builds build/layout/ota_core.gds. `signoff run signoff/ota_core.toml` finds no DRC error and an LVS match, and the core bench reads a phase margin of 85.9° to 88.9° on the extracted core (SIGNOFF PASS, commit b624c0b). The core measures 63.6 µm by 181.3 µm, 11,529 µm², with the replica of the top source and its cascode in the row of the top sources.
 
 ![OTA core](doc/ota_core.png)
 

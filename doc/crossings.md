@@ -42,3 +42,18 @@ Every specification row of these benches holds at every crossing, and so does th
 The rest leak is the quiescent_boost figure (at most 1 %), and the boost is the figure of enhancer_on_slow (at least 1.3 µA). Both are met at every crossing. At 3.6 V the bootstrapped switch puts up to 3.6075 V across a device, the same few millivolts over vdd as at ff_hot, which stands in signoff/pending (bootsw_stress). Bias settling after enable is 742 ns at most at 1 MS/s (ss_hot_lv) and 2488 ns at 125 kS/s (ss_cold_hv), against 1000 ns and 8000 ns.
 
 The first run of the crossings, on the schematic at commit a0ee1e3, found the rest leak at 1.56 % (125 kS/s) at ff_hot_wcs. The reference resistor of the bias was shortened to rest the folding node lower, as the design notes describe under the OTA.
+
+## iref source
+
+The bias was tuned with the benches' iref source, 2 µA with 20 MΩ and 2 pF across it, which puts about 2.08 µA into the pin. `make iref-source` runs block_bias, block_ota and settle_fast at tt, ss_cold and ff_hot with 2 MΩ and 200 MΩ across the source instead. The figures below are from its run on the working copy of commit 572acb4 with the source resistance made a bench parameter, before the tail and replica-feed change of commit 63ba694, on 2026-12-26, with the extracted core in settle_fast.
+
+| Corner | Source | iref into the pin (µA) | Supply current, 1 MS/s (µA) | Settling error (mV) | Held CM (mV) | Bias within 1 %, 1 MS/s / 125 kS/s (ns) |
+|---|---|---|---|---|---|---|
+| tt | 2 MΩ | 2.73 | 61.0 | 0.022 | 0.71 | 763 / 2069 |
+| tt | 200 MΩ | 2.01 | 47.1 | 0.029 | 1.21 | 945 / 2397 |
+| ss_cold | 2 MΩ | 2.60 | 57.7 | 0.100 | 1.33 | 807 / 2352 |
+| ss_cold | 200 MΩ | 2.01 | 46.2 | 0.114 | 2.69 | 949 / 2676 |
+| ff_hot | 2 MΩ | 2.86 | 64.6 | 0.028 | 0.62 | 754 / 1753 |
+| ff_hot | 200 MΩ | 2.01 | 48.3 | 0.029 | 1.25 | 972 / 2032 |
+
+With 200 MΩ the current into the pin is about 3.5 % lower and every row holds, with the bias settling within 972 ns against 1000 ns at ff_hot. With 2 MΩ the source puts 2.73 µA into the pin at tt, a third more, because the resistor conducts beside the current source, and every current of the SHA scales with it. The supply current then reads 61.0 µA at tt and 64.6 µA at ff_hot, over the 60 µA of idd_fast, while settling, CM and bias settling still hold. A source that leaks this much is outside the specification's iref (2 µA through 20 MΩ), and the datasheet gives iref as 2 µA into the pin.

@@ -61,47 +61,39 @@ blocks/sha.sym is the xschem symbol, with the ports in this order: inp inn outp 
 
 ## Electrical characteristics
 
-All figures are from `signoff run signoff/laosha.toml` on commit b624c0b on 2026-12-25 (run A), or from `signoff run signoff/ota_core.toml` on the same commit (run B), at the corners tt (typical, 3.3 V, 27 °C), ss_cold (ss, 3.0 V, -40 °C, wcs passives) and ff_hot (ff, 3.6 V, 125 °C, bcs passives), unless the row names another run. Min and max are over the three corners and typ is tt. The From column says what was simulated: "extracted" is the whole SHA with the OTA core extracted from its layout (capacitance only) and the other blocks as schematics, "schematic" a block bench on the schematic, and "model" the real-number model with parameters fitted at the same corner.
+All figures are from `signoff run signoff/laosha.toml` in the CI run of commit 63ba694 on 2026-12-26 (run A), or, for the model and the drawn core alone, from the CI run of commit 3a536a2 (run B), at the corners tt (typical, 3.3 V, 27 °C), ss_cold (ss, 3.0 V, -40 °C, wcs passives) and ff_hot (ff, 3.6 V, 125 °C, bcs passives), unless the row names another run. Min and max are over the three corners and typ is tt. The From column says what was simulated: "extracted" is the whole SHA with the OTA core extracted from its layout (capacitance only) and the other blocks as schematics, "schematic" a block bench on the schematic, and "model" the real-number model with parameters fitted at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Settling error, 380 ns into hold | 1 MS/s, 2 V differential step | 0.011 | 0.013 | 0.016 | mV | extracted |
-| Settling error, 3.5 µs into hold | 125 kS/s, 2 V differential step | 0.0029 | 0.0031 | 0.0034 | mV | extracted |
-| Settling error, 30 mismatch samples | tt and ss_cold, 1 MS/s / 125 kS/s | | | 0.085 / 0.0037 | mV | extracted |
-| Time to settle within 1 mV | 1 MS/s, 2 V step | 201 | 201 | 205 | ns | extracted |
-| Time to settle within 1 mV | 125 kS/s, 2 V step | 1104 | 1104 | 1186 | ns | extracted |
-| Overshoot per side while slewing | 1 MS/s / 125 kS/s, 2 V step | 70 / 30 | 75 / 33 | 80 / 37 | mV | extracted |
-| Open-loop DC gain, hold configuration | 1 MS/s bias | 75.7 | 78.9 | 79.8 | dB | extracted |
-| Open-loop DC gain, hold configuration | 125 kS/s bias | 80.9 | 83.8 | 83.8 | dB | extracted |
-| Loop crossover, differential | 1 MS/s / 125 kS/s | 10.0 / 1.64 | 11.4 / 2.00 | 12.2 / 2.30 | MHz | extracted |
-| Phase margin, differential loop | 1 MS/s / 125 kS/s | 85.9 / 84.8 | 86.9 / 85.3 | 88.9 / 85.9 | ° | extracted |
-| Phase margin, CM loop | 1 MS/s / 125 kS/s | 89.9 / 89.2 | 90.1 / 89.3 | 90.6 / 89.4 | ° | extracted |
-| Phase margin, drawn core alone | 1 MS/s bias, core bench | 85.9 | 86.9 | 88.9 | ° | extracted (run B) |
-| THD of the held output | 1 MS/s, 2 Vpp differential, 29/64 fs, 64 samples | -121.2 | -121.2 | -119.0 | dBc | extracted |
-| Gain error of the held tone | as THD | -0.025 | -0.019 | -0.019 | % | extracted |
-| Input-referred offset, sigma | tt, 30 fixed-seed mismatch samples, untrimmed | | 1.33 | | mV | extracted |
-| Held output CM from the 12th hold after enable or a speed change | both modes | | 0.91 | 1.66 | mV | extracted |
-| Static output CM error | 1 MS/s / 125 kS/s | -1.34 / -1.02 | -0.84 / -0.05 | -0.78 / +1.60 | mV | extracted |
-| Supply current, averaged over a period, iref excluded | 1 MS/s | 43.7 | 44.5 | 45.6 | µA | extracted |
-| Supply current, averaged over a period, iref excluded | 125 kS/s | 5.48 | 5.57 | 5.70 | µA | extracted |
-| Supply current, 3rd µs after en falls in a slew | clock running | 0.044 | 0.069 | 0.11 | µA | extracted |
-| Held differential noise, rms | 1 MS/s / 125 kS/s, .noise of the hold plus 2kT/(β·Cs) | 115 / 118 | 134 / 138 | 160 / 166 | µV | model fit (estimate) |
-| SNDR, 4096 samples, 1 V peak differential | 1 MS/s, 1861/4096 fs | 73.0 | 74.6 | 75.9 | dB | model |
-| Boosted slew rate, differential output | 1 MS/s / 125 kS/s | 18.5 / 2.26 | 20.7 / 2.72 | 22.7 / 3.29 | V/µs | model fit |
-| Plain slew rate, differential output | 1 MS/s / 125 kS/s | 6.7 / 0.81 | 7.4 / 0.91 | 8.0 / 1.08 | V/µs | model fit |
-| Model against transistors, settling error at 380 ns / 3.5 µs | difference | | 0.0092 / 0.000003 | 0.013 / 0.0000056 | mV | model |
-| Model against transistors, time to settle | 1 MS/s / 125 kS/s | -1.6 / -2.6 | +0.5 / -0.7 | +1.0 / 0.0 | % | model |
-| Boost at the ceiling, 30 mismatch samples | 1 MS/s / 125 kS/s | 19.3 / 1.93 | | | µA | schematic |
-| Enhancer current at rest against the sink, 30 samples | 1 MS/s / 125 kS/s | | | 0.059 / 0.35 | % | schematic |
+| Settling error, 380 ns into hold to p2e falling | 1 MS/s, 2 V differential step | 0.015 | 0.027 | 0.144 | mV | extracted |
+| Settling error, 3.5 µs into hold to p2e falling | 125 kS/s, 2 V differential step | 0.014 | 0.023 | 0.141 | mV | extracted |
+| Settling error, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 0.151 / 0.146 | mV | extracted |
+| Time to settle within 1 mV, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 237 / 1494 | ns | extracted |
+| Open-loop DC gain, hold configuration | 1 MS/s / 125 kS/s bias | 77.1 / 82.5 | 81.0 / 85.9 | 82.0 / 85.9 | dB | extracted |
+| Phase margin, differential loop | 1 MS/s / 125 kS/s | 85.5 / 85.0 | 86.3 / 85.5 | 87.8 / 86.0 | ° | extracted |
+| Phase margin, CM loop | 1 MS/s / 125 kS/s | 89.4 / 89.1 | 89.5 / 89.1 | 90.1 / 89.2 | ° | extracted |
+| THD of the held output | 1 MS/s, 2 Vpp differential, 29/64 fs, 64 samples | -117.7 | -117.7 | -88.5 | dBc | extracted |
+| Gain error of the held tone | as THD | -0.026 | -0.019 | -0.019 | % | extracted |
+| Input-referred offset, 30 fixed-seed mismatch samples at tt, untrimmed | mean / σ | | -0.29 / 1.89 | | mV | extracted |
+| Held output CM from the 12th period after enable or a speed change | both modes | | 1.20 | 1.42 | mV | extracted |
+| Static output CM error | 1 MS/s / 125 kS/s | -1.35 / -0.74 | -1.14 / -0.26 | -1.14 / +0.62 | mV | extracted |
+| Held output CM, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 8.94 / 7.46 | mV | extracted |
+| SAR's held value, the SHA's share: gain error | 18 levels over ±1 V, 1 MS/s | +0.004 | +0.030 | +0.066 | % | extracted |
+| SAR's held value, the SHA's share: residual after a straight line | as above | 0.026 | 0.086 | 0.145 | mV | extracted |
+| Largest voltage across two terminals of a MOS | enable, holds, speed change, power-down | 3.216 | 3.480 | 3.726 | V | extracted |
+| Supply current, averaged over a period, iref excluded | 1 MS/s / 125 kS/s | | 48.5 / 6.04 | | µA | extracted |
+| Supply current, 3rd µs after en falls in a slew | clock running | 0.28 | 0.35 | 0.44 | µA | extracted |
+| Boosted slew rate, differential output | 1 MS/s / 125 kS/s | 18.8 / 2.24 | 19.9 / 2.78 | 19.9 / 3.21 | V/µs | fit from the core's slew run |
 | Bootstrapped switch on-resistance | 1.0 to 2.0 V | 168 | 193 | 240 | Ω | schematic |
 | Ron·Cs variation over the input range | 1.0 to 2.0 V | 17.7 | 18.3 | 23.8 | ps | schematic |
-| Clock phase gaps | all four gaps | 3.73 | 3.73 | 4.87 | ns | schematic |
-| Bias within 1 % after enable | 1 MS/s / 125 kS/s | 690 / 2045 | 690 / 2289 | 707 / 2496 | ns | schematic |
-| OTA core area | drawn core | | 11 192 | | µm² | layout |
+| Clock phase gaps, smallest | all five gaps | 3.41 | 3.93 | 4.94 | ns | schematic |
+| Bias within 1 % after enable | 1 MS/s / 125 kS/s | 916 / 2040 | 916 / 2420 | 937 / 2713 | ns | schematic |
+| OTA core area | drawn core | | 11 529 | | µm² | layout |
+MODEL_TABLE
 
-The model rows are held by CI within 0.5 mV (settling error) and within 10 % (time to settle, error inside the slew). The noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench takes the held output's noise from .noise of the hold configuration and adds the sampled kT/C of both capacitors. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
+The offset's mean over the 30 samples is 0.8 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. We attribute the mean of -0.86 mV (3.6 standard errors) that the same 30 fixed draws gave at commit 0d9e5de to those draws on that sizing, since it fell to -0.29 mV with the resized core. We have not run a larger set. The largest device voltage exceeds vdd at every corner, at the bias's tail-sink cascode when en rises, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
 
-At the crossings of the specification's ranges (ss or ff devices at -40 °C and 125 °C with 3.0 V and 3.6 V, and ss with bcs or ff with wcs passives), settle_fast, loop_fast and the block benches meet every row, with a settling error of 0.021 mV and a time to settle of 240 ns at worst (ss_hot_lv) and a phase margin of 84.7° at least (ff_cold_hv). These are from `signoff sim sweeps/crossings.toml` on commit b739b6c (doc/crossings.md), extracted core for the whole SHA.
+The crossings of the specification's ranges are recorded in doc/crossings.md, from earlier commits named there.
 
 ## Timing
 

@@ -108,6 +108,10 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
 
   Any undershoot of a node held at vss reads above vdd here, so a strict bound needs those nodes to rest above vss by more than the coupling, which takes a static bias current. The first cut is kept and the figure stays listed in signoff/pending with its best value, 3.604 V.
 
+## Device voltages
+
+- **Stress line crossed in the whole SHA.** The stress bench reads every MOS terminal node of the SHA and judges the largest voltage across two terminals against the corner's vdd. After the delay cells of clkgen were mended (Clock generator), the CI run of commit 63ba694 reads 3.480 V (tt), 3.216 V (ss_cold) and 3.726 V (ff_hot), each across the bias's tail-sink cascode just after en rises, when its source node is kicked about 0.12 V below vss. Every clkgen device stays within 99 mV of vdd, the worst on the PMOS of the p2e NAND. The bootstrapped switches read 3.647 V at ff_hot in the whole SHA, against 3.607 V in their block bench, because the clock lines that drive them overshoot too. The mends so far are the CMFB preset to vbcm with the SAR's capacitors clamped (first hold after enable within 5 mV of vcm instead of 44 mV over vdd at ff_hot), the RC delay cells, and the p2e NAND with rdy on top of its stack, which took its stack node off vss (3.562 V at tt before, `signoff sim signoff/laosha.toml stress`, schematic). The bias's enable step has not been worked on, and both stress rows stay in signoff/pending.
+
 ## Whole SHA
 
 - **No operating point.** The bootstrap capacitor's top plate in sample and the CMFB capacitors have no DC path, and the full SHA did not converge from any preset that started in hold. Fix: every bench starts with en low, the state the circuit presets itself (clkgen at rest in p1, outputs and vctl at vcm), enables at 0.2 µs, and the simulator gives every node 1 TΩ to ground (rshunt). The settling, tone and offset benches measure from the third period after enable.
