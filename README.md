@@ -20,7 +20,7 @@ The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted
 
 ## Results
 
-The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fixed-seed mismatch samples where a row has them, from `signoff run signoff/laosha.toml` in the CI run of commit 63ba694 on 2026-12-26 (run A), except the model rows, which come from the CI run of commit 3a536a2 (run B). Run A ended SIGNOFF FAIL, because the model bench stopped on a duplicated element in its loop deck (mended in 3a536a2) and because four rows are not met. Those four stand in signoff/pending with their reasons and best figures, so the check ends SIGNOFF OPEN. The whole-SHA benches (settle, sar_view, loop, tone, offset, cm, stress, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the hold network as schematics, and are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the figures as minimum, typical and maximum.
+The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fixed-seed mismatch samples where a row has them, from `signoff run signoff/laosha.toml` in the CI run of commit 63ba694 on 2026-12-26 (run A), except the model rows, which come from the CI run of commit 3a536a2 (run B). Run A ended SIGNOFF FAIL, because the model bench stopped on a duplicated element in its loop deck (mended in 3a536a2) and because its unmet rows were not yet listed. Run B ended SIGNOFF FAIL as well, because the model bench stopped at ss_cold in its ladder fit and its rows were not yet listed. signoff/pending now lists every row that run B left open, with its reason and best figures; the check has not been run again with that list. The whole-SHA benches (settle, sar_view, loop, tone, offset, cm, stress, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the hold network as schematics, and are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the figures as minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -44,7 +44,17 @@ The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fi
 | cm_to_fast | ≤ 20 mV | 1.42 mV | ff_hot | extracted | cm_slow |
 | idd_fast | ≤ 60 µA | 48.5 µA | tt | extracted | settle_fast |
 | idd_slow | ≤ 10 µA | 6.04 µA | tt | extracted | settle_slow |
-MODEL_ROWS
+| model_fast | ≤ 0.5 mV | no value at ss_cold (pending); 0.026 mV at tt | tt | model against extracted | model |
+| model_slow | ≤ 0.5 mV | no value at ss_cold (pending); 0.023 mV at tt | tt | model against extracted | model |
+| sndr_model (stretch) | ≥ 70 dB | no value at ss_cold | | model | model |
+| model_t_settle_fast, _slow (own) | ±10 % | -2.4 %, -3.4 % (no value at ss_cold) | ff_hot | model against extracted | model |
+| model_slew_fast, _slow (own) | ±10 % | -3.2 %, +2.0 % (no value at ss_cold) | tt, ff_hot | model against extracted | model |
+| model_small_fast (own) | ±10 % | -5.9 % (no value at ss_cold) | tt | model against extracted | model |
+| model_small_slow (own, pending) | ±10 % | +21.7 % (no value at ss_cold) | tt | model against extracted | model |
+| model_random_held (own) | ±0.12 mV | +0.070 mV (no value at ss_cold) | ff_hot | model against extracted | model |
+| model_random_slew (own, pending) | ±5 % | -6.9 % (no value at ss_cold) | ff_hot | model against extracted | model |
+| model_boost_fast (own) | ≥ 18 V/µs | 18.8 V/µs | ss_cold | fit, extracted | model_slew |
+| model_boost_slow (own, pending) | ≥ 2.25 V/µs | 2.241 V/µs | ss_cold | fit, extracted | model_slew |
 | cm_static_fast (own) | ±5 mV | -1.35 mV | ff_hot | extracted | cm_slow |
 | cm_static_slow (own) | ±5 mV | -0.74 mV | ss_cold | extracted | cm_fast |
 | cm_held_fast (own) | ≤ 5 mV | 3.10 mV | ss_cold | extracted | settle_fast |

@@ -89,7 +89,10 @@ All figures are from `signoff run signoff/laosha.toml` in the CI run of commit 6
 | Clock phase gaps, smallest | all five gaps | 3.41 | 3.93 | 4.94 | ns | schematic |
 | Bias within 1 % after enable | 1 MS/s / 125 kS/s | 916 / 2040 | 916 / 2420 | 937 / 2713 | ns | schematic |
 | OTA core area | drawn core | | 11 529 | | µm² | layout |
-MODEL_TABLE
+| Model against transistors, settling error at 380 ns / 3.5 µs | tt and ff_hot, run B | | 0.026 / 0.023 | 0.026 / 0.023 | mV | model |
+| Model against transistors, time to settle | 1 MS/s / 125 kS/s, tt and ff_hot, run B | -2.4 / -3.4 | -1.4 / -2.6 | -1.4 / -2.6 | % | model |
+
+At ss_cold the model bench of run B stopped in its ladder fit, because one small step did not decay steadily from 20 mV to 1.5 mV, so the model has no figures there, and the model rows stand in signoff/pending. The noise and SNDR figures of the model are not given for this reason.
 
 The offset's mean over the 30 samples is 0.8 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. We attribute the mean of -0.86 mV (3.6 standard errors) that the same 30 fixed draws gave at commit 0d9e5de to those draws on that sizing, since it fell to -0.29 mV with the resized core. We have not run a larger set. The largest device voltage exceeds vdd at every corner, at the bias's tail-sink cascode when en rises, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
 

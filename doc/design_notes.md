@@ -147,6 +147,9 @@ The model bench fits its parameters from three block runs at the corner it is gi
 - **Compiled model kept old parameters.** The model was compiled only when no binary existed, so a rerun in a kept folder used the old parameters (the SNDR sweep read 53.36 dB for 150 µV of noise where 1500 µV had run, DR43). Fix: every parameter write compiles the model again, and a test builds twice in one folder at 150 µV and 1500 µV and sees the 20 dB change.
 - **Operating point with rdy low.** The .ac analysis takes an operating point of its own with en high, and clkgen's two flip-flops settled with rdy low at tt, so the loop deck sat in p1 and read a loop gain below one. Fix: the slave nodes are pulled low at time zero only, in the model bench's loop deck and in benches/loop.inc.
 
+- **Ladder fit stops at ss_cold after the output capacitors.** In the CI run of commit 3a536a2 (extracted core) the model bench stopped at ss_cold with "the hold at 9.511e-06 s does not decay steadily from 20 mV to 1.5 mV", so every model row has no value there. At tt model_small_slow reads +21.7 %: after 0.2 V steps at 125 kS/s the model settles later than the transistors. Both came with the 0.5 pF output capacitors and the 3.5 % larger tail, which the fit has not been revised for. The model rows stand in signoff/pending with their figures at tt and ff_hot.
+- **Duplicated ready tie.** Once benches/loop.inc tied clkgen's flip-flops itself, the model bench's own tie repeated the element names and its loop deck stopped at every corner (CI run of commit 63ba694). Fix: the model bench uses the tie of loop.inc alone.
+
 ## Planted faults
 
 - **Enhancer fault that no row caught.** The slip must move a figure of the model. A gate of a top boost on the other side's sense node cannot be drawn by the layout script without its gate track running over the other one, which shorts the two sense nodes, so it would not be the same slip in schematic and layout. Top boosts drawn with one finger instead of two moved the fitted boosted rate only from 21.1 to 18.3 V/µs at tt, still above the 18 V/µs of model_boost_fast, and shortened the transistors' settling (190 ns against 201 ns), because the smaller boost overshoots less (`signoff sim signoff/laosha.toml model --corner tt` on a patched copy, extracted core). Kept: both enhancer diodes at 8 µm, which halves every boost ratio and gives 13.1 to 16.6 V/µs.
