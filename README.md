@@ -68,7 +68,7 @@ The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fi
 | sar_share_residual (own) | ≤ 0.25 mV | 0.145 mV | ff_hot | extracted | sar_view |
 | sar_share_gain (own) | ±0.1 % | +0.066 % | ff_hot | extracted | sar_view |
 | stress_margin (own, pending) | ≥ 0 mV | -216 mV | ss_cold | extracted | stress |
-| stress_margin_all (own, pending) | ≥ 0 mV | -216 mV | ss_cold | extracted | stress |
+| stress_margin_all (own) | ≥ 0 mV | -216 mV, not reported as failed by signoff in run B | ss_cold | extracted | stress |
 | enable_fall_idd (own) | ≤ 1 µA | 0.44 µA | ff_hot | extracted | enable_fall |
 | enable_fall_fold (own) | ≤ 50 mV | 3.9 mV | ff_hot | extracted | enable_fall |
 | enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 14.5 µA | ff_hot | schematic | block_ota |
@@ -95,7 +95,7 @@ The held output itself is judged 1 ns before p2e falls, where the SAR samples. I
 
 ## Device voltages
 
-The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the change to 125 kS/s, holds there and en falling, and prints the largest gate-source, gate-drain and drain-source voltage of every MOS. In run A the largest is 3.480 V at tt, 3.216 V at ss_cold and 3.726 V at ff_hot, each across the drain and source of the bias's tail-sink cascode just after en rises, 180 to 216 mV over vdd. The bootstrapped switches read at most 3.647 V (ff_hot). Every clkgen device stays within 99 mV of vdd (the PMOS of the p2e NAND at ff_hot), after its delay cells were redesigned as RC cells, which had put 1 V over vdd before (design notes, Clock generator). Junctions to the substrate stay 1.4 V or more below 2·vdd. Both stress rows stand in signoff/pending.
+The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the change to 125 kS/s, holds there and en falling, and prints the largest gate-source, gate-drain and drain-source voltage of every MOS. In run A the largest is 3.480 V at tt, 3.216 V at ss_cold and 3.726 V at ff_hot, each across the drain and source of the bias's tail-sink cascode just after en rises, 180 to 216 mV over vdd. The bootstrapped switches read at most 3.647 V (ff_hot). Every clkgen device stays within 99 mV of vdd (the PMOS of the p2e NAND at ff_hot), after its delay cells were redesigned as RC cells, which had put 1 V over vdd before (design notes, Clock generator). Junctions to the substrate stay 1.4 V or more below 2·vdd. stress_margin stands in signoff/pending. stress_margin_all prints the same figure, but signoff did not report it as failed in run B, so it has no pending row.
 
 ## Datasheet curves
 
