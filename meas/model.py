@@ -572,6 +572,16 @@ def run_blocks(place, mode, header, netlist):
     return cpu
 
 
+def slew_holds(place, timing, vdd):
+    """Every hold of the slew run in place, and its full-scale steps before the ladder."""
+    wave = Transient(os.path.join(place, "slew.txt"))
+    every = read_holds(wave, "v(p2)", vdd)
+    full_scale = [hold for hold in every if timing["start"] <= hold.start < timing["ladder"]]
+    if {hold.direction for hold in full_scale} != {1.0, -1.0} or any(abs(hold.step) < 1.5 for hold in full_scale):
+        raise MeasureError(f"{wave.path}: needs full-scale steps both ways from {timing['start']:.4g} s")
+    return every, full_scale
+
+
 def slew_rates(folder, header, netlist, vdd):
     """Plain and boosted slew rates of both modes from the core's slew runs alone."""
     figures = {}
@@ -579,10 +589,7 @@ def slew_rates(folder, header, netlist, vdd):
         place = os.path.join(folder, mode)
         cpu = {}
         simulate(place, "slew", spice_deck(f"benches/model/slew_{mode}.sp", header, netlist), cpu)
-        wave = Transient(os.path.join(place, "slew.txt"))
-        full_scale = [hold for hold in read_holds(wave, "v(p2)", vdd) if timing["start"] <= hold.start < timing["ladder"]]
-        if {hold.direction for hold in full_scale} != {1.0, -1.0} or any(abs(hold.step) < 1.5 for hold in full_scale):
-            raise MeasureError(f"{wave.path}: needs full-scale steps both ways from {timing['start']:.4g} s")
+        _, full_scale = slew_holds(place, timing, vdd)
         fit = slew_fit(full_scale, timing["period"])
         figures[f"sr_plain_v_us_{mode}"] = fit["sr_plain_v_us"]
         figures[f"sr_boost_v_us_{mode}"] = fit["sr_boost_v_us"]
@@ -593,11 +600,7 @@ def slew_rates(folder, header, netlist, vdd):
 def block_fits(place, timing, vdd, temperature):
     sweeps = [Sweep(os.path.join(place, f"loop_{name}.txt")) for name in ("dm_v", "dm_i", "cm_v", "cm_i")]
     fit = loop_fit(*sweeps)
-    wave = Transient(os.path.join(place, "slew.txt"))
-    every = read_holds(wave, "v(p2)", vdd)
-    full_scale = [hold for hold in every if timing["start"] <= hold.start < timing["ladder"]]
-    if {hold.direction for hold in full_scale} != {1.0, -1.0} or any(abs(hold.step) < 1.5 for hold in full_scale):
-        raise MeasureError(f"{wave.path}: needs full-scale steps both ways from {timing['start']:.4g} s")
+    every, full_scale = slew_holds(place, timing, vdd)
     fit.update(slew_fit(full_scale, timing["period"]))
     ladder = [hold for hold in every if hold.start >= timing["ladder"]]
     fit.update(ladder_fit(ladder, 1e6 * fit["sr_plain_v_us"], timing["period"] / 1e-6))
