@@ -54,11 +54,10 @@ Vhc hc hc1 dc 0
 Rhc hc vctl 1G
 
 .control
-* The operating point is taken at the end of p1 twelve periods after enable,
-* when the switched-capacitor CMFB has brought the output common mode from its
-* preset to its steady state (the CM rows are judged from the 12th period too).
-* Three periods after enable, at ff_hot, the common mode still stood 0.42 V high
-* and the operating point of the hold configuration was not the circuit's.
+* The operating point is taken at the end of p1 five periods after enable. With
+* the CMFB preset to vbcm, every figure at ff_hot in both modes was the same as
+* twelve periods after enable to the printed digit, and the sampled CM within
+* 0.1 mV of it. Before the preset, three periods left the CM 0.42 V high.
 set wr_singlescale
 set wr_vecnames
 save v(xp) v(xn) v(bp) v(bn) v(vctl) v(outp) v(outn) v(xgp) v(xgn) v(vtop) i(vinjp) i(vinjn) i(vinjc)
