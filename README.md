@@ -99,19 +99,19 @@ The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the
 
 ## Datasheet curves
 
-`make plots` on commit b624c0b ran settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt, all on the extracted core, and drew the three plots below. Each plot names its run in its title. doc/datasheet.md collects them with the tone, the step-size sweep and the layout.
+`make plots` on commit f26c787 ran settle_fast and loop_fast at tt, ss_cold and ff_hot and cm_fast at tt, all on the extracted core, and drew the three plots below. Each plot names its run in its title. doc/datasheet.md collects them with the tone, the step-size sweep and the layout.
 
 ![Settling at three corners](doc/settle.png)
 
-The settling plot shows the last rising full-scale hold of settle_fast from p2 rising. The error against the hold's own final value falls below 1 mV after 201 ns (tt), 205 ns (ss_cold) and 204 ns (ff_hot), and reads 0.012 mV, 0.016 mV and 0.011 mV at 380 ns.
+The settling plot shows the last rising full-scale hold of settle_fast from p2 rising. The error against the hold's own final value falls below 1 mV after 215 ns (tt), 218 ns (ss_cold) and 226 ns (ff_hot), and reads 0.027 mV, 0.145 mV and 0.009 mV at 380 ns.
 
 ![Loop gain at three corners](doc/loop.png)
 
-The loop plot is the differential loop gain in the hold configuration, from the Middlebrook injection of loop_fast. It crosses 0 dB at 11.4 MHz (tt), 12.2 MHz (ss_cold) and 10.0 MHz (ff_hot), with 86.9°, 88.9° and 85.9° of phase margin.
+The loop plot is the differential loop gain in the hold configuration, from the Middlebrook injection of loop_fast. It crosses 0 dB at 9.36 MHz (tt), 9.97 MHz (ss_cold) and 8.26 MHz (ff_hot), with 86.3°, 87.8° and 85.5° of phase margin.
 
 ![Held output CM at tt](doc/cm.png)
 
-The CM plot gives the held output CM against vcm at the end of every hold of cm_fast, after en rises at 1 MS/s and after the change to 125 kS/s. The CM rows read from the 12th hold on (shaded). The first hold after enable stands 972 mV above vcm, and every hold from the 4th on is within 20 mV (4.2 mV). After the change every hold from the 3rd on is within 20 mV (6.0 mV). From the 12th hold on the worst is 0.91 mV after enable and 0.05 mV after the change.
+The CM plot gives the held output CM against vcm at the end of every hold of cm_fast, after en rises at 1 MS/s and after the change to 125 kS/s. The CM rows read from the 12th hold on (shaded). Because the outputs and the CMFB output are preset to vcm and vbcm until rdy, the first hold after enable stands 3.6 mV below vcm and every later one is within 1.6 mV. After the change the first hold stands 117 mV above vcm, the second 19 mV, and every hold from the 3rd on is within 3 mV. From the 12th hold on the worst is 1.20 mV after enable and 0.26 mV after the change.
 
 ## Drawn core
 
@@ -123,7 +123,7 @@ The plot is rendered from the built GDS by `make plot`. `make rules` runs layout
 
 ![Held tone at tt](doc/tone_tt.png)
 
-The tone plot is from the extracted core at tt, made by `make tone` on commit b624c0b on 2026-12-25 (THD -121.2 dBc, gain error -0.019 %).
+The tone plot is from the extracted core at tt, made by `make tone` on commit f26c787 on 2026-12-26 (THD -117.8 dBc, gain error -0.019 %).
 
 ## Symbol
 

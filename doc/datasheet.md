@@ -102,7 +102,7 @@ The crossings of the specification's ranges are recorded in doc/crossings.md, fr
 
 clk high is the sample phase p1. p1e opens the top plates at least 2 ns before p1 opens the bootstrapped switches, so the falling edge of p1e is the sampling instant. p2 rises at least 2 ns after p1 falls, and p2e rises with p2 or about 1 ns after it. In hold the flip switches and the SAR's switch close. The SAR takes the held value on the falling edge of p2e, which comes at least 2 ns before p2 opens the flip switches, so the SHA's loop is still closed while the SAR's switch opens. p2eb crosses mid-rail together with p2e, so both devices of a transmission-gate switch open together. While rdy is low, in power-down and for one to two periods after en rises, clkgen rests in p1, the outputs are clamped to vcm and p2e is high, so the SAR's capacitors are held at vcm too. The fall of p2e when rdy rises is a sample of vcm that the SAR should discard. The SAR capacitor holds the previous sample when p2 rises, so a full-scale change reaches the load as a 2 V differential step.
 
-With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. After en rises, or after speed changes together with the clock, the held output CM is within 20 mV of vcm by the fourth hold (cm_fast at tt, `make plots` on commit b624c0b, extracted core).
+With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. After en rises, or after speed changes together with the clock, the held output CM is within 20 mV of vcm from the first hold after enable (3.6 mV) and from the second hold after the speed change (19 mV), and within 3 mV from the third (cm_fast at tt, `make plots` on commit f26c787, extracted core).
 
 ## Curves
 
@@ -110,19 +110,19 @@ Each plot names its run in its title.
 
 ![Settling at three corners](settle.png)
 
-The last rising full-scale hold of settle_fast at tt, ss_cold and ff_hot, from p2 rising, with the error against the hold's own final value on a log scale (`make plots` on commit b624c0b, extracted core). The error falls below 1 mV after 201 ns, 205 ns and 204 ns.
+The last rising full-scale hold of settle_fast at tt, ss_cold and ff_hot, from p2 rising, with the error against the hold's own final value on a log scale (`make plots` on commit f26c787, extracted core). The error falls below 1 mV after 215 ns, 218 ns and 226 ns.
 
 ![Held tone at tt](tone_tt.png)
 
-The 64 held samples of the 29/64 fs tone at tt and their spectrum (`make tone` on commit b624c0b, extracted core): THD -121.2 dBc, gain error -0.019 %.
+The 64 held samples of the 29/64 fs tone at tt and their spectrum (`make tone` on commit f26c787, extracted core): THD -117.8 dBc, gain error -0.019 %.
 
 ![Loop gain at three corners](loop.png)
 
-The differential loop gain in the hold configuration, with the load, at the operating point of the end of the sample phase (`make plots` on commit b624c0b, extracted core).
+The differential loop gain in the hold configuration, with the load, at the operating point of the end of the sample phase (`make plots` on commit f26c787, extracted core).
 
 ![Held output CM at tt](cm.png)
 
-The held output CM at the end of every hold after en rises at 1 MS/s and after the change to 125 kS/s, at tt (`make plots` on commit b624c0b, extracted core). Every hold from the 4th after enable and from the 3rd after the change is within 20 mV of vcm.
+The held output CM at the end of every hold after en rises at 1 MS/s and after the change to 125 kS/s, at tt (`make plots` on commit f26c787, extracted core). Every hold after enable and every hold from the 2nd after the change is within 20 mV of vcm.
 
 ![Settling against step size](step_sweep.png)
 
