@@ -66,11 +66,13 @@
 .save v(p2eb)
 .save v(p2e)
 .save v(xdut.enb)
+.save v(xdut.xbias.en_top)
 .save v(xdut.xbias.en_b)
 .save v(xdut.xbias.speed_b)
-.save v(speed)
+.save v(xdut.xbias.speed_slow)
 .save v(xdut.xbias.ref_top)
 .save v(iref)
+.save v(speed)
 .save v(xdut.xbias.trim)
 .save v(xdut.xbias.ref_drain)
 .save v(xdut.xbias.ref_gate)
@@ -80,6 +82,7 @@
 .save v(xdut.vbnc)
 .save v(xdut.xbias.tail_drain)
 .save v(xdut.vbp)
+.save v(xdut.xbias.en_slow)
 .save v(xdut.xbias.stack_drain)
 .save v(xdut.vbpc)
 .save v(xdut.xbias.split)
