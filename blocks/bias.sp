@@ -5,8 +5,9 @@
 * the inverter output by about 12 mV through its gate-drain capacitance, and from a
 * rail-to-rail output that kick crossed vdd on the clamp gates.
 Xen_inv_p en_top en vdd vdd sg13_hv_pmos w=2u l=0.45u ; minimum length, drives switch gates only
-Xen_inv_level en_top en_top en_b vss sg13_hv_nmos w=2u l=0.45u ; diode, en_b high near 2.4 V
+Xen_inv_level en_top en_top en_b vss sg13_hv_nmos w=2u l=0.45u ; diode, en_b high near 2.65 V at tt
 Xen_inv_n en_b en vss vss sg13_hv_nmos w=1u l=0.45u ; half the PMOS width for a midrail threshold
+
 * The speed inverter sees a 20 ns edge, and its NMOS holds speed_b at vss while
 * ref_gate dips at enable. Both kicks had taken speed_b 4 mV below vss.
 Xspeed_res speed speed_slow vss rppd w=0.5u l=195u ; 100 kOhm
@@ -31,7 +32,7 @@ Xtrim_short ref_top speed trim vss sg13_hv_nmos w=4u l=0.45u ; about 0.5 kOhm ag
 Xres_ref trim ref_gate vss rppd w=0.5u l=255u ; 131 kOhm, rppd for its 10 % spread, fold node at or below 0.31 V with ff devices and wcs resistors
 Xref ref_drain ref_gate vss vss sg13_hv_nmos w=6.225u l=3u ; OTA sink density at 2.08 uA, which includes the current in the source's 20 MOhm
 Xref_cascode ref_gate ref_top ref_drain vss sg13_hv_nmos w=4u l=1u ; OTA cascode density
-Xref_extra extra_drain ref_gate vss vss sg13_hv_nmos w=41.4u l=3u ng=7 ; 6.65 more units, so every current at 125 kS/s is 4.7 % above an eighth for the boost rate with the output capacitors
+Xref_extra extra_drain ref_gate vss vss sg13_hv_nmos w=41.4u l=3u ng=7 ; 6.65 more units, 4.7 % more current at 125 kS/s than seven gave, for the boost rate with the output capacitors
 Xref_extra_cascode extra_top ref_top extra_drain vss sg13_hv_nmos w=26.6u l=1u ng=7 ; as Xref_extra
 Xextra_switch ref_gate speed_b extra_top vss sg13_hv_nmos w=2u l=0.45u ; drop under 2 mV at 1.8 uA
 
@@ -50,7 +51,7 @@ Xclamp_vbnc vbnc en_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum, holds a gate 
 Xtail_sink tail_drain vbn vss vss sg13_hv_nmos w=24u l=3u ng=4 ; 8 uA at 1 MS/s, four units so that the spare tail current spreads less
 Xtail_sink_cascode vbp ref_top tail_drain vss sg13_hv_nmos w=16u l=1u ng=4 ; holds the sink drain at the fold voltage
 Xtail_replica vbp vbp vdd vdd sg13_hv_pmos w=15.3u l=2u ng=4 ; 4/9 of the tail less 4.5 %, 3.5 % more tail and about 15 % more spare current than at 15.84u, for the boost ceiling with the 0.5 pF output capacitors
-Xclamp_vbp vbp en_slow vdd vdd sg13_hv_pmos w=4u l=0.45u ; 4 um, holds vbp within 0.1 mV of vdd against the clock edges in power-down
+Xclamp_vbp vbp en_slow vdd vdd sg13_hv_pmos w=4u l=0.45u ; 4 um, holds vbp within 0.2 mV of vdd against the clock edges in power-down
 
 * TOP SOURCE BRANCH
 * The replica of the top source and its cascode, whose gate is vbcm, sits in ota_core

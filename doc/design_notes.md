@@ -72,6 +72,15 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **Top boost starved by the wider top sources.** In weak inversion the top sources raised vbcm and vbpc and left their drains 0.17 to 0.2 V below vdd, so at ff_hot the top boost gave 10.5 µA and the stage slewed 13.7 µA up against 31 µA down with 160 mV of overshoot. Fix: stack resistors from 277 µm to 400 µm, for a 16.4 µA boost and 73.5 mV of overshoot (settle_fast, schematic, commit d01b654).
 - **CMFB preset to vbcm, but the SAR's capacitors dumped their charge.** With vctl tied to vbcm until rdy, vctl equals vbcm (3.078 V at ff_hot) when rdy releases. The SAR's capacitors were never preset and started at 3.37 V at ff_hot, so the first p2e kicked vctl to 4.075 V, and the first held CM stood +254 mV (1 MS/s) and +614 mV (125 kS/s) at ff_hot (cm_fast and cm_slow, schematic, commit 8e78853). Fix: p2e is high while rdy is low, so the output clamps hold the SAR's capacitors at vcm with the outputs. The first held CM then reads -4.6 mV at ff_hot (cm_fast, schematic, before commit 63ba694) and -3.7 mV at 125 kS/s (cm_slow).
 - **Boost rates below their rows with the output capacitors.** The 0.5 pF on each output slowed the boosted slew to 16.7 V/µs (1 MS/s) and 2.06 V/µs (125 kS/s) at ss_cold against 18 and 2.25 V/µs (`signoff sim signoff/laosha.toml model_slew --corner ss_cold`, schematic). Fix: the tail replica 4.5 % narrower, so the tail carries 3.5 % more and the spare current that sets the boost ceiling about 15 % more, which gives 19.5 and 2.41 V/µs. The top sources then carry 6 % less, which moved the held CM to 4.5 mV at ff_hot, so the replica's feed in bias is 6 % smaller as well (0.86 mV at ff_hot, settle_fast, schematic, commit 63ba694).
+- **Slow boost rate still short on the extracted core.** The CI run of commit 63ba694 read model_boost_slow at 2.241 V/µs at ss_cold against 2.25 V/µs, and `signoff sim signoff/laosha.toml model_slew --corner ss_cold --samples 0` on commit 350f025 (extracted core) gives 2.2411 V/µs, with 18.80 V/µs at 1 MS/s. Those figures already include the two attempts of the entry above, the tail replica 4.5 % narrower and the replica feed 6 % smaller. The third attempt raises every current at 125 kS/s alike. The extra reference units of the bias are 6.65 units wide instead of seven, so the slow currents are 4.7 % larger, while the ratios between the branches, and with them the held CM, stay as they were. The boost ceiling follows the spare tail current. On commit 8f9edde the same command gives:
+
+  | Corner | sr_boost_v_us_fast | sr_boost_v_us_slow |
+  |---|---|---|
+  | tt | 19.98 | 2.914 |
+  | ss_cold | 18.90 | 2.345 |
+  | ff_hot | 19.23 | 3.374 |
+
+  On the same commit settle_slow gives idd_ua of 6.27 µA and cm_held_mv of 0.28 mV at tt and 0.74 mV at ss_cold, and block_bias gives i_tail_ua_slow of 2.440 µA against 2.331 µA at tt. block_ota on 30 samples at tt gives 3.55 µA on the worst enhancer_on_slow sample and 0.0013 % in quiescent_boost_slow.
 
 ## Drawn core
 
@@ -110,7 +119,21 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
 
 ## Device voltages
 
-- **Stress line crossed in the whole SHA.** The stress bench reads every MOS terminal node of the SHA and judges the largest voltage across two terminals against the corner's vdd. After the delay cells of clkgen were mended (Clock generator), the CI run of commit 63ba694 reads 3.480 V (tt), 3.216 V (ss_cold) and 3.726 V (ff_hot), each across the bias's tail-sink cascode just after en rises, when its source node is kicked about 0.12 V below vss. Every clkgen device stays within 99 mV of vdd, the worst on the PMOS of the p2e NAND. The bootstrapped switches read 3.647 V at ff_hot in the whole SHA, against 3.607 V in their block bench, because the clock lines that drive them overshoot too. The mends so far are the CMFB preset to vbcm with the SAR's capacitors clamped (first hold after enable within 5 mV of vcm instead of 44 mV over vdd at ff_hot), the RC delay cells, and the p2e NAND with rdy on top of its stack, which took its stack node off vss (3.562 V at tt before, `signoff sim signoff/laosha.toml stress`, schematic). The bias's enable step has not been worked on, and both stress rows stay in signoff/pending.
+- **Stress line crossed in the whole SHA.** The stress bench reads every MOS terminal node of the SHA and judges the largest voltage across two terminals against the corner's vdd. After the delay cells of clkgen were mended (Clock generator), the CI run of commit 63ba694 reads 3.480 V (tt), 3.216 V (ss_cold) and 3.726 V (ff_hot), each across the bias's tail-sink cascode just after en rises, when its source node is kicked about 0.12 V below vss. Every clkgen device stays within 99 mV of vdd, the worst on the PMOS of the p2e NAND. The bootstrapped switches read 3.647 V at ff_hot in the whole SHA, against 3.607 V in their block bench, because the clock lines that drive them overshoot too. The mends so far are the CMFB preset to vbcm with the SAR's capacitors clamped (first hold after enable within 5 mV of vcm instead of 44 mV over vdd at ff_hot), the RC delay cells, and the p2e NAND with rdy on top of its stack, which took its stack node off vss (3.562 V at tt before, `signoff sim signoff/laosha.toml stress`, schematic). The bias's enable step is mended in the next entry, and both stress rows stay in signoff/pending.
+- **Bias cascodes across more than vdd at enable.** The sinks of the tail and stack branches of the bias had their gates on ref_gate, so they stayed on in power-down and held their drains at vss, under cascodes whose drains (vbp and vbpc) were clamped to vdd. When en rises, vbn and vbnc take their charge from ref_gate and ref_top, which fall by 0.32 V and 0.61 V within 2 ns at tt. A sink in triode has half of its channel capacitance on its drain, so both drains followed the gate to 0.167 V below vss, and the tail cascode read 3.480 V (`signoff sim signoff/laosha.toml stress --corner tt --samples 0` on commit 350f025, extracted core). The same edge lifted en_b 12 mV over vdd through the inverter's gate-drain capacitance, and the clamp gates lifted vbp 14 mV and vbcm 6 mV over vdd. The CMFB nodes tied to vbcm carried this into the core (3.311 V on the NMOS of the vbcm refresh switch). The fix is in bias alone:
+  - Both bias sinks have their gates on vbn and both cascodes theirs on ref_top. The sinks are off in power-down and the cascodes hold the sink drains near 0.69 V (tt), and the dip of ref_top at enable leaves them above 0.6 V. Neither pass switch carries DC, so the operating point does not change.
+  - The PMOS clamps of vbp, vbpc and vbcm take en through 200 kΩ and 0.49 pF. They open about 150 ns after en rises, when the sinks already draw current and pull the three nodes down, and they close after vbn and vbnc are at vss when en falls.
+  - en_b is pulled up through an NMOS diode and rests near 2.65 V (tt), so the en edge cannot kick it over vdd.
+  - The speed inverter takes speed through 100 kΩ and 200 fF and has a 4 µm NMOS. The speed edge had pulled speed_b 4.3 mV below vss.
+
+  Attempts, each by `signoff sim signoff/laosha.toml stress --corner tt --samples 0` on a working copy of commit 350f025 (extracted core, bias on the schematic), with the largest voltage on a bias device:
+  1. Sinks on vbn, cascodes on ref_top, the clamp RC at 100 ns and the en_b diode. 3.3044 V on the speed inverter at the speed change and 3.3012 V from speed_b at enable. No node of the tail or stack branch left the rails.
+  2. The clamp RC at 30 ns. vbp rose 3.9 mV over vdd as its clamp opened, because the tail branch did not yet draw current, and the bias settled no faster. Dropped.
+  3. The first attempt with 4 µm clamps and the speed inverter behind its RC, kept (commit 8f9edde). 3.30028 V at tt, 3.00041 V at ss_cold and 3.60027 V at ff_hot, the last two by the same command with `--corner ss_cold` and `--corner ff_hot`.
+  4. 8 µm clamps and 200 fF on speed_b. 3.00041 V at ss_cold, now from vbpc as its wider clamp opened. Dropped.
+
+  The bias now stays within 0.41 mV of vdd at every corner. What is left is speed_b, which ref_gate pulls 0.27 mV below vss at enable through the extra-unit switch, the clock edges that reach vbp and vbcm through the core in power-down (0.2 mV), and about 0.03 mV where the en edge lifts the internal vdd over the corner's supply through its 1 Ω while a control pin stays at the rail. The cost is settling. block_bias gives t_settle_all_ns_fast of 971 ns (tt), 986 ns (ss_cold) and 988 ns (ff_hot) against the 1000 ns row, where commit 350f025 gave 928 ns and 937 ns at ss_cold and ff_hot, because the bias sinks now charge from iref together with the OTA sinks (`signoff sim signoff/laosha.toml block_bias --corner tt,ss_cold,ff_hot --samples 0`, schematic).
+- **Replica drain of vbcm below vss at ss_cold.** With the bias mended, stress at ss_cold reads 3.147 V across the replica top source in ota_core, 0.93 µs after enable. The node between that replica and its cascode floats near vss in power-down, and vbcm couples it to -0.147 V as it falls, before the replica conducts. The bias of commit 350f025 gives the same 3.147 V (`signoff sim signoff/laosha.toml stress --corner ss_cold --samples 0`, extracted core), where the tail cascode's 3.216 V had hidden it. On commit 8f9edde the stress margins are -86.3 mV at tt and -98.7 mV at ff_hot, both set by the p2 driver in clkgen, and -147.3 mV at ss_cold, set by this replica. The bootstrapped switches read 3.360 V, 3.062 V and 3.648 V.
 
 ## Whole SHA
 
@@ -160,5 +183,7 @@ The model bench fits its parameters from three block runs at the corner it is gi
 - **Folding node out of range.** The first reference resistor put the folding node at 0.357 V at ss_cold and 25 mV lower at 125 kS/s than at 1 MS/s. Fix: a shorter resistor plus a segment that is shorted at 1 MS/s. The resistors were shortened again when the OTA cascodes grew to 20 µm.
 - **Currents 5 % high.** The 20 MΩ across the iref source adds 0.06 to 0.09 µA. Fix: the reference unit is 4 % wider than the mirror units.
 - **PMOS resistor ratio.** The resistor that sets the top-source drain must be 10.2 times larger at 125 kS/s, not 8, because the cascode needs 80 mV more source-gate voltage than the top source in weak inversion.
+- **Slow boost rate short of its row.** The boosted slew at 125 kS/s read 2.241 V/µs at ss_cold against 2.25 V/µs (Common-mode feedback). Fix: the extra reference units are 6.65 units wide instead of seven, so the slow currents are 1/7.62 of the fast ones rather than an eighth (i_tail_ua of 18.60 µA and 2.440 µA, `signoff sim signoff/laosha.toml block_bias --corner tt --samples 0` on commit 8f9edde).
+- **Outputs released out of order at enable.** The bias's own sinks pulled their drains below vss under the clamped PMOS outputs. The order in which the outputs are now released is given under Device voltages.
 
-The figures of this section come from the block benches of the first cut, on the schematic: `signoff sim signoff/laosha.toml block_bias` for currents and settling, and `block_ota` for the folding-node voltage, at tt unless a corner is named.
+Unless an entry names its run, the figures of this section come from the block benches of the first cut, on the schematic: `signoff sim signoff/laosha.toml block_bias` for currents and settling, and `block_ota` for the folding-node voltage, at tt unless a corner is named.
