@@ -44,7 +44,7 @@ set rows {
         {Mrn   nmos 8   1 1  14.86 vss    driven driven}
         {Mbn   nmos 16  1 2  17.14 foldp  driven vss}
         {Dn3b  nmos 16  1 1  20.80 vss    vss    vss}}}
-    N4 {gap 4.6 tie vss sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55 foldp 6.35 foldn 6.35}
+    N4 {gap 4.6 tie vss sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 replica 3.95 vcm 4.75 vbcm 5.55 foldp 6.35 foldn 6.35}
         gate {enb -0.9 p1e -1.7 p2 -2.5 p2b -3.3 rdyb -4.1} devices {
         {Ndtn nmos 0.5 0.5 1 -12.68 vtn  p2b vtn}
         {Mzp  nmos 1 0.5 1 -10.68 foldp enb vss}
@@ -56,7 +56,8 @@ set rows {
         {Nrp1 nmos 1 0.5 1   5.50 vcm   p2  rp}
         {Nrp2 nmos 1 0.5 1   7.50 vbcm  p2  vtp}
         {Mzn  nmos 1 0.5 1   9.50 vss   enb foldn}
-        {Ndtp nmos 0.5 0.5 1 11.50 vtp  p2b vtp}}}
+        {Ndtp nmos 0.5 0.5 1 11.50 vtp  p2b vtp}
+        {Mpark nmos 0.5 0.5 1 13.50 replica enb vbcm}}}
     P1 {gap 10.4 tie vdd sd {outn 1.55 outp 1.55 rn 2.35 rp 2.35 vtn 3.15 vtp 3.15 vctl 3.95 vcm 4.75 vbcm 5.55}
         gate {rdy -0.9 p1eb -1.7 p2b -2.5 p2 -3.3 p1e -4.1} devices {
         {Pdtn pmos 0.5 0.5 1 -12.68 vtn  p2   vtn}
