@@ -97,6 +97,7 @@ The figures of this section are from the cm_fast, cm_slow and loop benches on th
 - **Fault patch context moved.** With the dead zone added to the tail row, the input-pair fault patch applied only with an offset of 9 lines and a fuzz of 2 (`patch --dry-run -p1`), because the tail row is part of its context. The patch was regenerated against the new script with the same swap, and the run below catches it in LVS.
 - **Circuit fault without effect on the drawn core.** Once the whole-SHA benches simulated the extracted core, the planted CMFB fault (a dummy on vctl clocked in phase with its switch) changed only blocks/cmfb.sp. signoff then simulated the unchanged layout, extracted without the schematic's net names because LVS no longer matched, and the fold probes found no vector. The fault now patches the layout script too and is rebuilt by `make layout`, as the same slip would reach both. It reads 8.1 mV (tt), 5.2 mV (ss_cold) and 12.4 mV (ff_hot) in cm_held_fast, against 5 mV (`signoff run signoff/laosha.toml --only faults`, commit 957d8e6 with the new patch).
 - **Probes of the folding nodes.** The extracted core names a net of a subcircuit instance xota_foldp, the schematic xota.foldp, so no one probe served both. ota_core now names foldp and foldn at its own level, and the benches probe v(xdut.xcore.foldp) on either netlist.
+- **Replica hold in the CMFB switch row.** XMpark (Mpark in the script) is placed at the right end of row N4, where its gate joins the enb track of the power-down switches and its vbcm strip the vbcm track. replica gets a track in N4 at the height of vctl, whose track ends at x = 0, and its trunk at x = 7 µm now runs down from row P4 to N4. The device has no mirror partner, because replica is a single net and its capacitance does not enter a matched pair. The outline stays 63.6 µm by 181.3 µm (11,529 µm²), and LVS matches 60 devices and 21 ports (`signoff run signoff/ota_core.toml`, commit c8d3c2e). `make rules` gives an LU.b distance of 9.202 µm, as before. Each fault patch of the layout script was moved down one line with the row.
 
 The extracted core (`signoff run signoff/ota_core.toml`, commit 2132e6e) gives:
 
@@ -133,7 +134,28 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
   4. 8 µm clamps and 200 fF on speed_b. 3.00041 V at ss_cold, now from vbpc as its wider clamp opened. Dropped.
 
   The bias now stays within 0.41 mV of vdd at every corner. What is left is speed_b, which ref_gate pulls 0.27 mV below vss at enable through the extra-unit switch, the clock edges that reach vbp and vbcm through the core in power-down (0.2 mV), and about 0.03 mV where the en edge lifts the internal vdd over the corner's supply through its 1 Ω while a control pin stays at the rail. The cost is settling. block_bias gives t_settle_all_ns_fast of 971 ns (tt), 986 ns (ss_cold) and 988 ns (ff_hot) against the 1000 ns row, where commit 350f025 gave 928 ns and 937 ns at ss_cold and ff_hot, because the bias sinks now charge from iref together with the OTA sinks (`signoff sim signoff/laosha.toml block_bias --corner tt,ss_cold,ff_hot --samples 0`, schematic).
-- **Replica drain of vbcm below vss at ss_cold.** With the bias mended, stress at ss_cold reads 3.147 V across the replica top source in ota_core, 0.93 µs after enable. The node between that replica and its cascode floats near vss in power-down, and vbcm couples it to -0.147 V as it falls, before the replica conducts. The bias of commit 350f025 gives the same 3.147 V (`signoff sim signoff/laosha.toml stress --corner ss_cold --samples 0`, extracted core), where the tail cascode's 3.216 V had hidden it. On commit 8f9edde the stress margins are -86.3 mV at tt and -98.7 mV at ff_hot, both set by the p2 driver in clkgen, and -147.3 mV at ss_cold, set by this replica. The bootstrapped switches read 3.360 V, 3.062 V and 3.648 V.
+- **Replica drain of vbcm below vss at ss_cold.** With the bias mended, stress at ss_cold reads 3.147 V across the replica top source in ota_core, 0.93 µs after enable. The node replica, between that top source (XMtr) and its cascode (XMcr), floats near vss in power-down, where the bias holds vbcm and vbpc at vdd and both devices are off. vbcm then pulls it to -0.147 V as it falls, before the replica conducts. The bias of commit 350f025 gives the same 3.147 V (`signoff sim signoff/laosha.toml stress --corner ss_cold --samples 0`, extracted core), where the tail cascode's 3.216 V had hidden it. On commit 8f9edde the stress margins are -86.3 mV at tt and -98.7 mV at ff_hot, both set by the p2 driver in clkgen, and -147.3 mV at ss_cold, set by this replica. The bootstrapped switches read 3.360 V, 3.062 V and 3.648 V.
+
+  Fix: XMpark, a 0.5/0.5 µm NMOS from vbcm to replica with its gate on enb (commit c8d3c2e). In power-down it holds replica a threshold below vdd, at 2.18 V (ss_cold) and 2.60 V (tt). At ff_hot the node already rests at vdd. After enable the node falls no lower than 2.00 V at ss_cold. In operation its gate is at vss, 2.18 V or more below both its other terminals, so it carries no current. At the ends of the clock phases at ss_cold, vbcm, replica and vctl agree with the run before within 5 µV from 2.3 µs after en rises on, and vbcm differs by up to 1.1 mV while the bias settles before that. The drain is on vbcm rather than vdd because enb dips 11 mV (ss_cold) to 20 mV (ff_hot) below vss at clock edges, and a drain on vdd would have added that dip to vdd. On vbcm the device reads 0.6 to 0.7 mV over vdd at en rising, where vbcm is kicked up to 0.5 mV over vdd and enb 0.2 to 0.4 mV below vss. The same kick puts the bias's vbcm clamp 0.4 mV over vdd.
+
+  `signoff sim signoff/laosha.toml stress --corner C --samples 0` on commit c8d3c2e (extracted core) gives:
+
+  | Corner | margin_mv | Worst device | ota_core alone (mV) | Worst ota_core device |
+  |---|---|---|---|---|
+  | ss_cold | -68.9 | clkgen p2 driver PMOS, 26.01 µs | -61.8 | XMop, gate-source, 28.00 µs |
+  | tt | -86.3 | clkgen p2 driver PMOS, 18.01 µs | -54.8 | XMop, gate-source, 28.00 µs |
+  | ff_hot | -98.7 | clkgen p2 driver PMOS, 10.01 µs | -42.6 | XMop, gate-source, 26.12 µs |
+
+  The bootstrapped switches read -61.8 mV, -60.0 mV and -47.7 mV. The core's figure was there before the fix, behind the replica's (3.062 V on XMop in the ss_cold run of commit ec715ba). It comes from the slew enhancer. As en falls, drivep and driven are pulled 41 to 52 mV below vss and stay there in power-down, with their NMOS off, while the sense nodes rise up to 14 mV over vdd. At the start of a hold a sense node is kicked up to 34 mV over vdd (ss_cold), which reads across the sense device (XMsp2, XMsn2). The power-down switches XMzp and XMzn read 3.025 V at en falling, when enb rises 22 mV over vdd. None of these has been mended. settle_fast at tt and settle_slow at ss_cold (`signoff sim signoff/laosha.toml BENCH --corner C --samples 0`, extracted core) give:
+
+  | Bench | Commit | err_mv | cm_held_mv | idd_ua |
+  |---|---|---|---|---|
+  | settle_fast, tt | ec715ba | 0.0264 | 1.839 | 48.484 |
+  | settle_fast, tt | c8d3c2e | 0.0267 | 1.903 | 48.476 |
+  | settle_slow, ss_cold | ec715ba | 0.1411 | 0.740 | 6.153 |
+  | settle_slow, ss_cold | c8d3c2e | 0.1411 | 0.754 | 6.153 |
+
+  settle_fast judges holds that still settle from enable (Common-mode feedback), which is where the 0.06 mV of cm_held_mv comes from.
 
 ## Whole SHA
 
