@@ -130,7 +130,7 @@ Settling error, time to settle and overshoot against the differential step, at s
 
 ![OTA core](ota_core.png)
 
-The drawn OTA core, 63.6 µm by 176.0 µm (`make plot` from the GDS that `make layout` builds). The input pair is common-centroid with dummies, and each enhancer mirror lies in one row with its reference.
+The drawn OTA core, 63.6 µm by 181.3 µm, 11,529 µm² (`make plot` from the GDS that `make layout` builds). The input pair is common-centroid with dummies, and each enhancer mirror lies in one row with its reference.
 
 ## Model
 
