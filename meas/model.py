@@ -21,8 +21,8 @@ MODES = {
     "slow": {"period": 8e-6, "window": 3.5e-6, "instant": 240e-9, "start": 32e-6, "ladder": 48e-6, "settled": 24.2e-6},
 }
 PERIODS = 7
-UNSEEN_START = 5          # periods; the first hold after rdy comes at 2.5
-RANDOM_START = 7          # periods; the random levels are held from 7.5
+UNSEEN_START = 3          # periods; the first hold after rdy comes at 2.5
+RANDOM_START = 5          # periods; the random levels are held from 5.5
 CM_LIMIT = 20e-3          # V, held CM of a transistor hold that is compared
 SMALL_STEP = (0.15, 0.25)  # V, the 0.2 V steps of the unseen runs
 SLEWING_STEP = 0.5         # V, random holds still slewing at the instant
@@ -205,6 +205,21 @@ def overshoot(hold, skip=20e-9):
     return max(0.0, -float(hold.error[late].min()))
 
 
+def band_exponential(hold, skip, upper, lower, spread=0.1):
+    """Time constant and log intercept of an exponential fitted to the error from upper down to lower,
+    or None where the hold does not decay steadily there. A hold that the enhancer starts to push late
+    in its settling falls through the band faster than any exponential, so the error must stay within
+    spread (in log) of the fitted line over the whole band."""
+    band = (hold.time >= skip) & (hold.error < upper) & (hold.error > lower)
+    points = np.flatnonzero(band)
+    if len(points) < 10 or np.any(np.diff(points) != 1):
+        return None
+    slope, intercept = np.polyfit(hold.time[band], np.log(hold.error[band]), 1)
+    if slope >= 0 or np.max(np.abs(np.log(hold.error[band]) - slope * hold.time[band] - intercept)) > spread:
+        return None
+    return -1 / slope, intercept
+
+
 def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5e-9, 15e-9), upper=20e-3,
                lower=1.5e-3, least_previous=0.2):
     """The enhancer's threshold, the linear pole, the start and the dead time from a ladder of small steps.
@@ -226,17 +241,15 @@ def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5
         raise MeasureError(f"the enhancer fires on {len(boosted)} of {len(found)} ladder steps, "
                            "so the ladder does not bracket its threshold")
 
-    exponentials = []
+    steady, exponentials = [], []
     for hold in quiet:
-        band = (hold.time >= skip * scale) & (hold.error < upper) & (hold.error > lower)
-        points = np.flatnonzero(band)
-        if len(points) < 10 or np.any(np.diff(points) != 1):
-            raise MeasureError(f"the hold at {hold.start:.4g} s does not decay steadily from "
-                               f"{upper * 1e3:g} mV to {lower * 1e3:g} mV")
-        slope, intercept = np.polyfit(hold.time[band], np.log(hold.error[band]), 1)
-        if slope >= 0:
-            raise MeasureError(f"the hold at {hold.start:.4g} s does not decay")
-        exponentials.append((-1 / slope, intercept))
+        fitted = band_exponential(hold, skip * scale, upper, lower)
+        if fitted is not None:
+            steady.append(hold)
+            exponentials.append(fitted)
+    if not steady:
+        raise MeasureError(f"none of the {len(quiet)} ladder steps without a boost decays steadily from "
+                           f"{upper * 1e3:g} mV to {lower * 1e3:g} mV")
     tau = float(np.mean([pole for pole, _ in exponentials]))
 
     shares = []
@@ -259,7 +272,7 @@ def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5
                            f"but stays off at {max(map(start_error, quiet)):.3f} V")
 
     delays = []
-    for hold, (pole, intercept) in zip(quiet, exponentials):
+    for hold, (pole, intercept) in zip(steady, exponentials):
         knee = min(start_error(hold), plain * pole)
         delays.append(pole * (intercept - math.log(knee)) - (start_error(hold) - knee) / plain)
     return {
