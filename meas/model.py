@@ -125,6 +125,25 @@ def loop_fit(dm_voltage, dm_current, cm_voltage, cm_current, beta_frequency=1e5)
     }
 
 
+def held_gain(found, wave, period, least=0.1):
+    """Gain from the differential input to the held value, by least squares over the holds with
+    inputs of least volts or more. The input of a hold is the level its period starts sampling."""
+    inputs, finals = [], []
+    for hold in found:
+        level = wave.at("v(inps)", (math.floor(hold.start / period) + 0.5) * period) - \
+            wave.at("v(inns)", (math.floor(hold.start / period) + 0.5) * period)
+        if abs(level) >= least:
+            inputs.append(level)
+            finals.append(hold.final)
+    if len(inputs) < 2:
+        raise MeasureError(f"{wave.path}: fewer than two holds of inputs of {least:g} V or more")
+    inputs, finals = np.array(inputs), np.array(finals)
+    gain = float(np.dot(inputs, finals) / np.dot(inputs, inputs))
+    if not 0.99 < gain < 1.0:
+        raise MeasureError(f"{wave.path}: held gain {gain:.6f} is not that of a flip-around hold")
+    return gain
+
+
 def slew_fit(found, period, tolerance=TOLERANCE, skip=5e-9):
     """Plain and boosted slew rates, the boost's turn-on and turn-off, recovery and the start of each hold.
 
@@ -205,7 +224,7 @@ def overshoot(hold, skip=20e-9):
     return max(0.0, -float(hold.error[late].min()))
 
 
-def band_exponential(hold, skip, upper, lower, spread=0.1):
+def band_exponential(hold, skip, upper, lower, spread=0.15):
     """Time constant and log intercept of an exponential fitted to the error from upper down to lower,
     or None where the hold does not decay steadily there. A hold that the enhancer starts to push late
     in its settling falls through the band faster than any exponential, so the error must stay within
@@ -220,20 +239,22 @@ def band_exponential(hold, skip, upper, lower, spread=0.1):
     return -1 / slope, intercept
 
 
-def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5e-9, 15e-9), upper=20e-3,
-               lower=1.5e-3, least_previous=0.2):
-    """The enhancer's threshold, the linear pole, the start and the dead time from a ladder of small steps.
+def ladder_fit(found, plain, scale=1.0, full_scale=(), share=None, tolerance=TOLERANCE, skip=20e-9,
+               line=(5e-9, 15e-9), upper=20e-3, lower=1.5e-3, least_previous=0.2, sensed_gain=0.1):
+    """The enhancer's threshold, the linear pole, the starts and the dead time from a ladder of small steps.
 
     A hold counts as boosted when its output passes the final value by more than the tolerance,
     the overshoot that the model's boost always leaves. The pole is the mean over the other holds
-    of an exponential fitted to the error from upper down to lower, the part that sets the time to
-    settle. Their start comes from the plain slew of their first nanoseconds (line, times scale),
-    extrapolated to the start of the hold, as a share of the last held value after held values of
-    least_previous or more. With that share the start error of every hold is |final - share *
-    previous|, and the threshold lies halfway between the largest start error without a boost and
-    the least with one, every hold on its side. The dead time is the mean delay of each fitted
-    exponential against the model's own start: a slew at the plain rate down to plain * tau and
-    the exponential from there.
+    that decay steadily of an exponential fitted to the error from upper down to lower, the part
+    that sets the time to settle. The start of a hold that still slews at the end of line (times
+    scale) comes from its plain slew there, extrapolated to the start of the hold. Without a boost
+    it is a share of the last held value, after held values of least_previous or more. With that
+    share the start error of every hold is |final - share * previous|, and the threshold lies
+    halfway between the largest start error without a boost and the least with one, every hold on
+    its side. The dead time is the mean delay of each fitted exponential against the model's own
+    start: a slew at the plain rate down to plain * tau and the exponential from there. The start
+    of a boosted hold is fitted on the boosted steps and the full-scale holds (share times the last
+    held value, as the slew fit places it) by start_fit.
     """
     boosted = [hold for hold in found if overshoot(hold, skip) > tolerance]
     quiet = [hold for hold in found if overshoot(hold, skip) <= tolerance]
@@ -241,6 +262,7 @@ def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5
         raise MeasureError(f"the enhancer fires on {len(boosted)} of {len(found)} ladder steps, "
                            "so the ladder does not bracket its threshold")
 
+    # Pole
     steady, exponentials = [], []
     for hold in quiet:
         fitted = band_exponential(hold, skip * scale, upper, lower)
@@ -252,37 +274,144 @@ def ladder_fit(found, plain, scale=1.0, tolerance=TOLERANCE, skip=20e-9, line=(5
                            f"{upper * 1e3:g} mV to {lower * 1e3:g} mV")
     tau = float(np.mean([pole for pole, _ in exponentials]))
 
-    shares = []
-    for hold in quiet:
+    # Starts
+    def slewed_start(hold):
         window = (hold.time >= line[0] * scale) & (hold.time <= line[1] * scale)
-        if abs(hold.previous) < least_previous or not window.any() or hold.at(line[1] * scale) <= plain * tau:
-            continue
-        start = hold.final - hold.direction * float(np.mean(hold.error[window] + plain * hold.time[window]))
-        shares.append(start / hold.previous)
+        if not window.any() or hold.at(line[1] * scale) <= plain * tau:
+            return None
+        return hold.final - hold.direction * float(np.mean(hold.error[window] + plain * hold.time[window]))
+
+    shares = [slewed_start(hold) / hold.previous for hold in quiet
+              if abs(hold.previous) >= least_previous and slewed_start(hold) is not None]
     if not shares:
         raise MeasureError(f"no ladder step without a boost still slews {line[1] * scale * 1e9:g} ns into its hold "
                            f"after a held value of {least_previous:g} V or more")
-    share = float(np.mean(shares))
+    share_lin = float(np.mean(shares))
+    points = [(hold.previous, hold.final, share * hold.previous) for hold in full_scale]
+    points += [(hold.previous, hold.final, slewed_start(hold)) for hold in found if slewed_start(hold) is not None]
+    share_held, share_target = start_fit(points)
 
     def start_error(hold):
-        return abs(hold.final - share * hold.previous)
+        return abs(hold.final - share_lin * hold.previous)
 
+    # Threshold
     if max(map(start_error, quiet)) >= min(map(start_error, boosted)):
         raise MeasureError(f"the enhancer fires from {min(map(start_error, boosted)):.3f} V "
                            f"but stays off at {max(map(start_error, quiet)):.3f} V")
 
+    # Dead time
     delays = []
     for hold, (pole, intercept) in zip(steady, exponentials):
         knee = min(start_error(hold), plain * pole)
         delays.append(pole * (intercept - math.log(knee)) - (start_error(hold) - knee) / plain)
+    dead = max(0.0, float(np.mean(delays)))
+
+    # Sensed holds
+    def linear_settle(hold):
+        knee = min(start_error(hold), plain * tau)
+        return dead + (start_error(hold) - knee) / plain + tau * math.log(knee / tolerance)
+
+    sensed = [hold for hold in quiet if hold.settle(tolerance) < (1 - sensed_gain) * linear_settle(hold)]
+    unsensed = [hold for hold in quiet if hold not in sensed]
+    err_on = (max(map(start_error, quiet)) + min(map(start_error, boosted))) / 2
+    if sensed and unsensed:
+        if max(map(start_error, unsensed)) >= min(map(start_error, sensed)):
+            raise MeasureError(f"ladder steps at start errors of {max(map(start_error, unsensed)):.3f} V and "
+                               f"{min(map(start_error, sensed)):.3f} V settle out of order against the linear pole")
+        err_sense = max(map(start_error, unsensed))
+        fastest = max(sensed, key=start_error)
+        err_sensed = start_error(fastest)
+        tau_sense = settling_pole(fastest.settle(tolerance), err_sensed, plain, dead, tolerance)
+    elif sensed:
+        raise MeasureError("every ladder step without a boost settles sooner than its linear pole predicts")
+    else:
+        err_sense, err_sensed, tau_sense = err_on, err_on, tau
     return {
-        "err_on_v": (max(map(start_error, quiet)) + min(map(start_error, boosted))) / 2,
+        "err_on_v": err_on,
         "err_quiet_v": max(map(start_error, quiet)),
         "err_fired_v": min(map(start_error, boosted)),
+        "err_sense_v": err_sense,
+        "err_sensed_v": err_sensed,
         "tau_ns": 1e9 * tau,
-        "share_lin": share,
-        "t_start_ns": 1e9 * max(0.0, float(np.mean(delays))),
+        "tau_sense_ns": 1e9 * tau_sense,
+        "steady_holds": len(steady),
+        "sensed_holds": len(sensed),
+        "share_lin": share_lin,
+        "share_held": share_held,
+        "share_target": share_target,
+        "start_points": len(points),
+        "t_start_ns": 1e9 * dead,
     }
+
+
+def settling_pole(settle, start_error, plain, dead, tolerance=TOLERANCE):
+    """The pole with which a hold that waits dead, slews at the plain rate down to plain * tau and
+    decays from there reaches the tolerance at settle."""
+    def time(pole):
+        knee = min(start_error, plain * pole)
+        return dead + (start_error - knee) / plain + pole * math.log(knee / tolerance)
+
+    if start_error <= tolerance or time(1e-12) >= settle:
+        raise MeasureError(f"a hold that starts {start_error:.3f} V away cannot settle in {1e9 * settle:.1f} ns")
+    low, high = 1e-12, 1e-5
+    if time(high) < settle:
+        raise MeasureError(f"no pole up to {1e9 * high:g} ns settles a hold in {1e9 * settle:.1f} ns")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if time(middle) < settle else (low, middle)
+    return math.sqrt(low * high)
+
+
+def start_fit(points, least_spread=0.2):
+    """Shares of the last held value and of the new target in the start of a hold, by least squares
+    over (previous, final, start). The held values must differ from the targets by least_spread in
+    their ratio, or the two shares cannot be told apart."""
+    if len(points) < 2:
+        raise MeasureError(f"{len(points)} holds give a start, two or more are needed")
+    previous, final, start = (np.array(column, dtype=float) for column in zip(*points))
+    ratios = final / np.where(np.abs(previous) > 1e-3, previous, np.nan)
+    if np.nanmax(ratios) - np.nanmin(ratios) < least_spread:
+        raise MeasureError("the holds that give a start all step in the same proportion to their held "
+                           "value, so the shares of held value and target cannot be told apart")
+    (held, target), *_ = np.linalg.lstsq(np.column_stack([previous, final]), start, rcond=None)
+    if not 0 < held < 1 or not -0.5 < target < 0.5:
+        raise MeasureError(f"start shares of {held:.3f} (held value) and {target:.3f} (target) are not those "
+                           "of a charge share")
+    return float(held), float(target)
+
+
+def boost_fit(ladder, period, plain, boosted, err_on, start_error, full):
+    """How the boosted rate grows with the start error.
+
+    A boosted ladder step whose own slew fit finds the full-scale plain rate within 10 % gives a
+    boosted rate. The model takes the rate as plain + (boosted - plain) * (1 - exp(-(e - err_on) /
+    err_push)) for a start error e, and err_push is chosen by least squares over those steps and
+    the full-scale rate at the full-scale start error full.
+    """
+    points = [(full, boosted)]
+    for hold in ladder:
+        if start_error(hold) < err_on:
+            continue
+        try:
+            fit = slew_fit([hold], period)
+        except MeasureError:
+            continue
+        if abs(fit["sr_plain_v_us"] * 1e6 / plain - 1) <= 0.1:
+            points.append((start_error(hold), fit["sr_boost_v_us"] * 1e6))
+    if len(points) < 2:
+        raise MeasureError("no boosted ladder step shows a boosted rate of its own")
+    errors, rates = (np.array(column) for column in zip(*points))
+
+    def rate(scale):
+        return plain + (boosted - plain) * (1 - np.exp(-(errors - err_on) / scale))
+
+    scales = np.geomspace(1e-3, 10, 2000)
+    residuals = [float(np.sum((rate(scale) - rates) ** 2)) for scale in scales]
+    best = int(np.argmin(residuals))
+    if best in (0, len(scales) - 1):
+        raise MeasureError(f"boosted rates {np.round(rates / 1e6, 2).tolist()} V/us at start errors "
+                           f"{np.round(errors, 3).tolist()} V do not follow the growth law")
+    return {"err_push_v": float(scales[best]), "push_points": len(points)}
 
 
 def onset(hold, period, plain, skip=5e-9):
@@ -558,7 +687,10 @@ def parameter_file(path, fits, seed, noise=True):
     names = {"a0": "A0", "beta": "BETA", "tau_ns": "TAU_NS", "tau_rec_ns": "TAU_REC_NS", "sr_plain_v_us": "SR_PLAIN",
              "sr_boost_v_us": "SR_BOOST", "err_on_v": "ERR_ON", "err_th_v": "ERR_TH", "t_start_ns": "T_START_NS", "t_on_ns": "T_ON_NS",
              "t_on_slope_ns_v": "T_ON_SLOPE",
-             "t_off_ns": "T_OFF_NS", "share": "SHARE", "share_lin": "SHARE_LIN", "noise_uv": "NOISE_UV"}
+             "t_off_ns": "T_OFF_NS", "share_held": "SHARE_HELD", "share_target": "SHARE_TARGET", "share_lin": "SHARE_LIN",
+             "err_push_v": "ERR_PUSH", "err_sense_v": "ERR_SENSE", "err_sensed_v": "ERR_SENSED",
+             "tau_sense_ns": "TAU_SENSE_NS",
+             "noise_uv": "NOISE_UV"}
     items = []
     for mode in MODES:
         for name, key in names.items():
@@ -614,11 +746,25 @@ def block_fits(place, timing, vdd, temperature):
     sweeps = [Sweep(os.path.join(place, f"loop_{name}.txt")) for name in ("dm_v", "dm_i", "cm_v", "cm_i")]
     fit = loop_fit(*sweeps)
     every, full_scale = slew_holds(place, timing, vdd)
+
+    # The model's A0 is the gain that leaves the held values where the SAR samples them.
+    gain = held_gain([hold for hold in every if hold.start >= timing["start"]],
+                     Transient(os.path.join(place, "slew.txt")), timing["period"])
+    fit["gain_held"] = gain
+    fit["a0_ac"] = fit["a0"]
+    fit["a0"] = gain / ((1 - gain) * fit["beta"])
     fit.update(slew_fit(full_scale, timing["period"]))
     ladder = [hold for hold in every if hold.start >= timing["ladder"]]
-    fit.update(ladder_fit(ladder, 1e6 * fit["sr_plain_v_us"], timing["period"] / 1e-6))
-    fit.update(turn_on_fit(full_scale, ladder, fit["share_lin"], fit["err_on_v"], 1e6 * fit["sr_plain_v_us"],
-                           timing["period"], 1e-9 * fit["t_on_ns"]))
+    plain = 1e6 * fit["sr_plain_v_us"]
+    fit.update(ladder_fit(ladder, plain, timing["period"] / 1e-6, full_scale, fit["share"]))
+
+    def start_error(hold):
+        return abs(hold.final - fit["share_lin"] * hold.previous)
+
+    full = float(np.mean([start_error(hold) for hold in full_scale]))
+    fit.update(boost_fit(ladder, timing["period"], plain, 1e6 * fit["sr_boost_v_us"], fit["err_on_v"], start_error, full))
+    fit.update(turn_on_fit(full_scale, ladder, fit["share_lin"], fit["err_on_v"], plain, timing["period"],
+                           1e-9 * fit["t_on_ns"]))
     held_noise = noise_total(os.path.join(place, "noise.txt"))
     fit["noise_hold_uv"] = 1e6 * held_noise
     fit["noise_uv"] = 1e6 * math.hypot(held_noise, sampled_noise(temperature, fit["beta"]))

@@ -6,17 +6,22 @@ module laosha_sha #(
   parameter real A0_FAST         = 8760.0,
   parameter real BETA_FAST       = 0.99,
   parameter real TAU_NS_FAST     = 12.7,    // linear settling
+  parameter real TAU_SENSE_NS_FAST = 12.7,  // at ERR_SENSED, where the sense current flows late
   parameter real TAU_REC_NS_FAST = 19.3,    // recovery once the boost has run
   parameter real SR_PLAIN_FAST   = 7.3,     // V/us
   parameter real SR_BOOST_FAST   = 21.0,    // V/us
   parameter real ERR_ON_FAST     = 0.43,    // V, differential
+  parameter real ERR_SENSE_FAST  = 0.43,    // V, differential
+  parameter real ERR_SENSED_FAST = 0.43,    // V, where the pole reaches TAU_SENSE_NS
   parameter real ERR_TH_FAST     = -0.02,   // V, differential
   parameter real T_START_NS_FAST = 0.0,     // output still until then, without a boost
   parameter real T_ON_NS_FAST    = 37.0,    // less T_ON_SLOPE times the start error
   parameter real T_ON_SLOPE_FAST = 0.0,     // ns/V
   parameter real T_OFF_NS_FAST   = 5.5,
-  parameter real SHARE_FAST      = 0.70,    // of the last held value, at the start of a boosted hold
-  parameter real SHARE_LIN_FAST  = 0.82,    // and of any other hold
+  parameter real ERR_PUSH_FAST   = 0.3,     // V, growth of the boost with the start error
+  parameter real SHARE_HELD_FAST = 0.63,    // of the last held value, at the start of a boosted hold
+  parameter real SHARE_TARGET_FAST = 0.07,  // and of the new target
+  parameter real SHARE_LIN_FAST  = 0.82,    // of the last held value, at the start of any other hold
   parameter real NOISE_UV_FAST   = 150.0,   // rms, differential
   parameter real STEP_NS_FAST    = 0.1,
 
@@ -24,16 +29,21 @@ module laosha_sha #(
   parameter real A0_SLOW         = 15500.0,
   parameter real BETA_SLOW       = 0.99,
   parameter real TAU_NS_SLOW     = 65.8,
+  parameter real TAU_SENSE_NS_SLOW = 65.8,
   parameter real TAU_REC_NS_SLOW = 101.5,
   parameter real SR_PLAIN_SLOW   = 0.90,
   parameter real SR_BOOST_SLOW   = 2.74,
   parameter real ERR_ON_SLOW     = 0.26,
+  parameter real ERR_SENSE_SLOW  = 0.26,
+  parameter real ERR_SENSED_SLOW = 0.26,
   parameter real ERR_TH_SLOW     = 0.023,
   parameter real T_START_NS_SLOW = 0.0,
   parameter real T_ON_NS_SLOW    = 46.0,
   parameter real T_ON_SLOPE_SLOW = 0.0,
   parameter real T_OFF_NS_SLOW   = 46.0,
-  parameter real SHARE_SLOW      = 0.72,
+  parameter real ERR_PUSH_SLOW   = 0.3,
+  parameter real SHARE_HELD_SLOW = 0.63,
+  parameter real SHARE_TARGET_SLOW = 0.07,
   parameter real SHARE_LIN_SLOW  = 0.82,
   parameter real NOISE_UV_SLOW   = 150.0,
   parameter real STEP_NS_SLOW    = 0.8,
@@ -68,6 +78,7 @@ module laosha_sha #(
   integer seed = SEED;
 
   real tau_ns, tau_rec_ns, sr_plain, sr_boost, err_on, err_th, t_start_ns, t_on_ns, t_off_ns, step_ns;
+  real err_push;
 
   assign p2e  = sampling;
   assign outp = VCM + vod / 2.0;
@@ -85,7 +96,7 @@ module laosha_sha #(
   // SAMPLING INSTANT
   always @(negedge clk)
     if (en === 1'b1 && ready === 1'b1 && clk === 1'b0) begin : sample
-      real vid, a0, beta, share, share_lin, noise_uv, loop_gain, start_error, t_on_slope;
+      real vid, a0, beta, growth, tau_sense_ns, err_sense, err_sensed, sensed, share_held, share_target, share_lin, noise_uv, loop_gain, start, start_error, t_on_slope;
 
       if (holding)
         held = vod;
@@ -94,30 +105,48 @@ module laosha_sha #(
         a0 = A0_FAST;              beta = BETA_FAST;          tau_ns = TAU_NS_FAST;
         tau_rec_ns = TAU_REC_NS_FAST;  sr_plain = SR_PLAIN_FAST;  sr_boost = SR_BOOST_FAST;
         err_on = ERR_ON_FAST;      err_th = ERR_TH_FAST;      t_start_ns = T_START_NS_FAST;
-        t_on_ns = T_ON_NS_FAST;    t_off_ns = T_OFF_NS_FAST;  share = SHARE_FAST;
-        share_lin = SHARE_LIN_FAST;  noise_uv = NOISE_UV_FAST;  step_ns = STEP_NS_FAST;
-        t_on_slope = T_ON_SLOPE_FAST;
+        t_on_ns = T_ON_NS_FAST;    t_off_ns = T_OFF_NS_FAST;  share_held = SHARE_HELD_FAST;
+        share_target = SHARE_TARGET_FAST;  share_lin = SHARE_LIN_FAST;  noise_uv = NOISE_UV_FAST;  step_ns = STEP_NS_FAST;
+        t_on_slope = T_ON_SLOPE_FAST;  err_push = ERR_PUSH_FAST;
+        tau_sense_ns = TAU_SENSE_NS_FAST;  err_sense = ERR_SENSE_FAST;  err_sensed = ERR_SENSED_FAST;
       end else begin
         a0 = A0_SLOW;              beta = BETA_SLOW;          tau_ns = TAU_NS_SLOW;
         tau_rec_ns = TAU_REC_NS_SLOW;  sr_plain = SR_PLAIN_SLOW;  sr_boost = SR_BOOST_SLOW;
         err_on = ERR_ON_SLOW;      err_th = ERR_TH_SLOW;      t_start_ns = T_START_NS_SLOW;
-        t_on_ns = T_ON_NS_SLOW;    t_off_ns = T_OFF_NS_SLOW;  share = SHARE_SLOW;
-        share_lin = SHARE_LIN_SLOW;  noise_uv = NOISE_UV_SLOW;  step_ns = STEP_NS_SLOW;
-        t_on_slope = T_ON_SLOPE_SLOW;
+        t_on_ns = T_ON_NS_SLOW;    t_off_ns = T_OFF_NS_SLOW;  share_held = SHARE_HELD_SLOW;
+        share_target = SHARE_TARGET_SLOW;  share_lin = SHARE_LIN_SLOW;  noise_uv = NOISE_UV_SLOW;  step_ns = STEP_NS_SLOW;
+        t_on_slope = T_ON_SLOPE_SLOW;  err_push = ERR_PUSH_SLOW;
+        tau_sense_ns = TAU_SENSE_NS_SLOW;  err_sense = ERR_SENSE_SLOW;  err_sensed = ERR_SENSED_SLOW;
       end
 
       loop_gain = a0 * beta;
       target = vid * loop_gain / (1.0 + loop_gain) + 1e-9 * $dist_normal(seed, 0, $rtoi(noise_uv * 1e3 + 0.5));
 
-      // A boosted hold starts where the full-scale slew fit places it, which takes in
-      // the surge of its first nanoseconds. Any other starts from the charge sharing alone.
+      // A hold starts from the charge the SAR load keeps of the last held value. A
+      // boosted one also takes in the input on the bottom plates and the surge of its
+      // first nanoseconds, as the full-scale and boosted ladder steps place it.
       start_error = target - share_lin * held;
       start_error = start_error < 0.0 ? -start_error : start_error;
       boost = start_error >= err_on;
       t_on_ns = t_on_ns - t_on_slope * start_error;
       if (t_on_ns < 0.0)
         t_on_ns = 0.0;
-      vod = (boost ? share : share_lin) * held;
+      // A weaker boost also turns off nearer the target. With the full-scale err_th,
+      // which lies past the target, a push that the pole balances short of it would
+      // never end.
+      if (boost) begin
+        growth = 1.0 - $exp(-(start_error - err_on) / err_push);
+        sr_boost = sr_plain + (sr_boost - sr_plain) * growth;
+        err_th = err_th * growth;
+        start = share_held * held + share_target * target;
+      end else begin
+        start = share_lin * held;
+        if (start_error > err_sense && err_sensed > err_sense) begin
+          sensed = (start_error - err_sense) / (err_sensed - err_sense);
+          tau_ns = tau_ns + (tau_sense_ns - tau_ns) * (sensed < 1.0 ? sensed : 1.0);
+        end
+      end
+      vod = start;
       hold_count = hold_count + 1;
       holding = 1'b1;
       sampling = 1'b1;
@@ -160,7 +189,9 @@ module laosha_sha #(
   // The core settles as a single pole whose rate is limited to the plain slew
   // rate. A hold without a boost waits t_start before it moves. In a boosted hold
   // the enhancer adds the difference to the boosted rate in the direction of the
-  // step from t_on, which comes later the smaller the step, until the error falls to err_th and for t_off after it, and
+  // step from t_on, which comes later the smaller the step, until the error falls
+  // to err_th and for t_off after it. The boosted rate grows from the plain rate at
+  // err_on towards SR_BOOST with err_push as its scale, and
   // the pole is tau_rec from its turn-on. Once the boost is off and a step is
   // within the plain slew limit, the response is an exact exponential, so the
   // tail is taken TAIL_STRIDE steps at a time to keep long runs short.

@@ -13,8 +13,10 @@ module tb_laosha_sha;
   logic p2e;
 
   // The turn-on at the full-scale start error of about 1.82 V stays near 37 ns.
+  // The 1 MS/s pole falls from TAU_NS at 0.30 V of start error to 8 ns at 0.40 V.
   laosha_sha #(.NOISE_UV_FAST(0.0), .NOISE_UV_SLOW(0.0), .T_START_NS_FAST(4.0), .T_START_NS_SLOW(20.0),
-               .T_ON_NS_FAST(55.0), .T_ON_SLOPE_FAST(10.0)) dut (
+               .T_ON_NS_FAST(55.0), .T_ON_SLOPE_FAST(10.0), .ERR_SENSE_FAST(0.30), .ERR_SENSED_FAST(0.40),
+               .TAU_SENSE_NS_FAST(8.0)) dut (
     .inp(inp), .inn(inn), .clk(clk), .speed(speed), .en(en),
     .outp(outp), .outn(outn), .p2e(p2e)
   );
@@ -54,6 +56,24 @@ module tb_laosha_sha;
     real loop_gain;
     loop_gain = fast ? dut.A0_FAST * dut.BETA_FAST : dut.A0_SLOW * dut.BETA_SLOW;
     return vid * loop_gain / (1.0 + loop_gain);
+  endfunction
+
+  // Boosted rate and start of a hold that starts start_error away
+  function automatic real boosted_rate(input real start_error, input logic fast);
+    real plain, boosted;
+    plain = fast ? dut.SR_PLAIN_FAST : dut.SR_PLAIN_SLOW;
+    boosted = fast ? dut.SR_BOOST_FAST : dut.SR_BOOST_SLOW;
+    return plain + (boosted - plain) *
+           (1.0 - $exp(-(start_error - (fast ? dut.ERR_ON_FAST : dut.ERR_ON_SLOW)) / (fast ? dut.ERR_PUSH_FAST : dut.ERR_PUSH_SLOW)));
+  endfunction
+
+  function automatic real boosted_start(input real last_held, input real target, input logic fast);
+    return (fast ? dut.SHARE_HELD_FAST : dut.SHARE_HELD_SLOW) * last_held +
+           (fast ? dut.SHARE_TARGET_FAST : dut.SHARE_TARGET_SLOW) * target;
+  endfunction
+
+  function automatic real linear_error(input real last_held, input real target, input logic fast);
+    return magnitude(target - (fast ? dut.SHARE_LIN_FAST : dut.SHARE_LIN_SLOW) * last_held);
   endfunction
 
   function automatic logic near(input real value, input real expected, input real tolerance);
@@ -162,7 +182,7 @@ module tb_laosha_sha;
 
   // TESTS
   initial begin : tests
-    real value, early, late, slope, ratio, previous, start, final_value, fast_error, slow_error;
+    real value, early, late, slope, ratio, previous, start, final_value, fast_error, slow_error, rate;
     real at_8, at_20, at_24, at_40, at_56, at_120, at_150, at_160, at_250, at_320, at_480, at_2000;
     integer index;
 
@@ -214,7 +234,8 @@ module tb_laosha_sha;
     final_value = closed_loop(-1.0, 1'b1);
     read_at(READ_NS, start);
     check("p2e is high in the hold", p2e === 1'b1, $sformatf("p2e %b", p2e));
-    check("1 MS/s hold starts at SHARE times the last held value", near(start, dut.SHARE_FAST * previous, 1e-12),
+    check("1 MS/s boosted hold starts at SHARE_HELD times the last held value and SHARE_TARGET times the target",
+          near(start, boosted_start(previous, final_value, 1'b1), 1e-12),
           $sformatf("start %.9f V, last held %.9f V", start, previous));
     read_at(8.0 + READ_NS, at_8);
     read_at(20.0 + READ_NS, at_20);
@@ -232,8 +253,9 @@ module tb_laosha_sha;
     check("1 MS/s full-scale step is still slewing 20 ns into the hold", magnitude(at_20 - final_value) > 1.0,
           $sformatf("error %.4f V", at_20 - final_value));
     slope = (at_56 - at_40) / 16e-3;
-    check("1 MS/s output slews at SR_BOOST after T_ON with the error above ERR_TH",
-          near(slope, -dut.SR_BOOST_FAST, 0.01 * dut.SR_BOOST_FAST), $sformatf("%.4f V/us from 40 ns to 56 ns", slope));
+    rate = boosted_rate(linear_error(previous, final_value, 1'b1), 1'b1);
+    check("1 MS/s output slews at the boosted rate of its start error after T_ON with the error above ERR_TH",
+          near(slope, -rate, 0.01 * rate), $sformatf("%.4f V/us from 40 ns to 56 ns against %.4f V/us", slope, rate));
     check("1 MS/s boost runs T_OFF past the threshold, so the output passes its final value",
           (at_120 - final_value) * (at_20 - final_value) < 0.0,
           $sformatf("error %.4f V at 20 ns, %.4f V at 120 ns", at_20 - final_value, at_120 - final_value));
@@ -251,7 +273,8 @@ module tb_laosha_sha;
     sample(-1.0, SLOW_NS);
     final_value = closed_loop(-1.0, 1'b0);
     read_at(READ_NS, start);
-    check("125 kS/s hold starts at SHARE times the last held value", near(start, dut.SHARE_SLOW * previous, 1e-12),
+    check("125 kS/s boosted hold starts at SHARE_HELD times the last held value and SHARE_TARGET times the target",
+          near(start, boosted_start(previous, final_value, 1'b0), 1e-12),
           $sformatf("start %.9f V, last held %.9f V", start, previous));
     read_at(8.0 + READ_NS, at_8);
     read_at(24.0 + READ_NS, at_24);
@@ -267,8 +290,9 @@ module tb_laosha_sha;
     check("125 kS/s full-scale step is still slewing 160 ns into the hold", magnitude(at_160 - final_value) > 1.0,
           $sformatf("error %.4f V", at_160 - final_value));
     slope = (at_480 - at_320) / 160e-3;
-    check("125 kS/s output slews at SR_BOOST after T_ON with the error above ERR_TH",
-          near(slope, -dut.SR_BOOST_SLOW, 0.01 * dut.SR_BOOST_SLOW), $sformatf("%.4f V/us from 320 ns to 480 ns", slope));
+    rate = boosted_rate(linear_error(previous, final_value, 1'b0), 1'b0);
+    check("125 kS/s output slews at the boosted rate of its start error after T_ON with the error above ERR_TH",
+          near(slope, -rate, 0.01 * rate), $sformatf("%.4f V/us from 320 ns to 480 ns against %.4f V/us", slope, rate));
     check("125 kS/s error 2 us into the hold is under a thousandth of that at 160 ns",
           magnitude(at_2000 - final_value) < magnitude(at_160 - final_value) / 1000.0,
           $sformatf("%.3g V at 2 us, %.3g V at 160 ns", at_2000 - final_value, at_160 - final_value));
@@ -285,16 +309,21 @@ module tb_laosha_sha;
       tau = fast ? dut.TAU_NS_FAST : dut.TAU_NS_SLOW;
       dead = fast ? dut.T_START_NS_FAST : dut.T_START_NS_SLOW;
       err_on = fast ? dut.ERR_ON_FAST : dut.ERR_ON_SLOW;
-      // From +0.1 V held, a step to -vid starts vid + SHARE * 0.1 away.
-      vid = (above ? 1.2 : 0.8) * err_on - (fast ? dut.SHARE_FAST : dut.SHARE_SLOW) * 0.1;
+      // From +0.1 V held, a step to -vid starts vid + SHARE_LIN * 0.1 away. At 1 MS/s the
+      // step below ERR_ON lies between ERR_SENSE and ERR_SENSED, a third of the way.
+      vid = (above ? 1.2 : (fast ? 0.7 : 0.8)) * err_on - (fast ? dut.SHARE_LIN_FAST : dut.SHARE_LIN_SLOW) * 0.1;
+      if (fast && !above)
+        tau = dut.TAU_NS_FAST + (dut.TAU_SENSE_NS_FAST - dut.TAU_NS_FAST) *
+              (0.7 * err_on - dut.ERR_SENSE_FAST) / (dut.ERR_SENSED_FAST - dut.ERR_SENSE_FAST);
       threshold_step(0.1, -vid, period, $rtoi(tau), fast ? 300 : 2400, $rtoi(dead), start_error, largest, ratio,
                      start_share, moved);
       if (above) begin
         check($sformatf("%s step starting %.3f V from its final value, above ERR_ON, fires the boost and overshoots",
                         fast ? "1 MS/s" : "125 kS/s", start_error),
               start_error >= err_on && largest > 1e-3, $sformatf("overshoot %.4g V", largest));
-        check($sformatf("%s boosted hold starts at SHARE times the last held value", fast ? "1 MS/s" : "125 kS/s"),
-              near(start_share, fast ? dut.SHARE_FAST : dut.SHARE_SLOW, 1e-9), $sformatf("%.6f", start_share));
+        check($sformatf("%s boosted hold starts at SHARE_HELD and SHARE_TARGET", fast ? "1 MS/s" : "125 kS/s"),
+              near(start_share * closed_loop(0.1, fast), boosted_start(closed_loop(0.1, fast), closed_loop(-vid, fast), fast), 1e-9),
+              $sformatf("%.6f V", start_share * closed_loop(0.1, fast)));
         check($sformatf("%s boosted hold moves before T_START", fast ? "1 MS/s" : "125 kS/s"), moved > 1e-3,
               $sformatf("%.4g V over 2 ns", moved));
       end else begin
@@ -307,7 +336,8 @@ module tb_laosha_sha;
               moved < 1e-3 * (fast ? dut.SR_PLAIN_FAST : dut.SR_PLAIN_SLOW) * 1.01,
               $sformatf("%.4g V over 2 ns about T_START", moved));
         // The tail is taken ten steps at a time, which the reads between them see at 125 kS/s.
-        check($sformatf("%s step below ERR_ON settles with TAU", fast ? "1 MS/s" : "125 kS/s"),
+        check($sformatf("%s step below ERR_ON settles with TAU, or at 1 MS/s with the pole between TAU and TAU_SENSE_NS",
+                        fast ? "1 MS/s" : "125 kS/s"),
               near(ratio, $exp(-$rtoi(tau) / tau), (fast ? 0.01 : 0.15) * $exp(-$rtoi(tau) / tau)),
               $sformatf("error ratio %.5f over %0d ns", ratio, $rtoi(tau)));
       end
@@ -329,9 +359,23 @@ module tb_laosha_sha;
       check("1 MS/s step of 0.88 V slews at SR_PLAIN until T_ON less T_ON_SLOPE times its start error",
             near((at_plain - before_plain) / 12e-3, -dut.SR_PLAIN_FAST, 0.01 * dut.SR_PLAIN_FAST),
             $sformatf("%.4f V/us before %.1f ns", (at_plain - before_plain) / 12e-3, turn_on));
-      check("1 MS/s step of 0.88 V slews at SR_BOOST from there",
-            near((at_boost - before_boost) / 10e-3, -dut.SR_BOOST_FAST, 0.01 * dut.SR_BOOST_FAST),
+      check("1 MS/s step of 0.88 V slews at the boosted rate of its start error from there",
+            near((at_boost - before_boost) / 10e-3, -boosted_rate(start_error, 1'b1), 0.01 * boosted_rate(start_error, 1'b1)),
             $sformatf("%.4f V/us after %.1f ns", (at_boost - before_boost) / 10e-3, turn_on));
+    end
+
+    // Weak boost just above ERR_ON, 1 MS/s
+    // Its push balances the pole closer to the target than the full-scale ERR_TH, so
+    // only a threshold scaled with the push turns it off.
+    begin : weak_boost
+      real vid;
+      speed = 1'b1;
+      hold(0.1, FAST_NS, previous);
+      vid = 1.02 * dut.ERR_ON_FAST - dut.SHARE_LIN_FAST * previous;
+      sample(-vid, FAST_NS);
+      read_held(FAST_NS, value);
+      check("1 MS/s weak boost turns off and the hold settles within 1 uV", near(value, closed_loop(-vid, 1'b1), 1e-6),
+            $sformatf("held %.9f V against %.9f V", value, closed_loop(-vid, 1'b1)));
     end
 
     // Speed change at 1 MS/s clocking
@@ -386,8 +430,8 @@ module tb_laosha_sha;
     #READ_NS;
     check("p2e rises with the first hold after the second rising clk edge after en", p2e === 1'b1,
           $sformatf("p2e %b", p2e));
-    check("the first hold after en rises starts from zero", near(difference(), 0.0, 1e-12),
-          $sformatf("start %.9f V", difference()));
+    check("the first hold after en rises starts from a held value of zero",
+          near(difference(), boosted_start(0.0, closed_loop(0.5, 1'b1), 1'b1), 1e-12), $sformatf("start %.9f V", difference()));
     read_held(FAST_NS, value);
     check("the first hold after en rises ends at vid*A0*BETA/(1+A0*BETA) within 1 uV",
           near(value, closed_loop(0.5, 1'b1), 1e-6), $sformatf("held %.9f V", value));

@@ -257,6 +257,37 @@ def model_case(name, taus, share=0.7):
           [time, p2, p2e, 1.5 + diff / 2, 1.5 - diff / 2, np.full_like(time, 1.5)])
 
 
+def held_case(name, gain, levels=(1.0, -1.0, 0.5, -0.25, 0.8, -0.6)):
+    """Holds as in model_case whose held value is gain times the input level of the period, with the
+    input sources written out. Each level changes in the middle of a hold and is sampled at the next
+    period's middle."""
+    period, rise, fall, sample_rise, sample_fall = 1e-6, 0.51e-6, 0.995e-6, 0.511e-6, 0.992e-6
+    times, outputs, highs = [], [], []
+    held, begin = 0.0, 0.0
+    for number, level in enumerate(levels):
+        low = np.arange(begin, number * period + rise - 0.02e-9, 5e-9)
+        times += [low, [number * period + rise - 0.02e-9]]
+        outputs += [np.zeros_like(low), [0.0]]
+        highs += [np.zeros_like(low), [0.0]]
+        local, value = slew_trajectory(0.7 * held, gain * level, 18e-9, length=fall - rise)
+        keep = np.round(local / 1e-12).astype(int) % 2000 == 0
+        times.append(number * period + rise + local[keep])
+        outputs.append(value[keep])
+        highs.append(np.full(np.count_nonzero(keep), VDD))
+        held = float(np.interp(sample_fall - rise - 1e-9, local, value))
+        begin = number * period + fall + 0.02e-9
+    low = np.arange(begin, begin + 20e-9, 5e-9)
+    times.append(low)
+    outputs.append(np.zeros_like(low))
+    highs.append(np.zeros_like(low))
+    time, diff, p2 = (np.concatenate(part) for part in (times, outputs, highs))
+    changes = (np.arange(len(levels)) - 0.25) * period
+    vid = np.array(levels)[np.clip(np.searchsorted(changes, time, side="right") - 1, 0, len(levels) - 1)]
+    p2e = phase(time, period, sample_rise, sample_fall)
+    write(name, ["time", "v(p2)", "v(p2e)", "v(outp)", "v(outn)", "v(vcm)", "v(inps)", "v(inns)"],
+          [time, p2, p2e, 1.5 + diff / 2, 1.5 - diff / 2, np.full_like(time, 1.5), 1.5 + vid / 2, 1.5 - vid / 2])
+
+
 def beta_case(name, beta):
     """An .ac table whose top plates carry beta times the output, with a pole at 1 MHz."""
     frequency = np.logspace(3, 7, 41)
@@ -322,6 +353,11 @@ def damaged_cases():
     write_lines("loop_garbled_dm_v.txt", garbled(lines, len(lines) // 2))
     write_lines("loop_garbled_dm_i.txt", read_lines("loop_a_dm_i.txt"))
 
+    lines = read_lines("model_held.txt")
+    write_lines("model_held_truncated.txt", truncated(lines))
+    write_lines("model_held_garbled.txt", garbled(lines, len(lines) // 2))
+    write_lines("model_held_no_input.txt", [" ".join(line.split()[:6]) + "\n" for line in lines])
+
 
 def main():
     os.makedirs(HERE, exist_ok=True)
@@ -356,6 +392,7 @@ def main():
     beta_case("model_beta.txt", 0.9)
     beta_case("model_beta_high.txt", 1.5)
     noise_case("model_noise_negative.txt", [60e-6, -80e-6])
+    held_case("model_held.txt", 0.99984)
     damaged_cases()
 
 

@@ -179,6 +179,188 @@ def test_ladder_needs_a_start_after_a_large_held_value():
         model.ladder_fit(found, 7e6)
 
 
+def pushed_hold(start, previous, target, push_at=60e-9, push_tau=4e-9):
+    """A ladder hold whose error falls with push_tau from push_at, as when the sense current flows late."""
+    hold = ladder_hold(start, previous, target)
+    late = hold.time >= push_at
+    scale = np.where(late, np.exp(-np.clip(hold.time - push_at, 0, None) / push_tau), 1.0)
+    value = hold.final - hold.direction * hold.error * scale
+    return model.Hold(start, start + hold.time, value, previous)
+
+
+def test_band_exponential_of_a_steady_hold():
+    pole, _ = model.band_exponential(ladder_hold(0.0, -0.5, -0.15, tau=13e-9), 20e-9, 20e-3, 1.5e-3)
+    assert pole == pytest.approx(13e-9, rel=0.01)
+    pole, _ = model.band_exponential(ladder_hold(0.0, -0.5, -0.15, tau=26e-9), 20e-9, 20e-3, 1.5e-3)
+    assert pole == pytest.approx(26e-9, rel=0.01)
+
+
+def test_band_exponential_refuses_a_late_push():
+    assert model.band_exponential(pushed_hold(0.0, -0.5, -0.15), 20e-9, 20e-3, 1.5e-3) is None
+
+
+def test_band_exponential_refuses_a_hold_that_misses_the_band():
+    # settled to 1.5 mV before 20 ns
+    assert model.band_exponential(ladder_hold(0.0, 0.0, 0.002, tau=2e-9), 20e-9, 20e-3, 1.5e-3) is None
+
+
+def test_settling_pole_of_a_known_hold():
+    # 2 ns dead, 7 V/us down to 7e6 * 20 ns = 0.14 V, then 20 ns to 1 mV
+    settle = 2e-9 + (0.3 - 0.14) / 7e6 + 20e-9 * math.log(0.14 / 1e-3)
+    assert model.settling_pole(settle, 0.3, 7e6, 2e-9) == pytest.approx(20e-9, rel=1e-4)
+    # 50 mV from the start stays below plain * tau and decays alone
+    settle = 20e-9 * math.log(0.05 / 1e-3)
+    assert model.settling_pole(settle, 0.05, 7e6, 0.0) == pytest.approx(20e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("settle, start_error", [(1e-9, 0.3), (100e-9, 0.5e-3)])
+def test_settling_pole_refuses_what_no_pole_gives(settle, start_error):
+    with pytest.raises(MeasureError):
+        model.settling_pole(settle, start_error, 7e6, 2e-9)
+
+
+def start_points(held, target, pairs):
+    return [(previous, final, held * previous + target * final) for previous, final in pairs]
+
+
+def test_start_fit_recovers_both_shares():
+    pairs = [(1.0, -1.0), (-1.0, 1.0), (0.282, -0.403), (-0.403, 0.478), (0.138, -0.283), (-0.58, -0.256)]
+    assert model.start_fit(start_points(0.6, 0.05, pairs)) == pytest.approx((0.6, 0.05), abs=1e-9)
+    assert model.start_fit(start_points(0.55, -0.02, pairs[::-1])) == pytest.approx((0.55, -0.02), abs=1e-9)
+
+
+def test_start_fit_refuses_steps_in_one_proportion():
+    with pytest.raises(MeasureError):
+        model.start_fit(start_points(0.6, 0.05, [(1.0, -1.0), (-1.0, 1.0), (0.5, -0.5)]))
+    with pytest.raises(MeasureError):
+        model.start_fit(start_points(0.6, 0.05, [(1.0, -1.0)]))
+
+
+def test_start_fit_refuses_a_share_above_one():
+    with pytest.raises(MeasureError):
+        model.start_fit(start_points(1.4, 0.05, [(1.0, -1.0), (-0.58, -0.256), (0.282, -0.403)]))
+
+
+def overshooting_hold(start, previous, final, boosted, share=0.7, plain=7e6, turn_on=30e-9, tau=18e-9):
+    """A hold of the model's equations: plain slewing from share * previous, the boost from turn_on until
+    the error falls to zero and 6 ns after it, and a single pole of tau."""
+    time = np.arange(0, 480e-9, 0.05e-9)
+    direction = 1.0 if final > previous * share else -1.0
+    level, off_since, done, value = share * previous, None, False, []
+    for instant in time:
+        error = final - level
+        level += np.clip(error * (1 - math.exp(-0.05e-9 / tau)), -plain * 0.05e-9, plain * 0.05e-9)
+        if not done and instant >= turn_on:
+            if off_since is None and direction * error <= 0:
+                off_since = instant
+            if off_since is not None and instant - off_since >= 6e-9:
+                done = True
+            else:
+                level += direction * (boosted - plain) * 0.05e-9
+        value.append(level)
+    return model.Hold(start, start + time, np.array(value), previous)
+
+
+def growth_rate(error, err_on=0.4, err_push=0.3, plain=7e6, boosted=21e6):
+    return plain + (boosted - plain) * (1 - math.exp(-(error - err_on) / err_push))
+
+
+def growth_ladder():
+    # start errors |final - 0.7 * previous| of 0.70 and 0.85 V
+    steps = [(0.0, -0.2, 0.5), (1e-6, 0.5, -0.5)]
+    return [overshooting_hold(start, previous, final, growth_rate(abs(final - 0.7 * previous)))
+            for start, previous, final in steps]
+
+
+def start_error_of(hold):
+    return abs(hold.final - 0.7 * hold.previous)
+
+
+def test_boost_fit_recovers_the_growth():
+    fit = model.boost_fit(growth_ladder(), 1e-6, 7e6, growth_rate(1.7), 0.4, start_error_of, 1.7)
+    assert fit["err_push_v"] == pytest.approx(0.3, rel=0.1)
+    assert fit["push_points"] == 3
+    fit = model.boost_fit(growth_ladder()[::-1], 1e-6, 7e6, growth_rate(1.7), 0.4, start_error_of, 1.7)
+    assert fit["err_push_v"] == pytest.approx(0.3, rel=0.1)
+
+
+def test_boost_fit_skips_steps_below_the_threshold():
+    found = growth_ladder()
+    fit = model.boost_fit(found, 1e-6, 7e6, growth_rate(1.7), 0.75, start_error_of, 1.7)
+    assert fit["push_points"] == 2
+
+
+def test_boost_fit_refuses_a_ladder_without_boosted_rates():
+    quiet = [ladder_hold(0.0, -0.4, -0.1), ladder_hold(1e-6, -0.1, 0.1)]
+    with pytest.raises(MeasureError):
+        model.boost_fit(quiet, 1e-6, 7e6, 21e6, 0.0, start_error_of, 1.7)
+
+
+def test_held_gain_of_the_slew_table():
+    wave = Transient(os.path.join(CASES, "model_held.txt"))
+    found = model.read_holds(wave, "v(p2)", 3.3)
+    assert model.held_gain(found, wave, 1e-6) == pytest.approx(0.99984, abs=2e-7)
+
+
+@pytest.mark.parametrize("name", ["model_held_truncated.txt", "model_held_garbled.txt", "model_held_no_input.txt"])
+def test_held_gain_refuses_bad_tables(name):
+    with pytest.raises(MeasureError):
+        wave = Transient(os.path.join(CASES, name))
+        model.held_gain(model.read_holds(wave, "v(p2)", 3.3), wave, 1e-6)
+
+
+def test_held_gain_needs_two_inputs():
+    wave = Transient(os.path.join(CASES, "model_held.txt"))
+    with pytest.raises(MeasureError):
+        model.held_gain(model.read_holds(wave, "v(p2)", 3.3)[:1], wave, 1e-6)
+
+
+def sensed_ladder(order=1):
+    # start errors 0.25, 0.30 (steady), 0.36 and 0.40 (pushed late) and 0.43 V (boosted)
+    found, previous, start = [], -0.4, 0.0
+    for error, kind in zip((0.25, 0.30, 0.36, 0.40, 0.43), ("steady", "steady", "pushed", "pushed", "boosted")):
+        target = 0.8 * previous + (error if previous <= 0 else -error)
+        if kind == "pushed":
+            found.append(pushed_hold(start, previous, target, push_at=80e-9 if error > 0.38 else 70e-9))
+        else:
+            found.append(ladder_hold(start, previous, target, kick=0.02 if kind == "boosted" else 0.0))
+        previous, start = found[-1].final, start + 1e-6
+    return found[::order]
+
+
+def test_ladder_sensed_pole_from_the_largest_pushed_step():
+    for order in (1, -1):
+        fit = model.ladder_fit(sensed_ladder(order), 7e6)
+        assert fit["steady_holds"] == 2 and fit["sensed_holds"] == 2
+        assert fit["tau_ns"] == pytest.approx(13.0, rel=0.02)
+        assert fit["err_sense_v"] == pytest.approx(0.30, abs=0.003)
+        assert fit["err_sensed_v"] == pytest.approx(0.40, abs=0.003)
+        hold = sensed_ladder()[3]
+        assert fit["tau_sense_ns"] == pytest.approx(1e9 * model.settling_pole(hold.settle(), fit["err_sensed_v"], 7e6,
+                                                                             1e-9 * fit["t_start_ns"]), rel=1e-6)
+        assert fit["tau_sense_ns"] < 0.8 * fit["tau_ns"]
+
+
+def test_ladder_refuses_a_sensed_step_below_a_steady_one():
+    found = sensed_ladder()
+    found[0] = pushed_hold(found[0].start, found[0].previous, found[0].final, push_at=50e-9)
+    with pytest.raises(MeasureError):
+        model.ladder_fit(found, 7e6)
+
+
+def test_ladder_without_sensed_steps_keeps_one_pole():
+    fit = model.ladder_fit(ladder([0, 0, 0.01, 0.02]), 7e6)
+    assert fit["sensed_holds"] == 0
+    assert fit["err_sense_v"] == fit["err_on_v"] and fit["tau_sense_ns"] == fit["tau_ns"]
+
+
+def test_ladder_start_shares_of_the_boosted_steps():
+    # every hold starts at 0.8 times the last held value, so the target takes no share
+    fit = model.ladder_fit(ladder([0, 0, 0.01, 0.02]), 7e6)
+    assert fit["share_held"] == pytest.approx(0.8, abs=0.005)
+    assert fit["share_target"] == pytest.approx(0.0, abs=0.005)
+
+
 def boosted_hold(start, previous, final, turn_on, share=0.8, plain=7e6, boosted=21e6):
     """Plain slewing from share * previous, and the boosted rate from turn_on until the target."""
     time = np.arange(0, 480e-9, 0.1e-9)
@@ -290,8 +472,9 @@ def test_command_fails_outside_signoff():
 
 
 FIT = {"a0": 8000.0, "beta": 0.99, "tau_ns": 13.0, "tau_rec_ns": 19.0, "sr_plain_v_us": 7.0, "sr_boost_v_us": 21.0,
-       "err_on_v": 0.4, "err_th_v": 0.0, "t_start_ns": 2.5, "t_on_ns": 37.0, "t_off_ns": 7.0, "share": 0.7,
-       "share_lin": 0.8, "t_on_slope_ns_v": 0.0, "noise_uv": 130.0}
+       "err_on_v": 0.4, "err_th_v": 0.0, "t_start_ns": 2.5, "t_on_ns": 37.0, "t_off_ns": 7.0, "share_held": 0.7,
+       "share_target": 0.05, "share_lin": 0.8, "err_push_v": 0.3, "err_sense_v": 0.4, "err_sensed_v": 0.4,
+       "tau_sense_ns": 13.0, "t_on_slope_ns_v": 0.0, "noise_uv": 130.0}
 
 
 def test_parameter_file(tmp_path):

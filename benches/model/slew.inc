@@ -76,7 +76,7 @@ Xload outp outn p2e p2eb vdd 0 sar_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p2) v(p2e) v(outp) v(outn) v(vcm)
+save v(p2) v(p2e) v(outp) v(outn) v(vcm) v(inps) v(inns)
 tran 0.1n $&stop 0 $&tmax
-wrdata slew.txt v(p2) v(p2e) v(outp) v(outn) v(vcm)
+wrdata slew.txt v(p2) v(p2e) v(outp) v(outn) v(vcm) v(inps) v(inns)
 .endc
