@@ -241,7 +241,8 @@ def band_exponential(hold, skip, upper, lower, spread=0.15):
 
 def ladder_fit(found, plain, scale=1.0, full_scale=(), share=None, tolerance=TOLERANCE, skip=20e-9,
                line=(5e-9, 15e-9), upper=20e-3, lower=1.5e-3, least_previous=0.2, sensed_gain=0.1):
-    """The enhancer's threshold, the linear pole, the starts and the dead time from a ladder of small steps.
+    """The enhancer's threshold, the linear and sensed poles, the starts and the dead time from a ladder
+    of small steps.
 
     A hold counts as boosted when its output passes the final value by more than the tolerance,
     the overshoot that the model's boost always leaves. The pole is the mean over the other holds
@@ -252,9 +253,14 @@ def ladder_fit(found, plain, scale=1.0, full_scale=(), share=None, tolerance=TOL
     share the start error of every hold is |final - share * previous|, and the threshold lies
     halfway between the largest start error without a boost and the least with one, every hold on
     its side. The dead time is the mean delay of each fitted exponential against the model's own
-    start: a slew at the plain rate down to plain * tau and the exponential from there. The start
-    of a boosted hold is fitted on the boosted steps and the full-scale holds (share times the last
-    held value, as the slew fit places it) by start_fit.
+    start: a slew at the plain rate down to plain * tau and the exponential from there.
+
+    A hold without a boost that settles sensed_gain or more sooner than that linear response is
+    sensed: the enhancer's sense current already speeds its last millivolts. The model's pole falls
+    from tau at the largest start error of the other holds (err_sense) to the settling pole of the
+    sensed hold with the largest start error (err_sensed). The start of a boosted hold is fitted by
+    start_fit over the full-scale holds (share times the last held value, as the slew fit places
+    it) and every ladder step that still slews.
     """
     boosted = [hold for hold in found if overshoot(hold, skip) > tolerance]
     quiet = [hold for hold in found if overshoot(hold, skip) <= tolerance]

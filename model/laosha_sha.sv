@@ -6,12 +6,12 @@ module laosha_sha #(
   parameter real A0_FAST         = 8760.0,
   parameter real BETA_FAST       = 0.99,
   parameter real TAU_NS_FAST     = 12.7,    // linear settling
-  parameter real TAU_SENSE_NS_FAST = 12.7,  // at ERR_SENSED, where the sense current flows late
+  parameter real TAU_SENSE_NS_FAST = 12.7,  // sense current flowing late in the hold
   parameter real TAU_REC_NS_FAST = 19.3,    // recovery once the boost has run
   parameter real SR_PLAIN_FAST   = 7.3,     // V/us
   parameter real SR_BOOST_FAST   = 21.0,    // V/us
   parameter real ERR_ON_FAST     = 0.43,    // V, differential
-  parameter real ERR_SENSE_FAST  = 0.43,    // V, differential
+  parameter real ERR_SENSE_FAST  = 0.43,    // V, where the pole starts to fall from TAU_NS
   parameter real ERR_SENSED_FAST = 0.43,    // V, where the pole reaches TAU_SENSE_NS
   parameter real ERR_TH_FAST     = -0.02,   // V, differential
   parameter real T_START_NS_FAST = 0.0,     // output still until then, without a boost
@@ -124,7 +124,7 @@ module laosha_sha #(
 
       // A hold starts from the charge the SAR load keeps of the last held value. A
       // boosted one also takes in the input on the bottom plates and the surge of its
-      // first nanoseconds, as the full-scale and boosted ladder steps place it.
+      // first nanoseconds, as the full-scale holds and the slewing ladder steps place it.
       start_error = target - share_lin * held;
       start_error = start_error < 0.0 ? -start_error : start_error;
       boost = start_error >= err_on;
@@ -187,14 +187,15 @@ module laosha_sha #(
 
   // HOLD STEPPING
   // The core settles as a single pole whose rate is limited to the plain slew
-  // rate. A hold without a boost waits t_start before it moves. In a boosted hold
-  // the enhancer adds the difference to the boosted rate in the direction of the
-  // step from t_on, which comes later the smaller the step, until the error falls
-  // to err_th and for t_off after it. The boosted rate grows from the plain rate at
-  // err_on towards SR_BOOST with err_push as its scale, and
-  // the pole is tau_rec from its turn-on. Once the boost is off and a step is
-  // within the plain slew limit, the response is an exact exponential, so the
-  // tail is taken TAIL_STRIDE steps at a time to keep long runs short.
+  // rate. A hold without a boost waits t_start before it moves, and above
+  // err_sense its pole falls towards tau_sense, reached at err_sensed. In a
+  // boosted hold the enhancer adds the difference to the boosted rate in the
+  // direction of the step from t_on, which comes later the smaller the step, until
+  // the error falls to err_th and for t_off after it, and the pole is tau_rec from
+  // its turn-on. The boosted rate grows from the plain rate at err_on towards
+  // SR_BOOST with err_push as its scale. Once the boost is off and a step is within
+  // the plain slew limit, the response is an exact exponential, so the tail is
+  // taken TAIL_STRIDE steps at a time to keep long runs short.
   always begin : stepping
     integer number, steps;
     real    error, size, linear, limit, push, direction, off_since, decay, tail_decay;
