@@ -147,7 +147,26 @@ The model bench fits its parameters from three block runs at the corner it is gi
 - **Compiled model kept old parameters.** The model was compiled only when no binary existed, so a rerun in a kept folder used the old parameters (the SNDR sweep read 53.36 dB for 150 µV of noise where 1500 µV had run, DR43). Fix: every parameter write compiles the model again, and a test builds twice in one folder at 150 µV and 1500 µV and sees the 20 dB change.
 - **Operating point with rdy low.** The .ac analysis takes an operating point of its own with en high, and clkgen's two flip-flops settled with rdy low at tt, so the loop deck sat in p1 and read a loop gain below one. Fix: the slave nodes are pulled low at time zero only, in the model bench's loop deck and in benches/loop.inc.
 
-- **Ladder fit stops at ss_cold after the output capacitors.** In the CI run of commit 3a536a2 (extracted core) the model bench stopped at ss_cold with "the hold at 9.511e-06 s does not decay steadily from 20 mV to 1.5 mV", so every model row has no value there. At tt model_small_slow reads +21.7 %: after 0.2 V steps at 125 kS/s the model settles later than the transistors. Both came with the 0.5 pF output capacitors and the 3.5 % larger tail, which the fit has not been revised for. The model rows stand in signoff/pending with their figures at tt and ff_hot.
+- **Ladder fit stops at ss_cold after the output capacitors.** In the CI run of commit 3a536a2 (extracted core) the model bench stopped at ss_cold with "the hold at 9.511e-06 s does not decay steadily from 20 mV to 1.5 mV", so every model row had no value there. That rung (-0.243 V after a held +0.011 V, 0.24 V of start error) has no boost by the 1 mV rule, since it passes its final value by only 0.80 mV, but the enhancer pushes it late in its settling, and it falls through the band in 8 ns where the 15 ns pole takes 39 ns. Rungs pushed in this way also pulled the pole down at the other corners: at tt the same rung read 8.1 ns against 15.6 ns for the others, and the 0.267 V rung at 125 kS/s read 27.5 ns against 85 ns, so the mean pole was 13.7 ns and 66.2 ns. Fix: a quiet rung counts for the pole only where its error stays within 0.15 in natural log (16 %) of one exponential over the whole band, and the fit stops only when no quiet rung does. Steady rungs stay within 0.001 to 0.11 at every corner and pushed ones are 0.18 to 0.34 off. At ss_cold two of four quiet rungs count at 1 MS/s and one of two at 125 kS/s.
+- **Small steps settle sooner than the linear pole says.** With the steady pole alone, model_small_slow read +39.7 % at tt (fit rerun on the waveforms of the CI run of commit 3a536a2) and +18.2 % at ss_cold (`signoff sim signoff/laosha.toml model --corner ss_cold` on commit f949aea, extracted core). The 0.2 V steps start 0.16 to 0.17 V from their target, where the enhancer's sense current already speeds the last millivolts without a visible overshoot. At tt and 125 kS/s the rung at 0.18 V of start error settles in 345 ns, sooner than the one at 0.12 V (435 ns), and the 0.2 V steps take 360 ns. Fix: a quiet rung that settles more than 10 % sooner than the linear pole and dead time predict is sensed. Above the largest start error of the other quiet rungs (err_sense) the model's pole falls linearly to the pole that settles the sensed rung of largest start error in its own time (tau_sense, at err_sensed), and below err_on it stays there. At tt this gives 41.9 ns from 0.124 V to 0.179 V at 125 kS/s and 10.8 ns from 0.186 V to 0.240 V at 1 MS/s, where the 0.2 V steps stay on the linear pole.
+- **Boosted holds that do not alternate.** The start of a boosted hold and its boosted rate were fitted on the alternating full-scale steps alone (see the previous entry on the error inside the slew). The model now starts a boosted hold at share_held times the last held value plus share_target times the new target, fitted by least squares on the full-scale holds and every ladder rung that still slews 15 ns into its hold. The boosted rate grows with the start error e as plain + (boosted - plain)(1 - exp(-(e - err_on)/err_push)), with err_push fitted on the full-scale rate and the boosted rungs whose own slew fit finds the full-scale plain rate within 10 % (0.43 V at 1 MS/s at tt). The first four attempts below are fits rerun on the waveforms of the CI run of commit 3a536a2 (extracted core), with the model bench's own comparison, and give model_random_slew at tt and ff_hot:
+  1. One start for every hold, boosted or not, fitted on every rung that still slews. +3.2 % and +4.0 %, but the quiet rungs that step in the direction of their held value do not start where these shares place them, so at ff_hot the dead time fitted on them rose from 3.2 ns to 14 ns and model_small_fast read +12.8 %.
+  2. Shares fitted on the boosted rungs and full-scale holds only, for boosted holds. +2.9 % and +7.2 %. The boosted rungs of the slew run give a target share of -0.01 at ff_hot, where the whole SHA's boosted holds show about 0.05.
+  3. The full-scale share alone, with the growth of the boosted rate. +6.0 % and +6.3 %.
+  4. Shares fitted on the ladder rungs alone. +5.3 % and +3.4 %, and model_slew_slow reads +7.8 % at ff_hot.
+  5. Kept: shares fitted on the full-scale holds and every slewing rung, used for boosted holds, quiet holds on share_lin as before. +3.1 % at tt (`signoff sim signoff/laosha.toml model --corner tt` on commit 0b7e831) and +5.06 % at ff_hot (the same with `--corner ff_hot` on commit 9277a68), both on the extracted core.
+  6. On top of the fifth, the turn-on line fitted through the time at which each hold's own plain and boosted lines meet, as the full-scale turn-on is taken, in place of the onset of its boosted slope (fit rerun on the waveforms of the two runs above). -4.6 % at tt and -5.16 % at ff_hot, with a turn-on slope of 14.4 ns/V against 18.5 ns/V at tt. Not kept.
+
+  The row stays 0.06 % outside its limit at ff_hot. Its worst hold is the step from +0.02 V to +0.86 V, and 30 ns into the hold, before any boost, the model is 28 mV behind the whole SHA there and 25 to 28 mV ahead of it on the steps from +0.85 V and +0.62 V. These are starts, which the shares fitted on the slew run place differently from the whole SHA. At 3 ns into the hold the slew run and the whole SHA agree on the shares (0.57 to 0.59 of the held value and 0.07 to 0.08 of the target), and they part in the next 10 ns, which we have not traced.
+- **A weak boost never turned off.** With the growth law and the full-scale err_th, the model's SNDR fell to 46.6 dB at tt (fit rerun as above). A hold that started just above err_on pushed at 1.4 V/µs, which the 20.9 ns recovery pole balances 29 mV past the target, short of err_th at -39 mV, so its boost never ended and the held value was off by 29 mV. Fix: err_th scales with the same growth factor as the boosted rate, and the model's testbench holds a step 2 % above ERR_ON to 1 µV.
+- **Held value of the random sequence at ss_cold.** Once the fit ran at ss_cold, model_random_held read +0.125 mV against ±0.12 mV (commit f949aea, as above). The model took its closed-loop gain from the loop's .ac gain, 0.99991 at tt, where the slew run holds its inputs at 0.999845 (tt) and 0.999864 (ss_cold), and the whole SHA at ss_cold holds +0.86 V a further 0.07 per mille low. Fix: the slew run also writes its input sources, and the model's A0 is the one that gives the gain of the slew run's held values, by least squares over its holds from the full-scale steps on (a0, with the .ac gain as a0_ac). model_random_held then reads +0.011 mV at tt. We have not traced why the held gain lies below the .ac gain.
+- **Small steps at 125 kS/s and ss_cold pass their target.** There the 0.2 V steps start 0.16 V away, above err_on (0.133 V), and pass their target by 2.9 mV, so the model boosts them. Attempts, model_small_slow at ss_cold:
+  1. The steady pole alone. +18.2 % (`signoff sim signoff/laosha.toml model --corner ss_cold` on commit f949aea, extracted core).
+  2. The sensed pole, the start shares, the growth of the boosted rate and the scaled err_th (fit rerun on the waveforms of that run). +13.9 %. The model passes the target by 4.4 mV and recovers with the full-scale tau_rec of 96 ns.
+  3. A recovery pole moved from tau towards tau_rec by the growth factor. +5.9 %, not kept: mid-size boosted steps at 1 MS/s then settled up to 16 % sooner in the model than in the whole SHA (161 ns against 191 ns at ff_hot), while the boosted rungs of the slew run recover with the full-scale pole within 2 % (21.3 ns and 21.0 ns against 20.9 ns at tt).
+
+  The weakly boosted rung nearest the 0.2 V steps (0.17 V) settles in 491 ns against their 452 ns, so a model fitted on the ladder settles them at least 8 % late at this corner. SS_SMALL
+- **CPU of the unseen runs.** The unseen decks compared the 0.2 V steps of the fourth and fifth hold after rdy, and the held CM is within 2 mV of vcm from the second hold at every corner, with the same settling time to 0.1 ns. The decks now compare the second and third holds and run the random sequence two periods earlier, so they stop at 13.1 µs and 40.4 µs instead of 15.1 µs and 56.4 µs. The unseen runs at 1 MS/s and 125 kS/s took 95 s and 51 s of CPU at tt and 118 s and 79 s at ff_hot, against 146 s and 119 s, and 139 s and 111 s, in the CI run of commit 3a536a2. The whole bench took 736 s at tt and 848 s at ff_hot against 955 s and 911 s, and the decks that did not change ran up to 20 % faster than in CI, so about 60 s of each corner is the shorter decks. The slew runs were left as they are, because their first full-scale holds still carry 6 to 13 mV of CM and the boost rows read the same runs.
 - **Duplicated ready tie.** Once benches/loop.inc tied clkgen's flip-flops itself, the model bench's own tie repeated the element names and its loop deck stopped at every corner (CI run of commit 63ba694). Fix: the model bench uses the tie of loop.inc alone.
 
 ## Planted faults
