@@ -302,7 +302,8 @@ def test_held_gain_of_the_slew_table():
     assert model.held_gain(found, wave, 1e-6) == pytest.approx(0.99984, abs=2e-7)
 
 
-@pytest.mark.parametrize("name", ["model_held_truncated.txt", "model_held_garbled.txt", "model_held_no_input.txt"])
+@pytest.mark.parametrize("name", ["model_held_missing.txt", "model_held_truncated.txt", "model_held_garbled.txt",
+                                  "model_held_no_input.txt"])
 def test_held_gain_refuses_bad_tables(name):
     with pytest.raises(MeasureError):
         wave = Transient(os.path.join(CASES, name))

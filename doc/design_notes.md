@@ -124,7 +124,7 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
 
 ## Model
 
-The model bench fits its parameters from three block runs at the corner it is given, on the extracted core: the loop bench in the hold configuration with a noise analysis added (A0, β, loop crossover, held-output noise), and benches/model/slew_fast.sp and slew_slow.sp, which run the core and bias in the SHA's own hold network and SAR load with the clock phases as ideal bench sources. The attempts below are `signoff sim signoff/laosha.toml model` runs on 2026-12-25, between commits f7d8824 and 7827b44 and so before the vbcm replica change, schematic for bias, bootsw and clkgen and extracted for the core.
+The model bench fits its parameters from three block runs at the corner it is given, on the extracted core: the loop bench in the hold configuration with a noise analysis added (β, loop crossover, held-output noise), and benches/model/slew_fast.sp and slew_slow.sp, which run the core and bias in the SHA's own hold network and SAR load with the clock phases as ideal bench sources, and whose held values also set A0. Unless an entry names its own runs, the attempts below are `signoff sim signoff/laosha.toml model` runs on 2026-12-25, between commits f7d8824 and 7827b44 and so before the vbcm replica change, schematic for bias, bootsw and clkgen and extracted for the core.
 
 - **Slewing currents from the OTA alone do not describe the hold.** The OTA block bench, with the outputs held at 1.5 V by sources, reads about 25 µA of top boost at tt, where the whole SHA carries 15 to 19 µA while it slews (settle_fast deck rerun by hand with the device currents written out, schematic, tt). In the flip-around hold the OTA inputs move with the output, so the tail node climbs at about 9 V/µs and its capacitance takes 1.4 µA of the 4 µA of spare tail current, and the sense device gets less. Fix: the slewing is fitted from the core in its hold network (the slew benches), and expressed as slew rates of the differential output. With ideal bench switches in place of the SHA's hold network the core slewed 8 % faster and started each hold 0.08 V further from its target, so the slew benches use the real hold network and load.
 - **Settling time of the model against the transistors, three attempts.** The row holds the model's time to settle within 1 mV within 10 % of the whole SHA's, in both modes at every corner.
@@ -148,7 +148,7 @@ The model bench fits its parameters from three block runs at the corner it is gi
 - **Operating point with rdy low.** The .ac analysis takes an operating point of its own with en high, and clkgen's two flip-flops settled with rdy low at tt, so the loop deck sat in p1 and read a loop gain below one. Fix: the slave nodes are pulled low at time zero only, in the model bench's loop deck and in benches/loop.inc.
 
 - **Ladder fit stops at ss_cold after the output capacitors.** In the CI run of commit 3a536a2 (extracted core) the model bench stopped at ss_cold with "the hold at 9.511e-06 s does not decay steadily from 20 mV to 1.5 mV", so every model row had no value there. That rung (-0.243 V after a held +0.011 V, 0.24 V of start error) has no boost by the 1 mV rule, since it passes its final value by only 0.80 mV, but the enhancer pushes it late in its settling, and it falls through the band in 8 ns where the 15 ns pole takes 39 ns. Rungs pushed in this way also pulled the pole down at the other corners: at tt the same rung read 8.1 ns against 15.6 ns for the others, and the 0.267 V rung at 125 kS/s read 27.5 ns against 85 ns, so the mean pole was 13.7 ns and 66.2 ns. Fix: a quiet rung counts for the pole only where its error stays within 0.15 in natural log (16 %) of one exponential over the whole band, and the fit stops only when no quiet rung does. Steady rungs stay within 0.001 to 0.11 at every corner and pushed ones are 0.18 to 0.34 off. At ss_cold two of four quiet rungs count at 1 MS/s and one of two at 125 kS/s.
-- **Small steps settle sooner than the linear pole says.** With the steady pole alone, model_small_slow read +39.7 % at tt (fit rerun on the waveforms of the CI run of commit 3a536a2) and +18.2 % at ss_cold (`signoff sim signoff/laosha.toml model --corner ss_cold` on commit f949aea, extracted core). The 0.2 V steps start 0.16 to 0.17 V from their target, where the enhancer's sense current already speeds the last millivolts without a visible overshoot. At tt and 125 kS/s the rung at 0.18 V of start error settles in 345 ns, sooner than the one at 0.12 V (435 ns), and the 0.2 V steps take 360 ns. Fix: a quiet rung that settles more than 10 % sooner than the linear pole and dead time predict is sensed. Above the largest start error of the other quiet rungs (err_sense) the model's pole falls linearly to the pole that settles the sensed rung of largest start error in its own time (tau_sense, at err_sensed), and below err_on it stays there. At tt this gives 41.9 ns from 0.124 V to 0.179 V at 125 kS/s and 10.8 ns from 0.186 V to 0.240 V at 1 MS/s, where the 0.2 V steps stay on the linear pole.
+- **Small steps settle sooner than the linear pole says.** With the steady pole alone, model_small_slow read +39.7 % at tt (fit rerun on the waveforms of the CI run of commit 3a536a2) and +18.2 % at ss_cold (`signoff sim signoff/laosha.toml model --corner ss_cold` on commit f949aea, extracted core). The 0.2 V steps start 0.16 to 0.17 V from their target, where the enhancer's sense current already speeds the last millivolts without a visible overshoot. At tt and 125 kS/s the rung at 0.18 V of start error settles in 345 ns, sooner than the one at 0.12 V (435 ns), and the 0.2 V steps take 360 ns. Fix: a quiet rung that settles more than 10 % sooner than the linear pole and dead time predict is sensed. Above the largest start error of the other quiet rungs (err_sense) the model's pole falls linearly to the pole that settles the sensed rung of largest start error in its own time (tau_sense, at err_sensed), and up to err_on it stays there. At tt this gives 41.9 ns from 0.124 V to 0.179 V at 125 kS/s and 10.8 ns from 0.186 V to 0.240 V at 1 MS/s, where the 0.2 V steps stay on the linear pole.
 - **Boosted holds that do not alternate.** The start of a boosted hold and its boosted rate were fitted on the alternating full-scale steps alone (see the previous entry on the error inside the slew). The model now starts a boosted hold at share_held times the last held value plus share_target times the new target, fitted by least squares on the full-scale holds and every ladder rung that still slews 15 ns into its hold. The boosted rate grows with the start error e as plain + (boosted - plain)(1 - exp(-(e - err_on)/err_push)), with err_push fitted on the full-scale rate and the boosted rungs whose own slew fit finds the full-scale plain rate within 10 % (0.43 V at 1 MS/s at tt). The first four attempts below are fits rerun on the waveforms of the CI run of commit 3a536a2 (extracted core), with the model bench's own comparison, and give model_random_slew at tt and ff_hot:
   1. One start for every hold, boosted or not, fitted on every rung that still slews. +3.2 % and +4.0 %, but the quiet rungs that step in the direction of their held value do not start where these shares place them, so at ff_hot the dead time fitted on them rose from 3.2 ns to 14 ns and model_small_fast read +12.8 %.
   2. Shares fitted on the boosted rungs and full-scale holds only, for boosted holds. +2.9 % and +7.2 %. The boosted rungs of the slew run give a target share of -0.01 at ff_hot, where the whole SHA's boosted holds show about 0.05.
@@ -165,8 +165,8 @@ The model bench fits its parameters from three block runs at the corner it is gi
   2. The sensed pole, the start shares, the growth of the boosted rate and the scaled err_th (fit rerun on the waveforms of that run). +13.9 %. The model passes the target by 4.4 mV and recovers with the full-scale tau_rec of 96 ns.
   3. A recovery pole moved from tau towards tau_rec by the growth factor. +5.9 %, not kept: mid-size boosted steps at 1 MS/s then settled up to 16 % sooner in the model than in the whole SHA (161 ns against 191 ns at ff_hot), while the boosted rungs of the slew run recover with the full-scale pole within 2 % (21.3 ns and 21.0 ns against 20.9 ns at tt).
 
-  The weakly boosted rung nearest the 0.2 V steps (0.17 V) settles in 491 ns against their 452 ns, so a model fitted on the ladder settles them at least 8 % late at this corner. SS_SMALL
-- **CPU of the unseen runs.** The unseen decks compared the 0.2 V steps of the fourth and fifth hold after rdy, and the held CM is within 2 mV of vcm from the second hold at every corner, with the same settling time to 0.1 ns. The decks now compare the second and third holds and run the random sequence two periods earlier, so they stop at 13.1 µs and 40.4 µs instead of 15.1 µs and 56.4 µs. The unseen runs at 1 MS/s and 125 kS/s took 95 s and 51 s of CPU at tt and 118 s and 79 s at ff_hot, against 146 s and 119 s, and 139 s and 111 s, in the CI run of commit 3a536a2. The whole bench took 736 s at tt and 848 s at ff_hot against 955 s and 911 s, and the decks that did not change ran up to 20 % faster than in CI, so about 60 s of each corner is the shorter decks. The slew runs were left as they are, because their first full-scale holds still carry 6 to 13 mV of CM and the boost rows read the same runs.
+  The weakly boosted rung nearest the 0.2 V steps (0.17 V) settles in 491 ns against their 452 ns, so a model fitted on the ladder settles them at least 8 % late at this corner. With the kept model the row reads +13.9 % at ss_cold (`signoff sim signoff/laosha.toml model --corner ss_cold` on commit 5b22b89, extracted core), where every other model row is met.
+- **CPU of the unseen runs.** The unseen decks compared the 0.2 V steps of the fourth and fifth hold after rdy, and the held CM is within 2 mV of vcm from the second hold at every corner, with the same settling time to 0.1 ns. The decks now compare the second and third holds and run the random sequence two periods earlier, so they stop at 13.1 µs and 40.4 µs instead of 15.1 µs and 56.4 µs. The unseen runs at 1 MS/s and 125 kS/s took 95 s and 51 s of CPU at tt and 118 s and 79 s at ff_hot, against 146 s and 119 s, and 139 s and 111 s, in the CI run of commit 3a536a2. The whole bench took 736 s at tt and 848 s at ff_hot against 955 s and 911 s, and the decks that did not change ran up to 20 % faster than in CI, so about 60 s of each corner is the shorter decks. CPU figures on the shared machine spread widely: two ss_cold runs of the same decks an hour apart took 711 s and 904 s. The slew runs were left as they are, because their first full-scale holds still carry 6 to 13 mV of CM and the boost rows read the same runs.
 - **Duplicated ready tie.** Once benches/loop.inc tied clkgen's flip-flops itself, the model bench's own tie repeated the element names and its loop deck stopped at every corner (CI run of commit 63ba694). Fix: the model bench uses the tie of loop.inc alone.
 
 ## Planted faults
