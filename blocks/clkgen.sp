@@ -102,7 +102,7 @@ xsample_sharp sample_slow sample_sharp vdd vss clkgen_inv wn=0.5u wp=1.2u $ mini
 xearly sample_sharp early vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and two small gates
 xearly_n early early_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p1eb early p1eb vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
-xdrive_p1e early_n p1e vdd vss clkgen_inv wn=1u wp=2.5u $ about 1.7 ns edges into 200 fF
+xdrive_p1e early_n p1e vdd vss clkgen_inv wn=3u wp=2.5u $ wide pull-down holds p1e at vss when en falls in hold
 xearly_cap early vss cap_cmim w=3u l=3u $ slow driver input edges keep the clock lines within the rails
 xearly_n_cap early_n vss cap_cmim w=3u l=3u $ as early
 
@@ -129,7 +129,7 @@ xrelease hold release vdd vss clkgen_delay len=160u side=7u $ sets the p2e to p2
 xhold_late release hold_late vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver and one small gate
 xhold_n hold_late hold_n vdd vss clkgen_inv wn=0.5u wp=1.2u $ minimum, drives one driver
 xdrive_p2b hold_late p2b vdd vss clkgen_inv wn=6u wp=2.5u $ wide pull-down holds p2b at vss while the flip switches swing
-xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=1u wp=5u $ wide pull-up holds p2 at vdd while the flip switches swing
+xdrive_p2 hold_n p2 vdd vss clkgen_inv wn=3u wp=5u $ wide pull-up and pull-down hold p2 at either rail while the flip switches swing
 xhold_late_cap hold_late vss cap_cmim w=3u l=3u $ as early
 xhold_n_cap hold_n vss cap_cmim w=3u l=3u $ as early
 

@@ -156,6 +156,12 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
   | settle_slow, ss_cold | c8d3c2e | 0.1411 | 0.754 | 6.153 |
 
   settle_fast judges holds that still settle from enable (Common-mode feedback), which is where the 0.06 mV of cm_held_mv comes from.
+- **Clock lines pulled below vss while low.** With the bias and the replica mended, stress reads -86.3 mV at tt and -98.7 mV at ff_hot, both on the PMOS of the p2 driver, whose 1 µm NMOS lets the flip switches' gate overlap pull the low p2 line below vss (`signoff sim signoff/laosha.toml stress --corner C --samples 0` on commit c8d3c2e, extracted core). Attempts, by the same command on a working copy of that commit:
+  1. p2 driver NMOS 3 µm. -54.7 mV at tt and -61.8 mV at ss_cold, both now on the enhancer's drive PMOS in ota_core in power-down, and -57.7 mV at ff_hot, on the p1e driver at en falling, where p1e is pulled 58 mV below vss.
+  2. p1e driver PMOS 5 µm as well. -57.4 mV at ff_hot, because p1e leaves the rail below vss, not above vdd. Dropped.
+  3. p1e driver NMOS 3 µm instead. -51.5 mV at ff_hot, now on the NMOS of the p2 delay cell (3.652 V from gate to drain, 3.5 µs) and the p2e NAND (3.649 V). Kept with the first.
+
+  The gaps of block_clkgen stay between 1.74 ns (p2 to p2e) and 6.36 ns at every corner, with 3.02 ns from p2e falling to p2 falling at ff_hot (`signoff sim signoff/laosha.toml block_clkgen --corner C --samples 0`, schematic, same working copy). What sets the margin now is spread over the enhancer of ota_core in power-down (drivep and driven 41 to 52 mV below vss after en falls), the bootstrapped switches (46 to 62 mV over vdd) and the clkgen edges above.
 
 ## Whole SHA
 
