@@ -161,7 +161,7 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
   2. p1e driver PMOS 5 µm as well. -57.4 mV at ff_hot, because p1e leaves the rail below vss, not above vdd. Dropped.
   3. p1e driver NMOS 3 µm instead. -51.5 mV at ff_hot, now on the NMOS of the p2 delay cell (3.652 V from gate to drain, 3.5 µs) and the p2e NAND (3.649 V). Kept with the first.
 
-  The gaps of block_clkgen stay between 1.74 ns (p2 to p2e) and 6.36 ns at every corner, with 3.02 ns from p2e falling to p2 falling at ff_hot (`signoff sim signoff/laosha.toml block_clkgen --corner C --samples 0`, schematic, same working copy). What sets the margin now is spread over the enhancer of ota_core in power-down (drivep and driven 41 to 52 mV below vss after en falls), the bootstrapped switches (46 to 62 mV over vdd) and the clkgen edges above.
+  The gap rows of block_clkgen read 3.02 ns (p2e falling to p2 falling, ff_hot) to 6.36 ns at every corner (`signoff sim signoff/laosha.toml block_clkgen --corner C --samples 0`, schematic, same working copy). What sets the margin now is spread over the enhancer of ota_core in power-down (drivep and driven 41 to 52 mV below vss after en falls), the bootstrapped switches (46 to 62 mV over vdd) and the clkgen edges above.
 
 ## Whole SHA
 
