@@ -208,7 +208,7 @@ The model bench fits its parameters from three block runs at the corner it is gi
   5. Kept: shares fitted on the full-scale holds and every slewing rung, used for boosted holds, quiet holds on share_lin as before. +3.1 % at tt (`signoff sim signoff/laosha.toml model --corner tt` on commit 0b7e831) and +5.06 % at ff_hot (the same with `--corner ff_hot` on commit 9277a68), both on the extracted core.
   6. On top of the fifth, the turn-on line fitted through the time at which each hold's own plain and boosted lines meet, as the full-scale turn-on is taken, in place of the onset of its boosted slope (fit rerun on the waveforms of the two runs above). -4.6 % at tt and -5.16 % at ff_hot, with a turn-on slope of 14.4 ns/V against 18.5 ns/V at tt. Not kept.
 
-  The row stays 0.06 % outside its limit at ff_hot. Its worst hold is the step from +0.02 V to +0.86 V, and 30 ns into the hold, before any boost, the model is 28 mV behind the whole SHA there and 25 to 28 mV ahead of it on the steps from +0.85 V and +0.62 V. These are starts, which the shares fitted on the slew run place differently from the whole SHA. At 3 ns into the hold the slew run and the whole SHA agree on the shares (0.57 to 0.59 of the held value and 0.07 to 0.08 of the target), and they part in the next 10 ns, which we have not traced.
+  The row stays 0.06 % outside its limit at ff_hot. Its worst hold is the step from +0.02 V to +0.86 V, and 30 ns into the hold, before any boost, the model is 28 mV behind the whole SHA there and 25 to 28 mV ahead of it on the steps from +0.85 V and +0.62 V. These are starts, which the shares fitted on the slew run place differently from the whole SHA. At 3 ns into the hold the slew run and the whole SHA agree on the shares (0.57 to 0.59 of the held value and 0.07 to 0.08 of the target), and they part in the next 10 ns, which we have not traced. After the bias change of Device voltages and the clkgen drivers, the row reads +2.9 % at tt, +2.3 % at ss_cold and +5.15 % at ff_hot (`signoff sim signoff/laosha.toml model --corner C --samples 0` on commit 6aa5c79, extracted core).
 - **A weak boost never turned off.** With the growth law and the full-scale err_th, the model's SNDR fell to 46.6 dB at tt (fit rerun as above). A hold that started just above err_on pushed at 1.4 V/µs, which the 20.9 ns recovery pole balances 29 mV past the target, short of err_th at -39 mV, so its boost never ended and the held value was off by 29 mV. Fix: err_th scales with the same growth factor as the boosted rate, and the model's testbench holds a step 2 % above ERR_ON to 1 µV.
 - **Held value of the random sequence at ss_cold.** Once the fit ran at ss_cold, model_random_held read +0.125 mV against ±0.12 mV (commit f949aea, as above). The model took its closed-loop gain from the loop's .ac gain, 0.99991 at tt, where the slew run holds its inputs at 0.999845 (tt) and 0.999864 (ss_cold), and the whole SHA at ss_cold holds +0.86 V a further 0.07 per mille low. Fix: the slew run also writes its input sources, and the model's A0 is the one that gives the gain of the slew run's held values, by least squares over its holds from the full-scale steps on (a0, with the .ac gain as a0_ac). model_random_held then reads +0.011 mV at tt. We have not traced why the held gain lies below the .ac gain.
 - **Small steps at 125 kS/s and ss_cold pass their target.** There the 0.2 V steps start 0.16 V away, above err_on (0.133 V), and pass their target by 2.9 mV, so the model boosts them. Attempts, model_small_slow at ss_cold:
@@ -216,7 +216,7 @@ The model bench fits its parameters from three block runs at the corner it is gi
   2. The sensed pole, the start shares, the growth of the boosted rate and the scaled err_th (fit rerun on the waveforms of that run). +13.9 %. The model passes the target by 4.4 mV and recovers with the full-scale tau_rec of 96 ns.
   3. A recovery pole moved from tau towards tau_rec by the growth factor. +5.9 %, not kept: mid-size boosted steps at 1 MS/s then settled up to 16 % sooner in the model than in the whole SHA (161 ns against 191 ns at ff_hot), while the boosted rungs of the slew run recover with the full-scale pole within 2 % (21.3 ns and 21.0 ns against 20.9 ns at tt).
 
-  The weakly boosted rung nearest the 0.2 V steps (0.17 V) settles in 491 ns against their 452 ns, so a model fitted on the ladder settles them at least 8 % late at this corner. With the kept model the row reads +13.9 % at ss_cold (`signoff sim signoff/laosha.toml model --corner ss_cold` on commit 5b22b89, extracted core), where every other model row is met.
+  The weakly boosted rung nearest the 0.2 V steps (0.17 V) settles in 491 ns against their 452 ns, so a model fitted on the ladder settles them at least 8 % late at this corner. With the kept model the row reads +13.9 % at ss_cold (`signoff sim signoff/laosha.toml model --corner ss_cold` on commit 5b22b89, extracted core), where every other model row is met. On commit 6aa5c79, after the bias change of Device voltages and the clkgen drivers, it reads +14.3 % at ss_cold, +1.4 % at tt and -0.8 % at ff_hot by the same command.
 - **CPU of the unseen runs.** The unseen decks compared the 0.2 V steps of the fourth and fifth hold after rdy, and the held CM is within 2 mV of vcm from the second hold at every corner, with the same settling time to 0.1 ns. The decks now compare the second and third holds and run the random sequence two periods earlier, so they stop at 13.1 µs and 40.4 µs instead of 15.1 µs and 56.4 µs. The unseen runs at 1 MS/s and 125 kS/s took 95 s and 51 s of CPU at tt and 118 s and 79 s at ff_hot, against 146 s and 119 s, and 139 s and 111 s, in the CI run of commit 3a536a2. The whole bench took 736 s at tt and 848 s at ff_hot against 955 s and 911 s, and the decks that did not change ran up to 20 % faster than in CI, so about 60 s of each corner is the shorter decks. CPU figures on the shared machine spread widely: two ss_cold runs of the same decks an hour apart took 711 s and 904 s. The slew runs were left as they are, because their first full-scale holds still carry 6 to 13 mV of CM and the boost rows read the same runs.
 - **Duplicated ready tie.** Once benches/loop.inc tied clkgen's flip-flops itself, the model bench's own tie repeated the element names and its loop deck stopped at every corner (CI run of commit 63ba694). Fix: the model bench uses the tie of loop.inc alone.
 
