@@ -45,15 +45,15 @@ The first run of the crossings, on the schematic at commit a0ee1e3, found the re
 
 ## iref source
 
-The bias was tuned with the benches' iref source, 2 µA with 20 MΩ and 2 pF across it, which puts about 2.08 µA into the pin. `make iref-source` runs block_bias, block_ota and settle_fast at tt, ss_cold and ff_hot with 2 MΩ and 200 MΩ across the source instead. The figures below are from its run on the working copy of commit 572acb4 with the source resistance made a bench parameter, before the tail and replica-feed change of commit 63ba694, on 2026-12-26, with the extracted core in settle_fast.
+The bias was tuned with the benches' iref source, 2 µA with 20 MΩ and 2 pF across it, which puts about 2.08 µA into the pin. `make iref-source` runs block_bias, block_ota and settle_fast at tt, ss_cold and ff_hot with 2 MΩ and 200 MΩ across the source instead. The figures below are from its run on commit 02fa95f on 2026-12-26, after the bias change of the design notes (Device voltages), with the extracted core in settle_fast.
 
 | Corner | Source | iref into the pin (µA) | Supply current, 1 MS/s (µA) | Settling error (mV) | Held CM (mV) | Bias within 1 %, 1 MS/s / 125 kS/s (ns) |
 |---|---|---|---|---|---|---|
-| tt | 2 MΩ | 2.73 | 61.0 | 0.022 | 0.71 | 763 / 2069 |
-| tt | 200 MΩ | 2.01 | 47.1 | 0.029 | 1.21 | 945 / 2397 |
-| ss_cold | 2 MΩ | 2.60 | 57.7 | 0.100 | 1.33 | 807 / 2352 |
-| ss_cold | 200 MΩ | 2.01 | 46.2 | 0.114 | 2.69 | 949 / 2676 |
-| ff_hot | 2 MΩ | 2.86 | 64.6 | 0.028 | 0.62 | 754 / 1753 |
-| ff_hot | 200 MΩ | 2.01 | 48.3 | 0.029 | 1.25 | 972 / 2032 |
+| tt | 2 MΩ | 2.73 | 61.1 | 0.025 | 1.41 | 811 / 2129 |
+| tt | 200 MΩ | 2.01 | 47.3 | 0.027 | 2.36 | 999 / 2466 |
+| ss_cold | 2 MΩ | 2.60 | 57.7 | 0.140 | 1.98 | 858 / 2414 |
+| ss_cold | 200 MΩ | 2.01 | 46.3 | 0.146 | 4.99 | 1007 / 2754 |
+| ff_hot | 2 MΩ | 2.86 | 64.8 | 0.014 | 1.96 | 798 / 1826 |
+| ff_hot | 200 MΩ | 2.01 | 48.7 | 0.014 | 2.80 | 1022 / 2102 |
 
-With 200 MΩ the current into the pin is about 3.5 % lower and every row holds, with the bias settling within 972 ns against 1000 ns at ff_hot. With 2 MΩ the source puts 2.73 µA into the pin at tt, a third more, because the resistor conducts beside the current source, and every current of the SHA scales with it. The supply current then reads 61.0 µA at tt and 64.6 µA at ff_hot, over the 60 µA of idd_fast, while settling, CM and bias settling still hold. A source that leaks this much is outside the specification's iref (2 µA through 20 MΩ), and the datasheet gives iref as 2 µA into the pin.
+With 200 MΩ the current into the pin is about 3.5 % lower, and the bias now settles within 1 % in 1007 ns at ss_cold and 1022 ns at ff_hot, over the 1000 ns of bias_settle_fast, and in 999 ns at tt. The run of commit 572acb4, before the bias's own sinks moved to vbn, gave 949 ns and 972 ns there. With the bench's 20 MΩ the row holds (988 ns at ff_hot). The held CM of settle_fast reads 4.99 mV at ss_cold against 5 mV with 200 MΩ. bias_settle_fast at 200 MΩ stands in signoff/pending. With 2 MΩ the source puts 2.73 µA into the pin at tt, a third more, because the resistor conducts beside the current source, and every current of the SHA scales with it. The supply current then reads 61.1 µA at tt and 64.8 µA at ff_hot, over the 60 µA of idd_fast, while settling, CM and bias settling still hold. A source that leaks this much is outside the specification's iref (2 µA through 20 MΩ), and the datasheet gives iref as 2 µA into the pin.

@@ -166,7 +166,7 @@ DRC finds no violation and LVS matches 57 devices and 20 ports. The core measure
 ## Whole SHA
 
 - **No operating point.** The bootstrap capacitor's top plate in sample and the CMFB capacitors have no DC path, and the full SHA did not converge from any preset that started in hold. Fix: every bench starts with en low, the state the circuit presets itself (clkgen at rest in p1, outputs and vctl at vcm), enables at 0.2 µs, and the simulator gives every node 1 TΩ to ground (rshunt). The settling, tone and offset benches measure from the third period after enable.
-- **Loop operating point taken before the CM had settled.** The loop benches first took their operating point at the end of p1 three periods after enable. At ff_hot the switched-capacitor CMFB had then brought the output common mode only part of the way from its preset, and it still stood 0.42 V high, so the .ac run linearised a state the circuit never holds (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot`, schematic). Fix: the operating point is taken at the end of p1 twelve periods after enable, where the CM rows are judged too.
+- **Loop operating point taken before the CM had settled.** The loop benches first took their operating point at the end of p1 three periods after enable. At ff_hot the switched-capacitor CMFB had then brought the output common mode only part of the way from its preset, and it still stood 0.42 V high, so the .ac run linearised a state the circuit never holds (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot`, schematic). Fix: the operating point is taken at the end of p1 twelve periods after enable, where the CM rows are judged too. Once the CMFB was preset to vbcm until rdy (Common-mode feedback), five periods gave the same gain, margins and crossover as twelve to the printed digit at ff_hot in both modes, and the sampled CM within 0.1 mV, with 40.6 s of CPU against 87.7 s at 1 MS/s and 78 s against 170 s at 125 kS/s (`signoff sim signoff/laosha.toml loop_fast --corner ff_hot --samples 0 --at stop=5.45u`, and the same with stop=12.45u, and loop_slow with stop=43.6u and 99.6u, run side by side on commit 350f025, extracted core). The loop benches now stop five periods after enable.
 - **Loop benches railed.** The loop benches break the loop with 1 TΩ resistors that hold the operating point of the end of p1 for the .ac run. With rshunt at 1 TΩ on every node and the junction leakage of the off switches, those resistors no longer set the outputs, which went to a rail, and the gain read some 40 dB low. Fix: 1 GΩ holding resistors; at 1 GΩ and the 1.5 pF loads the hold pole lies near 0.1 Hz, far below the unity-gain frequency.
 
 - **Offset read before the CM had settled.** The offset bench ran 5 µs and measured the last complete hold, the fourth after enable. In `signoff run signoff/laosha.toml` on commit 39e9b0e (schematic), on mismatch sample 3 at tt the held CM there was still 20.3 mV from vcm, above the 20 mV at which offset.py refuses a hold, and it settled to 9.7 mV by the seventh (the bench's deck rerun by hand to 10 µs). Fix: the bench runs 8 µs.
@@ -232,5 +232,6 @@ The model bench fits its parameters from three block runs at the corner it is gi
 - **PMOS resistor ratio.** The resistor that sets the top-source drain must be 10.2 times larger at 125 kS/s, not 8, because the cascode needs 80 mV more source-gate voltage than the top source in weak inversion.
 - **Slow boost rate short of its row.** The boosted slew at 125 kS/s read 2.241 V/µs at ss_cold against 2.25 V/µs (Common-mode feedback). Fix: the extra reference units are 6.65 units wide instead of seven, so the slow currents are 1/7.62 of the fast ones rather than an eighth (i_tail_ua of 18.60 µA and 2.440 µA, `signoff sim signoff/laosha.toml block_bias --corner tt --samples 0` on commit 8f9edde).
 - **Outputs released out of order at enable.** The bias's own sinks pulled their drains below vss under the clamped PMOS outputs. The order in which the outputs are now released is given under Device voltages.
+- **Bias settling over its row with a high-impedance iref source.** With 200 MΩ across the iref source instead of the bench's 20 MΩ, 3.5 % less current reaches the pin, and the bias settles within 1 % in 1007 ns at ss_cold and 1022 ns at ff_hot against the 1000 ns of bias_settle_fast (`make iref-source` on commit 02fa95f, schematic). Before its own sinks moved to vbn (Device voltages) the same run gave 949 ns and 972 ns. Not mended yet. The row stands in signoff/pending under the crossings.
 
 Unless an entry names its run, the figures of this section come from the block benches of the first cut, on the schematic: `signoff sim signoff/laosha.toml block_bias` for currents and settling, and `block_ota` for the folding-node voltage, at tt unless a corner is named.
