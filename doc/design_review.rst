@@ -38,7 +38,7 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - About 70 whole-SHA transients at 3 min each come close to the CI allowance.
      - minor
      - The CPU time of settle_fast was measured first. Benches start from power-down and measure from the fourth period after enable.
-     - CI wall time, recorded in the README.
+     - CI wall time, recorded in the README. The CI run of commit 02fa95f took 58 min and 395 CPU-minutes against 30 min and 180 CPU-minutes, which is not met (README, Simulation time).
    * - DR6
      - The offset was budgeted at the OTA input, but the held output carries Vos/β.
      - minor
@@ -204,27 +204,27 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - The SAR sampled on p2, the edge that also opened the flip switches. Against the same SAR load on an ideal held source, 18 pseudo-random samples at 1 MS/s gave the SHA a share of +0.91 % gain error and 1.70 mV of residual after a straight line at ff_hot.
      - serious
      - clkgen makes p2e for the SAR, high within the hold and falling at least 2 ns before p2, with p2eb crossing mid-rail together with it. 0.5 pF on each output takes the SAR switch's kick. From en to rdy p2e is high, so the clamps preset the SAR's capacitors as well. The settle, tone, offset and cm benches read the held output 1 ns before p2e falls.
-     - sar_view, rows sar_share_residual (at most 0.25 mV) and sar_share_gain (±0.1 %), and clkgen_gap_p2e_p2 (block_clkgen). CI run of commit 63ba694, extracted core: share 0.086 mV and +0.030 % at tt, 0.026 mV and +0.004 % at ss_cold, 0.145 mV and +0.066 % at ff_hot; p2e falls 3.41 ns or more before p2. Design notes, SAR load and Clock generator, give the attempts.
+     - sar_view, rows sar_share_residual (at most 0.25 mV) and sar_share_gain (±0.1 %), and clkgen_gap_p2e_p2 (block_clkgen). CI run of commit 02fa95f, extracted core: share 0.086 mV and +0.030 % at tt, 0.028 mV and +0.004 % at ss_cold, 0.143 mV and +0.065 % at ff_hot; p2e falls 3.02 ns or more before p2. Design notes, SAR load and Clock generator, give the attempts.
    * - DR39
      - The held CM was never judged on mismatch. On 30 samples at tt it reached 10.9 mV against the 5 mV static budget. The current mirrors of the bias dominated (σ of 3.4 mV from the tail sink alone), amplified by the low gm/I of the top sources.
      - serious
      - Top sources in weak inversion (40/1 µm), the vbn mirrors at L = 3 µm, and the vbcm replica in ota_core in common centroid with the top sources. A DC run with one gate shifted at a time puts σ at 2.0 mV (tt) and 2.3 mV (ff_hot) against 5.6 mV before.
-     - cm_held_fast_mismatch and cm_held_slow_mismatch (at most 10 mV on every sample at every corner). settle_fast on 30 samples (extracted, commit a05c150): σ 1.84 mV (tt), 1.73 mV (ss_cold), 2.05 mV (ff_hot). CI run of commit 63ba694: 8.94 mV at worst (1 MS/s) and 7.46 mV (125 kS/s).
+     - cm_held_fast_mismatch and cm_held_slow_mismatch (at most 10 mV on every sample at every corner). settle_fast on 30 samples (extracted, commit a05c150): σ 1.84 mV (tt), 1.73 mV (ss_cold), 2.05 mV (ff_hot). CI run of commit 02fa95f: 9.72 mV at worst (1 MS/s, ss_cold) and 9.19 mV (125 kS/s, ff_hot). The CI run of commit 63ba694, before the bias and clkgen changes of DR40, read 8.94 mV and 7.46 mV.
    * - DR40
      - Only the bootstrapped switch had a device-voltage check. In the first holds after enable at ff_hot, outp and a Cr plate rose 44 mV over vdd. The stress bench then found clkgen's delay cells 1 V beyond the rails.
      - minor
-     - CMFB preset to vbcm until rdy, with the outputs and, through p2e, the SAR's capacitors clamped to vcm. Delay cells from resistors and MIM capacitors in place of long pull-up devices.
-     - stress bench, rows stress_margin and stress_margin_all. CI run of commit 63ba694: 3.480 V (tt), 3.216 V (ss_cold) and 3.726 V (ff_hot) across the bias's tail-sink cascode as en rises, and every clkgen device within 99 mV of vdd. Both rows stay in signoff/pending.
+     - CMFB preset to vbcm until rdy, with the outputs and, through p2e, the SAR's capacitors clamped to vcm. Delay cells from resistors and MIM capacitors in place of long pull-up devices. In bias, the own sinks on vbn and the PMOS clamps released late. A power-down hold on the vbcm replica's drain in ota_core, and 3 µm pull-downs in the p2 and p1e drivers.
+     - stress bench, rows stress_margin and stress_margin_all. The CI run of commit 63ba694 read 3.480 V (tt), 3.216 V (ss_cold) and 3.726 V (ff_hot) across the bias's tail-sink cascode as en rises. CI run of commit 02fa95f: 3.355 V (tt), 3.062 V (ss_cold) and 3.652 V (ff_hot), margins -54.7, -61.8 and -51.5 mV, on the enhancer's drive PMOS in power-down and clkgen's p2 delay cell, with the bias within 0.4 mV of vdd; the bootstrapped switches 3.362, 3.065 and 3.650 V. Both rows stay in signoff/pending (design notes, Device voltages).
    * - DR41
      - The settling rows read the error at one instant, so a 5 mV ringing that passes through zero at 380 ns read 0.8 mV.
      - serious
      - settle.py takes the largest error from the window to p2e falling. Rows on the settling time (380 ns and 3.5 µs) and on boost turn-ons (one per hold), and the settle mismatch rows at ff_hot too.
-     - settle_time_fast, settle_time_slow, boost_turnons_fast, boost_turnons_slow and the mismatch rows; the ringing case settle_ringing.txt in the tests. CI run of commit 63ba694: 237 ns and 1494 ns at worst over every corner and sample, one turn-on in every run, error at most 0.151 mV.
+     - settle_time_fast, settle_time_slow, boost_turnons_fast, boost_turnons_slow and the mismatch rows; the ringing case settle_ringing.txt in the tests. CI run of commit 02fa95f: 239 ns and 1500 ns at worst over every corner and sample, one turn-on in every run, error at most 0.158 mV.
    * - DR42
      - The model's pole came from the settling time of the run it was compared with, and its threshold let the boost fire on any step.
      - serious
      - The threshold and linear pole are fitted from a ladder of nine small steps in the slew benches. New rows compare model and transistors, signed, on 0.2 V steps in both modes and on a pseudo-random sequence. The t_settle rows are relabelled as a check of the slew run against the whole SHA.
-     - model bench, rows model_small_fast, model_small_slow, model_random_held and model_random_slew. model_random_slew misses at -6 % to -8 % against ±5 % and stays in signoff/pending (design notes, Model).
+     - model bench, rows model_small_fast, model_small_slow, model_random_held and model_random_slew. CI run of commit 02fa95f: every model row met at every corner except model_small_slow, +14.3 % at ss_cold against ±10 %, and model_random_slew, +5.15 % at ff_hot against ±5 %. Both stay in signoff/pending with three and six attempts (design notes, Model).
    * - DR43
      - The model was compiled only when no binary existed, so a rerun in a kept folder used old parameters.
      - serious
@@ -244,12 +244,12 @@ Unless a row names another run, results are from ``signoff run signoff/laosha.to
      - The datasheet gave the offset's σ only, and 1.33 mV where the review table gave 2.35 mV.
      - minor
      - The datasheet gives mean and σ over the 30 samples at tt, with what the nominal run shows about the mean.
-     - offset bench, CI run of commit 63ba694: mean -0.29 mV (0.8 standard errors), σ 1.89 mV. The nominal offset of the extracted core is 0.0005 mV (commit 0d9e5de).
+     - offset bench, CI run of commit 02fa95f: mean +0.36 mV (1.3 standard errors), σ 1.57 mV. The CI run of commit 63ba694 gave -0.29 mV and 1.89 mV. The nominal offset of the extracted core is 0.0005 mV (commit 0d9e5de).
    * - DR47
      - The bias was tuned to the bench's 20 MΩ iref source.
      - minor
      - ``make iref-source`` runs the bias, the OTA and settle_fast at 2 MΩ and 200 MΩ.
-     - doc/crossings.md, iref source: every row holds at 200 MΩ. At 2 MΩ the source puts 2.6 to 2.9 µA into the pin and the supply current reads up to 64.6 µA against 60 µA.
+     - doc/crossings.md, iref source, ``make iref-source`` on commit 02fa95f: at 200 MΩ the bias settles in 1007 ns (ss_cold) and 1022 ns (ff_hot) against the 1000 ns of bias_settle_fast, since its own sinks moved to vbn for DR40, and this stands in signoff/pending; every other row holds. At 2 MΩ the source puts 2.6 to 2.9 µA into the pin and the supply current reads up to 64.8 µA against 60 µA.
 
 Planted faults
 --------------

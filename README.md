@@ -4,7 +4,7 @@ Laosha is a fully differential flip-around sample-and-hold amplifier for the 12-
 
 The OTA is a PMOS-input folded cascode with adaptive biasing of its output branch. A sense device on each folding node is off at rest and, while the stage slews, adds current to the top source of its own side and to the folding sink of the other side. A diode clamp on each folding node takes the spare tail current (tail 1.25 times the sink), so the boost has a ceiling set by the bias and scales with the speed pin. Each sense current first fills a dead zone taken from the bias, so the enhancer has no small-signal gain at rest.
 
-The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted netlist. The SHA settles a 2 V differential step to within 1 mV in about 205 ns of the 380 ns at 1 MS/s on 44.5 µA, and in about 1.2 µs of the 3.5 µs at 125 kS/s on 5.6 µA (results run of commit b624c0b, extracted core, worst corner and tt supply current). A real-number SystemVerilog model, fitted from block runs at each corner, stands in for it in system simulations of the SAR. doc/datasheet.md is the datasheet.
+The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted netlist. The SHA settles a 2 V differential step to within 1 mV in 226 ns of the 380 ns at 1 MS/s on 48.6 µA, and in 1.15 µs of the 3.5 µs at 125 kS/s on 6.28 µA (run C below, extracted core, worst corner and tt supply current). A real-number SystemVerilog model, fitted from block runs at each corner, stands in for it in system simulations of the SAR. doc/datasheet.md is the datasheet.
 
 ```
               clk ──► clkgen ──► p1 p1e p2 p2e (and complements), p2e to the SAR
@@ -20,7 +20,7 @@ The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted
 
 ## Results
 
-The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fixed-seed mismatch samples where a row has them, from `signoff run signoff/laosha.toml` in the CI run of commit 63ba694 on 2026-12-26 (run A), except the model rows, which come from the CI run of commit 3a536a2 (run B). Run A ended SIGNOFF FAIL, because the model bench stopped on a duplicated element in its loop deck (mended in 3a536a2) and because its unmet rows were not yet listed. Run B ended SIGNOFF FAIL as well, because the model bench stopped at ss_cold in its ladder fit and its rows were not yet listed. signoff/pending now lists every row that run B left open, with its reason and best figures; the check has not been run again with that list. The whole-SHA benches (settle, sar_view, loop, tone, offset, cm, stress, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the hold network as schematics, and are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the figures as minimum, typical and maximum.
+The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fixed-seed mismatch samples where a row has them, from `signoff run signoff/laosha.toml` in the CI run of commit 02fa95f on 2026-12-26 (run C, `.ci/run` on a fresh clone with an empty HOME). Run C ended SIGNOFF OPEN: every row is met except the four that signoff/pending lists (model_small_slow, model_random_slew, stress_margin and stress_margin_all), and the three planted faults were caught. `signoff run signoff/ota_core.toml` ended SIGNOFF PASS in the same run. The whole-SHA benches (settle, sar_view, loop, tone, offset, cm, stress, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the hold network as schematics, and are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the figures as minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -29,73 +29,73 @@ The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fi
 | gain_fast | ≥ 66 dB | 77.1 dB | ff_hot | extracted | loop_fast |
 | pm_fast | ≥ 55° | 85.5° | ff_hot | extracted | loop_fast |
 | cm_pm_fast | ≥ 55° | 89.4° | ff_hot | extracted | loop_fast |
-| gain_slow | ≥ 66 dB | 82.5 dB | ff_hot | extracted | loop_slow |
+| gain_slow | ≥ 66 dB | 82.6 dB | ff_hot | extracted | loop_slow |
 | pm_slow | ≥ 55° | 85.0° | ff_hot | extracted | loop_slow |
 | cm_pm_slow | ≥ 55° | 89.1° | tt | extracted | loop_slow |
-| thd_tt | ≤ -70 dBc | -117.7 dBc | tt | extracted | tone |
+| thd_tt | ≤ -70 dBc | -115.3 dBc | tt | extracted | tone |
 | thd | ≤ -64 dBc | -88.5 dBc | ss_cold | extracted | tone |
-| thd_tt_stretch (stretch) | ≤ -74 dBc | -117.7 dBc | tt | extracted | tone |
+| thd_tt_stretch (stretch) | ≤ -74 dBc | -115.3 dBc | tt | extracted | tone |
 | function_tt | ±0.2 % | -0.019 % | tt | extracted | tone |
 | function | ±0.5 % | -0.026 % | ss_cold | extracted | tone |
-| offset | σ ≤ 3 mV | 1.89 mV (30 samples, mean -0.29 mV) | tt | extracted | offset |
-| cm_enable_fast | ≤ 20 mV | 1.42 mV | ff_hot | extracted | cm_fast |
-| cm_to_slow | ≤ 20 mV | 0.74 mV | ss_cold | extracted | cm_fast |
-| cm_enable_slow | ≤ 20 mV | 0.74 mV | ss_cold | extracted | cm_slow |
-| cm_to_fast | ≤ 20 mV | 1.42 mV | ff_hot | extracted | cm_slow |
-| idd_fast | ≤ 60 µA | 48.5 µA | tt | extracted | settle_fast |
-| idd_slow | ≤ 10 µA | 6.04 µA | tt | extracted | settle_slow |
-| model_fast | ≤ 0.5 mV | no value at ss_cold (pending); 0.026 mV at tt | tt | model against extracted | model |
-| model_slow | ≤ 0.5 mV | no value at ss_cold (pending); 0.023 mV at tt | tt | model against extracted | model |
-| sndr_model (stretch) | ≥ 70 dB | no value at ss_cold | | model | model |
-| model_t_settle_fast, _slow (own) | ±10 % | -2.4 %, -3.4 % (no value at ss_cold) | ff_hot | model against extracted | model |
-| model_slew_fast, _slow (own) | ±10 % | -3.2 %, +2.0 % (no value at ss_cold) | tt, ff_hot | model against extracted | model |
-| model_small_fast (own) | ±10 % | -5.9 % (no value at ss_cold) | tt | model against extracted | model |
-| model_small_slow (own, pending) | ±10 % | +21.7 % (no value at ss_cold) | tt | model against extracted | model |
-| model_random_held (own) | ±0.12 mV | +0.070 mV (no value at ss_cold) | ff_hot | model against extracted | model |
-| model_random_slew (own, pending) | ±5 % | -6.9 % (no value at ss_cold) | ff_hot | model against extracted | model |
-| model_boost_fast (own) | ≥ 18 V/µs | 18.8 V/µs | ss_cold | fit, extracted | model_slew |
-| model_boost_slow (own, pending) | ≥ 2.25 V/µs | 2.241 V/µs | ss_cold | fit, extracted | model_slew |
-| cm_static_fast (own) | ±5 mV | -1.35 mV | ff_hot | extracted | cm_slow |
-| cm_static_slow (own) | ±5 mV | -0.74 mV | ss_cold | extracted | cm_fast |
-| cm_held_fast (own) | ≤ 5 mV | 3.10 mV | ss_cold | extracted | settle_fast |
-| cm_held_fast_mismatch (own) | ≤ 10 mV, 30 samples | 8.94 mV | ss_cold | extracted | settle_fast |
-| cm_held_slow_mismatch (own) | ≤ 10 mV, 30 samples | 7.46 mV | tt | extracted | settle_slow |
-| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.151 mV | ss_cold | extracted | settle_fast |
-| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.146 mV | ss_cold | extracted | settle_slow |
-| settle_time_fast (own) | ≤ 380 ns, 30 samples | 237 ns | ff_hot | extracted | settle_fast |
-| settle_time_slow (own) | ≤ 3500 ns, 30 samples | 1494 ns | ss_cold | extracted | settle_slow |
+| offset | σ ≤ 3 mV | 1.57 mV (30 samples, mean +0.36 mV) | tt | extracted | offset |
+| cm_enable_fast | ≤ 20 mV | 2.46 mV | ff_hot | extracted | cm_fast |
+| cm_to_slow | ≤ 20 mV | 0.79 mV | ss_cold | extracted | cm_fast |
+| cm_enable_slow | ≤ 20 mV | 0.79 mV | ss_cold | extracted | cm_slow |
+| cm_to_fast | ≤ 20 mV | 2.46 mV | ff_hot | extracted | cm_slow |
+| idd_fast | ≤ 60 µA | 48.6 µA | tt | extracted | settle_fast |
+| idd_slow | ≤ 10 µA | 6.28 µA | tt | extracted | settle_slow |
+| model_fast | ≤ 0.5 mV | 0.144 mV | ss_cold | model against extracted | model |
+| model_slow | ≤ 0.5 mV | 0.138 mV | ss_cold | model against extracted | model |
+| sndr_model (stretch) | ≥ 70 dB | 73.1 dB | ff_hot | model | model |
+| model_t_settle_fast, _slow (own) | ±10 % | -2.3 %, -3.5 % | ss_cold | model against extracted | model |
+| model_slew_fast, _slow (own) | ±10 % | -2.2 %, -5.5 % | ss_cold | model against extracted | model |
+| model_small_fast (own) | ±10 % | -7.3 % | ss_cold | model against extracted | model |
+| model_small_slow (own, pending) | ±10 % | +14.3 % | ss_cold | model against extracted | model |
+| model_random_held (own) | ±0.12 mV | +0.077 mV | ss_cold | model against extracted | model |
+| model_random_slew (own, pending) | ±5 % | +5.15 % | ff_hot | model against extracted | model |
+| model_boost_fast (own) | ≥ 18 V/µs | 18.9 V/µs | ss_cold | fit, extracted | model_slew |
+| model_boost_slow (own) | ≥ 2.25 V/µs | 2.34 V/µs | ss_cold | fit, extracted | model_slew |
+| cm_static_fast (own) | ±5 mV | -2.39 mV | ff_hot | extracted | cm_slow |
+| cm_static_slow (own) | ±5 mV | -0.79 mV | ss_cold | extracted | cm_fast |
+| cm_held_fast (own) | ≤ 5 mV | 4.42 mV | ss_cold | extracted | settle_fast |
+| cm_held_fast_mismatch (own) | ≤ 10 mV, 30 samples | 9.72 mV | ss_cold | extracted | settle_fast |
+| cm_held_slow_mismatch (own) | ≤ 10 mV, 30 samples | 9.19 mV | ff_hot | extracted | settle_slow |
+| settle_fast_mismatch (own) | ≤ 1 mV, 30 samples | 0.158 mV | ss_cold | extracted | settle_fast |
+| settle_slow_mismatch (own) | ≤ 1 mV, 30 samples | 0.148 mV | ss_cold | extracted | settle_slow |
+| settle_time_fast (own) | ≤ 380 ns, 30 samples | 239 ns | ss_cold | extracted | settle_fast |
+| settle_time_slow (own) | ≤ 3500 ns, 30 samples | 1500 ns | ss_cold | extracted | settle_slow |
 | boost_turnons_fast, _slow (own) | ≤ 1, 30 samples | 1 on every run | all | extracted | settle_fast, settle_slow |
-| sar_share_residual (own) | ≤ 0.25 mV | 0.145 mV | ff_hot | extracted | sar_view |
-| sar_share_gain (own) | ±0.1 % | +0.066 % | ff_hot | extracted | sar_view |
-| stress_margin (own, pending) | ≥ 0 mV | -216 mV | ss_cold | extracted | stress |
-| stress_margin_all (own) | ≥ 0 mV | -216 mV, not reported as failed by signoff in run B | ss_cold | extracted | stress |
+| sar_share_residual (own) | ≤ 0.25 mV | 0.143 mV | ff_hot | extracted | sar_view |
+| sar_share_gain (own) | ±0.1 % | +0.065 % | ff_hot | extracted | sar_view |
+| stress_margin (own, pending) | ≥ 0 mV | -61.8 mV | ss_cold | extracted | stress |
+| stress_margin_all (own, pending) | ≥ 0 mV | -65.2 mV | ss_cold | extracted | stress |
 | enable_fall_idd (own) | ≤ 1 µA | 0.44 µA | ff_hot | extracted | enable_fall |
-| enable_fall_fold (own) | ≤ 50 mV | 3.9 mV | ff_hot | extracted | enable_fall |
-| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 14.5 µA | ff_hot | schematic | block_ota |
-| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 2.75 µA | ss_cold | schematic | block_ota |
-| quiescent_boost_fast (own) | ≤ 1 %, 30 samples | 0.052 % | ff_hot | schematic | block_ota |
-| quiescent_boost_slow (own) | ≤ 1 %, 30 samples | 0.30 % | ff_hot | schematic | block_ota |
-| clkgen gaps (own, five rows) | 2 to 10 ns | 3.41 ns at least (p2e to p2) | ff_hot | schematic | block_clkgen |
+| enable_fall_fold (own) | ≤ 50 mV | 6.1 mV | tt | extracted | enable_fall |
+| enhancer_on_fast (own) | ≥ 9 µA, 30 samples | 14.7 µA | ff_hot | schematic | block_ota |
+| enhancer_on_slow (own) | ≥ 1.3 µA, 30 samples | 2.95 µA | ss_cold | schematic | block_ota |
+| quiescent_boost_fast (own) | ≤ 1 %, 30 samples | 0.050 % | ff_hot | schematic | block_ota |
+| quiescent_boost_slow (own) | ≤ 1 %, 30 samples | 0.28 % | ff_hot | schematic | block_ota |
+| clkgen gaps (own, five rows) | 2 to 10 ns | 3.02 ns at least (p2e to p2) | ff_hot | schematic | block_clkgen |
 | bootsw_ron (own) | ≤ 400 Ω | 240 Ω | ff_hot | schematic | block_bootsw |
 | bootsw_ron_cs (own) | ≤ 60 ps | 24 ps | ff_hot | schematic | block_bootsw |
-| bias_settle_fast (own) | ≤ 1000 ns | 937 ns | ff_hot | schematic | block_bias |
-| bias_settle_slow (own) | ≤ 8000 ns | 2713 ns | ss_cold | schematic | block_bias |
+| bias_settle_fast (own) | ≤ 1000 ns | 988 ns | ff_hot | schematic | block_bias |
+| bias_settle_slow (own) | ≤ 8000 ns | 2712 ns | ss_cold | schematic | block_bias |
 
 ## What the SAR receives
 
-sar_view runs 18 levels over ±1 V at 1 MS/s and reads two identical SAR loads (a plain switch on p2e and 1.5 pF per side) 20 ns after their switches open. One load sits on the SHA, the other on an ideal source that holds each sampled value through its hold. The second carries the SAR switch's own error, and the difference of the two is the SHA's share. Run A, extracted core:
+sar_view runs 18 levels over ±1 V at 1 MS/s and reads two identical SAR loads (a plain switch on p2e and 1.5 pF per side) 20 ns after their switches open. One load sits on the SHA, the other on an ideal source that holds each sampled value through its hold. The second carries the SAR switch's own error, and the difference of the two is the SHA's share. Run C, extracted core:
 
 | Corner | SHA load: gain error, residual | Ideal source: gain error, residual | SHA's share: gain error, residual |
 |---|---|---|---|
-| tt | +0.783 %, 0.408 mV | +0.753 %, 0.323 mV | +0.030 %, 0.086 mV |
-| ss_cold | +0.658 %, 0.403 mV | +0.654 %, 0.428 mV | +0.004 %, 0.026 mV |
-| ff_hot | +0.940 %, 0.484 mV | +0.874 %, 0.339 mV | +0.066 %, 0.145 mV |
+| tt | +0.783 %, 0.409 mV | +0.753 %, 0.323 mV | +0.030 %, 0.086 mV |
+| ss_cold | +0.658 %, 0.402 mV | +0.654 %, 0.428 mV | +0.004 %, 0.028 mV |
+| ff_hot | +0.939 %, 0.483 mV | +0.874 %, 0.340 mV | +0.065 %, 0.143 mV |
 
-The held output itself is judged 1 ns before p2e falls, where the SAR samples. Its error from 380 ns (1 MS/s) or 3.5 µs (125 kS/s) into the hold to that instant is at most 0.151 mV and 0.146 mV over every corner and mismatch sample, and it stays within 1 mV from 237 ns and 1494 ns after p2 rises at worst. The held CM on the mismatch samples reaches 8.94 mV (1 MS/s, ss_cold) against 10 mV.
+The held output itself is judged 1 ns before p2e falls, where the SAR samples. Its error from 380 ns (1 MS/s) or 3.5 µs (125 kS/s) into the hold to that instant is at most 0.158 mV and 0.148 mV over every corner and mismatch sample, and it stays within 1 mV from 239 ns and 1500 ns after p2 rises at worst. The held CM on the mismatch samples reaches 9.72 mV (1 MS/s, ss_cold) and 9.19 mV (125 kS/s, ff_hot) against 10 mV.
 
 ## Device voltages
 
-The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the change to 125 kS/s, holds there and en falling, and prints the largest gate-source, gate-drain and drain-source voltage of every MOS. In run A the largest is 3.480 V at tt, 3.216 V at ss_cold and 3.726 V at ff_hot, each across the drain and source of the bias's tail-sink cascode just after en rises, 180 to 216 mV over vdd. The bootstrapped switches read at most 3.647 V (ff_hot). Every clkgen device stays within 99 mV of vdd (the PMOS of the p2e NAND at ff_hot), after its delay cells were redesigned as RC cells, which had put 1 V over vdd before (design notes, Clock generator). Junctions to the substrate stay 1.4 V or more below 2·vdd. stress_margin stands in signoff/pending. stress_margin_all prints the same figure, but signoff did not report it as failed in run B, so it has no pending row.
+The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the change to 125 kS/s, holds there and en falling, and prints the largest gate-source, gate-drain and drain-source voltage of every MOS. In run C the largest outside the bootstrapped switches is 3.355 V at tt and 3.062 V at ss_cold, from gate to source of the enhancer's drive PMOS in ota_core after en falls, where drivep and driven sit 41 to 52 mV below vss, and 3.652 V at ff_hot, from gate to drain of the NMOS in clkgen's p2 delay cell. That is 52 to 62 mV over vdd. The bias stays within 0.4 mV of vdd at every corner since its own sinks moved to vbn and its PMOS clamps release late (design notes, Device voltages), where the CI run of commit 63ba694 read 3.480 V at tt across its tail-sink cascode. The bootstrapped switches read at most 3.362 V (tt), 3.065 V (ss_cold) and 3.650 V (ff_hot). Junctions to the substrate stay 1.44 V or more below 2·vdd. Both stress rows stand in signoff/pending.
 
 ## Datasheet curves
 
@@ -193,4 +193,13 @@ The model bench (`signoff sim signoff/laosha.toml model --corner C`) fits both p
 
 ## Simulation time
 
-One settle_fast run (6.1 µs of the whole SHA) takes 17 s of CPU at tt on the extracted core (`signoff sim signoff/laosha.toml settle_fast` under `/usr/bin/time`, one run alone, 2026-12-25). One model bench run takes about 4 min of CPU at tt, most of it the whole SHA's settle_slow deck (`make sndr-sweep` under `/usr/bin/time`, 244 s). The whole CI job, `.ci/run` on a fresh clone of commit 97c1554 with an empty HOME and 8 cores, took 24 min 40 s of wall time and 134 min of CPU on 2026-12-25 (`/usr/bin/time -v`), against the 30 minutes and 180 CPU-minutes it aims at. Its fault runs took 516 s, the longest of them the enhancer fault, which reruns the model bench at every corner.
+Run C, `.ci/run` on a fresh clone of commit 02fa95f with an empty HOME on 8 cores, took 58 min of wall time and 395 CPU-minutes (`/usr/bin/time -v`), of which 49.5 min of wall time for the spec group of signoff/laosha.toml and 352 s for its fault runs. CI aims at 30 minutes and 180 CPU-minutes, and run C misses both by about a factor of two. Other runs shared the machine during run C, which adds to its CPU time. The whole-SHA runs dominate, above all the 186 mismatch runs of settle_fast and settle_slow at three corners. One settle_fast run (5.4 µs) takes 43 s of CPU at tt (commit 350f025, beside one other run), against 17 s for 6.1 µs on 2026-12-25, before the clock generator gained the SAR's phase and its RC delay cells.
+
+The cost is in the clock edges. `rusage` on that run reports 5395 time points, 1336 of them rejected, and 30 of the 37 s of analysis in device evaluation. Of the 853 time points of one period in the measured holds, 617 lie within 20 ns after the two clk edges, where the nodes of clkgen switch one after another.
+
+What has been cut, without cutting rows or samples:
+- The loop benches take their operating point five periods after enable instead of twelve (87.7 s to 40.6 s of CPU at 1 MS/s, 170 s to 78 s at 125 kS/s, ff_hot, same figures).
+- The offset bench reads the third hold after rdy instead of the fifth (same offset within 0.1 µV on two samples, 35 % less CPU).
+- The model bench's unseen decks compare the second and third holds after rdy (about 60 s per corner).
+
+What was tried and not kept: the KLU solver (9 % less CPU on settle_fast, but it moved loop_db by 0.08 dB and it breaks .noise), a 50 ns step ceiling in settle_slow (7 %), and measuring settle_fast one period earlier, which moved cm_held_mv from 1.58 mV to 3.83 mV at tt because the CM still settles there. A clock generator whose edges follow in fewer stages would cut every whole-SHA run. It has not been tried.

@@ -1,6 +1,6 @@
 # Laosha sample-and-hold amplifier
 
-Laosha is a fully differential flip-around sample-and-hold amplifier (SHA) for the 12-bit SAR of a sensor-interface chip, built from the 3.3 V sg13_hv devices of IHP SG13G2. It holds a 2 V differential full-scale input to within 1 mV for the SAR, at 1 MS/s on about 45 µA or at 125 kS/s on about 6 µA (run A below, extracted core, tt). A speed pin selects the rate and scales every bias current 8:1.
+Laosha is a fully differential flip-around sample-and-hold amplifier (SHA) for the 12-bit SAR of a sensor-interface chip, built from the 3.3 V sg13_hv devices of IHP SG13G2. It holds a 2 V differential full-scale input to within 1 mV for the SAR, at 1 MS/s on about 49 µA or at 125 kS/s on about 6.3 µA (run C below, extracted core, tt). A speed pin selects the rate and scales every bias current 8:1.
 
 One 1 pF MIM capacitor per side samples the input on its bottom plate through a bootstrapped switch and then flips around the OTA as the feedback capacitor, so the held output equals the sampled input with no capacitor ratio in the gain. The OTA is a PMOS-input folded cascode whose output branch is biased adaptively. A sense device on each folding node is off at rest and, only while the stage slews, adds current to the top source of its own side and to the folding sink of the other side, up to a ceiling taken from the bias. A switched-capacitor CMFB sets the output common mode to vcm.
 
@@ -61,40 +61,44 @@ blocks/sha.sym is the xschem symbol, with the ports in this order: inp inn outp 
 
 ## Electrical characteristics
 
-All figures are from `signoff run signoff/laosha.toml` in the CI run of commit 63ba694 on 2026-12-26 (run A), or, for the model and the drawn core alone, from the CI run of commit 3a536a2 (run B), at the corners tt (typical, 3.3 V, 27 °C), ss_cold (ss, 3.0 V, -40 °C, wcs passives) and ff_hot (ff, 3.6 V, 125 °C, bcs passives), unless the row names another run. Min and max are over the three corners and typ is tt. The From column says what was simulated: "extracted" is the whole SHA with the OTA core extracted from its layout (capacitance only) and the other blocks as schematics, "schematic" a block bench on the schematic, and "model" the real-number model with parameters fitted at the same corner.
+All figures are from `signoff run signoff/laosha.toml` in the CI run of commit 02fa95f on 2026-12-26 (run C), at the corners tt (typical, 3.3 V, 27 °C), ss_cold (ss, 3.0 V, -40 °C, wcs passives) and ff_hot (ff, 3.6 V, 125 °C, bcs passives), unless the row names another run. Min and max are over the three corners and typ is tt. The From column says what was simulated: "extracted" is the whole SHA with the OTA core extracted from its layout (capacitance only) and the other blocks as schematics, "schematic" a block bench on the schematic, and "model" the real-number model with parameters fitted at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Settling error, 380 ns into hold to p2e falling | 1 MS/s, 2 V differential step | 0.015 | 0.027 | 0.144 | mV | extracted |
+| Settling error, 380 ns into hold to p2e falling | 1 MS/s, 2 V differential step | 0.014 | 0.026 | 0.144 | mV | extracted |
 | Settling error, 3.5 µs into hold to p2e falling | 125 kS/s, 2 V differential step | 0.014 | 0.023 | 0.141 | mV | extracted |
-| Settling error, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 0.151 / 0.146 | mV | extracted |
-| Time to settle within 1 mV, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 237 / 1494 | ns | extracted |
-| Open-loop DC gain, hold configuration | 1 MS/s / 125 kS/s bias | 77.1 / 82.5 | 81.0 / 85.9 | 82.0 / 85.9 | dB | extracted |
+| Settling error, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 0.158 / 0.148 | mV | extracted |
+| Time to settle within 1 mV | 1 MS/s / 125 kS/s | 215 / 1103 | 215 / 1103 | 226 / 1154 | ns | extracted |
+| Time to settle within 1 mV, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 239 / 1500 | ns | extracted |
+| Open-loop DC gain, hold configuration | 1 MS/s / 125 kS/s bias | 77.1 / 82.6 | 81.0 / 85.8 | 82.0 / 85.8 | dB | extracted |
 | Phase margin, differential loop | 1 MS/s / 125 kS/s | 85.5 / 85.0 | 86.3 / 85.5 | 87.8 / 86.0 | ° | extracted |
 | Phase margin, CM loop | 1 MS/s / 125 kS/s | 89.4 / 89.1 | 89.5 / 89.1 | 90.1 / 89.2 | ° | extracted |
-| THD of the held output | 1 MS/s, 2 Vpp differential, 29/64 fs, 64 samples | -117.7 | -117.7 | -88.5 | dBc | extracted |
+| THD of the held output | 1 MS/s, 2 Vpp differential, 29/64 fs, 64 samples | -115.3 | -115.3 | -88.5 | dBc | extracted |
 | Gain error of the held tone | as THD | -0.026 | -0.019 | -0.019 | % | extracted |
-| Input-referred offset, 30 fixed-seed mismatch samples at tt, untrimmed | mean / σ | | -0.29 / 1.89 | | mV | extracted |
-| Held output CM from the 12th period after enable or a speed change | both modes | | 1.20 | 1.42 | mV | extracted |
-| Static output CM error | 1 MS/s / 125 kS/s | -1.35 / -0.74 | -1.14 / -0.26 | -1.14 / +0.62 | mV | extracted |
-| Held output CM, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 8.94 / 7.46 | mV | extracted |
-| SAR's held value, the SHA's share: gain error | 18 levels over ±1 V, 1 MS/s | +0.004 | +0.030 | +0.066 | % | extracted |
-| SAR's held value, the SHA's share: residual after a straight line | as above | 0.026 | 0.086 | 0.145 | mV | extracted |
-| Largest voltage across two terminals of a MOS | enable, holds, speed change, power-down | 3.216 | 3.480 | 3.726 | V | extracted |
-| Supply current, averaged over a period, iref excluded | 1 MS/s / 125 kS/s | | 48.5 / 6.04 | | µA | extracted |
+| Input-referred offset, 30 fixed-seed mismatch samples at tt, untrimmed | mean / σ | | +0.36 / 1.57 | | mV | extracted |
+| Held output CM from the 12th period after enable or a speed change | both modes | | 1.50 | 2.46 | mV | extracted |
+| Static output CM error | 1 MS/s / 125 kS/s | -2.39 / -0.79 | -1.44 / -0.62 | -1.38 / -0.51 | mV | extracted |
+| Held output CM, 30 mismatch samples at each corner | 1 MS/s / 125 kS/s | | | 9.72 / 9.19 | mV | extracted |
+| SAR's held value, the SHA's share: gain error | 18 levels over ±1 V, 1 MS/s | +0.004 | +0.030 | +0.065 | % | extracted |
+| SAR's held value, the SHA's share: residual after a straight line | as above | 0.028 | 0.086 | 0.143 | mV | extracted |
+| Largest voltage across two terminals of a MOS, bootstrapped switches apart | enable, holds, speed change, power-down | 3.062 | 3.355 | 3.652 | V | extracted |
+| Largest voltage across two terminals of a bootstrapped switch device | as above | 3.065 | 3.362 | 3.650 | V | extracted |
+| Supply current, averaged over a period, iref excluded | 1 MS/s / 125 kS/s | | 48.6 / 6.28 | | µA | extracted |
 | Supply current, 3rd µs after en falls in a slew | clock running | 0.28 | 0.35 | 0.44 | µA | extracted |
-| Boosted slew rate, differential output | 1 MS/s / 125 kS/s | 18.8 / 2.24 | 19.9 / 2.78 | 19.9 / 3.21 | V/µs | fit from the core's slew run |
+| Boosted slew rate, differential output | 1 MS/s / 125 kS/s | 18.9 / 2.34 | 20.0 / 2.91 | 20.0 / 3.37 | V/µs | fit from the core's slew run |
 | Bootstrapped switch on-resistance | 1.0 to 2.0 V | 168 | 193 | 240 | Ω | schematic |
 | Ron·Cs variation over the input range | 1.0 to 2.0 V | 17.7 | 18.3 | 23.8 | ps | schematic |
-| Clock phase gaps, smallest | all five gaps | 3.41 | 3.93 | 4.94 | ns | schematic |
-| Bias within 1 % after enable | 1 MS/s / 125 kS/s | 916 / 2040 | 916 / 2420 | 937 / 2713 | ns | schematic |
+| Clock phase gaps, smallest | all five gaps | 3.02 | 3.50 | 4.43 | ns | schematic |
+| Bias within 1 % after enable | 1 MS/s / 125 kS/s | 971 / 2065 | 971 / 2422 | 988 / 2712 | ns | schematic |
 | OTA core area | drawn core | | 11 529 | | µm² | layout |
-| Model against transistors, settling error at 380 ns / 3.5 µs | tt and ff_hot, run B | | 0.026 / 0.023 | 0.026 / 0.023 | mV | model |
-| Model against transistors, time to settle | 1 MS/s / 125 kS/s, tt and ff_hot, run B | -2.4 / -3.4 | -1.4 / -2.6 | -1.4 / -2.6 | % | model |
+| Model against transistors, settling error at 380 ns / 3.5 µs | | 0.008 / 0.014 | 0.026 / 0.023 | 0.144 / 0.138 | mV | model |
+| Model against transistors, time to settle | 1 MS/s / 125 kS/s | -2.3 / -3.5 | -0.9 / -2.2 | -0.9 / -2.2 | % | model |
+| Model against transistors, 0.2 V steps, time to settle | 1 MS/s / 125 kS/s | -7.3 / -0.8 | +2.7 / +1.4 | +3.7 / +14.3 | % | model |
+| Model SNDR, 4096 samples, noise from .noise | 1 MS/s | 73.1 | 74.6 | 75.9 | dB | model |
 
-At ss_cold the model bench of run B stopped in its ladder fit, because one small step did not decay steadily from 20 mV to 1.5 mV, so the model has no figures there, and the model rows stand in signoff/pending. The noise and SNDR figures of the model are not given for this reason.
+The model's settling time on 0.2 V steps at 125 kS/s is 14.3 % late at ss_cold against the ±10 % of its row, and its error inside the slew on a pseudo-random sequence reads +5.15 % at ff_hot against ±5 %. Both rows stand in signoff/pending with their attempts (design notes, Model).
 
-The offset's mean over the 30 samples is 0.8 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. We attribute the mean of -0.86 mV (3.6 standard errors) that the same 30 fixed draws gave at commit 0d9e5de to those draws on that sizing, since it fell to -0.29 mV with the resized core. We have not run a larger set. The largest device voltage exceeds vdd at every corner, at the bias's tail-sink cascode when en rises, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
+The offset's mean over the 30 samples is 1.3 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. The same 30 fixed draws gave a mean of -0.86 mV (3.6 standard errors) at commit 0d9e5de and -0.29 mV at commit 63ba694, so the mean has moved with each resizing of the core and the bias. We have not run a larger set. The largest device voltage exceeds vdd by 52 to 62 mV at every corner, in the enhancer of ota_core in power-down, in clkgen's p2 delay cell and in the bootstrapped switches, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
 
 The crossings of the specification's ranges are recorded in doc/crossings.md, from earlier commits named there.
 
