@@ -228,20 +228,22 @@ def slew_trajectory(start, target, tau, plain=7e6, boosted=20e6, turn_on=30e-9, 
     return time, value
 
 
-def model_case(name, taus, share=0.7):
-    period, rise, fall, sample_rise, sample_fall = 1e-6, 0.51e-6, 0.995e-6, 0.511e-6, 0.992e-6
+HOLD_TIMING = (1e-6, 0.51e-6, 0.995e-6, 0.511e-6, 0.992e-6)  # period, p2 rise and fall, p2e rise and fall
+
+
+def hold_sequence(count, trajectory, held):
+    """Time, differential output and p2 of count holds at HOLD_TIMING, the output at 0 V between
+    holds. trajectory(number, held) gives each hold's local time, output and the points kept."""
+    period, rise, fall, _, sample_fall = HOLD_TIMING
     times, levels, highs = [], [], []
-    held, begin = -1.0, 0.0
-    for number, tau in enumerate(taus):
+    begin = 0.0
+    for number in range(count):
         low = np.arange(begin, number * period + rise - 0.02e-9, 5e-9)
         times += [low, [number * period + rise - 0.02e-9]]
         levels += [np.zeros_like(low), [0.0]]
         highs += [np.zeros_like(low), [0.0]]
 
-        target = 1.0 if held < 0 else -1.0
-        local, value = slew_trajectory(share * held, target, tau, length=fall - rise)
-        ticks = np.round(local / 1e-12).astype(int)
-        keep = np.where(local < 200e-9, ticks % 250 == 0, ticks % 2000 == 0)
+        local, value, keep = trajectory(number, held)
         times.append(number * period + rise + local[keep])
         levels.append(value[keep])
         highs.append(np.full(np.count_nonzero(keep), VDD))
@@ -251,7 +253,19 @@ def model_case(name, taus, share=0.7):
     times.append(low)
     levels.append(np.zeros_like(low))
     highs.append(np.zeros_like(low))
-    time, diff, p2 = (np.concatenate(part) for part in (times, levels, highs))
+    return (np.concatenate(part) for part in (times, levels, highs))
+
+
+def model_case(name, taus, share=0.7):
+    period, rise, fall, sample_rise, sample_fall = HOLD_TIMING
+
+    def trajectory(number, held):
+        target = 1.0 if held < 0 else -1.0
+        local, value = slew_trajectory(share * held, target, taus[number], length=fall - rise)
+        ticks = np.round(local / 1e-12).astype(int)
+        return local, value, np.where(local < 200e-9, ticks % 250 == 0, ticks % 2000 == 0)
+
+    time, diff, p2 = hold_sequence(len(taus), trajectory, held=-1.0)
     p2e = phase(time, period, sample_rise, sample_fall)
     write(name, ["time", "v(p2)", "v(p2e)", "v(outp)", "v(outn)", "v(vcm)"],
           [time, p2, p2e, 1.5 + diff / 2, 1.5 - diff / 2, np.full_like(time, 1.5)])
@@ -261,26 +275,13 @@ def held_case(name, gain, levels=(1.0, -1.0, 0.5, -0.25, 0.8, -0.6)):
     """Holds as in model_case whose held value is gain times the input level of the period, with the
     input sources written out. Each level changes in the middle of a hold and is sampled at the next
     period's middle."""
-    period, rise, fall, sample_rise, sample_fall = 1e-6, 0.51e-6, 0.995e-6, 0.511e-6, 0.992e-6
-    times, outputs, highs = [], [], []
-    held, begin = 0.0, 0.0
-    for number, level in enumerate(levels):
-        low = np.arange(begin, number * period + rise - 0.02e-9, 5e-9)
-        times += [low, [number * period + rise - 0.02e-9]]
-        outputs += [np.zeros_like(low), [0.0]]
-        highs += [np.zeros_like(low), [0.0]]
-        local, value = slew_trajectory(0.7 * held, gain * level, 18e-9, length=fall - rise)
-        keep = np.round(local / 1e-12).astype(int) % 2000 == 0
-        times.append(number * period + rise + local[keep])
-        outputs.append(value[keep])
-        highs.append(np.full(np.count_nonzero(keep), VDD))
-        held = float(np.interp(sample_fall - rise - 1e-9, local, value))
-        begin = number * period + fall + 0.02e-9
-    low = np.arange(begin, begin + 20e-9, 5e-9)
-    times.append(low)
-    outputs.append(np.zeros_like(low))
-    highs.append(np.zeros_like(low))
-    time, diff, p2 = (np.concatenate(part) for part in (times, outputs, highs))
+    period, rise, fall, sample_rise, sample_fall = HOLD_TIMING
+
+    def trajectory(number, held):
+        local, value = slew_trajectory(0.7 * held, gain * levels[number], 18e-9, length=fall - rise)
+        return local, value, np.round(local / 1e-12).astype(int) % 2000 == 0
+
+    time, diff, p2 = hold_sequence(len(levels), trajectory, held=0.0)
     changes = (np.arange(len(levels)) - 0.25) * period
     vid = np.array(levels)[np.clip(np.searchsorted(changes, time, side="right") - 1, 0, len(levels) - 1)]
     p2e = phase(time, period, sample_rise, sample_fall)
