@@ -20,7 +20,7 @@ The OTA core is drawn in Magic and every whole-SHA bench simulates its extracted
 
 ## Results
 
-The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fixed-seed mismatch samples where a row has them, from `signoff run signoff/laosha.toml` in the CI run of commit 02fa95f on 2026-12-26 (run C, `.ci/run` on a fresh clone with an empty HOME). Run C ended SIGNOFF OPEN: every row is met except the four that signoff/pending lists (model_small_slow, model_random_slew, stress_margin and stress_margin_all), and the three planted faults were caught. `signoff run signoff/ota_core.toml` ended SIGNOFF PASS in the same run. The whole-SHA benches (settle, sar_view, loop, tone, offset, cm, stress, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the hold network as schematics, and are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the figures as minimum, typical and maximum.
+The table gives the worst figure over tt, ss_cold and ff_hot, and over the 30 fixed-seed mismatch samples where a row has them, from `signoff run signoff/laosha.toml` in the CI run of commit 02fa95f on 2026-12-26 (run C, `.ci/run` on a fresh clone with an empty HOME). Run C ended SIGNOFF OPEN: every row is met except model_small_slow, model_random_slew, stress_margin and stress_margin_all, which signoff/pending lists, and the three planted faults were caught. `signoff run signoff/ota_core.toml` ended SIGNOFF PASS in the same run. The whole-SHA benches (settle, sar_view, loop, tone, offset, cm, stress, enable_fall) simulate the extracted OTA core, capacitance only, with bias, clkgen and the hold network as schematics, and are marked "extracted". The block benches run the schematic. Rows marked "own" are the project's own, beside the specification's. doc/datasheet.md gives the figures as minimum, typical and maximum.
 
 | Row | Limit | Worst figure | Corner | From | Bench |
 |---|---|---|---|---|---|
@@ -173,7 +173,7 @@ Runs outside CI, each recorded in the docs:
 
 model/laosha_sha.sv is a real-number SystemVerilog model of the SHA for system simulations of the SAR. At each falling clk edge it takes inp − inn and picks the 1 MS/s or 125 kS/s parameter set from the speed pin. The hold starts from a share of the last held value, because the SAR load keeps that charge, and moves towards the sampled value times A0·β/(1 + A0·β) plus one Gaussian noise draw from the seed. A hold whose start error is below ERR_ON starts at SHARE_LIN times the held value, waits T_START_NS and settles as a single pole of TAU_NS, limited to the plain slew rate. Above ERR_SENSE its pole falls linearly towards TAU_SENSE_NS, reached at ERR_SENSED, because the enhancer's sense current already flows late in such holds. A hold whose start error is ERR_ON or more starts at SHARE_HELD times the held value plus SHARE_TARGET times the new target, which takes in the input on the bottom plates and the surge of its first nanoseconds. The enhancer turns on T_ON_NS less T_ON_SLOPE times the start error into the hold, so smaller steps boost later. It adds the difference to a boosted rate that grows from the plain rate at ERR_ON towards SR_BOOST as 1 − exp(−(e − ERR_ON)/ERR_PUSH) of the start error e, until the error falls to ERR_TH, scaled by the same factor, and for T_OFF_NS after it. The overshoot recovers with TAU_REC_NS. p2e falls with clk and the SAR samples on it. The first hold after enable comes after the second rising clk edge after en, and until then, in the sample phase and with en low the outputs sit at VCM.
 
-The model bench (`signoff sim signoff/laosha.toml model --corner C`) fits both parameter sets at the corner from block runs on the extracted core: the loop bench in the hold configuration with a noise analysis (β and the noise, with its .ac gain printed as a0_ac), and the core and bias in the SHA's hold network with ideal clock phases (benches/model/slew_fast.sp and slew_slow.sp). A0 comes from the gain of the slew benches' held values. Their full-scale steps give the slew rates, the turn-on and turn-off, the overshoot and the recovery pole. A ladder of nine small steps after them gives ERR_ON, halfway between the largest start error without a boost and the smallest with one. TAU_NS is fitted on the rungs without a boost whose error falls as one exponential from 20 mV to 1.5 mV, A rung without a boost that settles 10 % or more sooner than that pole predicts counts as sensed. ERR_SENSE is the largest start error of the other rungs, and the sensed rung with the largest start error gives ERR_SENSED and, from its settling time, TAU_SENSE_NS. The boosted rungs give ERR_PUSH, and with the full-scale steps they give SHARE_HELD and SHARE_TARGET. SHARE_LIN and T_START_NS come from the plain slew of the rungs without a boost. The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the held output's noise from .noise of the hold configuration, with the sampled kT/C of both capacitors added. The bench then runs the model in Icarus and the whole SHA on transistors on three stimuli and compares them signed: the full-scale steps of the settle benches, 0.2 V steps in both modes, and a pseudo-random sequence at 1 MS/s (benches/model/unseen_fast.sp and unseen_slow.sp), which no fit sees. It also runs the model on a 4096-sample tone for the SNDR. The model is compiled again after every write of its parameters. The model_slew bench runs only the slew benches and prints the slew rates, for the boost rows and the enhancer fault.
+The model bench (`signoff sim signoff/laosha.toml model --corner C`) fits both parameter sets at the corner from block runs on the extracted core: the loop bench in the hold configuration with a noise analysis (β and the noise, with its .ac gain printed as a0_ac), and the core and bias in the SHA's hold network with ideal clock phases (benches/model/slew_fast.sp and slew_slow.sp). A0 comes from the gain of the slew benches' held values. Their full-scale steps give the slew rates, the turn-on and turn-off, the overshoot and the recovery pole. A ladder of nine small steps after them gives ERR_ON, halfway between the largest start error without a boost and the smallest with one. TAU_NS is fitted on the rungs without a boost whose error falls as one exponential from 20 mV to 1.5 mV. A rung without a boost that settles 10 % or more sooner than that pole predicts counts as sensed. ERR_SENSE is the largest start error of the other rungs, and the sensed rung with the largest start error gives ERR_SENSED and, from its settling time, TAU_SENSE_NS. The boosted rungs give ERR_PUSH, and with the full-scale steps they give SHARE_HELD and SHARE_TARGET. SHARE_LIN and T_START_NS come from the plain slew of the rungs without a boost. The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the held output's noise from .noise of the hold configuration, with the sampled kT/C of both capacitors added. The bench then runs the model in Icarus and the whole SHA on transistors on three stimuli and compares them signed: the full-scale steps of the settle benches, 0.2 V steps in both modes, and a pseudo-random sequence at 1 MS/s (benches/model/unseen_fast.sp and unseen_slow.sp), which no fit sees. It also runs the model on a 4096-sample tone for the SNDR. The model is compiled again after every write of its parameters. The model_slew bench runs only the slew benches and prints the slew rates, for the boost rows and the enhancer fault.
 
 `make model-test` runs the self-checking testbench model/tb_laosha_sha.sv in Icarus Verilog and fails on any missed check, an unknown p2e or a NaN output. model/drive_laosha_sha.sv is the stimulus bench that the model bench compiles with its fitted laosha_params.svh. A 4096-sample tone at 1 MS/s takes about 7 s of CPU (`vvp` of the drive bench with its default parameters, one run alone, 2026-12-25).
 
@@ -202,4 +202,4 @@ What has been cut, without cutting rows or samples:
 - The offset bench reads the third hold after rdy instead of the fifth (same offset within 0.1 µV on two samples, 35 % less CPU).
 - The model bench's unseen decks compare the second and third holds after rdy (about 60 s per corner).
 
-What was tried and not kept: the KLU solver (9 % less CPU on settle_fast, but it moved loop_db by 0.08 dB and it breaks .noise), a 50 ns step ceiling in settle_slow (7 %), and measuring settle_fast one period earlier, which moved cm_held_mv from 1.58 mV to 3.83 mV at tt because the CM still settles there. A clock generator whose edges follow in fewer stages would cut every whole-SHA run. It has not been tried.
+What was tried and not kept: the KLU solver (9 % less CPU on settle_fast, but it moved loop_db by 0.08 dB and it breaks .noise), a 50 ns step ceiling in settle_slow (7 %), and measuring settle_fast one period earlier, which moved cm_held_mv from 1.58 mV to 3.83 mV at tt because the CM still settles there. A clock generator whose edges follow in fewer stages might shorten every whole-SHA run. It has not been tried.
