@@ -1,3 +1,4 @@
+// Defaults of the drive bench: the fit of `signoff sim signoff/laosha.toml model --corner tt` on commit 0b7e831 (extracted core), rounded.
 `define LAOSHA_PARAMS \
   .A0_FAST(6488.6), .BETA_FAST(0.9931), .TAU_NS_FAST(15.58), .TAU_REC_NS_FAST(20.91), .SR_PLAIN_FAST(5.911), .SR_BOOST_FAST(19.91), \
   .ERR_ON_FAST(0.2682), .ERR_TH_FAST(-0.03921), .T_START_NS_FAST(0), .T_ON_NS_FAST(69.2), .T_ON_SLOPE_FAST(18.49), .T_OFF_NS_FAST(5.918), \

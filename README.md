@@ -95,7 +95,7 @@ The held output itself is judged 1 ns before p2e falls, where the SAR samples. I
 
 ## Device voltages
 
-The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the change to 125 kS/s, holds there and en falling, and prints the largest gate-source, gate-drain and drain-source voltage of every MOS. In run C the largest outside the bootstrapped switches is 3.355 V at tt and 3.062 V at ss_cold, from gate to source of the enhancer's drive PMOS in ota_core after en falls, where drivep and driven sit 41 to 52 mV below vss, and 3.652 V at ff_hot, from gate to drain of the NMOS in clkgen's p2 delay cell. That is 52 to 62 mV over vdd. The bias stays within 0.4 mV of vdd at every corner since its own sinks moved to vbn and its PMOS clamps release late (design notes, Device voltages), where the CI run of commit 63ba694 read 3.480 V at tt across its tail-sink cascode. The bootstrapped switches read at most 3.362 V (tt), 3.065 V (ss_cold) and 3.650 V (ff_hot). Junctions to the substrate stay 1.44 V or more below 2·vdd. Both stress rows stand in signoff/pending.
+The stress bench runs the whole SHA over enable, full-scale holds at 1 MS/s, the change to 125 kS/s, holds there and en falling, and prints the largest gate-source, gate-drain and drain-source voltage of every MOS. In run C (extracted core) the largest outside the bootstrapped switches is 3.355 V at tt and 3.062 V at ss_cold, from gate to source of the enhancer's drive PMOS in ota_core after en falls, where drivep and driven sit 41 to 52 mV below vss, and 3.652 V at ff_hot, from gate to drain of the NMOS in clkgen's p2 delay cell. That is 52 to 62 mV over vdd. The bias stays within 0.4 mV of vdd at every corner since its own sinks moved to vbn and its PMOS clamps release late (design notes, Device voltages), where the CI run of commit 63ba694 read 3.480 V at tt across its tail-sink cascode. The bootstrapped switches read at most 3.362 V (tt), 3.065 V (ss_cold) and 3.650 V (ff_hot). Junctions to the substrate stay 1.44 V or more below 2·vdd. Both stress rows stand in signoff/pending.
 
 ## Datasheet curves
 
@@ -198,8 +198,8 @@ Run C, `.ci/run` on a fresh clone of commit 02fa95f with an empty HOME on 8 core
 The cost is in the clock edges. `rusage` on that run reports 5395 time points, 1336 of them rejected, and 30 of the 37 s of analysis in device evaluation. Of the 853 time points of one period in the measured holds, 617 lie within 20 ns after the two clk edges, where the nodes of clkgen switch one after another.
 
 What has been cut, without cutting rows or samples:
-- The loop benches take their operating point five periods after enable instead of twelve (87.7 s to 40.6 s of CPU at 1 MS/s, 170 s to 78 s at 125 kS/s, ff_hot, same figures).
-- The offset bench reads the third hold after rdy instead of the fifth (same offset within 0.1 µV on two samples, 35 % less CPU).
-- The model bench's unseen decks compare the second and third holds after rdy (about 60 s per corner).
+- The loop benches take their operating point five periods after enable instead of twelve (87.7 s to 40.6 s of CPU at 1 MS/s, 170 s to 78 s at 125 kS/s, ff_hot, same figures, `signoff sim` runs on commit 350f025, extracted core).
+- The offset bench reads the third hold after rdy instead of the fifth (same offset within 0.1 µV on two mismatch samples at tt, 35 % less CPU, `signoff sim signoff/laosha.toml offset --samples 2` on commit 350f025 and on its working copy with the shorter deck, extracted core).
+- The model bench's unseen decks compare the second and third holds after rdy (about 60 s per corner, from the model bench's runs on commits 0b7e831 and 9277a68 in the design notes, Model).
 
-What was tried and not kept: the KLU solver (9 % less CPU on settle_fast, but it moved loop_db by 0.08 dB and it breaks .noise), a 50 ns step ceiling in settle_slow (7 %), and measuring settle_fast one period earlier, which moved cm_held_mv from 1.58 mV to 3.83 mV at tt because the CM still settles there. A clock generator whose edges follow in fewer stages might shorten every whole-SHA run. It has not been tried.
+What was tried and not kept: the KLU solver (9 % less CPU on settle_fast at tt, but it moved loop_db of loop_fast at ff_hot by 0.08 dB, and it breaks .noise), a 50 ns step ceiling in settle_slow at tt (7 %), and measuring settle_fast one period earlier, which moved cm_held_mv from 1.58 mV to 3.83 mV at tt because the CM still settles there (settle.py rerun on the waveform of the same run). These runs were `signoff sim` on commit 350f025 and on working copies of it, extracted core. A clock generator whose edges follow in fewer stages might shorten every whole-SHA run. It has not been tried.

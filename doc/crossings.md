@@ -45,7 +45,7 @@ The first run of the crossings, on the schematic at commit a0ee1e3, found the re
 
 ## iref source
 
-The bias was tuned with the benches' iref source, 2 µA with 20 MΩ and 2 pF across it, which puts about 2.08 µA into the pin. `make iref-source` runs block_bias, block_ota and settle_fast at tt, ss_cold and ff_hot with 2 MΩ and 200 MΩ across the source instead. The figures below are from its run on commit 02fa95f on 2026-12-26, after the bias change of the design notes (Device voltages), with the extracted core in settle_fast.
+The bias was tuned with the benches' iref source, 2 µA with 20 MΩ and 2 pF across it, which puts about 2.08 µA into the pin. `make iref-source` runs block_bias, block_ota and settle_fast at tt, ss_cold and ff_hot with 2 MΩ and 200 MΩ across the source instead. The figures below are from its run on commit 02fa95f on 2026-12-26, after the bias change of the design notes (Device voltages), with the extracted core in settle_fast and block_bias and block_ota on the schematic.
 
 | Corner | Source | iref into the pin (µA) | Supply current, 1 MS/s (µA) | Settling error (mV) | Held CM (mV) | Bias within 1 %, 1 MS/s / 125 kS/s (ns) |
 |---|---|---|---|---|---|---|

@@ -98,7 +98,7 @@ All figures are from `signoff run signoff/laosha.toml` in the CI run of commit 0
 
 The model's settling time on 0.2 V steps at 125 kS/s is 14.3 % late at ss_cold against the ±10 % of its row, and its error inside the slew on a pseudo-random sequence reads +5.15 % at ff_hot against ±5 %. Both rows stand in signoff/pending with their attempts (design notes, Model).
 
-The offset's mean over the 30 samples is 1.3 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. The same 30 fixed draws gave a mean of -0.86 mV (3.6 standard errors) at commit 0d9e5de and -0.29 mV at commit 63ba694, so the mean has moved with each resizing of the core and the bias. We have not run a larger set. The largest device voltage exceeds vdd by 52 to 62 mV at every corner, in the enhancer of ota_core in power-down, in clkgen's p2 delay cell and in the bootstrapped switches, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
+The offset's mean over the 30 samples is 1.3 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. The same 30 fixed draws gave a mean of -0.86 mV (3.6 standard errors) in the CI run of commit 0d9e5de and -0.29 mV in that of commit 63ba694 (extracted core), so the mean has moved with each resizing of the core and the bias. We have not run a larger set. The largest device voltage exceeds vdd by 52 to 62 mV at every corner, in the enhancer of ota_core in power-down, in clkgen's p2 delay cell and in the bootstrapped switches, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
 
 The crossings of the specification's ranges are recorded in doc/crossings.md, from earlier commits named there.
 
