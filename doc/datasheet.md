@@ -106,7 +106,7 @@ The crossings of the specification's ranges are recorded in doc/crossings.md, fr
 
 clk high is the sample phase p1. p1e opens the top plates at least 2 ns before p1 opens the bootstrapped switches, so the falling edge of p1e is the sampling instant. p2 rises at least 2 ns after p1 falls, and p2e rises with p2 or about 1 ns after it. In hold the flip switches and the SAR's switch close. The SAR takes the held value on the falling edge of p2e, which comes at least 2 ns before p2 opens the flip switches, so the SHA's loop is still closed while the SAR's switch opens. p2eb crosses mid-rail together with p2e, so both devices of a transmission-gate switch open together. While rdy is low, in power-down and for one to two periods after en rises, clkgen rests in p1, the outputs are clamped to vcm and p2e is high, so the SAR's capacitors are held at vcm too. The fall of p2e when rdy rises is a sample of vcm that the SAR should discard. The SAR capacitor holds the previous sample when p2 rises, so a full-scale change reaches the load as a 2 V differential step.
 
-With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. After en rises, or after speed changes together with the clock, the held output CM is within 20 mV of vcm from the first hold after enable (3.6 mV) and from the second hold after the speed change (19 mV), and within 3 mV from the third (cm_fast at tt, `make plots` on commit f26c787, extracted core).
+With en low the bias is off, clkgen rests in p1, both folding nodes are pulled to vss, and the outputs and the CMFB output are held at vcm. At tt, after en rises at 1 MS/s, every held output CM is within 3.6 mV of vcm. After the change to 125 kS/s it is within 20 mV from the second hold (19 mV) and within 3 mV from the third (cm_fast at tt, `make plots` on commit f26c787, extracted core). Before the 12th period no run bounds the held CM at other corners or after the change to 1 MS/s, and there the second hold after a speed change can stand more than 20 mV from vcm. From the 12th period after enable or a speed change in either direction, the held CM is within 20 mV of vcm at tt, ss_cold and ff_hot, as the CM row of the table above gives.
 
 ## Curves
 
@@ -142,6 +142,6 @@ model/laosha_sha.sv is a real-number SystemVerilog model of the SHA with the sam
 
 ## Known limits
 
-- The bootstrapped switch puts up to 3.607 V across a device at 3.6 V (ff_hot), 7 mV over vdd for about a nanosecond while the input edges couple the switch gate below vss (block bench, schematic). The design notes give three attempts, the best at 3.604 V.
+- In the whole SHA the bootstrapped switches put up to 3.650 V across a device at ff_hot, 50 mV over vdd, and 62 mV and 65 mV over vdd at tt and ss_cold (stress bench, run C, extracted core), because the clock lines that drive them overshoot too (design notes, Device voltages). The switch's own block bench reads 3.607 V at ff_hot, 7 mV over vdd for about a nanosecond while the input edges couple the switch gate below vss (schematic), and the design notes give three attempts on the block, the best at 3.604 V. The row stands in signoff/pending (stress_margin_all).
 - While the stage slews the outputs overshoot by 70 to 80 mV per side after a full-scale step at 1 MS/s, and by up to 104 mV after a 1 V step (step sweep, ff_hot), above the 20 mV overshoot line of the settling budget. The output CM moves by up to 153 mV meanwhile. No output-branch device that carries current leaves saturation (at least 19.0 mV of margin, `make headroom` on commit 0456b8f, schematic, ss_cold), and the held value settles far inside its limit.
 - The load is 1.5 pF of kit capacitors per side behind a switch. It is not drawn; the drawn core is the OTA with its enhancer and CMFB.
