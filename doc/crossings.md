@@ -39,7 +39,7 @@ Every specification row of these benches holds at every crossing, and so does th
 | ss_cold_bcs | 0.249, 0.233 | 0.000, 0.000 | 3.06 | 3.007 | 175 | 3.86 |
 | ff_hot_wcs | 0.306, 0.292 | 0.112, 0.699 | 4.46 | 3.607 | 231 | 4.07 |
 
-The rest leak is the quiescent_boost figure (at most 1 %), and the boost is the figure of enhancer_on_slow (at least 1.3 µA). Both are met at every crossing. At 3.6 V the bootstrapped switch's block bench puts up to 3.6075 V across a device, the same few millivolts over vdd as at ff_hot. In the whole SHA its devices go higher (3.650 V at ff_hot in the stress bench of the CI run of commit 02fa95f, extracted core), which stands in signoff/pending (stress_margin_all). Bias settling after enable is 742 ns at most at 1 MS/s (ss_hot_lv) and 2488 ns at 125 kS/s (ss_cold_hv), against 1000 ns and 8000 ns.
+The rest leak is the quiescent_boost figure (at most 1 %), and the boost is the figure of enhancer_on_slow (at least 1.3 µA). Both are met at every crossing. At 3.6 V the bootstrapped switch puts up to 3.6075 V across a device in its block bench, the same few millivolts over vdd as that bench reads at ff_hot. In the whole SHA its devices go higher (3.650 V at ff_hot in the stress bench of the CI run of commit 02fa95f, extracted core), which stands in signoff/pending (stress_margin_all). Bias settling after enable is 742 ns at most at 1 MS/s (ss_hot_lv) and 2488 ns at 125 kS/s (ss_cold_hv), against 1000 ns and 8000 ns.
 
 The first run of the crossings, on the schematic at commit a0ee1e3, found the rest leak at 1.56 % (125 kS/s) at ff_hot_wcs. The reference resistor of the bias was shortened to rest the folding node lower, as the design notes describe under the OTA.
 

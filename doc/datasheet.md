@@ -98,7 +98,7 @@ All figures are from `signoff run signoff/laosha.toml` in the CI run of commit 0
 
 The model's settling time on 0.2 V steps at 125 kS/s is 14.3 % late at ss_cold against the ±10 % of its row, and its error inside the slew on a pseudo-random sequence reads +5.15 % at ff_hot against ±5 %. Both rows stand in signoff/pending with their attempts (design notes, Model).
 
-The offset's mean over the 30 samples is 1.3 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. The same 30 fixed draws gave a mean of -0.86 mV (3.6 standard errors) in the CI run of commit 0d9e5de and -0.29 mV in that of commit 63ba694 (extracted core), so the mean has moved with each resizing of the core and the bias. We have not run a larger set. The largest device voltage exceeds vdd by 52 to 62 mV at every corner, in the enhancer of ota_core in power-down, in clkgen's p2 delay cell and in the bootstrapped switches, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
+The offset's mean over the 30 samples is 1.3 standard errors from zero. The SHA is mirror-symmetric and its nominal offset on the extracted core is 0.0005 mV (offset bench at tt without mismatch, commit 0d9e5de), so no systematic offset is expected. The same 30 fixed draws gave a mean of -0.86 mV (3.6 standard errors) in the CI run of commit 0d9e5de and -0.29 mV in that of commit 63ba694 (extracted core), so the mean has moved with each resizing of the core and the bias. We have not run a larger set. The largest device voltage exceeds vdd by 52 to 65 mV at every corner, in the enhancer of ota_core in power-down, in clkgen's p2 delay cell and in the bootstrapped switches, and stands in signoff/pending. The THD figures come from 64 held samples without noise, and below -110 dBc they are at the numerical floor of the simulation.
 
 The crossings of the specification's ranges are recorded in doc/crossings.md, from earlier commits named there.
 
@@ -142,6 +142,6 @@ model/laosha_sha.sv is a real-number SystemVerilog model of the SHA with the sam
 
 ## Known limits
 
-- In the whole SHA the bootstrapped switches put up to 3.650 V across a device at ff_hot, 50 mV over vdd, and 62 mV and 65 mV over vdd at tt and ss_cold (stress bench, run C, extracted core), because the clock lines that drive them overshoot too (design notes, Device voltages). The switch's own block bench reads 3.607 V at ff_hot, 7 mV over vdd for about a nanosecond while the input edges couple the switch gate below vss (schematic), and the design notes give three attempts on the block, the best at 3.604 V. The row stands in signoff/pending (stress_margin_all).
+- In the whole SHA the bootstrapped switches put up to 3.650 V across a device at ff_hot, 50 mV over vdd, and up to 65 mV over vdd at ss_cold (stress bench, run C, extracted core), because the clock lines that drive them overshoot too (design notes, Device voltages). The switch's own block bench reads 3.607 V at ff_hot, 7 mV over vdd for about a nanosecond while the input edges couple the switch gate below vss (block_bootsw on 2026-12-25, schematic), and the design notes give three attempts on the block, the best at 3.604 V (Bootstrapped switch). The row stands in signoff/pending (stress_margin_all).
 - While the stage slews the outputs overshoot by 70 to 80 mV per side after a full-scale step at 1 MS/s, and by up to 104 mV after a 1 V step (step sweep, ff_hot), above the 20 mV overshoot line of the settling budget. The output CM moves by up to 153 mV meanwhile. No output-branch device that carries current leaves saturation (at least 19.0 mV of margin, `make headroom` on commit 0456b8f, schematic, ss_cold), and the held value settles far inside its limit.
 - The load is 1.5 pF of kit capacitors per side behind a switch. It is not drawn; the drawn core is the OTA with its enhancer and CMFB.
